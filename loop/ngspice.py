@@ -1,0 +1,66 @@
+"""Writing and running ngspice decks for the loop benches."""
+
+import os
+import subprocess
+from pathlib import Path
+
+from measure.edges import MeasureError, read_wrdata
+
+ROOT = Path(__file__).resolve().parents[1]
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set numdgt=12
+osdi {pdk}/asap7/models/osdi/bsimcmg.osdi
+"""
+
+
+class SimulationError(Exception):
+    pass
+
+
+def prepare(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    (folder / ".spiceinit").write_text(SPICEINIT.format(pdk=pdk))
+    return folder
+
+
+def deck(title, header, netlist, body, tran, saves, output, top=True, control=()):
+    """A deck that includes the corner's header and cells, and the top level when asked."""
+    lines = [title, f".include {header}", f".include {netlist}"]
+    if top:
+        lines.append(f".include {ROOT / 'spice' / 'kunqgen.sp'}")
+    lines += [".options method=trap", body, tran, ".control", "run",
+              "set wr_singlescale", "set wr_vecnames", f"wrdata {output} {' '.join(saves)}", *control,
+              "echo run_complete", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def echoed(folder, name, key):
+    """A value that the deck's control section echoed as 'key = number'."""
+    for line in (Path(folder) / f"{name}.log").read_text(errors="replace").split("\n"):
+        words = line.split()
+        if len(words) == 3 and words[0] == key and words[1] == "=":
+            return float(words[2])
+    raise SimulationError(f"{name}: the log holds no value of {key}")
+
+
+def run(folder, name, text, output):
+    """Run one deck in folder, and return its waveforms; any sign of an unfinished run fails."""
+    folder = Path(folder)
+    (folder / f"{name}.sp").write_text(text)
+    log = folder / f"{name}.log"
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                            stdout=log.open("w"), stderr=subprocess.STDOUT)
+    words = log.read_text(errors="replace")
+    if result.returncode != 0 or "run_complete" not in words:
+        raise SimulationError(f"{name}: ngspice did not finish (exit {result.returncode}); see {log}")
+    for hazard in ("simulation interrupted", "timestep too small", "doanalyses: ", "error:"):
+        if hazard in words.lower():
+            raise SimulationError(f"{name}: ngspice reported '{hazard.strip()}'; see {log}")
+    try:
+        return read_wrdata(folder / output)
+    except MeasureError as error:
+        raise SimulationError(f"{name}: {error}") from None

@@ -1,0 +1,112 @@
+"""Edge measurements on ngspice transient output (wrdata with wr_vecnames and wr_singlescale)."""
+
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wrdata(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such waveform file")
+    lines = path.read_text().split("\n")
+    names = lines[0].split() if lines else []
+    if not names or names[0] != "time":
+        raise MeasureError(f"{path}: first line must name the columns, starting with time")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} columns where the header names {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number: {line.strip()[:60]}") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two time points")
+
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return {name: data[:, column] for column, name in enumerate(names)}
+
+
+def crossings(time, value, level, rising=True):
+    """Times at which value crosses level, rising or falling, by linear interpolation."""
+    time = np.asarray(time, float)
+    value = np.asarray(value, float) - level
+    if rising:
+        hits = np.nonzero((value[:-1] < 0) & (value[1:] >= 0))[0]
+    else:
+        hits = np.nonzero((value[:-1] > 0) & (value[1:] <= 0))[0]
+    share = value[hits] / (value[hits] - value[hits + 1])
+    return time[hits] + share * (time[hits + 1] - time[hits])
+
+
+def period(edges):
+    edges = np.asarray(edges, float)
+    if len(edges) < 2:
+        raise MeasureError("a period needs at least two edges")
+    return float(np.mean(np.diff(edges)))
+
+
+def phase_errors(ref_edges, div_edges):
+    """Offset of each feedback edge from the nearest reference edge (positive when div is late)."""
+    ref_edges = np.asarray(ref_edges, float)
+    div_edges = np.asarray(div_edges, float)
+    if len(ref_edges) < 2 or len(div_edges) < 1:
+        raise MeasureError("phase error needs at least two reference edges and one feedback edge")
+    half = period(ref_edges) / 2
+    errors = []
+    for edge in div_edges:
+        nearest = ref_edges[np.argmin(np.abs(ref_edges - edge))]
+        if abs(edge - nearest) <= half:
+            errors.append(edge - nearest)
+    if not errors:
+        raise MeasureError("no feedback edge lies within half a period of a reference edge")
+    return np.array(errors)
+
+
+def spacing_errors(early_edges, late_edges, quarter_of=None):
+    """Delay from each early rising edge to the next late one, less a quarter period."""
+    early_edges = np.asarray(early_edges, float)
+    late_edges = np.asarray(late_edges, float)
+    cycle = period(early_edges) if quarter_of is None else quarter_of
+    errors = []
+    for edge in early_edges:
+        following = late_edges[late_edges > edge]
+        if len(following) and following[0] - edge < cycle:
+            errors.append(following[0] - edge - cycle / 4)
+    if not errors:
+        raise MeasureError("no late edge follows an early one within a period")
+    return np.array(errors)
+
+
+def duty(rising_edges, falling_edges):
+    """Mean high time over whole periods, as a share of the period."""
+    rising_edges = np.asarray(rising_edges, float)
+    falling_edges = np.asarray(falling_edges, float)
+    cycle = period(rising_edges)
+    highs = []
+    for start, stop in zip(rising_edges[:-1], rising_edges[1:]):
+        inside = falling_edges[(falling_edges > start) & (falling_edges < stop)]
+        if len(inside) == 1:
+            highs.append(inside[0] - start)
+    if not highs:
+        raise MeasureError("no whole period with one falling edge")
+    return float(np.mean(highs) / cycle)
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(values, float)
+    if values.size == 0:
+        raise MeasureError("no values to pick a worst from")
+    return float(values[np.argmax(np.abs(values))])
