@@ -14,6 +14,8 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 check: test
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
 	signoff run $(CONFIG)
 
 # the whole transistor deck from the phase error until settled, at tt, on one thread (about two hours)

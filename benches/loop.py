@@ -200,6 +200,7 @@ def main():
     parser.add_argument("--settled", action="store_true",
                         help="run the whole transistor deck from the phase error until settled")
     arguments = parser.parse_args()
+    sys.stdout.reconfigure(line_buffering=True)
 
     folder = ngspice.prepare(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]

@@ -66,6 +66,7 @@ let worst_leak = 0
 let worst_null = 0
 let worst_spe = 0
 let levels_done = 0
+let lockwin_errors = 0
 foreach sel 0 1 2
   if $sel = 0
     set tag = low
@@ -125,6 +126,7 @@ foreach sel 0 1 2
     if lw_lead > vhalf
       let lockwin_lead = 1
     end
+    let lockwin_errors = lockwin_errors + lockwin_zero + (1 - lockwin_lag) + (1 - lockwin_lead)
 
     * vhold tap and block power
     meas tran tap_v find v(xbias.tap) at=0.5n
@@ -181,6 +183,7 @@ echo vhold_v = $&tap_v
 echo bias_uw = $&pbias
 echo pump_uw = $&ppump
 echo pfd_uw = $&ppfd
+echo lockwin_errors = $&lockwin_errors
 .endc
 
 .end

@@ -30,7 +30,7 @@ Severity: *blocks rows* means that a locked row could not be met, *blocks CI* th
      - A 2.4 to 6.0 GHz bank met 3.0 and 4.5 GHz with no margin once the bank's capacitors move with cscale.
      - blocks rows
      - Bands set from the worst of the three corners and the two crossings.
-     - Ring bench rows band_low and band_high at every corner; crossings run recorded in doc/failures.rst.
+     - Ring bench rows band_low and band_high at every corner; the crossings run is recorded in the README.
    * - R3
      - A binary-weighted bank gives steps from 4 % to 10 %, so the top bands barely overlap.
      - blocks rows
@@ -63,7 +63,8 @@ Severity: *blocks rows* means that a locked row could not be met, *blocks CI* th
      - loses lock
      - The detector is held in reset by ``en`` through bias and band search; the hold voltage sits at the
        frequency centre of a band.
-     - Pump bench and the logic's band-search sweep, not built yet.
+     - The loop decks hold the detector in reset with ``en`` until the loop closes. The logic's band-search
+       sweep is not built yet.
    * - R9
      - Sixteen-cycle windows cannot see an error below 6.25 %, and windows on div edges miscount.
      - blocks rows
@@ -137,8 +138,8 @@ Severity: *blocks rows* means that a locked row could not be met, *blocks CI* th
      - loses lock
      - The detector samples up about 250 ps after ref and dn about 250 ps after div, and lockwin is the OR of the
        two. The logic captures it on ref's falling edge.
-     - Pump bench: lockwin reads 1 with div 1 ns early and 1 ns late, 0 at zero error, at every corner. Lock and
-       loss of lock with both signs in the logic bench, not built yet.
+     - Own row lockwin_early_late (pump bench): lockwin with div 1 ns early, 1 ns late and on time, at three
+       vctrl levels, at every corner. Lock and loss of lock with both signs in the logic bench, not built yet.
    * - S2
      - A hold divider at vdd/2 sits at the top of the control window, so a band chosen at the hold voltage can
        need vctrl above the window, where Kvco rises steeply.

@@ -21,7 +21,43 @@ with TSPC program and swallow counts.
 Every figure below is from the schematic (transistors, pre-layout) unless it says otherwise, and names the run
 that made it. The specification's limits are in `signoff/kunqgen.limits.toml`.
 
-RESULTS_TABLE
+All figures in this table come from `make check` (`signoff run signoff/kunqgen.toml`) on a clean clone of the
+first closed-loop version, except the own row lockwin_early_late, which comes from `signoff sim` of the pump bench
+at tt and from the pump bench's design runs at slow and fast. Every figure is from the schematic.
+
+| row | limit | tt | slow | fast | bench |
+|---|---|---|---|---|---|
+| band_low (GHz) | at most 3.0 | 1.88 | 1.25 | 2.79 | ring |
+| band_high (GHz) | at least 4.5 | 7.37 | 4.71 | 11.25 | ring |
+| band_overlap (%) | at least 20 | 35.7 | **-1.5 (unmet)** | 49.3 | ring |
+| ring_start (ns) | at most 2 | 0.029 | 0.46 | 0.094 | ring |
+| ring_divider (errors) | 0 | not built | not built | not built | ring |
+| prescaler_div4 (GHz) | at least 5.6 | 10 (highest point tested) | 10 | 10 | divider |
+| prescaler_div5 (GHz) | at least 5.6 | 10 (highest point tested) | 10 | 10 | divider |
+| lock_typical, lock | 1 | 1 | 1 | 1 | loop: settling run and ten transistor cycles |
+| static_phase_error (ps) | at most 50 | 2.1 | 1.3 | 2.0 | loop: ten transistor cycles |
+| power (mW) | at most 12 at tt (9 stretch) | 0.64 | | | loop: ten transistor cycles, analog blocks only |
+| lockwin_early_late (own row) | 0 | 0 | 0 | 0 | pump |
+
+Supporting figures from the same runs:
+
+| figure | tt | slow | fast | bench |
+|---|---|---|---|---|
+| preset band for 4.5 GHz | 11 | 15 | 5 | loop |
+| lock voltage (V) | 0.287 | 0.240 | 0.294 | loop: ring fit |
+| Kvco at the lock voltage (GHz/V) | -6.0 | -3.0 | -6.8 | loop: ring fit |
+| settling run: final phase error at the detector (ps) | -2.06 | -1.21 | -1.50 | loop: settling run |
+| settling run: largest departure from its mean over the last 200 ns (ps) | 0.07 | 0.42 | 0.00 | loop: settling run |
+| pump gain from charge against phase error (µA) | 23.3 | 24.9 | 24.5 | loop: ten transistor cycles |
+| miscounted div periods (of 10) | 0 | 0 | 0 | loop: ten transistor cycles |
+| Kvco range over the window, all bands (GHz/V) | 2.1 to 8.0 | 1.1 to 3.8 | 3.2 to 13.5 | ring |
+| band frequency centre as a share of vdd | 0.396 | 0.367 | 0.414 | ring |
+| loop bench CPU (s) | 1,830 | 1,849 | 2,207 | loop |
+
+The power figure is the mean supply current of the whole transistor deck over the ten cycles at N = 18,
+including the four 20 fF clock loads and the quadrature detector and comparator running. The control logic is
+not built yet, so its share (0.5 mW in the plan's budget) is not in it. Rows that are not built (the buffers,
+model, step, logic and flow rows) stand in `signoff/pending`.
 
 ## Commands
 
@@ -66,6 +102,7 @@ Resistors and capacitors are ideal and scale with the corner's `rscale` and `csc
 |---|---|---|
 | ring | deck `benches/ring.sp` | start from `en` with no initial condition and from a latched common mode; every band at the window's two ends and its middle, loaded by quadbuf |
 | divider | deck `benches/divider.sp` | prescaler loaded by its counters in each mode from 2 to 10 GHz, and the chain at N = 12, 15, 16 and 18 |
+| pump | deck `benches/pump.sp` | detector, pump and bias with vctrl held at the window's ends and middle: up and down currents, mismatch, reset width, the null offset and lockwin with div early, late and on time |
 | loop | command `benches/loop.py` | the ring fit, the settling run and ten transistor cycles (below) |
 
 The loop bench first measures the preset band of the ring and its buffers at three control voltages and fits a
@@ -79,9 +116,55 @@ later. The reference is stepped 30 ps early after five cycles so that the cycles
 through charge against phase error gives the pump's gain, and its zero gives the static phase error. Power is the
 mean supply current over the ten cycles.
 
-`benches/pump.sp` and `benches/qdet.sp` are design decks for the detector, pump and bias, and for the quadrature
-detector and comparator. They are not part of the signoff configuration yet.
+`benches/qdet.sp` is a design deck for the quadrature detector and comparator (gain, ripple, decisions in both
+chop states). It is not part of the signoff configuration yet.
 
 ## Notes
 
-NOTES
+### Loop design
+
+The filter was designed from the ring's measured gain. The ring bench gives 3.7 to 6.8 GHz/V over the window for
+band 11, which holds 4.5 GHz at tt, and the loop bench's fit gives 6.0 GHz/V at the lock point (0.287 V). With the
+pump bench's 23.3 µA, R = 2π·N·fc/(Icp·Kvco) = 6.1 kΩ for fc = 6 MHz at 4.8 GHz/V, C1 = 4/(R·ωc) = 17.5 pF and
+C2 = C1/15. At the fitted 6.0 GHz/V the crossover sits near 7.5 MHz, which is still 33 times below the reference.
+The loop bench's measured pump gain (the slope of charge against phase error over the ten transistor cycles)
+agrees with the pump bench's current within 1 % at tt.
+
+The preset band for N = 18 is the one whose frequency centre is nearest 4.5 GHz in the ring bench at each corner:
+band 11 at tt, 15 at slow and 5 at fast.
+
+### Band range and the crossings
+
+The band range was set from the ring's shortest deck (bands 0 and 15 at the window's two ends) at the three
+corners and at the two crossings, before the bank was fixed. Figures are in GHz, from scratch decks with less
+bench wire load than the ring bench, so they read up to 6 % high.
+
+| case | band 0 at 0.15 V | band 0 at window top | band 15 at 0.15 V | band 15 at window top |
+|---|---|---|---|---|
+| tt | 2.48 | 1.92 | 7.85 | 6.66 |
+| slow | 1.48 | 1.26 | 5.00 | 4.49 |
+| fast | 3.95 | 2.85 | 12.0 | 9.78 |
+| ss, 0.665 V, -40 °C, cscale 1.2 | 1.98 | 1.48 | 5.89 | 4.86 |
+| ff, 0.665 V, 125 °C, cscale 0.8 | 2.77 | 2.39 | 9.07 | 8.18 |
+
+The three corners bound the range, not the crossings. The divider divided correctly up to 14 GHz at slow and at
+ss, 0.665 V, -40 °C in scratch sweeps, and the pump bench held its figures at ff, 0.665 V, 125 °C. At ss,
+0.665 V, -40 °C the pump bench finds no operating point with vctrl at 0.15 V, which stays open. The detector,
+comparator and the loop were not run at the crossings.
+
+### Settled whole transistor deck
+
+`make settled` runs the whole transistor deck (about 840 devices) for 0.5 µs from a 250 ps phase error at tt.
+At the measured 0.019 CPU-seconds per device-nanosecond it needs about 2.2 CPU-hours. It was started with this
+version of the design and had used 1.35 CPU-hours of its whole-deck run when this was written, without finishing, so no figure of it is
+given yet. The lock transient in `doc/plots/lock_tt.png` is therefore from the settling run at tt (transistor
+reference buffer, detector, pump, bias and filter around the fitted oscillator). It is drawn by
+`scripts/plot_lock.py` (`make plots`).
+
+### Known gaps
+
+The rows and parts that are not met or not built stand in `signoff/pending`, each with its reason, and `make
+check` prints them. The design review of the plan and its status are in `doc/design_review.rst`, the failures
+met while building in `doc/failures.rst`, and the rules for the control logic, which is not built yet, in
+`doc/logic.rst`. The swallow count is decoded from the program counter's state rather than held in a counter of
+its own, which gives the same division because S never exceeds P.
