@@ -277,8 +277,7 @@ def main():
 
     stamps = ref - 1e-9
     charge = filter_charge(wave, stamps)
-    inside = (wave["time"] > ref[0]) & (wave["time"] < ref[-1])
-    power = -np.mean(wave["i(vvdd)"][inside]) * vdd
+    power = -edges.time_mean(wave["time"], wave["i(vvdd)"], ref[0], ref[-1]) * vdd
     print(f"power_mw = {power * 1e3:.3f}")
 
     if arguments.settled:

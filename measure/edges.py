@@ -110,3 +110,15 @@ def worst(values):
     if values.size == 0:
         raise MeasureError("no values to pick a worst from")
     return float(values[np.argmax(np.abs(values))])
+
+
+def time_mean(time, value, start, stop):
+    """Mean of a sampled waveform over [start, stop], weighted by time, so that dense steps at edges do not count more."""
+    time = np.asarray(time, float)
+    value = np.asarray(value, float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("the averaging span lies outside the waveform")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    level = np.interp(grid, time, value)
+    return float(np.sum(np.diff(grid) * (level[1:] + level[:-1]) / 2) / (stop - start))

@@ -127,3 +127,15 @@ def test_worst_of_two(values):
 def test_worst_of_nothing_fails():
     with pytest.raises(edges.MeasureError):
         edges.worst([])
+
+
+def test_time_mean_ignores_sample_density():
+    time = np.concatenate([np.linspace(0, 1e-9, 1001), np.linspace(1.1e-9, 4e-9, 30)])
+    value = np.where(time < 1e-9, 1.0, 0.0)
+    assert edges.time_mean(time, value, 0, 4e-9) == pytest.approx(0.25, abs=0.02)
+    assert np.mean(value) > 0.9
+
+
+def test_time_mean_span_must_lie_inside():
+    with pytest.raises(edges.MeasureError):
+        edges.time_mean([0, 1e-9], [1, 1], 0, 2e-9)
