@@ -18,12 +18,9 @@ with TSPC program and swallow counts.
 
 ## Results
 
-Every figure below is from the schematic (transistors, pre-layout) unless it says otherwise, and names the run
-that made it. The specification's limits are in `signoff/kunqgen.limits.toml`.
-
-All figures in this table come from `make check` (`signoff run signoff/kunqgen.toml`) on a clean clone of the
-first closed-loop version, except the own row lockwin_early_late, which comes from `signoff sim` of the pump bench
-at tt and from the pump bench's design runs at slow and fast. Every figure is from the schematic.
+Every figure below is from the schematic (transistors, pre-layout) and comes from `make check` (`signoff run
+signoff/kunqgen.toml`) on a clean clone of this version. The specification's limits are in
+`signoff/kunqgen.limits.toml`.
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
@@ -52,7 +49,7 @@ Supporting figures from the same runs:
 | miscounted div periods (of 10) | 0 | 0 | 0 | loop: ten transistor cycles |
 | Kvco range over the window, all bands (GHz/V) | 2.1 to 8.0 | 1.1 to 3.8 | 3.2 to 13.5 | ring |
 | band frequency centre as a share of vdd | 0.396 | 0.367 | 0.414 | ring |
-| loop bench CPU (s) | 1,830 | 1,849 | 2,207 | loop |
+| loop bench CPU (s) | 1,695 | 1,682 | 2,229 | loop |
 
 The power figure is the mean supply current of the whole transistor deck over the ten cycles at N = 18,
 including the four 20 fF clock loads and the quadrature detector and comparator running. The control logic is
