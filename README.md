@@ -151,12 +151,12 @@ comparator and the loop were not run at the crossings.
 
 ### Settled whole transistor deck
 
-`make settled` runs the whole transistor deck (about 840 devices) for 0.5 µs from a 250 ps phase error at tt.
-At the measured 0.019 CPU-seconds per device-nanosecond it needs about 2.2 CPU-hours. It was started with this
-version of the design and had used 2.4 CPU-hours of its whole-deck run when this was written, without finishing, so no figure of it is
-given yet. The lock transient in `doc/plots/lock_tt.png` is therefore from the settling run at tt (transistor
-reference buffer, detector, pump, bias and filter around the fitted oscillator). It is drawn by
-`scripts/plot_lock.py` (`make plots`).
+`make settled` runs the whole transistor deck (about 840 devices) for 0.5 µs from a 250 ps phase error at tt, on
+one thread. The measured 0.019 CPU-seconds per device-nanosecond of the loop bench's short runs predicts about
+2.2 CPU-hours. It was started with this version of the design and had used 2.4 CPU-hours of its whole-deck run
+when this was written, without finishing, so no figure of it is given yet. The lock transient in
+`doc/plots/lock_tt.png` is therefore from the settling run at tt (transistor reference buffer, detector, pump,
+bias and filter around the fitted oscillator). It is drawn by `scripts/plot_lock.py` (`make plots`).
 
 ### Known gaps
 
