@@ -18,7 +18,7 @@ check: test
 	@cat signoff/pending
 	signoff run $(CONFIG)
 
-# the whole transistor deck from the phase error until settled, at tt, on one thread (about two hours)
+# the whole transistor deck from the phase error until settled, at tt, on one thread (over 2.4 CPU-hours)
 settled: $(LOOP_TT)/header.spice
 	SIGNOFF_DIR=build/settled SIGNOFF_CORNER=tt SIGNOFF_VDD=0.7 \
 	SIGNOFF_HEADER=$(abspath $(LOOP_TT)/header.spice) SIGNOFF_NETLIST=$(abspath $(LOOP_TT)/cells.spice) \

@@ -121,3 +121,18 @@ Operating point lost with a tight tolerance
    The settling run's operating point failed with ``reltol=1e-4``, and the phase integrator of the fitted
    oscillator had no DC path. The loop decks use the default tolerance, a 1 Tohm leak on the integrator, and
    ``uic``.
+
+Time step lost at fast in the settling run
+   With trap steps of up to 5 ps, the settling run at fast (ff models, -40 °C) stopped with "timestep too small"
+   at the reference input at a different time in every variant tried (larger source resistance and capacitance,
+   a PULSE source, ``rshunt``, gear). A 2 ps limit runs to the end, so the settling run takes 2 ps at fast and
+   5 ps elsewhere, where 10 ps had failed at tt as well.
+
+Filter charge read as a constant
+   The first transistor cycles read the filter capacitors' currents through ``@c...[i]``, which ngspice kept at
+   one value for the whole transient, so the charge against phase error had no slope. The charge is now taken
+   from the filter's node voltages and the capacitances that the deck echoes.
+
+First whole-deck cycles drifted 55 ps a cycle
+   With the 4.5 ns ring fit (see above), the whole deck started 1.4 % slow and the feedback clock drifted 55 ps
+   a reference cycle at tt. The longer fit removed it (div period 4.0009 ns at tt in the alignment run).
