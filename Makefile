@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/kunqgen.toml
 LOOP_TT := build/signoff/kunqgen.sim.loop/spec/loop/tt
 
-.PHONY: all loop test check settled crossings plots clean
+.PHONY: all loop test check settled plots clean
 
 all: loop
 
@@ -18,7 +18,7 @@ check: test
 	@cat signoff/pending
 	signoff run $(CONFIG)
 
-# the whole transistor deck from the phase error until settled, at tt, on one thread (over 2.4 CPU-hours)
+# the whole transistor deck from the phase error until settled, at tt, on one thread (about 2.7 CPU-hours)
 settled: $(LOOP_TT)/header.spice
 	SIGNOFF_DIR=build/settled SIGNOFF_CORNER=tt SIGNOFF_VDD=0.7 \
 	SIGNOFF_HEADER=$(abspath $(LOOP_TT)/header.spice) SIGNOFF_NETLIST=$(abspath $(LOOP_TT)/cells.spice) \
@@ -27,8 +27,10 @@ settled: $(LOOP_TT)/header.spice
 $(LOOP_TT)/header.spice:
 	signoff sim $(CONFIG) loop --corner tt
 
+# the settled whole-deck run where it has finished, else the settling run
 plots:
-	$(PYTHON) scripts/plot_lock.py
+	if [ -f build/settled/cycles.txt ]; then $(PYTHON) scripts/plot_lock.py --settled build/settled; \
+	else $(PYTHON) scripts/plot_lock.py; fi
 
 clean:
 	rm -rf build

@@ -63,7 +63,7 @@ model, step, logic and flow rows) stand in `signoff/pending`.
 | `make` | runs the closed loop at the typical corner (`signoff sim signoff/kunqgen.toml loop --corner tt`) and prints its table |
 | `make check` | what CI runs: the Python tests, then `signoff run signoff/kunqgen.toml`, whole |
 | `make settled` | the whole transistor deck from a 250 ps phase error until it has settled, at tt, on one thread |
-| `make plots` | redraws `doc/plots/lock_tt.png` from the loop bench's run at tt |
+| `make plots` | redraws `doc/plots/lock_tt.png` from the settled run, or else from the loop bench's settling run at tt |
 
 The project needs ngspice 45 with the OSDI BSIM-CMG model, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 with
 numpy, matplotlib and pytest, and `signoff`, the sign-off command installed on this machine. `signoff run` ends
@@ -152,11 +152,24 @@ comparator and the loop were not run at the crossings.
 ### Settled whole transistor deck
 
 `make settled` runs the whole transistor deck (about 840 devices) for 0.5 µs from a 250 ps phase error at tt, on
-one thread. The measured 0.019 CPU-seconds per device-nanosecond of the loop bench's short runs predicts about
-2.2 CPU-hours. It was started with this version of the design and had used 2.4 CPU-hours of its whole-deck run
-when this was written, without finishing, so no figure of it is given yet. The lock transient in
-`doc/plots/lock_tt.png` is therefore from the settling run at tt (transistor reference buffer, detector, pump,
-bias and filter around the fitted oscillator). It is drawn by `scripts/plot_lock.py` (`make plots`).
+one thread, after the same ring fit and alignment as the loop bench. Its run of this version of the design
+locked:
+
+| figure | value |
+|---|---|
+| phase error at the detector, mean over the last 100 ns | 1.88 ps |
+| largest departure from that mean over the last 100 ns | 0.31 ps |
+| time after which the error stays within 2 ps of its final mean | 320 ns |
+| div periods counted, and miscounted | 125, 0 |
+| power over the run | 0.644 mW |
+| CPU time, whole deck alone | 9,585 s (2.7 hours) |
+| CPU time, with ring fit and alignment | 10,012 s |
+
+The whole deck settles to +1.9 ps where the settling run on the fitted oscillator settles to -2.1 ps, and the
+transistor cycles of the loop bench put the static phase error at 2.1 ps in magnitude. The cost is about 0.022
+CPU-seconds per device-nanosecond. `doc/plots/lock_tt.png` shows this run (vctrl and the phase error at the
+detector). It is drawn by `scripts/plot_lock.py` (`make plots`, which falls back to the settling run where
+`build/settled` holds no finished run).
 
 ### Known gaps
 
