@@ -6,17 +6,26 @@ LOOP_TT := build/signoff/kunqgen.sim.loop/spec/loop/tt
 
 all: loop
 
+# the table is printed whatever the outcome, then the command's status is returned
 loop:
-	signoff sim $(CONFIG) loop --corner tt
-	cat build/signoff/kunqgen.sim.loop/spec/table.md
+	@status=0; signoff sim $(CONFIG) loop --corner tt || status=$$?; \
+	cat build/signoff/kunqgen.sim.loop/spec/table.md 2>/dev/null || echo "signoff sim wrote no table"; \
+	exit $$status
 
 test:
-	$(PYTHON) -m pytest -q tests
+	@status=0; $(PYTHON) -m pytest -q tests || status=$$?; \
+	if [ $$status -eq 5 ]; then echo "pytest collected no tests" >&2; fi; \
+	exit $$status
 
 check: test
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	signoff run $(CONFIG)
+
+# a run of the loop bench at tt; signoff sim returns 1 while any row of the bench stands in pending,
+# so the run counts as made when the bench has written its output
+$(LOOP_TT)/header.spice $(LOOP_TT)/settle.txt:
+	signoff sim $(CONFIG) loop --corner tt || test -f $@
 
 # the whole transistor deck from the phase error until settled, at tt, on one thread (about 2.7 CPU-hours)
 settled: $(LOOP_TT)/header.spice
@@ -24,13 +33,10 @@ settled: $(LOOP_TT)/header.spice
 	SIGNOFF_HEADER=$(abspath $(LOOP_TT)/header.spice) SIGNOFF_NETLIST=$(abspath $(LOOP_TT)/cells.spice) \
 	$(PYTHON) benches/loop.py --settled | tee build/settled.txt
 
-$(LOOP_TT)/header.spice:
-	signoff sim $(CONFIG) loop --corner tt
-
-# the settled whole-deck run where it has finished, else the settling run
+# the settled whole-deck run where it has finished, else the settling run of the loop bench at tt
 plots:
 	if [ -f build/settled/cycles.txt ]; then $(PYTHON) scripts/plot_lock.py --settled build/settled; \
-	else $(PYTHON) scripts/plot_lock.py; fi
+	else $(MAKE) $(LOOP_TT)/settle.txt && $(PYTHON) scripts/plot_lock.py; fi
 
 clean:
 	rm -rf build

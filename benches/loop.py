@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Closed-loop bench: the settling run on a fitted behavioural oscillator, then ten reference
-cycles of the whole transistor deck started in lock."""
+"""Closed-loop bench: the band search and ring fit, the settling run on a fitted behavioural oscillator,
+then ten reference cycles of the whole transistor deck started at its own lock voltage."""
 
 import argparse
 import os
@@ -10,35 +10,55 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
 
-from loop import ngspice  # noqa: E402
-from measure import edges  # noqa: E402
+from measure import edges, lock  # noqa: E402
+from spicerun import ngspice  # noqa: E402
 
 FREF = 250e6
 N = 18
 PROGRAM = {"p4": 1, "s1": 1, "s0": 0}
 PS = 1e-12
+# design current of the pump, the scale for a correction of the right sign
+ICP = 25e-6
 
-# band that the search keeps for 4.5 GHz, from the ring bench at each corner
-BAND = {"tt": 11, "slow": 15, "fast": 5}
-
+# ring runs: search and fit
 WINDOW_LOW = 0.15
 WINDOW_HEADROOM = 0.35
-FIT_POINTS = 3
-# the bank and header take about 6 ns from power-up to settle within 0.1 %
-FIT_SETTLE = 6e-9
+RING_STOP = 5e-9
+RING_SETTLE = 3e-9
+# 4 ps steps read the ring's period 0.3 % long against 1 ps, which moves only the fit's lock voltage,
+# and the whole deck finds its own
+RING_STEPS = (4e-12, 2e-12)
+
+# settling run
 START_ERROR = 250 * PS
-SETTLE_TIME = 0.8e-6
-# the ff models at -40 C lose the time step at the reference input with trap steps of 5 ps
-SETTLE_STEP = {"fast": 2e-12}
-LOCK_SPAN = 200e-9
-LOCK_BAND = 2 * PS
+# the filter's zero sets the slowest tail, and it moves down by a factor of 1.44 at slow (rscale and cscale)
+SETTLE_TIME = {"tt": 0.55e-6, "slow": 0.65e-6, "fast": 0.55e-6}
+# largest trap steps, each tried in turn: the detector loses the time step now and then with longer
+# ones (4 and 5 ps on the ff models at -40 C, 5 ps once and 10 ps always at tt)
+SETTLE_STEPS = {"tt": (4e-12, 2e-12), "slow": (5e-12, 2e-12), "fast": (3e-12, 2e-12)}
+
+# whole deck
+# 4 ps steps read the ring 0.3 % slow against 1 ps; the alignment run finds the lock voltage at the same
+# steps, so the cycles still start in lock
+WHOLE_STEPS = (4e-12, 2e-12)
+RING_ENABLE = 0.1e-9
+RESET_RELEASE = 1e-9
+# the start kicks vctrl, which settles through the filter for several ns, so the deck's period is taken
+# from its second div period and the cycles start there
+ALIGN_STOP = 11.5e-9
 CYCLES = 10
-STEP = 30 * PS
+# the reference alternates early and late, so that the cycles span two phase errors while the mean
+# reference period stays exactly 4 ns
+DITHER = 15 * PS
 SETTLED_TIME = 0.5e-6
 SETTLED_SPAN = 100e-9
-ICP = 25e-6
+
+FILTER_NODE = "zero"
+FILTER_CAPACITORS = ("cintegral", "cripple")
 
 
 def source(name, node, level):
@@ -46,7 +66,7 @@ def source(name, node, level):
 
 
 def static_inputs(band, trim=32):
-    lines = [f"Vvdd vdd 0 {{vdd}}", "Vvss vss 0 0"]
+    lines = ["Vvdd vdd 0 {vdd}", "Vvss vss 0 0"]
     for bit in range(4):
         lines.append(source(f"band{bit}", f"band{bit}", "{vdd}" if band >> bit & 1 else "0"))
     for bit in range(6):
@@ -62,7 +82,7 @@ def ramp(name, node, at, rising=True, edge=30 * PS):
             f"R{name} {name}_src {node} 1k\nC{name} {node} 0 {{0.15f*wire}}")
 
 
-def clock(node, edges_at, edge=30 * PS, high=2e-9, park_low=True):
+def clock(node, edges_at, edge=30 * PS, high=2e-9):
     """A reference through 100 ohm whose rising edges fall at the given times."""
     points = ["0 0"]
     for at in edges_at:
@@ -71,29 +91,39 @@ def clock(node, edges_at, edge=30 * PS, high=2e-9, park_low=True):
     return f"Vref_in ref_src 0 PWL({' '.join(points)})\nRref_in ref_src {node} 100\nCref_in {node} 0 {{0.15f*wire}}"
 
 
-def ring_fit(folder, header, netlist, band, vdd):
-    """Frequency of the preset band against vctrl, from the ring and its buffers on transistors."""
-    points = np.linspace(WINDOW_LOW, vdd - WINDOW_HEADROOM, FIT_POINTS)
-    frequencies = []
-    for index, vctrl in enumerate(points):
-        body = "\n".join(static_inputs(band) + [
-            f"Vctrl vctrl_src 0 {vctrl:.4f}", "Rctrl vctrl_src vctrl 1k", "Cctrl vctrl 0 1p",
-            ramp("en", "en", 0.1e-9), source("qen", "qen", "{vdd}"),
-            "xring vctrl en band0 band1 band2 band3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss ring",
-            "xquadbuf ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 trim0 trim1 trim2 trim3 trim4 trim5 qen "
-            "ck_i ck_q ck_ib ck_qb ck_div vdd vss quadbuf",
-            "Cli ck_i 0 20f", "Clq ck_q 0 20f", "Clib ck_ib 0 20f", "Clqb ck_qb 0 20f", "Clck_div ck_div 0 0.5f",
-            *[f"C{net} {net} 0 {{0.15f*wire}}" for net in
-              ("ph0", "ph1", "ph2", "ph3", "ph4", "ph5", "ph6", "ph7", "ck_div")]])
-        text = ngspice.deck(f"ring fit {index}", header, netlist, body, ".tran 1p 8n 0 1p uic",
-                            ["v(ck_i)"], f"fit{index}.txt", top=False)
-        wave = ngspice.run(folder, f"fit{index}", text, f"fit{index}.txt")
-        rising = edges.crossings(wave["time"], wave["v(ck_i)"], vdd / 2)
-        rising = rising[rising > FIT_SETTLE]
-        frequencies.append(1 / edges.period(rising))
-    frequencies = np.array(frequencies)
-    coefficients = np.polyfit(points, frequencies, 2)
-    return points, frequencies, coefficients
+# ring and its buffers
+
+def ring_frequency(folder, header, netlist, name, band, vctrl, vdd):
+    """Frequency of ck_i, with vctrl from the bias block's hold divider where vctrl is None."""
+    if vctrl is None:
+        control = [source("bias_en", "bias_en", "{vdd}"), source("vhold_en", "vhold_en", "{vdd}"),
+                   "xbias bias_en nbias pbias vhold_en vctrl vdd vss bias",
+                   "Cnbias nbias 0 {0.3f*wire}", "Cpbias pbias 0 {0.3f*wire}",
+                   f".ic v(vctrl)={0.39 * vdd:.4f}"]
+    else:
+        control = [f"Vctrl vctrl_src 0 {vctrl:.4f}", "Rctrl vctrl_src vctrl 1k", f".ic v(vctrl)={vctrl:.4f}"]
+    body = "\n".join(static_inputs(band) + control + [
+        "Cctrl vctrl 0 1p",
+        ramp("en", "en", 0.1e-9), source("qen", "qen", "{vdd}"),
+        "xring vctrl en band0 band1 band2 band3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss ring",
+        "xquadbuf ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 trim0 trim1 trim2 trim3 trim4 trim5 qen "
+        "ck_i ck_q ck_ib ck_qb ck_div vdd vss quadbuf",
+        "Cli ck_i 0 20f", "Clq ck_q 0 20f", "Clib ck_ib 0 20f", "Clqb ck_qb 0 20f", "Clck_div ck_div 0 0.5f",
+        *[f"C{net} {net} 0 {{0.15f*wire}}" for net in
+          ("ph0", "ph1", "ph2", "ph3", "ph4", "ph5", "ph6", "ph7", "ck_div")]])
+
+    def run(step):
+        text = ngspice.deck(name, header, netlist, body, f".tran 1p {RING_STOP:.3e} 0 {step:.1e} uic",
+                            ["v(ck_i)", "v(vctrl)"], f"{name}.txt", top=False)
+        return ngspice.run(folder, name, text, f"{name}.txt")
+
+    wave, _ = stepped(run, RING_STEPS)
+    rising = edges.crossings(wave["time"], wave["v(ck_i)"], vdd / 2)
+    rising = rising[rising > RING_SETTLE]
+    if len(rising) < 4:
+        raise ngspice.SimulationError(f"{name}: ck_i gave {len(rising)} edges after {RING_SETTLE * 1e9:.0f} ns")
+    level = edges.time_mean(wave["time"], wave["v(vctrl)"], RING_SETTLE, wave["time"][-1])
+    return 1 / edges.period(rising), level
 
 
 def lock_point(coefficients, target, low, high):
@@ -105,12 +135,27 @@ def lock_point(coefficients, target, low, high):
     return float(grid[hits[0]])
 
 
-def settling_run(folder, header, netlist, coefficients, vctrl, vdd, corner):
+# settling run
+
+def stepped(run, steps):
+    """Run with each largest step in turn until one finishes; any other failure stops at once."""
+    for step, smaller in zip(steps, steps[1:] + (None,)):
+        try:
+            return run(step), step
+        except ngspice.SimulationError as error:
+            if "timestep too small" not in str(error) or smaller is None:
+                raise
+            print(f"note: {error}; again with steps of {smaller / PS:.0f} ps at most", file=sys.stderr)
+
+
+def settling_run(folder, header, netlist, coefficients, vctrl, vdd, corner, step):
     """Transistor reference buffer, detector, pump, bias and filter around a fitted oscillator."""
     c2, c1, c0 = coefficients
     frequency = f"({c0:.6e} + {c1:.6e}*v(vctrl) + {c2:.6e}*v(vctrl)*v(vctrl))"
-    ref_edges = np.arange(1, int(SETTLE_TIME * FREF) + 2) / FREF
-    body = "\n".join(static_inputs(0)[:2] + [
+    stop = SETTLE_TIME[corner]
+    ref_edges = np.arange(1, int(stop * FREF) + 2) / FREF
+    # the supply rises over 100 ps, because a step from zero with uic loses the time step
+    body = "\n".join(["Vvdd vdd 0 PWL(0 0 100p {vdd})", "Vvss vss 0 0",
         clock("ref_in", ref_edges),
         "xrefbuf ref_in ref vdd vss refbuf",
         "xpfd ref div pfd_en up upb dn dnb lockwin vdd vss pfd",
@@ -127,23 +172,16 @@ def settling_run(folder, header, netlist, coefficients, vctrl, vdd, corner):
         *[f"C{net} {net} 0 {{0.15f*wire}}" for net in ("ref", "div", "up", "upb", "dn", "dnb", "nbias", "pbias")],
         "Cvctrl vctrl 0 {0.6f*wire}",
         f".ic v(vctrl)={vctrl:.5f} v(xfilter.{FILTER_NODE})={vctrl:.5f} v(tau)={-START_ERROR / PS:.3f}"])
-    step = SETTLE_STEP.get(corner, 5e-12)
-    text = ngspice.deck("settling run", header, netlist, body, f".tran 2p {SETTLE_TIME:.4e} 0 {step:.1e} uic",
+    text = ngspice.deck("settling run", header, netlist, body, f".tran 2p {stop:.4e} 0 {step:.1e} uic",
                         ["v(ref)", "v(div)", "v(vctrl)", "v(tau)"], "settle.txt", top=False)
     return ngspice.run(folder, "settle", text, "settle.txt")
 
 
-FILTER_NODE = "zero"
-FILTER_CAPACITORS = ("cintegral", "cripple")
-PREFIX = 2e-9
-RING_ENABLE = 0.2e-9
-RESET_RELEASE = 3e-9
-
+# whole transistor deck
 
 def whole_deck(ref_edges, pfd_enable, vctrl, band):
     """The whole transistor deck, with the ring started from en and vctrl preset."""
-    inputs = static_inputs(band)
-    return "\n".join(inputs + [
+    return "\n".join(static_inputs(band) + [
         clock("ref_in", ref_edges),
         source("bias_en", "bias_en", "{vdd}"), source("vhold_en", "vhold_en", "0"),
         source("qen", "qen", "{vdd}"), source("chop", "chop", "0"),
@@ -165,22 +203,13 @@ WHOLE_CONTROL = [f"let {name} = @c.xk.xfilter.{name}[capacitance]\necho {name} =
                  for name in FILTER_CAPACITORS]
 
 
-def run_whole(folder, header, netlist, name, ref_edges, pfd_enable, vctrl, band, stop):
+def run_whole(folder, header, netlist, name, ref_edges, pfd_enable, vctrl, band, stop, step):
     body = whole_deck(ref_edges, pfd_enable, vctrl, band)
-    text = ngspice.deck(name, header, netlist, body, f".tran 1p {stop:.4e} 0 1p uic", WHOLE_SAVES, f"{name}.txt",
-                        control=WHOLE_CONTROL)
+    text = ngspice.deck(name, header, netlist, body, f".tran 1p {stop:.4e} 0 {step:.1e} uic", WHOLE_SAVES,
+                        f"{name}.txt", control=WHOLE_CONTROL)
     wave = ngspice.run(folder, name, text, f"{name}.txt")
     wave["capacitance"] = {part: ngspice.echoed(folder, name, part) for part in FILTER_CAPACITORS}
     return wave
-
-
-def div_edges(wave, vdd):
-    return edges.crossings(wave["time"], wave["v(div)"], vdd / 2)
-
-
-def counts(wave, vdd, div):
-    clock = edges.crossings(wave["time"], wave["v(ck_i)"], vdd / 2)
-    return [int(np.sum((clock > start) & (clock <= stop))) for start, stop in zip(div[:-1], div[1:])]
 
 
 def filter_charge(wave, stamps):
@@ -188,6 +217,79 @@ def filter_charge(wave, stamps):
     integral, ripple = (wave["capacitance"][name] for name in FILTER_CAPACITORS)
     charge = integral * wave[f"v(xk.xfilter.{FILTER_NODE})"] + ripple * wave["v(vctrl)"]
     return np.diff(np.interp(stamps, wave["time"], charge))
+
+
+def transistor_cycles(folder, header, netlist, vdd, band, vctrl, kvco, settle, settled=False):
+    """The alignment run, then ten reference cycles of the whole deck (or the settled run).
+
+    Both runs take the same largest step, because the ring's period moves with it."""
+    status, step = stepped(lambda step: aligned_cycles(folder, header, netlist, vdd, band, vctrl, kvco, settle,
+                                                       settled, step), WHOLE_STEPS)
+    print(f"whole_step_ps = {step / PS:.0f}")
+    return status
+
+
+def aligned_cycles(folder, header, netlist, vdd, band, vctrl, kvco, settle, settled, step):
+    target = N * FREF
+    settled_offset = settle.mean if settle else 0.0
+
+    # alignment: the whole deck with the detector off gives its own lock voltage and div's edges
+    probe = np.array([4e-9])
+    wave = run_whole(folder, header, netlist, "align", probe, 0, vctrl, band, ALIGN_STOP, step)
+    ref = edges.crossings(wave["time"], wave["v(xk.ref)"], vdd / 2)
+    buffer_delay = ref[0] - probe[0]
+    div = edges.crossings(wave["time"], wave["v(div)"], vdd / 2)
+    div = div[div > RESET_RELEASE]
+    if len(div) < 3:
+        print(f"the divider gave fewer than three edges in {ALIGN_STOP * 1e9:.1f} ns", file=sys.stderr)
+        return 1
+    period = div[2] - div[1]
+    deck_vctrl = vctrl + (target - N / period) / kvco
+    print(f"align_div_period_ns = {period * 1e9:.5f}")
+    print(f"vctrl_deck_v = {deck_vctrl:.5f}")
+    print(f"align_cpu_s = {cpu_seconds():.0f}")
+
+    # ten cycles in lock
+    start_error = START_ERROR if settled else 0.0
+    cycles = int(SETTLED_TIME * FREF) if settled else CYCLES
+    # div's edges move with the whole deck's period, counted from the ring's start
+    first = RING_ENABLE + (div[1] - RING_ENABLE) * (1 / FREF) / period - settled_offset - start_error
+    ref_at = first + np.arange(cycles + 1) / FREF
+    if not settled:
+        ref_at += DITHER * (1 - 2 * (np.arange(cycles + 1) % 2))
+    stop = ref_at[-1] + 0.5e-9
+    wave = run_whole(folder, header, netlist, "cycles", ref_at - buffer_delay, first - 1.5e-9, deck_vctrl, band,
+                     stop, step)
+    ref = edges.crossings(wave["time"], wave["v(xk.ref)"], vdd / 2)
+    ref = ref[ref > first - 0.5e-9]
+    div = edges.crossings(wave["time"], wave["v(div)"], vdd / 2)
+    div = div[div > first - 2e-9]
+    stamps, errors = lock.paired_errors(ref, div, 1 / FREF)
+    counted = lock.cycle_counts(edges.crossings(wave["time"], wave["v(ck_i)"], vdd / 2), stamps)
+    counts_right = lock.counted_right(counted, N, cycles)
+    period_error = lock.period_error(stamps)
+    print(f"cycles_counted = {len(counted)}")
+    print(f"cycles_miscounted = {sum(count != N for count in counted)}")
+    print(f"div_period_error_pct = {period_error * 100:.4f}")
+    power = lock.power(wave["time"], wave["i(vvdd)"], ref[0], ref[-1], vdd)
+    print(f"power_mw = {power * 1e3:.3f}")
+
+    if settled:
+        late = errors[-int(SETTLED_SPAN * FREF):]
+        spread = np.max(np.abs(late - np.mean(late)))
+        print(f"settled_phase_error_ps = {np.mean(late) / PS:.3f}")
+        print(f"settled_spread_ps = {spread / PS:.3f}")
+        np.savetxt(folder / "settled_errors.txt", np.column_stack([stamps, errors]))
+    else:
+        # charge per cycle against the phase error of that cycle: the slope is the pump's gain
+        # and the zero the static phase error
+        windows = np.append(stamps - 1e-9, wave["time"][-1])
+        line = lock.charge_line(errors, filter_charge(wave, windows))
+        print(f"correction_ua = {line.gain * 1e6:.2f}")
+        print(f"static_phase_error_ps = {abs(line.static) / PS:.3f}")
+        print(f"locked = {int(lock.locked(settle, counts_right, line, ICP, period_error))}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
+    return 0
 
 
 def cpu_seconds():
@@ -207,99 +309,56 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     corner = os.environ["SIGNOFF_CORNER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    band = BAND[corner]
     target = N * FREF
 
+    # band search at the hold voltage, by the logic's rule
+    def at_hold(code):
+        frequency, level = ring_frequency(folder, header, netlist, f"band{code:02d}", code, None, vdd)
+        holds[code] = level
+        return frequency
+
+    holds = {}
+    band, searched = lock.band_search(at_hold, target)
+    for code in sorted(searched):
+        print(f"search_band{code:02d}_ghz = {searched[code] / 1e9:.4f}")
+    print(f"band = {band}")
+    print(f"vhold_v = {holds[band]:.4f}")
+    print(f"search_cpu_s = {cpu_seconds():.0f}")
+
     # ring fit and lock point
-    points, frequencies, coefficients = ring_fit(folder, header, netlist, band, vdd)
-    for vctrl, frequency in zip(points, frequencies):
-        print(f"fit_{vctrl * 1000:.0f}mv_ghz = {frequency / 1e9:.4f}")
+    points = [WINDOW_LOW, holds[band], vdd - WINDOW_HEADROOM]
+    frequencies = [ring_frequency(folder, header, netlist, "fit_low", band, WINDOW_LOW, vdd)[0], searched[band],
+                   ring_frequency(folder, header, netlist, "fit_high", band, vdd - WINDOW_HEADROOM, vdd)[0]]
+    for name, frequency in zip(("low", "hold", "high"), frequencies):
+        print(f"fit_{name}_ghz = {frequency / 1e9:.4f}")
+    coefficients = np.polyfit(points, frequencies, 2)
     vctrl = lock_point(coefficients, target, WINDOW_LOW, vdd - WINDOW_HEADROOM)
     if vctrl is None:
         print(f"band {band} does not reach {target / 1e9:.2f} GHz inside the window", file=sys.stderr)
-        return 1
-    kvco = np.polyval(np.polyder(coefficients), vctrl)
-    print(f"band = {band}")
-    print(f"vctrl_lock_v = {vctrl:.4f}")
+        print("locked = 0")
+        return 0
+    kvco = float(np.polyval(np.polyder(coefficients), vctrl))
+    print(f"vctrl_fit_v = {vctrl:.4f}")
     print(f"kvco_ghz_per_v = {kvco / 1e9:.3f}")
     print(f"fit_cpu_s = {cpu_seconds():.0f}")
 
     # settling run
-    settled_offset = 0.0
-    settle_locked = False
+    settle = None
     if not arguments.settled:
-        wave = settling_run(folder, header, netlist, coefficients, vctrl, vdd, corner)
+        wave, step = stepped(lambda step: settling_run(folder, header, netlist, coefficients, vctrl, vdd, corner, step),
+                             SETTLE_STEPS[corner])
+        print(f"settle_step_ps = {step / PS:.0f}")
         ref = edges.crossings(wave["time"], wave["v(ref)"], vdd / 2)
         div = edges.crossings(wave["time"], wave["v(div)"], vdd / 2)
-        errors = edges.phase_errors(ref, div)
-        stamps = div[-len(errors):]
-        late = errors[stamps > stamps[-1] - LOCK_SPAN]
-        spread = np.max(np.abs(late - np.mean(late)))
-        settled_offset = float(np.mean(late))
-        settle_locked = spread <= LOCK_BAND
-        print(f"settle_phase_error_ps = {settled_offset / PS:.3f}")
-        print(f"settle_spread_ps = {spread / PS:.3f}")
-        print(f"settle_locked = {int(settle_locked)}")
+        stamps, errors = lock.paired_errors(ref, div, 1 / FREF)
+        settle = lock.settling(stamps, errors, errors[0])
+        print(f"settle_start_error_ps = {errors[0] / PS:.3f}")
+        print(f"settle_phase_error_ps = {settle.mean / PS:.3f}")
+        print(f"settle_spread_ps = {settle.spread / PS:.3f}")
+        print(f"settle_locked = {int(settle.locked)}")
         print(f"settle_cpu_s = {cpu_seconds():.0f}")
 
-    # alignment: the whole deck with the detector off shows where div's edges fall
-    probe = np.array([8e-9, 12e-9])
-    wave = run_whole(folder, header, netlist, "align", probe, 0, vctrl, band, 13e-9)
-    ref = edges.crossings(wave["time"], wave["v(xk.ref)"], vdd / 2)
-    buffer_delay = ref[0] - probe[0]
-    div = div_edges(wave, vdd)
-    div = div[div > RESET_RELEASE]
-    if len(div) < 2:
-        print("the divider gave fewer than two edges after reset", file=sys.stderr)
-        return 1
-    period = div[1] - div[0]
-    print(f"align_div_period_ns = {period * 1e9:.5f}")
-    print(f"align_cpu_s = {cpu_seconds():.0f}")
-
-    # ten cycles in lock, the reference stepped early after five
-    start_error = START_ERROR if arguments.settled else 0.0
-    cycles = int(SETTLED_TIME * FREF) if arguments.settled else CYCLES
-    first = div[1] - settled_offset - start_error
-    ref_at = first + np.arange(cycles + 1) / FREF
-    if not arguments.settled:
-        ref_at[CYCLES // 2 + 1:] -= STEP
-    stop = ref_at[-1] + 0.5e-9
-    wave = run_whole(folder, header, netlist, "cycles", ref_at - buffer_delay, first - 1.5e-9, vctrl, band, stop)
-    ref = edges.crossings(wave["time"], wave["v(xk.ref)"], vdd / 2)
-    ref = ref[ref > first - 0.5e-9]
-    div = div_edges(wave, vdd)
-    div = div[div > first - 2e-9]
-    errors = edges.phase_errors(ref, div)
-    counted = counts(wave, vdd, div)
-    good_count = len(counted) >= cycles - 1 and all(count == N for count in counted)
-    print(f"cycles_counted = {len(counted)}")
-    print(f"cycles_miscounted = {sum(count != N for count in counted)}")
-
-    stamps = ref - 1e-9
-    charge = filter_charge(wave, stamps)
-    power = -edges.time_mean(wave["time"], wave["i(vvdd)"], ref[0], ref[-1]) * vdd
-    print(f"power_mw = {power * 1e3:.3f}")
-
-    if arguments.settled:
-        late = errors[-int(SETTLED_SPAN * FREF):]
-        spread = np.max(np.abs(late - np.mean(late)))
-        print(f"settled_phase_error_ps = {np.mean(late) / PS:.3f}")
-        print(f"settled_spread_ps = {spread / PS:.3f}")
-        print(f"locked = {int(spread <= LOCK_BAND and good_count)}")
-        np.savetxt(folder / "settled_errors.txt", np.column_stack([div[-len(errors):], errors]))
-    else:
-        # charge per cycle against the phase error of that cycle: its slope is the pump's gain
-        # and its zero the static phase error
-        phases = errors[:len(charge)]
-        slope, offset = np.polyfit(phases, charge[:len(phases)], 1)
-        right_sign = slope < -0.3 * ICP
-        static = -offset / slope
-        print(f"correction_ua = {-slope * 1e6:.2f}")
-        print(f"static_phase_error_ps = {abs(static) / PS:.3f}")
-        print(f"locked = {int(settle_locked and good_count and right_sign and kvco < 0)}")
-    print(f"cpu_s = {cpu_seconds():.0f}")
-    return 0
-
+    return transistor_cycles(folder, header, netlist, vdd, band, vctrl, kvco, settle, arguments.settled)
 
 if __name__ == "__main__":
     sys.exit(main())

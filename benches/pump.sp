@@ -8,6 +8,13 @@ kunqgen pump bench: pfd, pump and bias with vctrl held across the window
 
 .param vsel=1
 .param vlevel={0.15 + vsel*(vdd - 0.35 - 0.15)/2}
+.param holdon=0
+
+* ring gain for the spur estimate
+* The largest Kvco of any band over the window in the ring bench: 18.4 GHz/V at tt, 10.9 at slow and 28.4 at fast.
+* The corner is told apart by its passive spread, so a crossing takes the figure of the corner with its passives.
+.param kvco={rscale > 1.1 ? 10.9 : (rscale < 0.9 ? 28.4 : 18.4)}
+Vkvco kvco_ghz 0 {kvco}
 
 * supplies, split to read each block's power
 Vbuf vdd_buf 0 {vdd}
@@ -16,30 +23,35 @@ Vpump vdd_pump 0 {vdd}
 Vbias vdd_bias 0 {vdd}
 
 * reference and feedback edges
-* div follows ref by 0 ns (cycles 0 to 2), lags by 1 ns (3, 4) and leads by 1 ns (5, 6).
+* div follows ref by 0 ns in cycles 0 and 1, lags by 20 ps in cycle 2 and by 1 ns in cycle 3,
+* and leads by 20 ps in cycle 4 and by 1 ns in cycle 5.
 Vref ref_src 0 PULSE(0 {vdd} 1.9875n 25p 25p 1.975n 4n)
 Rref ref_src ref_in 100
 Vdiv div_src 0 PWL(0 0
 + 1.9875n 0 2.0125n {vdd} 3.4875n {vdd} 3.5125n 0
 + 5.9875n 0 6.0125n {vdd} 7.4875n {vdd} 7.5125n 0
-+ 9.9875n 0 10.0125n {vdd} 11.4875n {vdd} 11.5125n 0
++ 10.0075n 0 10.0325n {vdd} 11.5075n {vdd} 11.5325n 0
 + 14.9875n 0 15.0125n {vdd} 16.4875n {vdd} 16.5125n 0
-+ 18.9875n 0 19.0125n {vdd} 20.4875n {vdd} 20.5125n 0
-+ 20.9875n 0 21.0125n {vdd} 22.4875n {vdd} 22.5125n 0
-+ 24.9875n 0 25.0125n {vdd} 26.4875n {vdd} 26.5125n 0)
++ 17.9675n 0 17.9925n {vdd} 19.4675n {vdd} 19.4925n 0
++ 20.9875n 0 21.0125n {vdd} 22.4875n {vdd} 22.5125n 0)
 Rdiv div_src div_in 100
 Ven en_src 0 PWL(0 0 0.9875n 0 1.0125n {vdd})
 Ren en_src en 100
+Vholden holden_src 0 {holdon*vdd}
+Rholden holden_src vhold_en 100
 
 * blocks
 xrefbuf ref_in ref vdd_buf 0 refbuf
 xdivbuf div_in div vdd_buf 0 refbuf
 xpfd ref div en up upb dn dnb lockwin vdd_pfd 0 pfd
 xpump up upb dn dnb nbias pbias vctrl vdd_pump 0 pump
-xbias vdd_bias nbias pbias 0 vctrl vdd_bias 0 bias
+xbias vdd_bias nbias pbias vhold_en vctrl vdd_bias 0 bias
 xfilter vctrl vdd_pump 0 filter
 
 * loads: comparator and logic clock pins, logic input on lockwin
+Cref_in ref_in 0 {0.15f*wire}
+Cdiv_in div_in 0 {0.15f*wire}
+Cen en 0 {0.15f*wire}
 Cref ref 0 {3f + 0.3f*wire}
 Cdiv div 0 {0.3f*wire}
 Cup up 0 {0.15f*wire}
@@ -55,18 +67,88 @@ Cvctrl vctrl 0 {0.3f*wire}
 Vhold hold 0 {vlevel}
 Rhold hold vctrl 10
 
-* A shunt of 1 Gohm on every node lets the models find an operating point at -40 C.
-* The shunts on vctrl, the hold node and the filter add 1 to 2.5 nA to leak_na.
-.options method=trap rshunt=1e9
-.tran 1p 28.5n
+* filter alone, driven by 1 A for its impedance
+xfilterz zfilter vdd_pump 0 filter
+Izfilter 0 zfilter DC 0 AC 1
+
+* A shunt of 1 Gohm on every node lets the models find an operating point at -40 C, where the inner
+* nodes of the pfd's stacks have no other path; 1e11 already fails there. The shunts on vctrl, the hold
+* node, the filter and the device nodes tied to vctrl add about 7 nA/V to leak_na.
+* Gear with steps up to 10 ps: trap at that step stops with a too-small step after the sampler edges
+* at fast, and the default chgtol is far above the charges measured here.
+.options method=gear rshunt=1e9 chgtol=1e-18
+.tran 10p 24.5n
 
 .control
+let fref = 250e6
+let zfilter_ohm = 0
+let kvco_ghz_v = 0
+let vhold_open = 0
+let vload = 0
+let filter_c = 0
+let filter_rzero = 0
+let filter_c2 = 0
+let filter_c1 = 0
+let filter_c1_pf = 0
+let hold_tau_ns = 0
+let hold_tau = 0
+let hold_ratio = 0
+let hold_ohm = 0
+let hold_settle_mv = 0
+let hold_source_settle_mv = 0
+let bias_hold_uw = 0
+
+* worst over the vctrl levels
 let worst_mismatch = 0
-let worst_leak = 0
 let worst_null = 0
+let worst_leak = 0
 let worst_spe = 0
+let worst_spur = -400
+let reset_max = 0
+let reset_min = 1e3
+let icp_max = 0
+let icp_min = 1e3
+let small_gain_min = 1e3
+let bias_max = 0
+let pump_max = 0
+let pfd_max = 0
 let levels_done = 0
 let lockwin_errors = 0
+
+* hold source with vhold_en high: open-circuit voltage, then its resistance under 20 mV of load
+alterparam holdon = 1
+alterparam vsel = 1
+reset
+alter rhold = 1e12
+op
+let vhold_open = v(vctrl)
+let hold_ratio = vhold_open / v(vdd_bias)
+let kvco_ghz_v = v(kvco_ghz)
+let bias_hold_uw = -1e6 * i(vbias) * v(vdd_bias)
+let vload = vhold_open - 0.02
+alter rhold = 10
+alter vhold dc = $&vload
+op
+let hold_ohm = 0.02 / i(vhold) - 10
+
+* filter from its impedance at 10 kHz (all capacitance) and at the reference (Rzero and C2)
+* C1 charges through Rzero as well as through the hold, so the hold's time constant is
+* (hold + Rzero) C1 + hold C2; hold_source_settle_mv leaves Rzero out to show the hold's own share.
+ac lin 1 10k 10k
+let filter_c = 1 / (2 * pi * 1e4 * mag(v(zfilter)))
+ac lin 1 250meg 250meg
+let zfilter_ohm = mag(v(zfilter))
+let filter_rzero = 1 / real(1 / v(zfilter))
+let filter_c2 = imag(1 / v(zfilter)) / (2 * pi * fref)
+let filter_c1 = filter_c - filter_c2
+let hold_tau = (hold_ohm + filter_rzero) * filter_c1 + hold_ohm * filter_c2
+let hold_settle_mv = 1e3 * vhold_open * exp(-256e-9 / hold_tau)
+let hold_tau_ns = 1e9 * hold_tau
+let hold_source_settle_mv = 1e3 * vhold_open * exp(-256e-9 / (hold_ohm * filter_c))
+let filter_c1_pf = 1e12 * filter_c1
+
+* three vctrl levels
+alterparam holdon = 0
 foreach sel 0 1 2
   if $sel = 0
     set tag = low
@@ -79,66 +161,100 @@ foreach sel 0 1 2
   end
   alterparam vsel = $sel
   reset
-  tran 1p 28.5n
+  tran 10p 24.5n
 
   * a run that stopped early leaves vctrl_end at zero and is not counted
   let vctrl_end = 0
-  meas tran vctrl_end find v(vctrl) at=28.4n
+  meas tran vctrl_end find v(vctrl) at=24.4n
   if vctrl_end > 0.1
     * leakage with en low, before the first edge
     meas tran leak_a find i(vhold) at=0.5n
     meas tran vctrl_v find v(vctrl) at=0.5n
-
-    * net charge into vctrl over one cycle of each phase
-    meas tran q_zero integ i(vhold) from=8n to=12n
-    meas tran q_lag integ i(vhold) from=16n to=20n
-    meas tran q_lead integ i(vhold) from=24n to=28n
-    let icp_up = (q_zero - q_lag) / 1e-9
-    let icp_dn = (q_lead - q_zero) / 1e-9
-    let icp_mean = (icp_up + icp_dn) / 2
-    let mismatch = 100 * (icp_up - icp_dn) / icp_mean
     let leak = 1e9 * leak_a
 
-    * reset pulse at zero phase error
+    * net charge into vctrl over one cycle of each phase error
+    meas tran q_zero integ i(vhold) from=4n to=8n
+    meas tran q_slag integ i(vhold) from=8n to=12n
+    meas tran q_lag integ i(vhold) from=12n to=16n
+    meas tran q_slead integ i(vhold) from=16n to=20n
+    meas tran q_lead integ i(vhold) from=20n to=24n
+
+    * phase error at the pfd pins in each cycle
     let vhalf = v(vdd_pfd)[0] / 2
-    meas tran up_width trig v(up) val=$&vhalf rise=3 targ v(up) val=$&vhalf fall=3
-    meas tran dn_width trig v(dn) val=$&vhalf rise=3 targ v(dn) val=$&vhalf fall=3
+    meas tran ref_zero when v(ref)=$&vhalf rise=2
+    meas tran div_zero when v(div)=$&vhalf rise=2
+    meas tran ref_slag when v(ref)=$&vhalf rise=3
+    meas tran div_slag when v(div)=$&vhalf rise=3
+    meas tran ref_lag when v(ref)=$&vhalf rise=4
+    meas tran div_lag when v(div)=$&vhalf rise=4
+    meas tran ref_slead when v(ref)=$&vhalf rise=5
+    meas tran div_slead when v(div)=$&vhalf rise=5
+    meas tran ref_lead when v(ref)=$&vhalf rise=6
+    meas tran div_lead when v(div)=$&vhalf rise=6
+    let t_zero = div_zero - ref_zero
+    let icp_up = (q_zero - q_lag) / (div_lag - ref_lag - t_zero)
+    let icp_dn = (q_zero - q_lead) / (div_lead - ref_lead - t_zero)
+    let icp_mean = (icp_up + icp_dn) / 2
+    let mismatch = 100 * (icp_up - icp_dn) / icp_mean
+
+    * gain at 20 ps against the gain at 1 ns; a dead zone would pull it down
+    let small_up = (q_zero - q_slag) / (div_slag - ref_slag - t_zero)
+    let small_dn = (q_zero - q_slead) / (div_slead - ref_slead - t_zero)
+    let small_gain = 100 * small_up / icp_up
+    if small_dn / icp_dn < small_up / icp_up
+      let small_gain = 100 * small_dn / icp_dn
+    end
+
+    * reset pulse at zero phase error
+    meas tran up_width trig v(up) val=$&vhalf rise=2 targ v(up) val=$&vhalf fall=2
+    meas tran dn_width trig v(dn) val=$&vhalf rise=2 targ v(dn) val=$&vhalf fall=2
     let reset = 1e12 * (up_width + dn_width) / 2
 
     * offset that nulls the charge, as div lag at the pfd pins
-    meas tran ref_edge when v(ref)=$&vhalf rise=3
-    meas tran div_edge when v(div)=$&vhalf rise=3
-    let null_offset = 1e12 * (div_edge - ref_edge + q_zero / icp_mean)
+    let null_offset = 1e12 * (t_zero + q_zero / icp_mean)
 
     * lockwin as the logic sees it on ref falling
-    meas tran lw_zero find v(lockwin) at=12n
-    meas tran lw_lag find v(lockwin) at=20n
-    meas tran lw_lead find v(lockwin) at=28n
-    let lockwin_zero = 0
-    let lockwin_lag = 0
-    let lockwin_lead = 0
+    meas tran lw_zero find v(lockwin) at=8n
+    meas tran lw_slag find v(lockwin) at=12n
+    meas tran lw_lag find v(lockwin) at=16n
+    meas tran lw_slead find v(lockwin) at=20n
+    meas tran lw_lead find v(lockwin) at=24n
+    let wrong = 0
     if lw_zero > vhalf
-      let lockwin_zero = 1
+      let wrong = wrong + 1
     end
-    if lw_lag > vhalf
-      let lockwin_lag = 1
+    if lw_slag > vhalf
+      let wrong = wrong + 1
     end
-    if lw_lead > vhalf
-      let lockwin_lead = 1
+    if lw_lag < vhalf
+      let wrong = wrong + 1
     end
-    let lockwin_errors = lockwin_errors + lockwin_zero + (1 - lockwin_lag) + (1 - lockwin_lead)
+    if lw_slead > vhalf
+      let wrong = wrong + 1
+    end
+    if lw_lead < vhalf
+      let wrong = wrong + 1
+    end
+    let lockwin_errors = lockwin_errors + wrong
 
-    * vhold tap and block power
-    meas tran tap_v find v(xbias.tap) at=0.5n
-    meas tran ibias avg i(vbias) from=8n to=12n
-    meas tran ipump avg i(vpump) from=8n to=12n
-    meas tran ipfd avg i(vpfd) from=8n to=12n
+    * block power over the cycle at zero phase error
+    meas tran ibias avg i(vbias) from=4n to=8n
+    meas tran ipump avg i(vpump) from=4n to=8n
+    meas tran ipfd avg i(vpfd) from=4n to=8n
     let pbias = -1e6 * ibias * v(vdd_bias)[0]
     let ppump = -1e6 * ipump * v(vdd_pump)[0]
     let ppfd = -1e6 * ipfd * v(vdd_pfd)[0]
 
-    let leak_phase = 1e12 * leak_a * 4e-9 / icp_mean
+    * static phase error from the null offset and from leakage over one cycle
+    let leak_phase = 1e12 * leak_a / (fref * icp_mean)
     let spe = abs(null_offset) + abs(leak_phase)
+
+    * reference spur, narrowband FM
+    * The mismatch charge of each reset pulse and the charge that replaces a cycle of leakage are taken
+    * as one pulse a cycle, whose first harmonic 2 q fref flows into the filter.
+    let q_ripple = abs(icp_up - icp_dn) * reset * 1e-12 + abs(leak_a) / fref
+    let ripple = 2 * q_ripple * fref * zfilter_ohm
+    let spur = 20 * log10(kvco_ghz_v * 1e9 * ripple / (2 * fref))
 
     let icp_up_ua = 1e6 * icp_up
     let icp_dn_ua = 1e6 * icp_dn
@@ -146,30 +262,67 @@ foreach sel 0 1 2
     echo icp_up_ua_$tag = $&icp_up_ua
     echo icp_dn_ua_$tag = $&icp_dn_ua
     echo mismatch_pct_$tag = $&mismatch
+    echo small_gain_pct_$tag = $&small_gain
     echo null_offset_ps_$tag = $&null_offset
     echo leak_na_$tag = $&leak
     echo reset_ps_$tag = $&reset
-    echo lockwin_zero_$tag = $&lockwin_zero
-    echo lockwin_lag_$tag = $&lockwin_lag
-    echo lockwin_lead_$tag = $&lockwin_lead
+    echo lockwin_wrong_$tag = $&wrong
+    echo bias_uw_$tag = $&pbias
+    echo pump_uw_$tag = $&ppump
+    echo pfd_uw_$tag = $&ppfd
+    echo spur_dbc_$tag = $&spur
+
     if abs(mismatch) > abs(worst_mismatch)
       let worst_mismatch = mismatch
-    end
-    if abs(leak) > abs(worst_leak)
-      let worst_leak = leak
     end
     if abs(null_offset) > abs(worst_null)
       let worst_null = null_offset
     end
+    if abs(leak) > abs(worst_leak)
+      let worst_leak = leak
+    end
     if spe > worst_spe
       let worst_spe = spe
+    end
+    if spur > worst_spur
+      let worst_spur = spur
+    end
+    if reset > reset_max
+      let reset_max = reset
+    end
+    if reset < reset_min
+      let reset_min = reset
+    end
+    if icp_up_ua > icp_max
+      let icp_max = icp_up_ua
+    end
+    if icp_dn_ua > icp_max
+      let icp_max = icp_dn_ua
+    end
+    if icp_up_ua < icp_min
+      let icp_min = icp_up_ua
+    end
+    if icp_dn_ua < icp_min
+      let icp_min = icp_dn_ua
+    end
+    if small_gain < small_gain_min
+      let small_gain_min = small_gain
+    end
+    if pbias > bias_max
+      let bias_max = pbias
+    end
+    if ppump > pump_max
+      let pump_max = ppump
+    end
+    if ppfd > pfd_max
+      let pfd_max = ppfd
     end
     let levels_done = levels_done + 1
   end
 end
 
-* no summary unless all three levels ran to the end
-if levels_done < 3
+* no summary unless all three levels ran to the end and the filter and hold were measured
+if levels_done < 3 or zfilter_ohm <= 0 or hold_ohm <= 0
   echo bench_failed = 1
   quit 1
 end
@@ -177,12 +330,26 @@ end
 echo mismatch_pct = $&worst_mismatch
 echo null_offset_ps = $&worst_null
 echo leak_na = $&worst_leak
-echo reset_ps = $&reset
+echo reset_max_ps = $&reset_max
+echo reset_min_ps = $&reset_min
+echo icp_max_ua = $&icp_max
+echo icp_min_ua = $&icp_min
+echo small_gain_pct = $&small_gain_min
 echo pump_phase_error_ps = $&worst_spe
-echo vhold_v = $&tap_v
-echo bias_uw = $&pbias
-echo pump_uw = $&ppump
-echo pfd_uw = $&ppfd
+echo vhold_v = $&vhold_open
+echo vhold_ratio = $&hold_ratio
+echo hold_ohm = $&hold_ohm
+echo hold_tau_ns = $&hold_tau_ns
+echo hold_settle_mv = $&hold_settle_mv
+echo hold_source_settle_mv = $&hold_source_settle_mv
+echo filter_c1_pf = $&filter_c1_pf
+echo bias_hold_uw = $&bias_hold_uw
+echo bias_uw = $&bias_max
+echo pump_uw = $&pump_max
+echo pfd_uw = $&pfd_max
+echo zfilter_ohm = $&zfilter_ohm
+echo kvco_ghz_v = $&kvco_ghz_v
+echo spur_dbc = $&worst_spur
 echo lockwin_errors = $&lockwin_errors
 .endc
 

@@ -1,5 +1,6 @@
 """Edge measurements on ngspice transient output (wrdata with wr_vecnames and wr_singlescale)."""
 
+import math
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +18,9 @@ def read_wrdata(path):
     names = lines[0].split() if lines else []
     if not names or names[0] != "time":
         raise MeasureError(f"{path}: first line must name the columns, starting with time")
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise MeasureError(f"{path}: column named more than once: {', '.join(repeated)}")
 
     rows = []
     for number, line in enumerate(lines[1:], start=2):
@@ -26,9 +30,12 @@ def read_wrdata(path):
         if len(fields) != len(names):
             raise MeasureError(f"{path}:{number}: {len(fields)} columns where the header names {len(names)}")
         try:
-            rows.append([float(field) for field in fields])
+            row = [float(field) for field in fields]
         except ValueError:
             raise MeasureError(f"{path}:{number}: not a number: {line.strip()[:60]}") from None
+        if not all(math.isfinite(value) for value in row):
+            raise MeasureError(f"{path}:{number}: value that is not finite: {line.strip()[:60]}")
+        rows.append(row)
     if len(rows) < 2:
         raise MeasureError(f"{path}: fewer than two time points")
 

@@ -9,12 +9,13 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import edges  # noqa: E402
+from measure import edges, lock  # noqa: E402
+
+VDD = 0.7
 
 
 def main():
@@ -26,16 +27,21 @@ def main():
     arguments = parser.parse_args()
 
     if arguments.settled:
-        wave = edges.read_wrdata(arguments.settled / "cycles.txt")
-        ref_name, title = "v(xk.ref)", "whole transistor deck at tt, from a 250 ps phase error"
+        source = arguments.settled / "cycles.txt"
+        ref_name, title = "v(xk.ref)", "whole transistor deck at tt (schematic), from a 250 ps phase error"
     else:
-        wave = edges.read_wrdata(arguments.run / "settle.txt")
-        ref_name, title = "v(ref)", "settling run at tt (transistor detector, pump and filter; fitted oscillator)"
-    vdd = 0.7
-    ref = edges.crossings(wave["time"], wave[ref_name], vdd / 2)
-    div = edges.crossings(wave["time"], wave["v(div)"], vdd / 2)
-    errors = edges.phase_errors(ref, div)
-    stamps = div[-len(errors):]
+        source = arguments.run / "settle.txt"
+        ref_name = "v(ref)"
+        title = ("settling run at tt: schematic detector, pump and filter around the fitted behavioural "
+                 "oscillator and divider")
+    try:
+        wave = edges.read_wrdata(source)
+        ref = edges.crossings(wave["time"], wave[ref_name], VDD / 2)
+        div = edges.crossings(wave["time"], wave["v(div)"], VDD / 2)
+        stamps, errors = lock.paired_errors(ref, div)
+    except (edges.MeasureError, KeyError) as error:
+        print(f"plot_lock: cannot draw from {source}: {error}", file=sys.stderr)
+        return 1
 
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(7, 5))
     upper.plot(wave["time"] * 1e9, wave["v(vctrl)"] * 1e3, linewidth=0.6)
@@ -43,13 +49,15 @@ def main():
     lower.plot(stamps * 1e9, errors * 1e12, ".-", markersize=2, linewidth=0.6)
     lower.set_ylabel("phase error at PFD (ps)")
     lower.set_xlabel("time (ns)")
-    upper.set_title(title, fontsize=9)
+    upper.set_title(title, fontsize=8)
     for axes in (upper, lower):
         axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     arguments.output.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(arguments.output, dpi=110)
+    print(f"wrote {arguments.output} from {source}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

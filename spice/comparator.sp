@@ -1,37 +1,34 @@
 .subckt comparator vp vn clk chop q vdd vss
 
 * clock and chop
-Npclk clkb clk vdd vdd pmos_lvt l=20n nfin=4 $ drives the tail and four reset devices
-Nnclk clkb clk vss vss nmos_lvt l=20n nfin=4 $ matched to the p side
+Npclk clkb clk vdd vdd pmos_lvt l=20n nfin=8 $ drives the tail and four reset devices
+Nnclk clkb clk vss vss nmos_lvt l=20n nfin=8 $ matched to the p side
 Npchop chopb chop vdd vdd pmos_lvt l=20n nfin=1 $ static during a decision
 Nnchop chopb chop vss vss nmos_lvt l=20n nfin=1 $ static during a decision
 Cclkb clkb vss {0.3f*wire}
 Cchopb chopb vss {0.3f*wire}
 
 * input swap
-Nnin_pl gate_left chopb vp vss nmos_lvt l=20n nfin=1 $ passes a static level, only the pair gate to charge
-Npin_pl gate_left chop vp vdd pmos_lvt l=20n nfin=1 $ carries the low common mode of the detector
-Nnin_nl gate_left chop vn vss nmos_lvt l=20n nfin=1 $ equal to the straight switch
-Npin_nl gate_left chopb vn vdd pmos_lvt l=20n nfin=1 $ equal to the straight switch
-Nnin_nr gate_right chopb vn vss nmos_lvt l=20n nfin=1 $ equal to the straight switch
-Npin_nr gate_right chop vn vdd pmos_lvt l=20n nfin=1 $ equal to the straight switch
-Nnin_pr gate_right chop vp vss nmos_lvt l=20n nfin=1 $ equal to the straight switch
-Npin_pr gate_right chopb vp vdd pmos_lvt l=20n nfin=1 $ equal to the straight switch
+* The detector's common mode is near 0.2 V, so nmos switches alone pass it.
+Nnin_pl gate_left chopb vp vss nmos_lvt l=20n nfin=8 $ eight fins, so the kickback settles through either path alike and chopping cancels it
+Nnin_nl gate_left chop vn vss nmos_lvt l=20n nfin=8 $ equal to the straight switch
+Nnin_nr gate_right chopb vn vss nmos_lvt l=20n nfin=8 $ equal to the straight switch
+Nnin_pr gate_right chop vp vss nmos_lvt l=20n nfin=8 $ equal to the straight switch
 Cgate_left gate_left vss {0.15f*wire}
 Cgate_right gate_right vss {0.15f*wire}
 
 * strongarm latch
-Nptail tail clkb vdd vdd pmos_lvt l=20n nfin=8 $ as wide as one input device
-Npin_left drain_left gate_left tail vdd pmos_lvt l=20n nfin=8 $ eight fins, 7.5 mV sigma for the pair
-Npin_right drain_right gate_right tail vdd pmos_lvt l=20n nfin=8 $ matched to the left input
-Nplatch_left out_left out_right drain_left vdd pmos_lvt l=20n nfin=4 $ half the input, so the pair sets most of the offset
-Nplatch_right out_right out_left drain_right vdd pmos_lvt l=20n nfin=4 $ matched to the left
-Nnlatch_left out_left out_right vss vss nmos_lvt l=20n nfin=4 $ regenerates against the p latch
-Nnlatch_right out_right out_left vss vss nmos_lvt l=20n nfin=4 $ matched to the left
-Nnreset_out_left out_left clkb vss vss nmos_lvt l=20n nfin=2 $ clears the output within the low half of clk
-Nnreset_out_right out_right clkb vss vss nmos_lvt l=20n nfin=2 $ matched to the left
-Nnreset_drain_left drain_left clkb vss vss nmos_lvt l=20n nfin=2 $ clears the input drain, so no memory of the last decision
-Nnreset_drain_right drain_right clkb vss vss nmos_lvt l=20n nfin=2 $ matched to the left
+Nptail tail clkb vdd vdd pmos_lvt l=20n nfin=24 $ as wide as one input device
+Npin_left drain_left gate_left tail vdd pmos_lvt l=20n nfin=24 $ 4.3 mV sigma for the pair, so the chopped searches stay well inside the trim
+Npin_right drain_right gate_right tail vdd pmos_lvt l=20n nfin=24 $ matched to the left input
+Nplatch_left out_left out_right drain_left vdd pmos_lvt l=20n nfin=8 $ a third of the input, so the pair sets most of the offset
+Nplatch_right out_right out_left drain_right vdd pmos_lvt l=20n nfin=8 $ matched to the left
+Nnlatch_left out_left out_right vss vss nmos_lvt l=20n nfin=8 $ regenerates against the p latch
+Nnlatch_right out_right out_left vss vss nmos_lvt l=20n nfin=8 $ matched to the left
+Nnreset_out_left out_left clkb vss vss nmos_lvt l=20n nfin=4 $ clears the output within the low half of clk
+Nnreset_out_right out_right clkb vss vss nmos_lvt l=20n nfin=4 $ matched to the left
+Nnreset_drain_left drain_left clkb vss vss nmos_lvt l=20n nfin=4 $ clears the input drain, so no memory of the last decision
+Nnreset_drain_right drain_right clkb vss vss nmos_lvt l=20n nfin=4 $ matched to the left
 Ctail tail vss {0.15f*wire}
 Cdrain_left drain_left vss {0.15f*wire}
 Cdrain_right drain_right vss {0.15f*wire}
@@ -40,14 +37,14 @@ Cout_right out_right vss {0.15f*wire}
 
 * output swap
 * Both latch outputs are low while clk is low, so set and reset may be swapped there without a glitch.
-Nnset_r set chopb out_right vss nmos_lvt l=20n nfin=1 $ minimum, loads both outputs alike
-Npset_r set chop out_right vdd pmos_lvt l=20n nfin=1 $ minimum
-Nnset_l set chop out_left vss nmos_lvt l=20n nfin=1 $ equal to the straight switch
-Npset_l set chopb out_left vdd pmos_lvt l=20n nfin=1 $ equal to the straight switch
-Nnreset_l reset chopb out_left vss nmos_lvt l=20n nfin=1 $ equal to the straight switch
-Npreset_l reset chop out_left vdd pmos_lvt l=20n nfin=1 $ equal to the straight switch
-Nnreset_r reset chop out_right vss nmos_lvt l=20n nfin=1 $ equal to the straight switch
-Npreset_r reset chopb out_right vdd pmos_lvt l=20n nfin=1 $ equal to the straight switch
+Nnset_r set chopb out_right vss nmos_lvt l=20n nfin=4 $ four fins, so the swap loads both outputs alike within the mismatch
+Npset_r set chop out_right vdd pmos_lvt l=20n nfin=4 $ as the nmos
+Nnset_l set chop out_left vss nmos_lvt l=20n nfin=4 $ equal to the straight switch
+Npset_l set chopb out_left vdd pmos_lvt l=20n nfin=4 $ equal to the straight switch
+Nnreset_l reset chopb out_left vss nmos_lvt l=20n nfin=4 $ equal to the straight switch
+Npreset_l reset chop out_left vdd pmos_lvt l=20n nfin=4 $ equal to the straight switch
+Nnreset_r reset chop out_right vss nmos_lvt l=20n nfin=4 $ equal to the straight switch
+Npreset_r reset chopb out_right vdd pmos_lvt l=20n nfin=4 $ equal to the straight switch
 Cset set vss {0.15f*wire}
 Creset reset vss {0.15f*wire}
 

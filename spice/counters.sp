@@ -5,8 +5,8 @@
 Xdff0 d0 clk q0 qb0 vdd vss tspc_dff
 Xdff1 d1 clk q1 qb1 vdd vss tspc_dff
 
-* in the reset state only d0 sees rst, so a release close to a clk edge delays the count
-* by one out cycle at most and cannot reach an unused state.
+* rst holds d0 and d1 low. In state 00 qb0 also holds d1 low, so a release close to a clk
+* edge can only delay d0, which costs one out cycle at most and cannot reach an unused state.
 * d0 = nor(q1, rst)
 Nmp1 e0 rst vdd vdd pmos_rvt l=20n nfin=2 $ two in series, static input outside
 Nmp2 d0 q1 e0 vdd pmos_rvt l=20n nfin=2 $ two in series

@@ -3,23 +3,23 @@
 * up flip-flop, set by ref
 Nuparm1 uparm_mid rst vdd vdd pmos_lvt l=20n nfin=2 $ rearm blocked while reset is high
 Nuparm2 uparm ref uparm_mid vdd pmos_lvt l=20n nfin=2 $ rearms only while ref is low, so a held ref gives no second pulse
-Nupclr uparm rst vss vss nmos_lvt l=20n nfin=1 $ reset pulls the armed node low
-Nupres upset uparm vdd vdd pmos_lvt l=20n nfin=2 $ restores upset while disarmed
+Nupclr uparm rst vss vss nmos_lvt l=20n nfin=2 $ reset pulls the armed node low
+Nupres upset uparm vdd vdd pmos_lvt l=20n nfin=4 $ restores upset while disarmed
 Nupfire1 upset uparm upfire vss nmos_lvt l=20n nfin=2 $ fires on the ref edge when armed
 Nupfire2 upfire ref vss vss nmos_lvt l=20n nfin=2 $ clocked foot
 
 * dn flip-flop, set by div
 Ndnarm1 dnarm_mid rst vdd vdd pmos_lvt l=20n nfin=2 $ as the up flip-flop
 Ndnarm2 dnarm div dnarm_mid vdd pmos_lvt l=20n nfin=2 $ as the up flip-flop
-Ndnclr dnarm rst vss vss nmos_lvt l=20n nfin=1 $ as the up flip-flop
-Ndnres dnset dnarm vdd vdd pmos_lvt l=20n nfin=2 $ as the up flip-flop
+Ndnclr dnarm rst vss vss nmos_lvt l=20n nfin=2 $ as the up flip-flop
+Ndnres dnset dnarm vdd vdd pmos_lvt l=20n nfin=4 $ as the up flip-flop
 Ndnfire1 dnset dnarm dnfire vss nmos_lvt l=20n nfin=2 $ as the up flip-flop
 Ndnfire2 dnfire div vss vss nmos_lvt l=20n nfin=2 $ as the up flip-flop
 
 * up outputs
 * upset is active low, so up goes through a pass gate and one inverter to match the two inverters of upb.
-Nuppassn uppass vdd upset vss nmos_lvt l=20n nfin=1 $ always on, stands in for one inverter delay
-Nuppassp uppass vss upset vdd pmos_lvt l=20n nfin=1 $ always on, stands in for one inverter delay
+Nuppassn uppass vdd upset vss nmos_lvt l=20n nfin=2 $ always on, stands in for one inverter delay
+Nuppassp uppass vss upset vdd pmos_lvt l=20n nfin=2 $ always on, stands in for one inverter delay
 Nupdrvn up uppass vss vss nmos_lvt l=20n nfin=2 $ drives one pump switch
 Nupdrvp up uppass vdd vdd pmos_lvt l=20n nfin=2 $ drives one pump switch
 Nupinvn upinv upset vss vss nmos_lvt l=20n nfin=1 $ first of two
@@ -28,8 +28,8 @@ Nupbdrvn upb upinv vss vss nmos_lvt l=20n nfin=2 $ same as the up driver
 Nupbdrvp upb upinv vdd vdd pmos_lvt l=20n nfin=2 $ same as the up driver
 
 * dn outputs
-Ndnpassn dnpass vdd dnset vss nmos_lvt l=20n nfin=1 $ as the up side
-Ndnpassp dnpass vss dnset vdd pmos_lvt l=20n nfin=1 $ as the up side
+Ndnpassn dnpass vdd dnset vss nmos_lvt l=20n nfin=2 $ as the up side
+Ndnpassp dnpass vss dnset vdd pmos_lvt l=20n nfin=2 $ as the up side
 Ndndrvn dn dnpass vss vss nmos_lvt l=20n nfin=2 $ as the up side
 Ndndrvp dn dnpass vdd vdd pmos_lvt l=20n nfin=2 $ as the up side
 Ndninvn dninv dnset vss vss nmos_lvt l=20n nfin=1 $ as the up side
@@ -38,26 +38,26 @@ Ndnbdrvn dnb dninv vss vss nmos_lvt l=20n nfin=2 $ as the up side
 Ndnbdrvp dnb dninv vdd vdd pmos_lvt l=20n nfin=2 $ as the up side
 
 * reset and
-Nboth1n both upset vss vss nmos_lvt l=20n nfin=1 $ nor of the active-low set nodes
-Nboth2n both dnset vss vss nmos_lvt l=20n nfin=1 $ nor of the active-low set nodes
-Nboth1p both_mid upset vdd vdd pmos_lvt l=20n nfin=2 $ stacked pull-up, twice the nmos
-Nboth2p both dnset both_mid vdd pmos_lvt l=20n nfin=2 $ stacked pull-up, twice the nmos
+Nboth1n both upset vss vss nmos_lvt l=20n nfin=2 $ nor of the active-low set nodes
+Nboth2n both dnset vss vss nmos_lvt l=20n nfin=2 $ nor of the active-low set nodes
+Nboth1p both_mid upset vdd vdd pmos_lvt l=20n nfin=4 $ stacked pull-up, twice the nmos
+Nboth2p both dnset both_mid vdd pmos_lvt l=20n nfin=4 $ stacked pull-up, twice the nmos
 
 * reset delay
-Ndelay1n delay1 both vss vss nmos_rvt l=20n nfin=1 $ rvt and a load cap set the dead-zone delay
-Ndelay1p delay1 both vdd vdd pmos_rvt l=20n nfin=1 $ rvt and a load cap set the dead-zone delay
-Ndelay2n delay2 delay1 vss vss nmos_rvt l=20n nfin=1 $ as the first stage
-Ndelay2p delay2 delay1 vdd vdd pmos_rvt l=20n nfin=1 $ as the first stage
-Ndelay3n delay3 delay2 vss vss nmos_lvt l=20n nfin=1 $ restores the edge
-Ndelay3p delay3 delay2 vdd vdd pmos_lvt l=20n nfin=1 $ restores the edge
-Cdelay1 delay1 vss {0.3f*cscale}
-Cdelay2 delay2 vss {0.3f*cscale}
+* Most of the delay is Rdelay into a gate capacitance, which spreads with rscale alone; gate delays
+* spread over twice as much from fast to slow and would push the pulse out of 40 to 80 ps.
+* The devices of the reset loop have two to four fins so that doubled wire loads (wire = 2) keep the
+* pulse inside that window too.
+Ndelayn delay both vss vss nmos_lvt l=20n nfin=2 $ two fins keep the wire on delay a small share
+Ndelayp delay both vdd vdd pmos_lvt l=20n nfin=2 $ two fins keep the wire on delay a small share
+Rdelay delay delayrc {22k*rscale} $ with Ndelaycap, a reset pulse of about 50 ps at tt
+Ndelaycap vss delayrc vss vss nmos_lvt l=20n nfin=8 $ gate capacitance, inverted while delayrc falls from vdd; eight fins keep the wire a small share
 
 * reset, also held while en is low
-Nrst1n rst_mid delay3 vss vss nmos_lvt l=20n nfin=2 $ stacked nand, drives four gates
-Nrst2n rst en rst_mid vss nmos_lvt l=20n nfin=2 $ stacked nand, drives four gates
-Nrst1p rst delay3 vdd vdd pmos_lvt l=20n nfin=2 $ drives four gates
-Nrst2p rst en vdd vdd pmos_lvt l=20n nfin=2 $ drives four gates
+Nrst1n rst_mid delayrc vss vss nmos_lvt l=20n nfin=4 $ stacked nand, drives four gates
+Nrst2n rst en rst_mid vss nmos_lvt l=20n nfin=4 $ stacked nand, drives four gates
+Nrst1p rst delayrc vdd vdd pmos_lvt l=20n nfin=4 $ drives four gates
+Nrst2p rst en vdd vdd pmos_lvt l=20n nfin=4 $ drives four gates
 
 * lock window sample clocks
 Nrefd1n refd1 ref vss vss nmos_rvt l=20n nfin=1 $ slow stages to reach about 250 ps in four
@@ -68,9 +68,9 @@ Nrefd3n refd3 refd2 vss vss nmos_rvt l=20n nfin=1 $ as the first stage
 Nrefd3p refd3 refd2 vdd vdd pmos_rvt l=20n nfin=1 $ as the first stage
 Nrefd4n refsample refd3 vss vss nmos_lvt l=20n nfin=1 $ restores the edge
 Nrefd4p refsample refd3 vdd vdd pmos_lvt l=20n nfin=1 $ restores the edge
-Crefd1 refd1 vss {3.5f*cscale}
-Crefd2 refd2 vss {3.5f*cscale}
-Crefd3 refd3 vss {3.5f*cscale}
+Crefd1 refd1 vss {3.5f*cscale} $ with the rvt stages, about 250 ps from ref to the sample
+Crefd2 refd2 vss {3.5f*cscale} $ as Crefd1
+Crefd3 refd3 vss {3.5f*cscale} $ as Crefd1
 Ndivd1n divd1 div vss vss nmos_rvt l=20n nfin=1 $ as the ref chain
 Ndivd1p divd1 div vdd vdd pmos_rvt l=20n nfin=1 $ as the ref chain
 Ndivd2n divd2 divd1 vss vss nmos_rvt l=20n nfin=1 $ as the ref chain
@@ -79,9 +79,9 @@ Ndivd3n divd3 divd2 vss vss nmos_rvt l=20n nfin=1 $ as the ref chain
 Ndivd3p divd3 divd2 vdd vdd pmos_rvt l=20n nfin=1 $ as the ref chain
 Ndivd4n divsample divd3 vss vss nmos_lvt l=20n nfin=1 $ as the ref chain
 Ndivd4p divsample divd3 vdd vdd pmos_lvt l=20n nfin=1 $ as the ref chain
-Cdivd1 divd1 vss {3.5f*cscale}
-Cdivd2 divd2 vss {3.5f*cscale}
-Cdivd3 divd3 vss {3.5f*cscale}
+Cdivd1 divd1 vss {3.5f*cscale} $ as the ref chain
+Cdivd2 divd2 vss {3.5f*cscale} $ as the ref chain
+Cdivd3 divd3 vss {3.5f*cscale} $ as the ref chain
 
 * up sampler, tspc
 * Sampling the active-low upset gives the true level of up at the last stage.
@@ -114,6 +114,7 @@ Nlw2p lockwinb dnheld lw_mid vdd pmos_lvt l=20n nfin=2 $ stacked pull-up, twice 
 Nlwoutn lockwin lockwinb vss vss nmos_lvt l=20n nfin=1 $ drives one logic input
 Nlwoutp lockwin lockwinb vdd vdd pmos_lvt l=20n nfin=1 $ drives one logic input
 
+* wire loads
 Cuparm_mid uparm_mid vss {0.15f*wire}
 Cuparm uparm vss {0.15f*wire}
 Cupset upset vss {0.3f*wire}
@@ -128,9 +129,8 @@ Cdnpass dnpass vss {0.15f*wire}
 Cdninv dninv vss {0.15f*wire}
 Cboth both vss {0.15f*wire}
 Cboth_mid both_mid vss {0.15f*wire}
-Cdelay1w delay1 vss {0.15f*wire}
-Cdelay2w delay2 vss {0.15f*wire}
-Cdelay3 delay3 vss {0.15f*wire}
+Cdelay delay vss {0.15f*wire}
+Cdelayrc delayrc vss {0.15f*wire}
 Crst_mid rst_mid vss {0.15f*wire}
 Crst rst vss {0.3f*wire}
 Crefd1w refd1 vss {0.15f*wire}

@@ -10,7 +10,7 @@ Nupoff dump upb sink_top vss nmos_slvt l=20n nfin=5 $ same as the on switch
 * source, dn pushes vctrl up
 Nsourcea source_mid pbias vdd vdd pmos_lvt l=20n nfin=10 $ five bias units for 25 uA
 Nsourceb source_top pbias source_mid vdd pmos_lvt l=20n nfin=10 $ stacked like the bias unit
-Ndnon vctrl dnb source_top vdd pmos_slvt l=20n nfin=5 $ five replica switches, slvt because the gate drive is only vctrl at the bottom of the window
+Ndnon vctrl dnb source_top vdd pmos_slvt l=20n nfin=5 $ five replica switches, slvt for drain headroom to source_top at the top of the window
 Ndnoff dump dn source_top vdd pmos_slvt l=20n nfin=5 $ same as the on switch
 
 * replica at vctrl, one fifth of the pump
@@ -30,7 +30,7 @@ Nbina bmirror replica btail vdd pmos_slvt l=20n nfin=4 $ slvt keeps the tail in 
 Nbinb ngate vctrl btail vdd pmos_slvt l=20n nfin=4 $ matches the other input
 Nbmira bmirror bmirror vss vss nmos_slvt l=20n nfin=4 $ slvt leaves the inputs headroom at the bottom of the window
 Nbmirb ngate bmirror vss vss nmos_slvt l=20n nfin=4 $ matches the diode
-Cmiller ngate replica {50f*cscale}
+Cmiller ngate replica {50f*cscale} $ dominant pole of the balance loop, well below the replica node's
 
 * dump follower
 Nftaila ftail_mid pbias vdd vdd pmos_lvt l=20n nfin=2 $ one bias unit, about 5 uA
@@ -39,8 +39,9 @@ Nfina fmirror vctrl ftail vdd pmos_slvt l=20n nfin=4 $ slvt keeps the tail in sa
 Nfinb dump dump ftail vdd pmos_slvt l=20n nfin=4 $ matches the other input
 Nfmira fmirror fmirror vss vss nmos_slvt l=20n nfin=4 $ slvt leaves the inputs headroom at the bottom of the window
 Nfmirb dump fmirror vss vss nmos_slvt l=20n nfin=4 $ matches the diode
-Cdump dump vss {200f*cscale}
+Cdump dump vss {200f*cscale} $ holds dump while the off branch switches, faster than the follower
 
+* wire loads
 Csink_mid sink_mid vss {0.15f*wire}
 Csink_top sink_top vss {0.15f*wire}
 Csource_mid source_mid vss {0.15f*wire}

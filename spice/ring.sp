@@ -1,51 +1,53 @@
 .subckt ring vctrl en band0 band1 band2 band3 p0 p1 p2 p3 p4 p5 p6 p7 vdd vss
 
 * header
-Nhfix vring vss vdd vdd pmos_lvt l=20n nfin=3 $ always on, so the gain varies less than 2 times over the window
-Nhtop hstack vctrl vdd vdd pmos_lvt l=20n nfin=16 $ stacked against flicker, lvt keeps it on at the top of the window
-Nhbot vring vctrl hstack vdd pmos_lvt l=20n nfin=16 $ lower half of the control stack
+* vctrl starves the ring through the stack, so Kvco is negative.
+Nhfix vring vss vdd vdd pmos_slvt l=20n nfin=2 $ small floor current, sets the slow end of each band and keeps the ring running there
+Nhtop hstack vctrl vdd vdd pmos_slvt l=20n nfin=32 $ most of the ring current, so each band spans 40 to 90 %; slvt stays above threshold at the slow end of the window
+Nhbot vring vctrl hstack vdd pmos_slvt l=20n nfin=32 $ stacked for 40 nm against flicker
 
 * main inverters
-Nmp0 p5 p0 vring vdd pmos_lvt l=20n nfin=3 $ sets the top band with the bank off
-Nmn0 p5 p0 vss vss nmos_lvt l=20n nfin=3 $ same fins as the pmos
-Nmp1 p6 p1 vring vdd pmos_lvt l=20n nfin=3 $ sets the top band with the bank off
-Nmn1 p6 p1 vss vss nmos_lvt l=20n nfin=3 $ same fins as the pmos
-Nmp2 p7 p2 vring vdd pmos_lvt l=20n nfin=3 $ sets the top band with the bank off
-Nmn2 p7 p2 vss vss nmos_lvt l=20n nfin=3 $ same fins as the pmos
-Nmp3 p0 p3 vring vdd pmos_lvt l=20n nfin=3 $ sets the top band with the bank off
-Nmn3 p0 p3 vss vss nmos_lvt l=20n nfin=3 $ same fins as the pmos
-Nmp4 p1 p4 vring vdd pmos_lvt l=20n nfin=3 $ sets the top band with the bank off
-Nmn4 p1 p4 vss vss nmos_lvt l=20n nfin=3 $ same fins as the pmos
-Nmp5 p2 p5 vring vdd pmos_lvt l=20n nfin=3 $ sets the top band with the bank off
-Nmn5 p2 p5 vss vss nmos_lvt l=20n nfin=3 $ same fins as the pmos
-Nmp6 p3 p6 vring vdd pmos_lvt l=20n nfin=3 $ sets the top band with the bank off
-Nmn6 p3 p6 vss vss nmos_lvt l=20n nfin=3 $ same fins as the pmos
-Nmp7 p4 p7 vring vdd pmos_lvt l=20n nfin=3 $ sets the top band with the bank off
-Nmn7 p4 p7 vss vss nmos_lvt l=20n nfin=3 $ same fins as the pmos
+* slvt throughout, so that the starved ring keeps its gain near the slow end of the window
+Nmp0 p5 p0 vring vdd pmos_slvt l=20n nfin=24 $ eight times the 3-fin first cut, for I-pair to Q-pair matching
+Nmn0 p5 p0 vss vss nmos_slvt l=20n nfin=24 $ same fins as the pmos
+Nmp1 p6 p1 vring vdd pmos_slvt l=20n nfin=24 $ as Nmp0
+Nmn1 p6 p1 vss vss nmos_slvt l=20n nfin=24 $ same fins as the pmos
+Nmp2 p7 p2 vring vdd pmos_slvt l=20n nfin=24 $ as Nmp0
+Nmn2 p7 p2 vss vss nmos_slvt l=20n nfin=24 $ same fins as the pmos
+Nmp3 p0 p3 vring vdd pmos_slvt l=20n nfin=24 $ as Nmp0
+Nmn3 p0 p3 vss vss nmos_slvt l=20n nfin=24 $ same fins as the pmos
+Nmp4 p1 p4 vring vdd pmos_slvt l=20n nfin=24 $ as Nmp0
+Nmn4 p1 p4 vss vss nmos_slvt l=20n nfin=24 $ same fins as the pmos
+Nmp5 p2 p5 vring vdd pmos_slvt l=20n nfin=24 $ as Nmp0
+Nmn5 p2 p5 vss vss nmos_slvt l=20n nfin=24 $ same fins as the pmos
+Nmp6 p3 p6 vring vdd pmos_slvt l=20n nfin=24 $ as Nmp0
+Nmn6 p3 p6 vss vss nmos_slvt l=20n nfin=24 $ same fins as the pmos
+Nmp7 p4 p7 vring vdd pmos_slvt l=20n nfin=24 $ as Nmp0
+Nmn7 p4 p7 vss vss nmos_slvt l=20n nfin=24 $ same fins as the pmos
 
 * latches
-Nlp0 p4 p0 vring vdd pmos_lvt l=20n nfin=2 $ main to latch 1.5:1, so the common mode cannot latch
-Nln0 p4 p0 vss vss nmos_lvt l=20n nfin=2 $ main to latch 1.5:1
-Nlp1 p5 p1 vring vdd pmos_lvt l=20n nfin=2 $ main to latch 1.5:1, so the common mode cannot latch
-Nln1 p5 p1 vss vss nmos_lvt l=20n nfin=2 $ main to latch 1.5:1
-Nlp2 p6 p2 vring vdd pmos_lvt l=20n nfin=2 $ main to latch 1.5:1, so the common mode cannot latch
-Nln2 p6 p2 vss vss nmos_lvt l=20n nfin=2 $ main to latch 1.5:1
-Nlp3 p7 p3 vring vdd pmos_lvt l=20n nfin=2 $ main to latch 1.5:1, so the common mode cannot latch
-Nln3 p7 p3 vss vss nmos_lvt l=20n nfin=2 $ main to latch 1.5:1
-Nlp4 p0 p4 vring vdd pmos_lvt l=20n nfin=2 $ main to latch 1.5:1, so the common mode cannot latch
-Nln4 p0 p4 vss vss nmos_lvt l=20n nfin=2 $ main to latch 1.5:1
-Nlp5 p1 p5 vring vdd pmos_lvt l=20n nfin=2 $ main to latch 1.5:1, so the common mode cannot latch
-Nln5 p1 p5 vss vss nmos_lvt l=20n nfin=2 $ main to latch 1.5:1
-Nlp6 p2 p6 vring vdd pmos_lvt l=20n nfin=2 $ main to latch 1.5:1, so the common mode cannot latch
-Nln6 p2 p6 vss vss nmos_lvt l=20n nfin=2 $ main to latch 1.5:1
-Nlp7 p3 p7 vring vdd pmos_lvt l=20n nfin=2 $ main to latch 1.5:1, so the common mode cannot latch
-Nln7 p3 p7 vss vss nmos_lvt l=20n nfin=2 $ main to latch 1.5:1
+Nlp0 p4 p0 vring vdd pmos_slvt l=20n nfin=16 $ main to latch 1.5:1, so the common mode cannot latch
+Nln0 p4 p0 vss vss nmos_slvt l=20n nfin=16 $ main to latch 1.5:1
+Nlp1 p5 p1 vring vdd pmos_slvt l=20n nfin=16 $ main to latch 1.5:1, so the common mode cannot latch
+Nln1 p5 p1 vss vss nmos_slvt l=20n nfin=16 $ main to latch 1.5:1
+Nlp2 p6 p2 vring vdd pmos_slvt l=20n nfin=16 $ main to latch 1.5:1, so the common mode cannot latch
+Nln2 p6 p2 vss vss nmos_slvt l=20n nfin=16 $ main to latch 1.5:1
+Nlp3 p7 p3 vring vdd pmos_slvt l=20n nfin=16 $ main to latch 1.5:1, so the common mode cannot latch
+Nln3 p7 p3 vss vss nmos_slvt l=20n nfin=16 $ main to latch 1.5:1
+Nlp4 p0 p4 vring vdd pmos_slvt l=20n nfin=16 $ main to latch 1.5:1, so the common mode cannot latch
+Nln4 p0 p4 vss vss nmos_slvt l=20n nfin=16 $ main to latch 1.5:1
+Nlp5 p1 p5 vring vdd pmos_slvt l=20n nfin=16 $ main to latch 1.5:1, so the common mode cannot latch
+Nln5 p1 p5 vss vss nmos_slvt l=20n nfin=16 $ main to latch 1.5:1
+Nlp6 p2 p6 vring vdd pmos_slvt l=20n nfin=16 $ main to latch 1.5:1, so the common mode cannot latch
+Nln6 p2 p6 vss vss nmos_slvt l=20n nfin=16 $ main to latch 1.5:1
+Nlp7 p3 p7 vring vdd pmos_slvt l=20n nfin=16 $ main to latch 1.5:1, so the common mode cannot latch
+Nln7 p3 p7 vss vss nmos_slvt l=20n nfin=16 $ main to latch 1.5:1
 
 * start control
-Nenp enb en vdd vdd pmos_lvt l=20n nfin=1 $ drives one small gate
-Nenn enb en vss vss nmos_lvt l=20n nfin=1 $ drives one small gate
-Nhold0 p0 enb vss vss nmos_lvt l=20n nfin=1 $ stops the ring with p0 low against the main pmos
-Nhold4 p4 en vdd vdd pmos_lvt l=20n nfin=1 $ stops the ring with p4 high against the main nmos
+Nenp enb en vdd vdd pmos_lvt l=20n nfin=1 $ drives one gate
+Nenn enb en vss vss nmos_lvt l=20n nfin=1 $ drives one gate
+Nhold0 p0 enb vss vss nmos_lvt l=20n nfin=8 $ holds p0 low against the starved main pmos
+Nhold4 p4 en vdd vdd pmos_lvt l=20n nfin=8 $ holds p4 high against the main nmos
 
 * band decoder
 * line k connects its capacitors while the band code is below k.
@@ -149,140 +151,143 @@ Npline15_3 line15 band1 vdd vdd pmos_lvt l=20n nfin=1 $ static decode, minimum s
 Npline15_4 line15 band0 vdd vdd pmos_lvt l=20n nfin=1 $ static decode, minimum size
 
 * band bank
-Xcap1_0 p0 line1 vdd vss bandcap c=0.237f
-Xcap1_1 p1 line1 vdd vss bandcap c=0.237f
-Xcap1_2 p2 line1 vdd vss bandcap c=0.237f
-Xcap1_3 p3 line1 vdd vss bandcap c=0.237f
-Xcap1_4 p4 line1 vdd vss bandcap c=0.237f
-Xcap1_5 p5 line1 vdd vss bandcap c=0.237f
-Xcap1_6 p6 line1 vdd vss bandcap c=0.237f
-Xcap1_7 p7 line1 vdd vss bandcap c=0.237f
-Xcap2_0 p0 line2 vdd vss bandcap c=0.238f
-Xcap2_1 p1 line2 vdd vss bandcap c=0.238f
-Xcap2_2 p2 line2 vdd vss bandcap c=0.238f
-Xcap2_3 p3 line2 vdd vss bandcap c=0.238f
-Xcap2_4 p4 line2 vdd vss bandcap c=0.238f
-Xcap2_5 p5 line2 vdd vss bandcap c=0.238f
-Xcap2_6 p6 line2 vdd vss bandcap c=0.238f
-Xcap2_7 p7 line2 vdd vss bandcap c=0.238f
-Xcap3_0 p0 line3 vdd vss bandcap c=0.235f
-Xcap3_1 p1 line3 vdd vss bandcap c=0.235f
-Xcap3_2 p2 line3 vdd vss bandcap c=0.235f
-Xcap3_3 p3 line3 vdd vss bandcap c=0.235f
-Xcap3_4 p4 line3 vdd vss bandcap c=0.235f
-Xcap3_5 p5 line3 vdd vss bandcap c=0.235f
-Xcap3_6 p6 line3 vdd vss bandcap c=0.235f
-Xcap3_7 p7 line3 vdd vss bandcap c=0.235f
-Xcap4_0 p0 line4 vdd vss bandcap c=0.233f
-Xcap4_1 p1 line4 vdd vss bandcap c=0.233f
-Xcap4_2 p2 line4 vdd vss bandcap c=0.233f
-Xcap4_3 p3 line4 vdd vss bandcap c=0.233f
-Xcap4_4 p4 line4 vdd vss bandcap c=0.233f
-Xcap4_5 p5 line4 vdd vss bandcap c=0.233f
-Xcap4_6 p6 line4 vdd vss bandcap c=0.233f
-Xcap4_7 p7 line4 vdd vss bandcap c=0.233f
-Xcap5_0 p0 line5 vdd vss bandcap c=0.228f
-Xcap5_1 p1 line5 vdd vss bandcap c=0.228f
-Xcap5_2 p2 line5 vdd vss bandcap c=0.228f
-Xcap5_3 p3 line5 vdd vss bandcap c=0.228f
-Xcap5_4 p4 line5 vdd vss bandcap c=0.228f
-Xcap5_5 p5 line5 vdd vss bandcap c=0.228f
-Xcap5_6 p6 line5 vdd vss bandcap c=0.228f
-Xcap5_7 p7 line5 vdd vss bandcap c=0.228f
-Xcap6_0 p0 line6 vdd vss bandcap c=0.223f
-Xcap6_1 p1 line6 vdd vss bandcap c=0.223f
-Xcap6_2 p2 line6 vdd vss bandcap c=0.223f
-Xcap6_3 p3 line6 vdd vss bandcap c=0.223f
-Xcap6_4 p4 line6 vdd vss bandcap c=0.223f
-Xcap6_5 p5 line6 vdd vss bandcap c=0.223f
-Xcap6_6 p6 line6 vdd vss bandcap c=0.223f
-Xcap6_7 p7 line6 vdd vss bandcap c=0.223f
-Xcap7_0 p0 line7 vdd vss bandcap c=0.218f
-Xcap7_1 p1 line7 vdd vss bandcap c=0.218f
-Xcap7_2 p2 line7 vdd vss bandcap c=0.218f
-Xcap7_3 p3 line7 vdd vss bandcap c=0.218f
-Xcap7_4 p4 line7 vdd vss bandcap c=0.218f
-Xcap7_5 p5 line7 vdd vss bandcap c=0.218f
-Xcap7_6 p6 line7 vdd vss bandcap c=0.218f
-Xcap7_7 p7 line7 vdd vss bandcap c=0.218f
-Xcap8_0 p0 line8 vdd vss bandcap c=0.212f
-Xcap8_1 p1 line8 vdd vss bandcap c=0.212f
-Xcap8_2 p2 line8 vdd vss bandcap c=0.212f
-Xcap8_3 p3 line8 vdd vss bandcap c=0.212f
-Xcap8_4 p4 line8 vdd vss bandcap c=0.212f
-Xcap8_5 p5 line8 vdd vss bandcap c=0.212f
-Xcap8_6 p6 line8 vdd vss bandcap c=0.212f
-Xcap8_7 p7 line8 vdd vss bandcap c=0.212f
-Xcap9_0 p0 line9 vdd vss bandcap c=0.208f
-Xcap9_1 p1 line9 vdd vss bandcap c=0.208f
-Xcap9_2 p2 line9 vdd vss bandcap c=0.208f
-Xcap9_3 p3 line9 vdd vss bandcap c=0.208f
-Xcap9_4 p4 line9 vdd vss bandcap c=0.208f
-Xcap9_5 p5 line9 vdd vss bandcap c=0.208f
-Xcap9_6 p6 line9 vdd vss bandcap c=0.208f
-Xcap9_7 p7 line9 vdd vss bandcap c=0.208f
-Xcap10_0 p0 line10 vdd vss bandcap c=0.201f
-Xcap10_1 p1 line10 vdd vss bandcap c=0.201f
-Xcap10_2 p2 line10 vdd vss bandcap c=0.201f
-Xcap10_3 p3 line10 vdd vss bandcap c=0.201f
-Xcap10_4 p4 line10 vdd vss bandcap c=0.201f
-Xcap10_5 p5 line10 vdd vss bandcap c=0.201f
-Xcap10_6 p6 line10 vdd vss bandcap c=0.201f
-Xcap10_7 p7 line10 vdd vss bandcap c=0.201f
-Xcap11_0 p0 line11 vdd vss bandcap c=0.196f
-Xcap11_1 p1 line11 vdd vss bandcap c=0.196f
-Xcap11_2 p2 line11 vdd vss bandcap c=0.196f
-Xcap11_3 p3 line11 vdd vss bandcap c=0.196f
-Xcap11_4 p4 line11 vdd vss bandcap c=0.196f
-Xcap11_5 p5 line11 vdd vss bandcap c=0.196f
-Xcap11_6 p6 line11 vdd vss bandcap c=0.196f
-Xcap11_7 p7 line11 vdd vss bandcap c=0.196f
-Xcap12_0 p0 line12 vdd vss bandcap c=0.193f
-Xcap12_1 p1 line12 vdd vss bandcap c=0.193f
-Xcap12_2 p2 line12 vdd vss bandcap c=0.193f
-Xcap12_3 p3 line12 vdd vss bandcap c=0.193f
-Xcap12_4 p4 line12 vdd vss bandcap c=0.193f
-Xcap12_5 p5 line12 vdd vss bandcap c=0.193f
-Xcap12_6 p6 line12 vdd vss bandcap c=0.193f
-Xcap12_7 p7 line12 vdd vss bandcap c=0.193f
-Xcap13_0 p0 line13 vdd vss bandcap c=0.189f
-Xcap13_1 p1 line13 vdd vss bandcap c=0.189f
-Xcap13_2 p2 line13 vdd vss bandcap c=0.189f
-Xcap13_3 p3 line13 vdd vss bandcap c=0.189f
-Xcap13_4 p4 line13 vdd vss bandcap c=0.189f
-Xcap13_5 p5 line13 vdd vss bandcap c=0.189f
-Xcap13_6 p6 line13 vdd vss bandcap c=0.189f
-Xcap13_7 p7 line13 vdd vss bandcap c=0.189f
-Xcap14_0 p0 line14 vdd vss bandcap c=0.186f
-Xcap14_1 p1 line14 vdd vss bandcap c=0.186f
-Xcap14_2 p2 line14 vdd vss bandcap c=0.186f
-Xcap14_3 p3 line14 vdd vss bandcap c=0.186f
-Xcap14_4 p4 line14 vdd vss bandcap c=0.186f
-Xcap14_5 p5 line14 vdd vss bandcap c=0.186f
-Xcap14_6 p6 line14 vdd vss bandcap c=0.186f
-Xcap14_7 p7 line14 vdd vss bandcap c=0.186f
-Xcap15_0 p0 line15 vdd vss bandcap c=0.185f
-Xcap15_1 p1 line15 vdd vss bandcap c=0.185f
-Xcap15_2 p2 line15 vdd vss bandcap c=0.185f
-Xcap15_3 p3 line15 vdd vss bandcap c=0.185f
-Xcap15_4 p4 line15 vdd vss bandcap c=0.185f
-Xcap15_5 p5 line15 vdd vss bandcap c=0.185f
-Xcap15_6 p6 line15 vdd vss bandcap c=0.185f
-Xcap15_7 p7 line15 vdd vss bandcap c=0.185f
+* line k is connected while the band code is below k. Its capacitance gives steps of equal frequency
+* ratio (7.4 %) at the slow corner, from 5.3 GHz at band 15 to 1.2 GHz at band 0 over the window, and each
+* switch is sized with its capacitor.
+Xcap1_0 p0 line1 vdd vss bandcap c=2.19f fins=5
+Xcap1_1 p1 line1 vdd vss bandcap c=2.19f fins=5
+Xcap1_2 p2 line1 vdd vss bandcap c=2.19f fins=5
+Xcap1_3 p3 line1 vdd vss bandcap c=2.19f fins=5
+Xcap1_4 p4 line1 vdd vss bandcap c=2.19f fins=5
+Xcap1_5 p5 line1 vdd vss bandcap c=2.19f fins=5
+Xcap1_6 p6 line1 vdd vss bandcap c=2.19f fins=5
+Xcap1_7 p7 line1 vdd vss bandcap c=2.19f fins=5
+Xcap2_0 p0 line2 vdd vss bandcap c=2.04f fins=5
+Xcap2_1 p1 line2 vdd vss bandcap c=2.04f fins=5
+Xcap2_2 p2 line2 vdd vss bandcap c=2.04f fins=5
+Xcap2_3 p3 line2 vdd vss bandcap c=2.04f fins=5
+Xcap2_4 p4 line2 vdd vss bandcap c=2.04f fins=5
+Xcap2_5 p5 line2 vdd vss bandcap c=2.04f fins=5
+Xcap2_6 p6 line2 vdd vss bandcap c=2.04f fins=5
+Xcap2_7 p7 line2 vdd vss bandcap c=2.04f fins=5
+Xcap3_0 p0 line3 vdd vss bandcap c=1.90f fins=4
+Xcap3_1 p1 line3 vdd vss bandcap c=1.90f fins=4
+Xcap3_2 p2 line3 vdd vss bandcap c=1.90f fins=4
+Xcap3_3 p3 line3 vdd vss bandcap c=1.90f fins=4
+Xcap3_4 p4 line3 vdd vss bandcap c=1.90f fins=4
+Xcap3_5 p5 line3 vdd vss bandcap c=1.90f fins=4
+Xcap3_6 p6 line3 vdd vss bandcap c=1.90f fins=4
+Xcap3_7 p7 line3 vdd vss bandcap c=1.90f fins=4
+Xcap4_0 p0 line4 vdd vss bandcap c=1.77f fins=4
+Xcap4_1 p1 line4 vdd vss bandcap c=1.77f fins=4
+Xcap4_2 p2 line4 vdd vss bandcap c=1.77f fins=4
+Xcap4_3 p3 line4 vdd vss bandcap c=1.77f fins=4
+Xcap4_4 p4 line4 vdd vss bandcap c=1.77f fins=4
+Xcap4_5 p5 line4 vdd vss bandcap c=1.77f fins=4
+Xcap4_6 p6 line4 vdd vss bandcap c=1.77f fins=4
+Xcap4_7 p7 line4 vdd vss bandcap c=1.77f fins=4
+Xcap5_0 p0 line5 vdd vss bandcap c=1.64f fins=4
+Xcap5_1 p1 line5 vdd vss bandcap c=1.64f fins=4
+Xcap5_2 p2 line5 vdd vss bandcap c=1.64f fins=4
+Xcap5_3 p3 line5 vdd vss bandcap c=1.64f fins=4
+Xcap5_4 p4 line5 vdd vss bandcap c=1.64f fins=4
+Xcap5_5 p5 line5 vdd vss bandcap c=1.64f fins=4
+Xcap5_6 p6 line5 vdd vss bandcap c=1.64f fins=4
+Xcap5_7 p7 line5 vdd vss bandcap c=1.64f fins=4
+Xcap6_0 p0 line6 vdd vss bandcap c=1.53f fins=3
+Xcap6_1 p1 line6 vdd vss bandcap c=1.53f fins=3
+Xcap6_2 p2 line6 vdd vss bandcap c=1.53f fins=3
+Xcap6_3 p3 line6 vdd vss bandcap c=1.53f fins=3
+Xcap6_4 p4 line6 vdd vss bandcap c=1.53f fins=3
+Xcap6_5 p5 line6 vdd vss bandcap c=1.53f fins=3
+Xcap6_6 p6 line6 vdd vss bandcap c=1.53f fins=3
+Xcap6_7 p7 line6 vdd vss bandcap c=1.53f fins=3
+Xcap7_0 p0 line7 vdd vss bandcap c=1.43f fins=3
+Xcap7_1 p1 line7 vdd vss bandcap c=1.43f fins=3
+Xcap7_2 p2 line7 vdd vss bandcap c=1.43f fins=3
+Xcap7_3 p3 line7 vdd vss bandcap c=1.43f fins=3
+Xcap7_4 p4 line7 vdd vss bandcap c=1.43f fins=3
+Xcap7_5 p5 line7 vdd vss bandcap c=1.43f fins=3
+Xcap7_6 p6 line7 vdd vss bandcap c=1.43f fins=3
+Xcap7_7 p7 line7 vdd vss bandcap c=1.43f fins=3
+Xcap8_0 p0 line8 vdd vss bandcap c=1.33f fins=3
+Xcap8_1 p1 line8 vdd vss bandcap c=1.33f fins=3
+Xcap8_2 p2 line8 vdd vss bandcap c=1.33f fins=3
+Xcap8_3 p3 line8 vdd vss bandcap c=1.33f fins=3
+Xcap8_4 p4 line8 vdd vss bandcap c=1.33f fins=3
+Xcap8_5 p5 line8 vdd vss bandcap c=1.33f fins=3
+Xcap8_6 p6 line8 vdd vss bandcap c=1.33f fins=3
+Xcap8_7 p7 line8 vdd vss bandcap c=1.33f fins=3
+Xcap9_0 p0 line9 vdd vss bandcap c=1.24f fins=3
+Xcap9_1 p1 line9 vdd vss bandcap c=1.24f fins=3
+Xcap9_2 p2 line9 vdd vss bandcap c=1.24f fins=3
+Xcap9_3 p3 line9 vdd vss bandcap c=1.24f fins=3
+Xcap9_4 p4 line9 vdd vss bandcap c=1.24f fins=3
+Xcap9_5 p5 line9 vdd vss bandcap c=1.24f fins=3
+Xcap9_6 p6 line9 vdd vss bandcap c=1.24f fins=3
+Xcap9_7 p7 line9 vdd vss bandcap c=1.24f fins=3
+Xcap10_0 p0 line10 vdd vss bandcap c=1.15f fins=3
+Xcap10_1 p1 line10 vdd vss bandcap c=1.15f fins=3
+Xcap10_2 p2 line10 vdd vss bandcap c=1.15f fins=3
+Xcap10_3 p3 line10 vdd vss bandcap c=1.15f fins=3
+Xcap10_4 p4 line10 vdd vss bandcap c=1.15f fins=3
+Xcap10_5 p5 line10 vdd vss bandcap c=1.15f fins=3
+Xcap10_6 p6 line10 vdd vss bandcap c=1.15f fins=3
+Xcap10_7 p7 line10 vdd vss bandcap c=1.15f fins=3
+Xcap11_0 p0 line11 vdd vss bandcap c=1.07f fins=2
+Xcap11_1 p1 line11 vdd vss bandcap c=1.07f fins=2
+Xcap11_2 p2 line11 vdd vss bandcap c=1.07f fins=2
+Xcap11_3 p3 line11 vdd vss bandcap c=1.07f fins=2
+Xcap11_4 p4 line11 vdd vss bandcap c=1.07f fins=2
+Xcap11_5 p5 line11 vdd vss bandcap c=1.07f fins=2
+Xcap11_6 p6 line11 vdd vss bandcap c=1.07f fins=2
+Xcap11_7 p7 line11 vdd vss bandcap c=1.07f fins=2
+Xcap12_0 p0 line12 vdd vss bandcap c=1.00f fins=2
+Xcap12_1 p1 line12 vdd vss bandcap c=1.00f fins=2
+Xcap12_2 p2 line12 vdd vss bandcap c=1.00f fins=2
+Xcap12_3 p3 line12 vdd vss bandcap c=1.00f fins=2
+Xcap12_4 p4 line12 vdd vss bandcap c=1.00f fins=2
+Xcap12_5 p5 line12 vdd vss bandcap c=1.00f fins=2
+Xcap12_6 p6 line12 vdd vss bandcap c=1.00f fins=2
+Xcap12_7 p7 line12 vdd vss bandcap c=1.00f fins=2
+Xcap13_0 p0 line13 vdd vss bandcap c=0.93f fins=2
+Xcap13_1 p1 line13 vdd vss bandcap c=0.93f fins=2
+Xcap13_2 p2 line13 vdd vss bandcap c=0.93f fins=2
+Xcap13_3 p3 line13 vdd vss bandcap c=0.93f fins=2
+Xcap13_4 p4 line13 vdd vss bandcap c=0.93f fins=2
+Xcap13_5 p5 line13 vdd vss bandcap c=0.93f fins=2
+Xcap13_6 p6 line13 vdd vss bandcap c=0.93f fins=2
+Xcap13_7 p7 line13 vdd vss bandcap c=0.93f fins=2
+Xcap14_0 p0 line14 vdd vss bandcap c=0.87f fins=2
+Xcap14_1 p1 line14 vdd vss bandcap c=0.87f fins=2
+Xcap14_2 p2 line14 vdd vss bandcap c=0.87f fins=2
+Xcap14_3 p3 line14 vdd vss bandcap c=0.87f fins=2
+Xcap14_4 p4 line14 vdd vss bandcap c=0.87f fins=2
+Xcap14_5 p5 line14 vdd vss bandcap c=0.87f fins=2
+Xcap14_6 p6 line14 vdd vss bandcap c=0.87f fins=2
+Xcap14_7 p7 line14 vdd vss bandcap c=0.87f fins=2
+Xcap15_0 p0 line15 vdd vss bandcap c=0.81f fins=2
+Xcap15_1 p1 line15 vdd vss bandcap c=0.81f fins=2
+Xcap15_2 p2 line15 vdd vss bandcap c=0.81f fins=2
+Xcap15_3 p3 line15 vdd vss bandcap c=0.81f fins=2
+Xcap15_4 p4 line15 vdd vss bandcap c=0.81f fins=2
+Xcap15_5 p5 line15 vdd vss bandcap c=0.81f fins=2
+Xcap15_6 p6 line15 vdd vss bandcap c=0.81f fins=2
+Xcap15_7 p7 line15 vdd vss bandcap c=0.81f fins=2
 
 * fixed load
-* the inverters alone run near 14 GHz at tt, so each tap carries a fixed capacitor that sets the top band.
-Cfixed0 p0 vss {1.2f*cscale}
-Cfixed1 p1 vss {1.2f*cscale}
-Cfixed2 p2 vss {1.2f*cscale}
-Cfixed3 p3 vss {1.2f*cscale}
-Cfixed4 p4 vss {1.2f*cscale}
-Cfixed5 p5 vss {1.2f*cscale}
-Cfixed6 p6 vss {1.2f*cscale}
-Cfixed7 p7 vss {1.2f*cscale}
+* sets band 15, the fastest, with every line off
+Cfixed0 p0 vss {4.8f*cscale}
+Cfixed1 p1 vss {4.8f*cscale}
+Cfixed2 p2 vss {4.8f*cscale}
+Cfixed3 p3 vss {4.8f*cscale}
+Cfixed4 p4 vss {4.8f*cscale}
+Cfixed5 p5 vss {4.8f*cscale}
+Cfixed6 p6 vss {4.8f*cscale}
+Cfixed7 p7 vss {4.8f*cscale}
 
 * wire loads
-Cvring vring vss {0.3f*wire}
+Cvring vring vss {0.6f*wire} $ the supply rail of sixteen inverters
 Chstack hstack vss {0.15f*wire}
 Cenb enb vss {0.15f*wire}
 Cline1 line1 vss {0.3f*wire}

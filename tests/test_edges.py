@@ -40,6 +40,17 @@ def test_short_row_fails():
         edges.read_wrdata(CASES / "wrdata_short_row.txt")
 
 
+@pytest.mark.parametrize("case", ["wrdata_nan.txt", "wrdata_inf.txt"])
+def test_value_that_is_not_finite_fails(case):
+    with pytest.raises(edges.MeasureError, match="not finite"):
+        edges.read_wrdata(CASES / case)
+
+
+def test_repeated_column_fails():
+    with pytest.raises(edges.MeasureError, match="more than once: time"):
+        edges.read_wrdata(CASES / "wrdata_repeated_time.txt")
+
+
 def test_file_without_header_fails(tmp_path):
     path = tmp_path / "bare.txt"
     path.write_text("0 0\n1e-12 0.1\n")

@@ -1,4 +1,4 @@
-"""Writing and running ngspice decks for the loop benches."""
+"""Writing and running ngspice decks for the command benches."""
 
 import os
 import subprocess
@@ -11,8 +11,9 @@ ROOT = Path(__file__).resolve().parents[1]
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set numdgt=12
-osdi {pdk}/asap7/models/osdi/bsimcmg.osdi
+osdi {model}
 """
+OSDI = "asap7/models/osdi/bsimcmg.osdi"
 
 
 class SimulationError(Exception):
@@ -22,8 +23,13 @@ class SimulationError(Exception):
 def prepare(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    (folder / ".spiceinit").write_text(SPICEINIT.format(pdk=pdk))
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise SimulationError("PDK_ROOT is not set")
+    model = Path(pdk) / OSDI
+    if not model.is_file():
+        raise SimulationError(f"no OSDI model at {model}")
+    (folder / ".spiceinit").write_text(SPICEINIT.format(model=model))
     return folder
 
 
@@ -55,11 +61,11 @@ def run(folder, name, text, output):
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
                             stdout=log.open("w"), stderr=subprocess.STDOUT)
     words = log.read_text(errors="replace")
-    if result.returncode != 0 or "run_complete" not in words:
-        raise SimulationError(f"{name}: ngspice did not finish (exit {result.returncode}); see {log}")
-    for hazard in ("simulation interrupted", "timestep too small", "doanalyses: ", "error:"):
+    for hazard in ("timestep too small", "simulation interrupted", "doanalyses: ", "error:"):
         if hazard in words.lower():
             raise SimulationError(f"{name}: ngspice reported '{hazard.strip()}'; see {log}")
+    if result.returncode != 0 or "run_complete" not in words:
+        raise SimulationError(f"{name}: ngspice did not finish (exit {result.returncode}); see {log}")
     try:
         return read_wrdata(folder / output)
     except MeasureError as error:
