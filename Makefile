@@ -33,10 +33,17 @@ settled: $(LOOP_TT)/header.spice
 	SIGNOFF_HEADER=$(abspath $(LOOP_TT)/header.spice) SIGNOFF_NETLIST=$(abspath $(LOOP_TT)/cells.spice) \
 	$(PYTHON) benches/loop.py --settled | tee build/settled.txt
 
-# the settled whole-deck run where it has finished, else the settling run of the loop bench at tt
-plots:
+RING_TT := build/signoff/kunqgen.sim.ring/spec/ring/tt
+
+$(RING_TT)/run.log:
+	signoff sim $(CONFIG) ring --corner tt || test -f $@
+
+# the settled whole-deck run where it has finished, else the settling run of the loop bench at tt;
+# the tuning curves from the ring bench at tt
+plots: $(RING_TT)/run.log
 	if [ -f build/settled/cycles.txt ]; then $(PYTHON) scripts/plot_lock.py --settled build/settled; \
 	else $(MAKE) $(LOOP_TT)/settle.txt && $(PYTHON) scripts/plot_lock.py; fi
+	$(PYTHON) scripts/plot_tuning.py
 
 clean:
 	rm -rf build

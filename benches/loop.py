@@ -47,9 +47,11 @@ SETTLE_STEPS = {"tt": (4e-12, 2e-12), "slow": (5e-12, 2e-12), "fast": (3e-12, 2e
 WHOLE_STEPS = (4e-12, 2e-12)
 RING_ENABLE = 0.1e-9
 RESET_RELEASE = 1e-9
-# the start kicks vctrl, which settles through the filter for several ns, so the deck's period is taken
-# from its second div period and the cycles start there
-ALIGN_STOP = 11.5e-9
+# the start kicks vctrl, which settles through the filter for several ns, and the ring takes about 6 ns
+# to settle within 0.1 %, so the deck's period is taken from its third div period and the cycles
+# start there
+ALIGN_EDGE = 2
+ALIGN_STOP = 15.5e-9
 CYCLES = 10
 # the reference alternates early and late, so that the cycles span two phase errors while the mean
 # reference period stays exactly 4 ns
@@ -240,10 +242,10 @@ def aligned_cycles(folder, header, netlist, vdd, band, vctrl, kvco, settle, sett
     buffer_delay = ref[0] - probe[0]
     div = edges.crossings(wave["time"], wave["v(div)"], vdd / 2)
     div = div[div > RESET_RELEASE]
-    if len(div) < 3:
-        print(f"the divider gave fewer than three edges in {ALIGN_STOP * 1e9:.1f} ns", file=sys.stderr)
+    if len(div) < ALIGN_EDGE + 2:
+        print(f"the divider gave fewer than {ALIGN_EDGE + 2} edges in {ALIGN_STOP * 1e9:.1f} ns", file=sys.stderr)
         return 1
-    period = div[2] - div[1]
+    period = div[ALIGN_EDGE + 1] - div[ALIGN_EDGE]
     deck_vctrl = vctrl + (target - N / period) / kvco
     print(f"align_div_period_ns = {period * 1e9:.5f}")
     print(f"vctrl_deck_v = {deck_vctrl:.5f}")
@@ -253,7 +255,7 @@ def aligned_cycles(folder, header, netlist, vdd, band, vctrl, kvco, settle, sett
     start_error = START_ERROR if settled else 0.0
     cycles = int(SETTLED_TIME * FREF) if settled else CYCLES
     # div's edges move with the whole deck's period, counted from the ring's start
-    first = RING_ENABLE + (div[1] - RING_ENABLE) * (1 / FREF) / period - settled_offset - start_error
+    first = RING_ENABLE + (div[ALIGN_EDGE] - RING_ENABLE) * (1 / FREF) / period - settled_offset - start_error
     ref_at = first + np.arange(cycles + 1) / FREF
     if not settled:
         ref_at += DITHER * (1 - 2 * (np.arange(cycles + 1) % 2))

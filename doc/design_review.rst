@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reading and arithmetic, then once more by a read that ran rough
 scratch circuits of its own on the kit's models. A second review of the plan added cases S1 to S5, found by
-reading alone. Each row gives the failing case, its severity, the fix taken (or the reason for none), and the
+reading alone. The first closed loop was then reviewed by reading, a clean-clone run and scratch decks, which
+gave items L1 to L15 in the second table. Each row gives the failing case, its severity, the fix taken (or the reason for none), and the
 test or run that covers it. Where that test is not built yet, the row says so and the item stands in
 ``signoff/pending``.
 
@@ -144,17 +145,16 @@ Severity: *blocks rows* means that a locked row could not be met, *blocks CI* th
      - A hold divider at vdd/2 sits at the top of the control window, so a band chosen at the hold voltage can
        need vctrl above the window, where Kvco rises steeply.
      - blocks rows
-     - The hold tap sits at 0.39 vdd, the mean of the bands' frequency centres measured by the ring bench
-       (0.396 at tt, 0.367 at slow, 0.414 at fast).
+     - The hold tap sits at 0.40 vdd, just above the bands' frequency centres measured by the ring bench (0.370 at
+       tt, 0.360 at slow, 0.383 at fast), which leaves more reach for supply sag and heat.
      - Ring bench prints the centre of every band. The check that every N from 12 to 18 settles inside the window
        after a real band search needs the model and logic, not built yet.
    * - S3
      - The band is held in tracking, so supply sag and heating after lock must be taken up by vctrl alone. At tt
        a held band moved 8.7 % for vdd 0.665 V and 10.3 % for 125 °C, against a reach of 10 % to 11 %.
      - loses lock
-     - Not fixed yet. Wider spans would push Kvco past 2 times, so the fix needs a flatter header or a re-search
-       rule.
-     - Still open; listed in ``signoff/pending`` until a ring row measures the drift at a held code.
+     - Fixed by a strongly starved header with wide spans (see L4).
+     - Own row drift_reserve (ring bench).
    * - S4
      - Nothing defined what follows a loss of lock or an accepted ndiv change in tracking, so the clock could stay
        at the wrong frequency.
@@ -169,3 +169,123 @@ Severity: *blocks rows* means that a locked row could not be met, *blocks CI* th
      - ``ck_div`` is taken through a small isolating buffer after the I stage, and identical dummy buffers sit
        at the same point of the Q, Ib and Qb chains.
      - Buffers bench with the prescaler switching, not built yet.
+
+Review of the first closed loop
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 30 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The settling run's lock test bounded only the spread of the phase error over its last 200 ns. A pump that
+       never acts keeps its 250 ps start with no spread and passed as locked.
+     - blocks rows
+     - ``measure/lock.py`` decides lock. The settled mean must lie within 50 ps and below a fifth of the measured
+       start error, with the spread within ±2 ps.
+     - ``tests/test_lock.py`` (a constant error that never falls is not lock); loop bench row lock at every corner.
+   * - L2
+     - Ten transistor cycles that count N ring cycles per div period pass at any ring frequency. A deck 1.4 % slow
+       passed, and the alignment run at fast read a div period of 4.0106 ns that nothing judged.
+     - blocks rows
+     - The mean div period of the ten cycles must lie within 0.05 % of 4 ns. An alignment run of the whole deck
+       with the detector off measures its own period after the ring has settled (third div period) and moves vctrl
+       by the period error over Kvco, and the cycles start there.
+     - ``tests/test_lock.py`` (a ring 1.4 % slow is not lock); loop bench prints div_period_error_pct at every
+       corner.
+   * - L3
+     - No row read the divider bench's miscounts, and the loop runs only N = 18, so an inverted MC (5P - S, right
+       only at N = 18) passed sign-off.
+     - blocks rows
+     - Own row divider_miscounts: the summed miscounts over every N from 12 to 18, at least 20 div periods each, at
+       every corner.
+     - Divider bench; the fault ``tests/faults/prescaler_mc_inverted.patch`` gives 128 miscounts at each corner.
+   * - L4
+     - A held band could not follow supply sag and heating. At tt band 11 gave 4.42 GHz at vctrl 0.05 V with 0.665
+       V and 125 °C, below 4.5 GHz, so vctrl ran to ground and the loop slipped.
+     - loses lock
+     - The header is strongly starved (32 + 32-fin slvt stack with a 2-fin floor device), so that every band spans
+       far more while Kvco stays within 1.63 times over the window. The hold tap moved to 0.40 vdd, just above the
+       band centres, to leave more reach towards the fast end.
+     - Own row drift_reserve (ring bench): reach left at 3.0 and 4.5 GHz in the band kept at the corner, with vdd 5
+       % either way at -40 and 125 °C (13.6, 12.3 and 12.9 % at tt, slow and fast).
+   * - L5
+     - band_high at slow was 4.71 GHz at wire = 1 and 4.46 GHz at wire = 2, so doubled wire loads left N = 18 with
+       no band at slow.
+     - blocks rows
+     - The bank was re-ranged: band_high at slow is 5.46 GHz in the ring bench.
+     - Ring bench row band_high. At wire = 2 only a scratch deck of ring and quadbuf was run (5.40 GHz at slow);
+       the ring bench at wire = 2 belongs to the wire-load report, which is listed in ``signoff/pending``.
+   * - L6
+     - Overlap at slow failed because the steps grew from 5.6 % to 11.5 % while the spans fell from 17 % to 11 %.
+     - blocks rows
+     - Capacitor lines of 2.19 down to 0.81 fF give steps of about 7.4 % at slow, and the wider spans give overlaps
+       of 81.7, 73.0 and 86.2 % at tt, slow and fast.
+     - Ring bench row band_overlap; own row kvco_ratio (1.43, 1.35 and 1.63).
+   * - L7
+     - The common Q and Qb trim cannot remove skew inside the I pair or the Q pair. One 4-sigma device in a 2-fin
+       crossing stage left 2.5 to 3.4 ps after trim at slow, and over 16 seeds the worst residual was 2.4 to 3.9
+       ps, 1.8 ps of it from the ring's 3-fin inverters.
+     - blocks rows
+     - The ring's main inverters are 24 fins (eight times the area) with 16-fin latches, quadbuf's crossing stages
+       8 + 24 fins, its chains larger, and the comparator's input pair 24 fins.
+     - Buffers bench over 8 seeds at N = 12 and 18: 1.81 ps at tt and 1.02 ps at fast, met; 2.54 ps at slow, unmet
+       after three recorded attempts and listed in ``signoff/pending``.
+   * - L8
+     - ck_i's duty was 50.6 to 51.1 % at slow with no mismatch and up to 53.9 % with one 4-sigma device.
+     - blocks rows
+     - Crossing stages at 8 + 24 fins for the ring's low swing, a 14 + 11-fin output stage, and cross-coupled
+       inverters between ck_i and ck_ib, and between ck_q and ck_qb.
+     - Buffers bench rows duty_low and duty_high: 47.5 to 50.8 % over seeds at the three corners.
+   * - L9
+     - The trim reached -15.4 / +8.8 ps from code 32 at 4.5 GHz at slow, with a step of 2.6 LSB at code 31 to 32.
+     - margin
+     - trim[5:4] is decoded into three thermometer units, the low bits are binary with switches in proportion, and
+       the I pair carries the same elements fixed at code 32.
+     - Buffers bench: the codes of both chop states over seeds lie between 24 and 40, none at an end. The mid-code
+       step (0.18 ps against a 0.5 ps step) comes from a scratch deck at tt only.
+   * - L10
+     - The divider bench checked 2 and 3 periods a point, stopped at 10 GHz, and clocked the prescaler from an
+       ideal pulse through a 4-fin inverter.
+     - margin
+     - At least 20 input periods a point, a sweep up to 7, 10 and 13 GHz at slow, tt and fast, clocked through
+       quadbuf itself from eight tap sources with a real impedance and edge.
+     - Divider bench rows prescaler_div4 and prescaler_div5; no tested point failed, so the figures are the
+       ceilings tested.
+   * - L11
+     - The code that decided locked, static phase error and power had no tests, read_wrdata took nan, inf and a
+       repeated column, and the package loop/ clashed with benches/loop.py.
+     - margin
+     - The decisions are in ``measure/lock.py``. read_wrdata rejects non-finite values and repeated names. The
+       ngspice runner is the package ``spicerun``.
+     - ``tests/test_lock.py``, ``tests/test_loop_bench.py`` and ``tests/test_edges.py``.
+   * - L12
+     - Every figure was labelled schematic, the preset band was a constant of the bench, the crossings came from
+       decks outside the project, and ``make crossings`` did nothing.
+     - margin
+     - The loop bench finds the band by the logic's search rule at the hold voltage. The README names the source
+       and run of every figure. ``make crossings`` is removed, and the crossings stand in ``signoff/pending`` as
+       far as they are not run.
+     - README; loop bench prints band and vhold_v.
+   * - L13
+     - .ci/run installed with pip into whichever python3 came first and checked no tool.
+     - margin
+     - A virtual environment under build/ is used for everything, and a missing PDK_ROOT, kit, OSDI model, ngspice,
+       signoff or python3 stops the run with a message.
+     - ``.ci/run`` on a clean clone.
+   * - L14
+     - The loop bench used 2,229 CPU-seconds at fast and make check took about 45 minutes on 8 cores.
+     - blocks CI
+     - Settling runs of 0.55 to 0.65 µs in place of 0.8 µs. The larger ring and the new benches cost more than was
+       saved.
+     - CPU of every bench in the README; listed in ``signoff/pending`` as ci-time while over the budget.
+   * - L15
+     - ``make`` stopped with Error 1 before it printed its table.
+     - margin
+     - ``make`` prints the table in every case and then returns the status of ``signoff sim``.
+     - Makefile.

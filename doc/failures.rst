@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while building the first closed loop, with its cause and the fix taken. Figures name
+Each entry is a failure met while building the design, with its cause and the fix taken. Figures name
 the deck that showed them.
 
 Oscillator and buffers
@@ -21,16 +21,62 @@ Bank capacitors in reverse order
    19 % at tt. The lines were reordered and resized from the measured frequency against bank capacitance. Steps
    still run from 5.4 % to 10.8 %, which leaves the overlap at slow open (see below).
 
-Overlap at slow and Kvco ratio at fast (open)
-   At slow the window is only 0.165 V wide and the spans are 10 % to 13 %, so adjacent bands miss by 1.5 % of a
-   span (ring bench at slow). At fast, Kvco over the window of one band varies 2.4 times (limit 2). The rvt header
-   that gave a flatter gain in core-only runs was dropped while the operating-point failure was blamed on it, and
-   can be put back now that every deck uses ``uic``. Both rows stand in ``signoff/pending``.
+Overlap at slow, Kvco ratio at fast and drift reserve
+   At slow the window was only 0.165 V wide and the spans 10 % to 13 %, so adjacent bands missed by 1.5 % of a
+   span, and at fast Kvco over one band's window varied 2.4 times. With band 8 held at 0.273 V at tt, the
+   frequency fell 8.7 % for vdd 0.665 V and 10.3 % for 125 °C, against a reach of 10 % to 11 %. The always-on
+   3-fin header device kept every band close to its top, so the spans were narrow. The header is now a strongly
+   starved 32 + 32-fin stack with a 2-fin floor device, and the bank's steps are about 7.4 % at slow. Overlap is
+   73 % or more, Kvco varies at most 1.63 times over a window, and the drift reserve is 12.3 % or more (ring
+   bench, three corners).
 
-Drift reserve (open)
-   With band 8 held at 0.273 V at tt, the frequency fell 8.7 % for vdd 0.665 V and 10.3 % for 125 °C (scratch runs
-   at tt). Half a step plus one count plus that drift needs about 17 % of reach each side of the hold voltage,
-   against 10 % to 11 % available, and widening the spans that far would push Kvco past 2 times.
+Header near threshold at the window's top
+   Dropping the floor device with an lvt header gave a Kvco ratio of 3.8 to 4.7 over the window, because the
+   header sits near its threshold at vdd - 0.35 V. The header and ring are slvt, and a 2-fin floor device keeps
+   the top of the window above threshold.
+
+Ring sized for matching lost the time step
+   A ring of 192-fin main inverters, sized to bring its own pair skew below 0.6 ps at 4 sigma, stopped its
+   transients at steps above about 5 ps. The 24-fin ring (eight times the first cut) was kept. Its own pair skew
+   is about 1.3 ps at 4.5 GHz at 4 sigma in scratch seeds at tt, which stays listed.
+
+Ring bench measured before the ring had settled
+   The first ring bench measured 0.8 ns after a code change and 0.5 ns after each vctrl step, while the ring takes
+   about 6 ns to settle within 0.1 %. Each band now starts from ``en``. A run at tt with twice the settling times
+   moved every one of its 80 sweep points by at most 0.047 %.
+
+Vectors lost with their plot
+   ngspice vectors made in a transient plot vanish with that plot, and a vector named like a node (``scale``) was
+   shadowed by it. Results are kept in the const plot and handed on as strings.
+
+Stiff control nodes stopped the ring bench
+   A 100 Ω source into a few femtofarads on vctrl and the band bits stopped runs with "timestep too small" at
+   steps of 5 ps or more. Those nodes are driven directly, and the step is capped at 3 ps.
+
+Equal crossing stages gave a short duty
+   Equal 16 + 16-fin crossing stages gave duties of 45 % to 48 % at tt, because the ring's taps swing only to the
+   header's output (about 0.36 V at tt) and the pmos never turns off. The stages are 8 + 24 fins.
+
+Duty and spacing at slow
+   Duty fell to 46.7 % at slow, N = 18, because the output pmos is weak at slow. Cross-coupled inverters on the
+   inner nodes fixed the duty but raised the slow spacing from 2.54 ps to 3.44 ps, because those nodes have slow
+   edges. With a 14 + 11-fin output stage and the coupling at the outputs, duty is met and the spacing after trim
+   is 2.54 ps at slow, still above 2 ps. The three sizings (2.54, 3.44 and 2.54 ps at slow, buffers bench) are
+   the recorded attempts on that row, which stays listed.
+
+Binary trim not linear
+   Each trim element's wire and switch capacitance made the low bits weak (0.29 against 0.52 ps a step) and the
+   top bit short, and a run that turned bits off left floating plates. The upper two bits are decoded into three
+   thermometer units, the low capacitors were enlarged and their switches sized in proportion, and the bench only
+   ever adds units during a run.
+
+Input-swap switches left an offset
+   The comparator's chop switches at its inputs left up to 5.5 mV that chopping does not cancel. nmos-only 8-fin
+   input switches and 4-fin output-swap switches leave 1 mV or less.
+
+Comparators disagreed through a shared clock driver
+   The buffers bench's confirmation disagreed 14 times at fast because all comparators shared one clock driver,
+   so the edge changed with the number of cases. Each comparator has its own driver.
 
 Bench lost its figures after reset
    A measured vector did not survive ``reset`` in the ring bench's control loop, which voided every figure. It is
@@ -69,6 +115,22 @@ First period after reset missing
    At tt the first div edge after release came at 3.76 ns, so one period fell outside the check window at N = 18.
    The window is now (3N + 20) input periods.
 
+TSPC decks stopped on long steps
+   With steps over about 4 to 5 ps, ngspice stopped the divider decks at random points with "timestep too
+   small", as Newton's iteration diverged past a fast internal edge. Gear, xmu, rshunt, itl4 and looser
+   tolerances did not help. The step is capped at 5 ps (4 ps at ff), and a run that stops is repeated at 0.95,
+   0.9, 0.8 and so on of the step.
+
+Net names clashed in the sweep deck
+   The tap net p4 clashed with the counters' program bit p4, and ngspice reported that the device already
+   existed. The program nets are named program, swallow0 and swallow1.
+
+Divider bench over its CPU aim
+   The count at every N from 12 to 18 needs about 2,100 input periods at 20 steps each, and the step can't exceed
+   5 ps. Three tries (a 5 ps step with halving, a 4 ps step at ff, fewer sweep points) brought the bench to 279,
+   239 and 485 CPU-seconds at tt, slow and fast, against 240 aimed at. The count runs at a 10 GHz input for that
+   reason.
+
 Detector, pump and bias
 -----------------------
 
@@ -95,9 +157,22 @@ No operating point with ff models at -40 °C
 lockwin flagged zero error at fast
    The sample delay was only 50 ps with 1 fF loads. The delay stages now carry 3.5 fF.
 
-Reset pulse too long at slow (open)
-   The reset pulse was 100 ps at slow. Smaller delay capacitors brought it to 87.6 ps, still above the 80 ps
-   aimed at, because the delay capacitors scale with cscale.
+Reset pulse too long at slow
+   The reset pulse was 100 ps at slow, then 87.6 ps with smaller delay capacitors, because gate delays and the
+   cscale capacitors spread 2.07:1 from fast to slow against a 2:1 window. A first resistor of 20 kΩ into a bare
+   gate gave only about 5 ps of RC. The delay is now 22 kΩ into an 8-fin gate capacitor with two stages removed
+   and the reset loop at 2 to 4 fins, which gives 50, 61 and 42 ps at tt, slow and fast (76 ps at slow with
+   wire = 2 in a scratch deck).
+
+Hold divider switches
+   Switching both legs of the hold divider dropped 64 and 72 mV across the switches at slow, put the tap at
+   0.418 vdd and let it float to 0.65 V at 125 °C with both off. An nmos switch sits in the bottom leg alone, an
+   always-on pmos matched in the leg ratio sits in the top leg, and an nmos alone passes the tap.
+
+Pump bench step and accuracy
+   A 5 ps step with the default charge tolerance moved the mismatch from 0.78 % to 0.99 % at tt, and trap with a
+   tight tolerance aborted at fast. The bench uses gear with a 10 ps step, which agrees with a 1 ps run within
+   0.01 points and 0.1 ps.
 
 Failed level printed zeros
    A failed operating point at one vctrl level let the pump bench print zeros. The summary now needs all three
@@ -136,3 +211,25 @@ Filter charge read as a constant
 First whole-deck cycles drifted 55 ps a cycle
    With the 4.5 ns ring fit (see above), the whole deck started 1.4 % slow and the feedback clock drifted 55 ps
    a reference cycle at tt. The longer fit removed it (div period 4.0009 ns at tt in the alignment run).
+
+Detector lost the time step in loop runs
+   The settling run and the whole deck lost the time step now and then at 4 to 10 ps steps (reported at
+   ``ref_in`` or ``band0``). Runs without the detector finish, and other source impedances, KLU, vntol, rshunt and
+   gear did not help. The cause is not found. Each corner has a list of steps, and a run that stops is repeated
+   at the next smaller one, which costs CPU when it happens.
+
+Supply step at start
+   A supply step with ``uic`` failed at 15 ps. The supply ramps over 100 ps.
+
+Alignment and cycles at different steps
+   An alignment at 4 ps followed by cycles at 2 ps read a div period 0.11 % short, because the ring's period moves
+   by 0.2 % to 0.3 % with the step. Both runs now retry together at one step.
+
+Slow settling tail
+   The filter's zero at a fifth of the crossover gives a tail of about 130 ns, and in 0.5 µs the spread at slow
+   was 4.5 ps. The settling runs are 0.55 µs at tt and fast and 0.65 µs at slow.
+
+Div period off by 0.066 % at tt
+   With the new lock test, the ten cycles at tt read a mean div period 0.066 % short of 4 ns, so the loop did not
+   count as locked. The alignment run had taken the deck's period from its second div period, while the ring and
+   vctrl were still settling from the start. It now takes the third div period, and the cycles start there.
