@@ -18,57 +18,71 @@ with TSPC program and swallow counts.
 
 ## Results
 
-Every figure below is from the schematic (transistors, pre-layout) and comes from `make check` (`signoff run
-signoff/kunqgen.toml`) on a clean clone of this version. The specification's limits are in
-`signoff/kunqgen.limits.toml`.
+Every figure below comes from `make check` (`signoff run signoff/kunqgen.toml`) on a clean clone of this
+version, unless its row says otherwise. The source of each is the schematic (transistors, pre-layout), except
+the settling run of the loop bench, whose detector, pump, bias and filter are transistors around an oscillator and
+divider that follow the ring fit made in the same run. The specification's limits are in
+`signoff/kunqgen.limits.toml`, and the rows marked *own* are the project's.
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| band_low (GHz) | at most 3.0 | 1.88 | 1.25 | 2.79 | ring |
-| band_high (GHz) | at least 4.5 | 7.37 | 4.71 | 11.25 | ring |
-| band_overlap (%) | at least 20 | 35.7 | **-1.5 (unmet)** | 49.3 | ring |
-| ring_start (ns) | at most 2 | 0.029 | 0.46 | 0.094 | ring |
-| ring_divider (errors) | 0 | not built | not built | not built | ring |
-| prescaler_div4 (GHz) | at least 5.6 | 10 (highest point tested) | 10 | 10 | divider |
-| prescaler_div5 (GHz) | at least 5.6 | 10 (highest point tested) | 10 | 10 | divider |
+| band_low (GHz) | at most 3.0 | 1.63 | 1.18 | 2.28 | ring |
+| band_high (GHz) | at least 4.5 | 8.27 | 5.46 | 12.18 | ring |
+| band_overlap (%) | at least 20 | 81.7 | 73.0 | 86.2 | ring |
+| ring_start (ns) | at most 2 | 0.018 | 0.066 | 0.219 | ring |
+| ring_divider (errors) | 0 | 0 | 0 | 0 | ring |
+| drift_reserve (%, own) | at least 0 | 13.6 | 12.3 | 12.9 | ring |
+| kvco_ratio (own) | at most 2 | 1.43 | 1.35 | 1.63 | ring |
+| prescaler_div4, prescaler_div5 (GHz) | at least 5.6 | 10 (ceiling tested) | 7 (ceiling tested) | 13 (ceiling tested) | divider |
+| divider_miscounts (own) | 0 | 0 | 0 | 0 | divider |
+| lockwin_early_late (own) | 0 | 0 | 0 | 0 | pump |
+| reference_spur (dBc, stretch) | at most -35 | -79.6 | -83.1 | -71.5 | pump, with the ring bench's largest Kvco as a stated figure |
 | lock_typical, lock | 1 | 1 | 1 | 1 | loop: settling run and ten transistor cycles |
-| static_phase_error (ps) | at most 50 | 2.1 | 1.3 | 2.0 | loop: ten transistor cycles |
-| power (mW) | at most 12 at tt (9 stretch) | 0.64 | | | loop: ten transistor cycles, analog blocks only |
-| lockwin_early_late (own row) | 0 | 0 | 0 | 0 | pump |
+| static_phase_error (ps) | at most 50 | 3.24 | 2.74 | 2.69 | loop: ten transistor cycles |
+| power (mW) | at most 12 at tt (9 stretch) | 1.195 | | | loop: ten transistor cycles, analog blocks only |
+| spacing_trimmed (ps) | at most 2 | 1.81 | **2.54 (unmet)** | 1.02 | buffers, 8 seeds, N = 12 and 18 |
+| spacing_untrimmed (ps, reported) | | 2.39 | 3.53 | 1.90 | buffers |
+| duty_low, duty_high (%) | 47 to 53 | 48.75 to 50.65 | 47.48 to 50.48 | 49.12 to 50.79 | buffers |
 
-Supporting figures from the same runs:
+Supporting figures from the same run:
 
-| figure | tt | slow | fast | bench |
+| figure | tt | slow | fast | run |
 |---|---|---|---|---|
-| preset band for 4.5 GHz | 11 | 15 | 5 | loop |
-| lock voltage (V) | 0.287 | 0.240 | 0.294 | loop: ring fit |
-| Kvco at the lock voltage (GHz/V) | -6.0 | -3.0 | -6.8 | loop: ring fit |
-| settling run: final phase error at the detector (ps) | -2.06 | -1.21 | -1.50 | loop: settling run |
-| settling run: largest departure from its mean over the last 200 ns (ps) | 0.07 | 0.42 | 0.00 | loop: settling run |
-| pump gain from charge against phase error (µA) | 23.3 | 24.9 | 24.5 | loop: ten transistor cycles |
-| miscounted div periods (of 10) | 0 | 0 | 0 | loop: ten transistor cycles |
-| Kvco range over the window, all bands (GHz/V) | 2.1 to 8.0 | 1.1 to 3.8 | 3.2 to 13.5 | ring |
-| band frequency centre as a share of vdd | 0.396 | 0.367 | 0.414 | ring |
-| loop bench CPU (s) | 1,695 | 1,682 | 2,229 | loop |
+| band kept for 4.5 GHz (search at the hold voltage) | 11 | 15 | 5 | loop |
+| fitted lock voltage (V) | 0.289 | 0.256 | 0.299 | loop: ring fit |
+| Kvco at the lock voltage (GHz/V) | -13.4 | -10.1 | -13.9 | loop: ring fit |
+| settling run: final phase error (ps) | -2.10 | -2.79 | 0.79 | loop: settling run |
+| settling run: largest departure over the last 200 ns (ps) | 0.78 | 1.14 | 0.30 | loop: settling run |
+| mean div period error of the ten cycles (%) | 0.0053 | -0.0022 | 0.0047 | loop: ten transistor cycles |
+| pump gain from charge against phase error (µA) | 23.2 | 24.9 | 23.8 | loop: ten transistor cycles |
+| loop bench CPU (s) | 1,917 | 1,249 | 2,086 | loop |
+| buffers bench CPU (s) | 750 | 716 | 808 | buffers |
+| divider bench CPU (s) | 346 | 298 | 565 | divider |
 
-The power figure is the mean supply current of the whole transistor deck over the ten cycles at N = 18,
-including the four 20 fF clock loads and the quadrature detector and comparator running. The control logic is
-not built yet, so its share (0.5 mW in the plan's budget) is not in it. Rows that are not built (the buffers,
-model, step, logic and flow rows) stand in `signoff/pending`.
+The ring and pump decks print no CPU figure. In design runs of this version they used about 955, 1,150 and 835
+CPU-seconds (ring) and 80, 72 and 85 CPU-seconds (pump) at tt, slow and fast. The whole clean-clone run of
+`.ci/run` took 52 minutes on 8 cores and 3.6 CPU-hours, of which the spec check took 2,582 s and the fault
+(an inverted MC, caught by divider_miscounts at every corner) 510 s. That is over the 30 minutes and 3 CPU-hours
+aimed at, and stands in `signoff/pending` as ci-time.
+
+Power is the mean supply current of the whole transistor deck over the ten cycles at N = 18, including the four
+20 fF clock loads and the quadrature detector and comparator running. The control logic is not built yet, so its
+share (0.5 mW in the plan's budget) is not in it. Rows that are not built (the model, step, logic and flow rows)
+and rows still missed stand in `signoff/pending`.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | runs the closed loop at the typical corner (`signoff sim signoff/kunqgen.toml loop --corner tt`) and prints its table |
-| `make check` | what CI runs: the Python tests, then `signoff run signoff/kunqgen.toml`, whole |
+| `make` | runs the closed loop at the typical corner (`signoff sim signoff/kunqgen.toml loop --corner tt`), prints its table, and returns the command's status |
+| `make check` | what CI runs (`.ci/run` calls it in a virtual environment under build/): the Python tests, the pending list, then `signoff run signoff/kunqgen.toml`, whole |
 | `make settled` | the whole transistor deck from a 250 ps phase error until it has settled, at tt, on one thread |
-| `make plots` | redraws `doc/plots/lock_tt.png` from the settled run, or else from the loop bench's settling run at tt |
+| `make plots` | redraws `doc/plots/lock_tt.png` from the settled run, or else from the loop bench's settling run at tt, and `doc/plots/tuning_tt.png` from the ring bench at tt, making the runs that are missing |
 
-The project needs ngspice 45 with the OSDI BSIM-CMG model, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 with
-numpy, matplotlib and pytest, and `signoff`, the sign-off command installed on this machine. `signoff run` ends
-with one verdict, and only SIGNOFF PASS is signed off. While any item stands in `signoff/pending` it ends
-SIGNOFF OPEN at best.
+The project needs ngspice 45 with the OSDI BSIM-CMG model, the ASAP7 kit under `$PDK_ROOT`, Python 3 with numpy,
+matplotlib and pytest (`.ci/run` installs them into `build/venv`), and `signoff`, the sign-off command installed
+on this machine. `signoff run` ends with one verdict, and only SIGNOFF PASS is signed off. While any item stands
+in `signoff/pending` it ends SIGNOFF OPEN at best.
 
 ## Blocks
 
@@ -76,105 +90,90 @@ Each block is one subcircuit in `spice/`, named as its file, with the reason for
 Every transistor has L = 20 nm, the kit's only gate length, and every inner net carries 0.15 fF × `wire`.
 Resistors and capacitors are ideal and scale with the corner's `rscale` and `cscale`.
 
-| block | transistors | first-cut design |
+| block | transistors | design |
 |---|---|---|
 | refbuf | 4 | two inverters, a 30 ps edge into the detector and the comparator's clock |
-| pfd | 82 | tri-state detector of two resettable flip-flops, reset pulse 60 ps at tt; `en` low holds both in reset; `lockwin` is up sampled about 250 ps after ref OR dn sampled about 250 ps after div |
-| pump | 28 | current steering, 23 µA each way at tt; a one-fifth replica and an amplifier match up and down within 1.6 % over the window; the off branch is dumped on a node held near vctrl by a follower |
-| bias | 18 | beta multiplier with start-up for the pump; hold divider at 0.39 vdd switched onto vctrl by `vhold_en` |
-| filter | 0 | R = 6.1 kΩ in series with C1 = 17.5 pF, and C2 = 1.17 pF, for 6 MHz at the measured gain |
-| ring | 137 + 120 bandcap | four pseudo-differential stages with latches at 1.5:1, a PMOS header from vctrl, and 15 decoded capacitor lines; `en` low holds p0 low and p4 high |
-| bandcap | 1 | one capacitor behind its switch, so that an off line loads the tap with the switch alone |
-| quadbuf | 104 | a crossing stage for each complementary pair, dummies on the odd taps, 8-fin chains, a binary switched-capacitor trim on Q and Qb, and `ck_div` through an isolating buffer with dummies on the other phases |
+| pfd | 79 | tri-state detector of two resettable flip-flops; the reset delay is 22 kΩ into an 8-fin gate, for a pulse of 42 to 61 ps over the corners; `en` low holds both in reset; `lockwin` is up sampled about 250 ps after ref OR dn sampled about 250 ps after div |
+| pump | 28 | current steering, 23 µA each way at tt; a one-fifth replica and an amplifier match up and down within 1.8 % over the window; the off branch is dumped on a node held near vctrl by a follower |
+| bias | 17 | beta multiplier with start-up for the pump; hold divider at 0.40 vdd (1.6 kΩ), drawing current only while `vhold_en` is high, passed onto vctrl by an nmos |
+| filter | 0 | R = 2.2 kΩ in series with C1 = 54 pF, and C2 = 1.8 pF, for about 6 MHz at the measured Kvco of 13 GHz/V |
+| ring | 137 + 120 bandcap | four pseudo-differential stages of 24-fin slvt inverters with 16-fin latches (1.5:1), a strongly starved 32 + 32-fin slvt header from vctrl with a 2-fin floor device, a 4.8 fF fixed load on every tap and 15 decoded capacitor lines of 2.19 down to 0.81 fF; `en` low holds p0 low and p4 high |
+| bandcap | 1 | one capacitor behind its slvt switch, so that an off line loads the tap with the switch alone |
+| quadbuf | 138 | 8 + 24-fin crossing stages for each complementary pair with dummies on the odd taps, larger chains, cross-coupled inverters between ck_i and ck_ib and between ck_q and ck_qb, a trim of three thermometer units and four binary bits on Q and Qb (the I pair carries the same elements fixed at mid-code), and `ck_div` through an isolating buffer with dummies loaded like the prescaler's clock on the other phases |
 | tspc_dff | 11 | the TSPC flip-flop shared by the divider |
 | prescaler | 32 + 1 tspc_dff | the TSPC 4/5 of the reference design: NAND gates in the 2/3 core, the second NAND merged into DFF2's first stage and gated off by MC1, then the NOR and a TSPC divide-by-2 |
 | counters | 56 + 2 tspc_dff | a TSPC program count (P = 3 + p4) whose state also decodes the swallow count (MC low while the count is below S), which is exact because S never exceeds P |
-| qdet | 66 | four edge-set latches over the rising edges of all four phases, each phase on two equal inputs, then two RC poles (about 4.5 ns and 1.2 ns at tt) on each side |
-| comparator | 41 | StrongARM latch with PMOS inputs and an SR latch, clocked by ref; `chop` swaps the inputs and the set and reset lines |
+| qdet | 66 | four edge-set latches over the rising edges of all four phases, each phase on two equal inputs, 4-fin drivers, then two RC poles on each side |
+| comparator | 37 | StrongARM latch with 24-fin PMOS inputs and an SR latch, clocked by ref; `chop` swaps the inputs through nmos switches and the outputs after the latch |
 | kunqgen | | the top level, which connects the blocks; it is included by the loop decks and is not a cell |
 
 ## Benches
 
 | bench | kind | what it runs |
 |---|---|---|
-| ring | deck `benches/ring.sp` | start from `en` with no initial condition and from a latched common mode; every band at the window's two ends and its middle, loaded by quadbuf |
-| divider | deck `benches/divider.sp` | prescaler loaded by its counters in each mode from 2 to 10 GHz, and the chain at N = 12, 15, 16 and 18 |
-| pump | deck `benches/pump.sp` | detector, pump and bias with vctrl held at the window's ends and middle: up and down currents, mismatch, reset width, the null offset and lockwin with div early, late and on time |
-| loop | command `benches/loop.py` | the ring fit, the settling run and ten transistor cycles (below) |
+| ring | deck `benches/ring.sp` | starts from `en` with no initial condition and from a latched common mode (start_ns is the worse); every band from `en` at five vctrl levels over the window, loaded by quadbuf; the bands kept for 3.0 and 4.5 GHz at vdd ±5 % and at -40 and 125 °C (drift reserve); band 15 at 0.15 V through ck_div into the prescaler and counters at N = 18 |
+| divider | command `benches/divider.py` | prescaler and counters at every N from 12 to 18, at least 20 div periods each at a 10 GHz input; the prescaler in each mode clocked through quadbuf from eight tap sources, 20 input periods a point from 5.6 GHz up by steps of 1.2 to a ceiling of 7, 10 and 13 GHz at ss, tt and ff |
+| pump | deck `benches/pump.sp` | detector, pump and bias with vctrl held at 0.15 V, the middle and vdd - 0.35 V: up and down currents, mismatch, reset width, the null offset, the gain at 20 ps, lockwin with div early, late and on time, the hold source and the reference spur; each figure is the worst over the three levels |
+| buffers | command `benches/buffers.py` | ring, quadbuf, qdet and comparator with the prescaler and counters switching, at the band and lock voltage found in the run for 3.0 GHz (N = 12) and 4.5 GHz (N = 18), over 8 fixed seeds of threshold mismatch on every transistor; edges at trim codes 16, 32 and 48, the null, then comparator decisions at the code and one step either side in each chop state |
+| loop | command `benches/loop.py` | the band search, the ring fit, the settling run, the alignment run and ten transistor cycles (below) |
 
-The loop bench first measures the preset band of the ring and its buffers at three control voltages and fits a
-quadratic to them. The settling run puts the transistor reference buffer, detector, pump, bias and filter around
-an oscillator and divider that follow that fit, starts 250 ps from lock, and runs 0.8 µs. It counts as locked when
-the phase error at the detector stays within ±2 ps of its mean over the last 200 ns. The whole transistor deck
-(`spice/kunqgen.sp`) is then started with the ring released by `en`, vctrl preset to the fitted lock voltage, and
-the reference aligned to the settled phase. Over ten reference cycles it must count N ring cycles in every div
-period, and the charge that the pump puts on the filter in each cycle must fall as the feedback clock falls
-later. The reference is stepped 30 ps early after five cycles so that the cycles span two phase errors. The line
-through charge against phase error gives the pump's gain, and its zero gives the static phase error. Power is the
-mean supply current over the ten cycles.
-
-`benches/qdet.sp` is a design deck for the quadrature detector and comparator (gain, ripple, decisions in both
-chop states). It is not part of the signoff configuration yet.
+The loop bench first searches the bands at the bias block's own hold voltage by the logic's rule (a binary search
+that keeps the nearer of the two bracketing bands), then measures that band at three control voltages and fits a
+quadratic. The settling run puts the transistor reference buffer, detector, pump, bias and filter around an
+oscillator and divider that follow that fit, starts about 235 ps from lock, and runs 0.55 µs (0.65 µs at slow).
+It counts as settled when the mean phase error over the last 200 ns is within 50 ps and below a fifth of the
+start, and no cycle departs from it by more than 2 ps. An alignment run of the whole transistor deck
+(`spice/kunqgen.sp`) with the detector off then measures the deck's own div period after the ring has settled,
+and moves vctrl by the period error over Kvco. The ten transistor cycles start there, with the reference aligned
+to the settled phase and alternately 15 ps early and late. They must count N ring cycles in every div period, show
+a mean div period within 0.05 % of 4 ns, and show a charge on the filter that falls as the feedback clock falls
+later, with a slope of at least half the pump's design current. The line through charge against phase error
+gives the pump's gain, and its zero the static phase error. Power is the mean supply current over the ten cycles.
+These decisions are in `measure/lock.py`, with tests in `tests/`.
 
 ## Notes
 
 ### Loop design
 
-The filter was designed from the ring's measured gain. The ring bench gives 3.7 to 6.8 GHz/V over the window for
-band 11, which holds 4.5 GHz at tt, and the loop bench's fit gives 6.0 GHz/V at the lock point (0.287 V). With the
-pump bench's 23.3 µA, R = 2π·N·fc/(Icp·Kvco) = 6.1 kΩ for fc = 6 MHz at 4.8 GHz/V, C1 = 4/(R·ωc) = 17.5 pF and
-C2 = C1/15. At the fitted 6.0 GHz/V the crossover sits near 7.5 MHz, which is still 33 times below the reference.
-The loop bench's measured pump gain (the slope of charge against phase error over the ten transistor cycles)
-agrees with the pump bench's current within 1 % at tt.
+The filter was designed from the ring's measured gain. The loop bench's fit gives about -13 GHz/V at the lock
+point of band 11 at tt. With the pump's 23.3 µA, R = 2π·N·fc/(Icp·Kvco) = 2.2 kΩ for fc = 5.9 MHz at 13.15 GHz/V,
+the zero sits at fc/4.5 (C1 = 54 pF) and C2 = C1/30. By arithmetic over N = 12 to 18 and the fitted Kvco range of
+each corner (about 8 to 15 GHz/V), with a sampled loop of half a reference period's delay, the phase margin is
+55.6° to 66.2° (worst at fast with the lowest Kvco), and fref/fc is 27 to 64.
 
-The preset band for N = 18 is the one whose frequency centre is nearest 4.5 GHz in the ring bench at each corner:
-band 11 at tt, 15 at slow and 5 at fast.
+### Crossings
 
-### Band range and the crossings
+The divider and pump benches were run once, outside CI, at the two crossings that the specification's ranges
+allow (`signoff sim` with `--corner slow --at temp=-40`, and `--corner fast --at vdd=0.665 --at temp=125`), on
+the schematic.
 
-The band range was set from the ring's shortest deck (bands 0 and 15 at the window's two ends) at the three
-corners and at the two crossings, before the bank was fixed. Figures are in GHz, from scratch decks with less
-bench wire load than the ring bench, so they read up to 6 % high.
+| figure | ss, 0.665 V, -40 °C, passives +20 % | ff, 0.665 V, 125 °C, passives -20 % |
+|---|---|---|
+| divider miscounts over N = 12 to 18 | 0 | 0 |
+| prescaler, every point divides by 4 and by 5 up to (GHz, ceiling tested) | 7 | 13 |
+| reset pulse (ps) | 57.8 to 58.3 | 46.2 to 46.6 |
+| pump mismatch (%) | 1.08 | -1.21 |
+| null offset (ps) | 9.10 | 5.42 |
+| pump current (µA) | 14.9 to 15.2 | 36.3 to 37.8 |
+| lockwin errors | 0 | 0 |
 
-| case | band 0 at 0.15 V | band 0 at window top | band 15 at 0.15 V | band 15 at window top |
-|---|---|---|---|---|
-| tt | 2.48 | 1.92 | 7.85 | 6.66 |
-| slow | 1.48 | 1.26 | 5.00 | 4.49 |
-| fast | 3.95 | 2.85 | 12.0 | 9.78 |
-| ss, 0.665 V, -40 °C, cscale 1.2 | 1.98 | 1.48 | 5.89 | 4.86 |
-| ff, 0.665 V, 125 °C, cscale 0.8 | 2.77 | 2.39 | 9.07 | 8.18 |
-
-The three corners bound the range, not the crossings. The divider divided correctly up to 14 GHz at slow and at
-ss, 0.665 V, -40 °C in scratch sweeps, and the pump bench held its figures at ff, 0.665 V, 125 °C. At ss,
-0.665 V, -40 °C the pump bench finds no operating point with vctrl at 0.15 V, which stays open. The detector,
-comparator and the loop were not run at the crossings.
+The pump current spreads 2.5:1 across the crossings because the beta multiplier's current follows T/R, which
+the three corners hide by pairing heat with high resistance. The re-ranged ring, the buffers bench and the loop
+have not been run at the crossings. Both gaps stand in `signoff/pending`.
 
 ### Settled whole transistor deck
 
-`make settled` runs the whole transistor deck (about 840 devices) for 0.5 µs from a 250 ps phase error at tt, on
-one thread, after the same ring fit and alignment as the loop bench. Its run of this version of the design
-locked:
-
-| figure | value |
-|---|---|
-| phase error at the detector, mean over the last 100 ns | 1.88 ps |
-| largest departure from that mean over the last 100 ns | 0.31 ps |
-| time after which the error stays within 2 ps of its final mean | 320 ns |
-| div periods counted, and miscounted | 125, 0 |
-| power over the run | 0.644 mW |
-| CPU time, whole deck alone | 9,585 s (2.7 hours) |
-| CPU time, with ring fit and alignment | 10,012 s |
-
-The whole deck settles to +1.9 ps where the settling run on the fitted oscillator settles to -2.1 ps, and the
-transistor cycles of the loop bench put the static phase error at 2.1 ps in magnitude. The cost is about 0.022
-CPU-seconds per device-nanosecond. `doc/plots/lock_tt.png` shows this run (vctrl and the phase error at the
-detector). It is drawn by `scripts/plot_lock.py` (`make plots`, which falls back to the settling run where
-`build/settled` holds no finished run).
+`make settled` runs the whole transistor deck for 0.5 µs from a 250 ps phase error at tt, on one thread, after
+the same search, fit and alignment as the loop bench. Its last run was made with the previous ring and filter
+(0.644 mW, settled to +1.9 ps after 320 ns, 10,012 CPU-seconds) and has not been repeated with this version,
+which stands in `signoff/pending`. `doc/plots/lock_tt.png` shows the settling run of the loop bench at tt of this
+version (`make`, schematic detector, pump, bias and filter with the fitted oscillator), and
+`doc/plots/tuning_tt.png` the ring bench at tt of this version, each plot naming its run.
 
 ### Known gaps
 
 The rows and parts that are not met or not built stand in `signoff/pending`, each with its reason, and `make
-check` prints them. The design review of the plan and its status are in `doc/design_review.rst`, the failures
-met while building in `doc/failures.rst`, and the rules for the control logic, which is not built yet, in
-`doc/logic.rst`. The swallow count is decoded from the program counter's state rather than held in a counter of
-its own, which gives the same division because S never exceeds P.
+check` prints them. The design review of the plan and of the first closed loop, with its status, is in
+`doc/design_review.rst`, the failures met while building in `doc/failures.rst`, and the rules for the control
+logic, which is not built yet, in `doc/logic.rst`. The swallow count is decoded from the program counter's state
+rather than held in a counter of its own, which gives the same division because S never exceeds P.
