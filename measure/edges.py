@@ -64,21 +64,25 @@ def period(edges):
     return float(np.mean(np.diff(edges)))
 
 
-def phase_errors(ref_edges, div_edges):
-    """Offset of each feedback edge from the nearest reference edge (positive when div is late)."""
+def paired_phase_errors(ref_edges, div_edges, cycle=None):
+    """Each feedback edge within half a cycle of a reference edge, with its offset from the nearest one
+    (positive when div is late). The cycle defaults to the reference's mean period."""
     ref_edges = np.asarray(ref_edges, float)
     div_edges = np.asarray(div_edges, float)
     if len(ref_edges) < 2 or len(div_edges) < 1:
         raise MeasureError("phase error needs at least two reference edges and one feedback edge")
-    half = period(ref_edges) / 2
-    errors = []
-    for edge in div_edges:
-        nearest = ref_edges[np.argmin(np.abs(ref_edges - edge))]
-        if abs(edge - nearest) <= half:
-            errors.append(edge - nearest)
-    if not errors:
+    half = (period(ref_edges) if cycle is None else cycle) / 2
+    nearest = ref_edges[np.argmin(np.abs(ref_edges[None, :] - div_edges[:, None]), axis=1)]
+    offsets = div_edges - nearest
+    kept = np.abs(offsets) <= half
+    if not np.any(kept):
         raise MeasureError("no feedback edge lies within half a period of a reference edge")
-    return np.array(errors)
+    return div_edges[kept], offsets[kept]
+
+
+def phase_errors(ref_edges, div_edges):
+    """Offset of each feedback edge from the nearest reference edge (positive when div is late)."""
+    return paired_phase_errors(ref_edges, div_edges)[1]
 
 
 def spacing_errors(early_edges, late_edges, quarter_of=None):
@@ -114,9 +118,9 @@ def duty(rising_edges, falling_edges):
 def worst(values):
     """The value of largest magnitude, with its sign."""
     values = np.asarray(values, float)
-    if values.size == 0:
-        raise MeasureError("no values to pick a worst from")
-    return float(values[np.argmax(np.abs(values))])
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("no finite values to pick a worst from")
+    return float(values.flat[np.argmax(np.abs(values))])
 
 
 def time_mean(time, value, start, stop):

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from measure.edges import MeasureError, time_mean
+from measure.edges import MeasureError, paired_phase_errors, time_mean
 
 PS = 1e-12
 REFERENCE_PERIOD = 4e-9
@@ -38,14 +38,7 @@ def paired_errors(ref_edges, div_edges, period=REFERENCE_PERIOD):
     Feedback edges more than half a period from every reference edge are left out, with their times.
     """
     ref_edges, div_edges = _finite("phase error", ref_edges, div_edges)
-    if len(ref_edges) < 2 or len(div_edges) < 1:
-        raise MeasureError("phase error needs at least two reference edges and one feedback edge")
-    nearest = ref_edges[np.argmin(np.abs(ref_edges[None, :] - div_edges[:, None]), axis=1)]
-    offsets = div_edges - nearest
-    kept = np.abs(offsets) <= period / 2
-    if not np.any(kept):
-        raise MeasureError("no feedback edge lies within half a period of a reference edge")
-    return div_edges[kept], offsets[kept]
+    return paired_phase_errors(ref_edges, div_edges, period)
 
 
 @dataclass(frozen=True)

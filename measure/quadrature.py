@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from measure.edges import MeasureError
+from measure.edges import MeasureError, worst
 
 PHASES = ("i", "q", "ib", "qb")
 # each pair is (early phase, late phase), a quarter period apart
@@ -83,14 +83,6 @@ def trimmed_pairs(errors):
     if missing:
         raise MeasureError(f"no spacing error for {', '.join(missing)}")
     return [errors["i_q"], errors["ib_qb"]]
-
-
-def worst(values):
-    """The value of largest magnitude, with its sign."""
-    values = np.asarray(values, float)
-    if values.size == 0 or not np.all(np.isfinite(values)):
-        raise MeasureError("no finite values to pick a worst from")
-    return float(values.flat[np.argmax(np.abs(values))])
 
 
 def extremes(values):
