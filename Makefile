@@ -2,9 +2,14 @@ PYTHON ?= python3
 CONFIG := signoff/kunqgen.toml
 LOOP_TT := build/signoff/kunqgen.sim.loop/spec/loop/tt
 
-.PHONY: all loop test check settled plots clean
+.PHONY: all main loop test check settled plots clean model logic rtl
 
 all: loop
+
+# the model's lock from reset at tt (seconds), then the transistor loop at tt, each with its CPU time;
+# it needs model/params/tt.txt, which the model bench writes
+main: model
+	$(PYTHON) scripts/main_job.py
 
 # the table is printed whatever the outcome, then the command's status is returned
 loop:
@@ -17,7 +22,7 @@ test:
 	if [ $$status -eq 5 ]; then echo "pytest collected no tests" >&2; fi; \
 	exit $$status
 
-check: test
+check: test model logic rtl
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	signoff run $(CONFIG)
@@ -44,6 +49,17 @@ plots: $(RING_TT)/run.log
 	if [ -f build/settled/cycles.txt ]; then $(PYTHON) scripts/plot_lock.py --settled build/settled; \
 	else $(MAKE) $(LOOP_TT)/settle.txt && $(PYTHON) scripts/plot_lock.py; fi
 	$(PYTHON) scripts/plot_tuning.py
+
+# verilator builds of the model harness and the logic bench; the logic's lint, synthesis check and
+# Icarus reset test
+model:
+	$(MAKE) -C model
+
+logic:
+	$(MAKE) -C tb
+
+rtl:
+	$(MAKE) -C rtl check reset
 
 clean:
 	rm -rf build

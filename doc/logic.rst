@@ -1,74 +1,293 @@
 Control logic
 =============
 
-The control logic is not built yet. This page holds the rules that it must follow, so that the logic, its
-Verilator bench and the real-number models are written against them.
+The control logic brings the PLL up from reset, chooses the oscillator band, declares and watches lock, and trims
+the quadrature spacing. It is synthesisable SystemVerilog in ``rtl/``, one module a file, with ``kunqgen_logic``
+as its top. The sequencer (``kunqgen_sequencer``) steps through the states below and drives the analog enables.
+The band search (``kunqgen_bandsearch``), the lock detector (``kunqgen_lockdetect``) and the quadrature loop
+(``kunqgen_quadloop``) are started by it. Both the band search and the lock detector own a ``kunqgen_counter``,
+which counts ``div`` in its own clock domain. ``kunqgen_regs`` holds the registers.
 
-Sequencer
----------
+All registers are clocked by ref (250 MHz) except the band-search and lock counters, which count ``div`` in its
+own domain between two synchronised gate edges. ``rst_n`` is asserted asynchronously and released through two
+flip-flops on ref. ``make -C rtl check`` runs Verilator lint and a Yosys synthesis that must show no latch, and
+``make -C rtl reset`` runs the reset testbench in Icarus.
 
-All registers are clocked by ref (250 MHz) except the band-search counter, which counts div in its own domain
-between two synchronised gate edges. Count windows open and close on ref's falling edge.
+Ports
+-----
 
 .. list-table::
    :header-rows: 1
 
-   * - State
-     - Ring ``en``
-     - Detector ``en``
+   * - Port
+     - Direction
+     - Function
+   * - ``clk``
+     - in
+     - ref, 250 MHz
+   * - ``rst_n``
+     - in
+     - asynchronous assert, release synchronised to ``clk``
+   * - ``reg_write``, ``reg_addr[2:0]``, ``reg_wdata[7:0]``
+     - in
+     - one-cycle write strobe, address and data
+   * - ``reg_rdata[7:0]``
+     - out
+     - combinational read of ``reg_addr``
+   * - ``div``
+     - in
+     - divided clock from the counters
+   * - ``lockwin``
+     - in
+     - phase flag from the PFD
+   * - ``qerr``
+     - in
+     - comparator decision, valid on the falling edge of ``clk``
+   * - ``bias_en``, ``ring_en``, ``pfd_en``, ``vhold_en``, ``qen``
+     - out
+     - analog enables, per state as below
+   * - ``div_rst``
+     - out
+     - high holds the divider counters in reset
+   * - ``chop``
+     - out
+     - comparator chop state, changes on the falling edge of ``clk`` only
+   * - ``band[3:0]``
+     - out
+     - oscillator band, 15 is the fastest
+   * - ``p4``, ``s[1:0]``
+     - out
+     - N = 4(3 + ``p4``) + ``s``
+   * - ``trim[5:0]``
+     - out
+     - offset binary, 32 is the centre, a higher code delays Q and Qb
+   * - ``locked``
+     - out
+     - lock declared and not lost
+
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Fields
+     - Reset
+   * - 0
+     - ctrl
+     - bit 0 start, bit 1 lp_req, bit 2 band_override, bit 3 trim_override
+     - 0x01
+   * - 1
+     - ndiv
+     - n[4:0]
+     - 18
+   * - 2
+     - band
+     - band[3:0], used while band_override is set, reads the band in use
+     - 0
+   * - 3
+     - trim
+     - trim[5:0] two's complement (analog trim = register + 32), used while trim_override is set, reads the trim in
+       use
+     - 0
+   * - 4
+     - status (read only)
+     - bit 0 locked, 1 fail_band, 2 fail_lock, 3 fail_trim, 4 n_err, bits 7:5 state
+     - 0
+
+Other addresses read as zero. Start resets to 1, so the PLL calibrates itself from reset. Start low holds the
+sequencer in reset and a rising start restarts it. An ndiv write outside 12 to 18 (19 included) is rejected,
+keeps the old value and sets n_err. A write of a legal value clears n_err and is accepted, which restarts the loop
+(see Relock). ``p4`` is high for N = 16 to 18 (P = 4) and low for N = 12 to 15 (P = 3), and ``s`` = N - 4P.
+
+Sequencer
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - State
+     - ``bias_en``
+     - ``ring_en``
+     - ``pfd_en``
      - ``vhold_en``
      - ``qen``
+     - ``div_rst``
      - Leaves when
-   * - reset
+   * - 0
+     - reset
      - low
-     - low
-     - high
-     - high
-     - reset is released
-   * - bias
      - low
      - low
      - high
      - high
-     - 64 reference cycles have passed
-   * - band search
+     - high
+     - reset is released with start high
+   * - 1
+     - bias
+     - high
+     - low
+     - low
+     - high
+     - high
+     - high
+     - 192 reference cycles have passed
+   * - 2
+     - band search
+     - high
      - high
      - low
      - high
      - high
+     - low
      - the binary search over band[3:0] has ended
-   * - lock
+   * - 3
+     - lock
+     - high
      - high
      - high
      - low
      - high
+     - low
      - lock is declared, or 2 µs pass (search once more, then fail_lock)
-   * - calibration
+   * - 4
+     - calibration
+     - high
      - high
      - high
      - low
      - high
+     - low
      - the trim search has run in both chop states
-   * - tracking
+   * - 5
+     - tracking
+     - high
      - high
      - high
      - low
-     - high, low in low-power mode
-     - lock is lost or an ndiv write is accepted
+     - high
+     - low
+     - lock is lost, an ndiv write is accepted or low power is requested
+   * - 6
+     - low power
+     - high
+     - high
+     - high
+     - low
+     - low while asleep
+     - low
+     - 16 cycles after lp_req falls, or on a relock
+
+The hold voltage is on from the bias phase through band search, so that vctrl has reached it before the first
+count. vctrl is pulled to vhold through the filter's zero resistor with a time constant near 140 ns at tt and
+200 ns at slow, so the bias phase lasts 192 reference cycles (768 ns). The detector is held in reset through bias
+and band search. ``div_rst`` is also high for four cycles after every accepted ndiv write, so that the counters
+start clean at the new ratio.
+
+Band search
+-----------
+
+The search is a binary search over band[3:0], most significant bit first. Each trial sets its bit, waits 8
+reference cycles for the ring and vctrl to settle, then counts ``div`` rising edges over 64 reference cycles. A
+count of 64 is on target. A count above 64 means that the ring is too fast, so the trial bit is cleared.
+Otherwise it is kept.
+
+The search ends with two bracketing bands, the last kept and the last rejected trial, whose counts it already
+holds, and it keeps the one whose count is nearer 64 (the kept band on a tie). Where the search ends at band 0 or
+15, that band is counted once more, so that both counts are known. A search takes about 450 reference cycles.
 
 Lock detection
 --------------
 
 ``lockwin`` from the detector is the OR of up sampled about 250 ps after ref and dn sampled about 250 ps after
 div, so that a feedback clock that is early is flagged as well as one that is late. The logic captures it on ref's
-falling edge. Lock is declared after four successive 16-cycle windows with the expected count and no captured flag
-in the last 16 cycles. Lock is lost when a 256-cycle window is off by one count or more, or when the flag is
-captured in four successive cycles. The bench must show lock and loss of lock with the feedback clock both early
-and late.
+falling edge. The lock counter runs windows of 16 reference cycles until lock, then of 256 cycles, counted the
+same way as in the band search.
+
+Lock is declared after four successive 16-cycle windows with a count of exactly 16 and no captured flag in the
+last 16 cycles. Lock is lost when a 256-cycle window is off by one count or more, or when the flag is captured in
+four successive cycles. The bench must show lock and loss of lock with the feedback clock both early and late.
+
+Lock must come within 2 µs (500 reference cycles) of closing the loop, or the band search runs once more. A
+second miss sets fail_lock, and fail_band as well only when that second search ended at band 0 or 15. The
+sequencer then stays in the lock state and goes on when lock comes. Both flags clear on a relock or a restart.
+
+Quadrature loop
+---------------
+
+Calibration is a six-bit successive approximation on the trim as offset binary, starting from 32. After each
+trim change the loop waits six reference cycles for the detector to settle before it takes a decision. ``qerr``
+high means that Q and Qb lag I and Ib, so the trial bit is cleared. The search runs once with ``chop`` low and
+once with ``chop`` high, and the code is the mean of the two results, rounded up. This keeps the code centred
+when the comparator offset is larger than the signal, where the chopped decisions disagree.
+
+Tracking then takes one decision each cycle with ``chop`` alternating, and moves the code one step for every
+eight agreeing decisions. A disagreement starts the count again, and after a step the loop waits six cycles.
+
+A trim that reaches 0 or 63 while the detector still asks for more sets fail_trim. A search that ends at 63 has
+asked for more at 63. A search that ends at 0 checks code 0 once more, and sets fail_trim if the detector asks to
+go lower there. While ``qen`` is low the detector's decisions are ignored and fail_trim is frozen. fail_trim
+clears at the start of each calibration.
+
+Low power
+---------
+
+Low-power mode is acted on only in tracking, so a request in any other state waits until tracking. Entering, the
+quadrature loop holds its code for one cycle, then ``qen`` falls. Leaving, ``qen`` rises, 16 cycles pass, then
+tracking resumes from the held code. The loop and the lock detector keep running in low-power mode.
 
 Relock
 ------
 
-On a loss of lock in tracking, or an accepted ndiv write, the logic raises ``qen``, holds the detector in reset,
-turns ``vhold_en`` on and restarts from band search. This applies in low-power mode too, so that calibration never
-runs with ``qen`` low. The bench must cover both causes, from normal and from low-power tracking.
+On a loss of lock in calibration, tracking or low power, or an accepted ndiv write in band search or any later
+state, the logic raises ``qen``, holds the detector in reset, turns ``vhold_en`` on and restarts from band search.
+This applies in low-power mode too, so that calibration never runs with ``qen`` low. An ndiv write during bias
+leaves the bias phase running, since band search follows it anyway. The bench must cover both causes, from normal
+and from low-power tracking.
+
+Overrides
+---------
+
+With band_override set, ``band`` follows the band register and the search is skipped, so bias and every relock go
+straight to the lock state from the overridden band. A lock miss then restarts the 2 µs wait once before
+fail_lock is set, and fail_band is never set. With trim_override set, ``trim`` follows the trim register plus 32,
+calibration ends at once and tracking takes no decisions. The loop's code follows the register meanwhile, so
+tracking resumes from it when the override is cleared.
+
+Timing exceptions
+-----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Treatment
+   * - count gate (``kunqgen_counter``)
+     - Opened and closed on ref's falling edge, half a cycle from the div edges of a locked loop, and passed into
+       the div domain through two flip-flops on ``div``.
+   * - div-domain count to ref
+     - Multi-bit, read in the ref domain only after the gate, returned through two flip-flops on ref, has
+       fallen, so the count is static when read. No false path is needed for the handshake bits, but the count
+       bus is a false path. A ``div`` that never answers reads as zero.
+   * - ``lockwin``
+     - Captured on ref's falling edge.
+   * - ``qerr``
+     - Captured on the falling edge of ``clk``, while the comparator's decision of that cycle is valid. A decision
+       at a rising edge uses the comparator cycle that began one edge earlier, so six settle cycles after a trim
+       change put the first decision on a comparator cycle that starts six cycles after the change.
+   * - ``chop``
+     - Changes on the falling edge of ``clk`` only, while the comparator is in reset.
+   * - ``rst_n``
+     - Asynchronous assert, release through two flip-flops on ``clk``.
+
+Reset testbench
+---------------
+
+``tb/reset_tb.sv`` drives the logic with a behavioural stand-in for the analog side (a ring 4 % per band divided
+by N, phase-locked to ref while ``pfd_en`` is high, ``lockwin`` low and ``qerr`` from a set spacing). It walks the
+sequencer into each of the seven states, asserts ``rst_n`` there, and after each release counts every output bit
+(``reg_rdata`` at all eight addresses) that is X or Z. It prints ``unknown_outputs`` and ``states_reset``, names
+any state not reached, and exits non-zero unless both figures are 0 and 7.

@@ -1,0 +1,66 @@
+`timescale 1ps/1fs
+
+module pfd (
+  input  logic ref_clk,
+  input  logic div,
+  input  logic en,
+  output logic up,
+  output logic upb,
+  output logic dn,
+  output logic dnb,
+  output logic lockwin
+);
+  import kunqgen_params::*;
+
+  real delay_ps, reset_ps, window_ps;
+  logic up_late = 0, dn_late = 0;
+
+  initial begin
+    up = 0;
+    dn = 0;
+    delay_ps = get("pfd_delay_s") * 1e12;
+    reset_ps = get("pfd_reset_s") * 1e12;
+    window_ps = get("pfd_lockwin_s") * 1e12;
+  end
+
+  assign upb = ~up;
+  assign dnb = ~dn;
+  assign lockwin = up_late | dn_late;
+
+  always @(posedge ref_clk) begin
+    #(delay_ps);
+    if (en) up = 1;
+  end
+
+  always @(posedge div) begin
+    #(delay_ps);
+    if (en) dn = 1;
+  end
+
+  // both set: the reset pulse clears both after pfd_reset_s
+  always @(posedge up or posedge dn) begin
+    if (up && dn) begin
+      #(reset_ps);
+      up = 0;
+      dn = 0;
+    end
+  end
+
+  always @(negedge en) begin
+    up = 0;
+    dn = 0;
+  end
+
+  // lock window samples
+  always @(posedge ref_clk) begin
+    #(window_ps);
+    up_late = up;
+  end
+
+  always @(posedge div) begin
+    #(window_ps);
+    dn_late = dn;
+  end
+
+  always @(en) assert (!$isunknown(en)) else $fatal(1, "pfd: en is unknown");
+endmodule

@@ -13,7 +13,9 @@ with TSPC program and swallow counts.
                   │   │                                      │ p0 ... p7
                   │   │                                   quadbuf (trim[5:0], qen) ─ ck_i, ck_q, ck_ib, ck_qb
                   │   └── div ─ counters (p4, s[1:0]) ─ prescaler 4/5 ─ ck_div
-                  └── comparator clock                qdet ─ vp/vn ─ comparator (chop) ─ qerr
+                  ├── comparator clock                qdet ─ vp/vn ─ comparator (chop) ─ qerr
+                  └── logic (ref domain): registers, sequencer, band search, lock detection,
+                      quadrature loop, low-power mode; in: div, lockwin, qerr; out: every en, band, p4, s, trim, chop
 ```
 
 ## Results
@@ -76,6 +78,9 @@ and rows still missed stand in `signoff/pending`.
 |---|---|
 | `make` | runs the closed loop at the typical corner (`signoff sim signoff/kunqgen.toml loop --corner tt`), prints its table, and returns the command's status |
 | `make check` | what CI runs (`.ci/run` calls it in a virtual environment under build/): the Python tests, the pending list, then `signoff run signoff/kunqgen.toml`, whole |
+| `make model`, `make logic` | Verilator builds of the model harness (`build/model/model_tb`) and the logic testbench (`build/logic/logic_tb`) |
+| `make rtl` | the logic's lint (Verilator `-Wall`), synthesis check (yosys with `read_slang`, no latch) and the Icarus reset test |
+| `make main` | the model's lock from reset at tt, then the transistor loop at tt, each with its CPU time; it needs `model/params/tt.txt`, which the model bench has not written yet |
 | `make settled` | the whole transistor deck from a 250 ps phase error until it has settled, at tt, on one thread |
 | `make plots` | redraws `doc/plots/lock_tt.png` from the settled run, or else from the loop bench's settling run at tt, and `doc/plots/tuning_tt.png` from the ring bench at tt, making the runs that are missing |
 
@@ -106,6 +111,31 @@ Resistors and capacitors are ideal and scale with the corner's `rscale` and `csc
 | qdet | 66 | four edge-set latches over the rising edges of all four phases, each phase on two equal inputs, 4-fin drivers, then two RC poles on each side |
 | comparator | 37 | StrongARM latch with 24-fin PMOS inputs and an SR latch, clocked by ref; `chop` swaps the inputs through nmos switches and the outputs after the latch |
 | kunqgen | | the top level, which connects the blocks; it is included by the loop decks and is not a cell |
+
+## Logic and model
+
+The control logic is synthesisable SystemVerilog in `rtl/`, one module a file, with `kunqgen_logic` at the top.
+Every register is clocked by ref, except the band-search counter, which counts div in its own domain and is read
+after it has stopped. `doc/logic.rst` is its reference manual. After reset it biases the loop for 192 reference
+cycles with the hold voltage on, searches the bands, closes the loop, calibrates the quadrature trim in both chop
+states and then tracks. `make rtl` checks it with Verilator's lint and yosys (1,368 cells, no latch), and its
+Icarus reset test asserts reset in all seven states and finds no output unknown after any of them.
+
+| register | address | fields |
+|---|---|---|
+| ctrl | 0 | start (bit 0, reset 1), lp_req (1), band_override (2), trim_override (3) |
+| ndiv | 1 | n[4:0], reset 18; a write outside 12 to 18 (19 included) is rejected, keeps the old value and sets n_err |
+| band | 2 | band[3:0], written when overridden, else read back |
+| trim | 3 | trim[5:0] two's complement (the analog code is this plus 32), as band |
+| status | 4 | locked (0), fail_band (1), fail_lock (2), fail_trim (3), n_err (4), state[2:0] (7:5) |
+
+The real-number models are in `model/`, one block a file, with `kunqgen_model` connecting them as `spice/kunqgen.sp`
+does and `kunqgen_top` adding the logic. They read their parameters from a plain file at time zero and assert on
+inputs they cannot handle. The model bench that measures those parameters at each corner, the logic bench and the
+comparison of model and transistors on a phase and a frequency step are not yet in the sign-off configuration
+(`signoff/pending`). On a provisional parameter file at tt, made from this README's figures and not committed, the
+model locked and calibrated from reset in 2.80 µs at N = 12 and 2.88 µs at N = 18 (model runs of `build/model/model_tb
++mode=reset`, outside CI). These are not the lock_time row's figure.
 
 ## Benches
 
