@@ -233,3 +233,28 @@ Div period off by 0.066 % at tt
    With the new lock test, the ten cycles at tt read a mean div period 0.066 % short of 4 ns, so the loop did not
    count as locked. The alignment run had taken the deck's period from its second div period, while the ring and
    vctrl were still settling from the start. It now takes the third div period, and the cycles start there.
+
+Keywords as names in the models
+   ``ref``, ``table``, ``cross``, ``inside`` and ``before`` were used as names in the first models and testbench,
+   and SystemVerilog reserves them. They were renamed (the model's reference clock is ``ref_clk``). Verilator
+   5.046 also has no ``$abs``, so the models use their own ``magnitude()``.
+
+Verilator stopped on a call in an intra-assignment delay
+   A function call inside the delay of a nonblocking assignment in the quadbuf model stopped Verilator with an
+   internal error ("Unexpected Call"). The delay is computed into a variable first.
+
+Tracking never seen by the harness
+   A variable declared with an initialiser inside an ``always`` block is set once at time zero, so the harness's
+   record of the state never changed and the lock from reset never ended. The variable is now assigned in the
+   block.
+
+Ring bench cheaper by longer steps
+   To bring the ring bench below 500 CPU-seconds a corner (it measured 613 at tt on an idle machine: 272 in the
+   50 ns divider run, 243 in the band sweep), the step cap was raised. At 6 ps everywhere the band sweep lost the
+   time step at band 2 at tt. With 3 ps kept in the sweep and drift runs and the divider run at 25 steps a ring
+   period, tt cost 594 CPU-seconds, but the divider run read the ring 0.59 % slower and counted one period less,
+   so the change was not kept. The deck is unchanged.
+
+Version checks in .ci/run
+   ``iverilog -V | head -1`` under ``pipefail`` failed when ``head`` closed the pipe, so the check reported an old
+   Icarus on a machine with version 13. The versions are now read into a variable first.

@@ -57,15 +57,15 @@ Supporting figures from the same run:
 | settling run: largest departure over the last 200 ns (ps) | 0.78 | 1.14 | 0.30 | loop: settling run |
 | mean div period error of the ten cycles (%) | 0.0053 | -0.0022 | 0.0047 | loop: ten transistor cycles |
 | pump gain from charge against phase error (µA) | 23.2 | 24.9 | 23.8 | loop: ten transistor cycles |
-| loop bench CPU (s) | 1,917 | 1,249 | 2,086 | loop |
-| buffers bench CPU (s) | 750 | 716 | 808 | buffers |
-| divider bench CPU (s) | 346 | 298 | 565 | divider |
+| loop bench CPU (s) | 1,545 | 1,090 | 1,594 | loop |
+| buffers bench CPU (s) | 722 | 672 | 671 | buffers |
+| divider bench CPU (s) | 312 | 275 | 513 | divider |
 
-The ring and pump decks print no CPU figure. In design runs of this version they used about 955, 1,150 and 835
-CPU-seconds (ring) and 80, 72 and 85 CPU-seconds (pump) at tt, slow and fast. The whole clean-clone run of
-`.ci/run` took 52 minutes on 8 cores and 3.6 CPU-hours, of which the spec check took 2,582 s and the fault
-(an inverted MC, caught by divider_miscounts at every corner) 510 s. That is over the 30 minutes and 3 CPU-hours
-aimed at, and stands in `signoff/pending` as ci-time.
+The ring and pump decks print no CPU figure. Run alone on an idle machine, the ring deck used 613 CPU-seconds
+at tt; in earlier design runs beside other work it read 955, 1,150 and 835, and the pump deck 80, 72 and 85, at
+tt, slow and fast. The whole clean-clone run of `.ci/run` took 42.7 minutes on 8 cores and 3.13 CPU-hours, of
+which the spec check took 1,988 s and the fault (an inverted MC, caught by divider_miscounts at every corner)
+410 s. That is over the 30 minutes and 3 CPU-hours aimed at, and stands in `signoff/pending` as ci-time.
 
 Power is the mean supply current of the whole transistor deck over the ten cycles at N = 18, including the four
 20 fF clock loads and the quadrature detector and comparator running. The control logic is not built yet, so its
