@@ -188,7 +188,7 @@ module kunqgen_sequencer (
   always_comb begin
     bias_en  = (state != Reset);
     ring_en  = (state != Reset) && (state != Bias);
-    pfd_en   = (state == Lock) || (state == Calibration) || (state == Tracking) || (state == LowPower);
+    pfd_en   = lock_enable;
     vhold_en = (state == Reset) || (state == Bias) || (state == BandSearch);
     qen      = !((state == LowPower) && (sleep == Asleep));
     div_rst  = (state == Reset) || (state == Bias) || (div_hold != 3'd0);
