@@ -4,10 +4,10 @@ LOOP_TT := build/signoff/kunqgen.sim.loop/spec/loop/tt
 
 .PHONY: all main loop test check settled plots clean model logic rtl
 
-all: loop
+all: main
 
 # the model's lock from reset at tt (seconds), then the transistor loop at tt, each with its CPU time;
-# it needs model/params/tt.txt, which the model bench writes
+# the model reads model/params/tt.txt, which scripts/model_params.py makes from the model bench
 main: model
 	$(PYTHON) scripts/main_job.py
 

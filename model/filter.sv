@@ -28,10 +28,6 @@ module filter (
     last_s = 0.0;
   end
 
-  function automatic real now_s();
-    return $realtime * 1e-12;
-  endfunction
-
   // exact solution over an interval of constant current and hold conductance
   function automatic void advance(real until_s);
     real dt = until_s - last_s;

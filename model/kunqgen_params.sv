@@ -52,6 +52,14 @@ package kunqgen_params;
     return fields == 2;
   endfunction
 
+  // $realtime multiplied by a constant is made an integer by Verilator 5.046, which floors
+  // the time to whole picoseconds, so the models read it through this variable.
+  function automatic real now_s();
+    real ps;
+    ps = $realtime;
+    return ps * 1e-12;
+  endfunction
+
   function automatic real magnitude(real value);
     return value < 0.0 ? -value : value;
   endfunction

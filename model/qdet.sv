@@ -40,11 +40,11 @@ module qdet (
 
   // two poles, exact over an interval of constant target
   function automatic void advance();
-    real now_s = $realtime * 1e-12;
-    real dt = now_s - last_s;
+    real now = now_s();
+    real dt = now - last_s;
     real start = first - target;
     real transfer = start * tau1 / (tau1 - tau2);
-    last_s = now_s;
+    last_s = now;
     if (dt <= 0.0) return;
     first = target + start * $exp(-dt / tau1);
     second = target + transfer * $exp(-dt / tau1) + (second - target - transfer) * $exp(-dt / tau2);

@@ -94,7 +94,7 @@ module model_tb;
   end
 
   function automatic real now_us();
-    return $realtime * 1e-6;
+    return now_s() * 1e6;
   endfunction
 
   function automatic logic [2:0] state();
@@ -109,17 +109,17 @@ module model_tb;
   assign vctrl_seen = reset_mode ? vctrl : loop_vctrl;
 
   always @(posedge ref_seen) begin
-    if (edges_file != 0) $fdisplay(edges_file, "ref %.15e", $realtime * 1e-12);
+    if (edges_file != 0) $fdisplay(edges_file, "ref %.15e", now_s());
     if (trace_file != 0) begin
       if (reset_mode)
-        $fdisplay(trace_file, "%.15e %0d %.6f %0d %0d %0d", $realtime * 1e-12, state(), vctrl_seen,
+        $fdisplay(trace_file, "%.15e %0d %.6f %0d %0d %0d", now_s(), state(), vctrl_seen,
                   dut.band, dut.trim, locked);
       else
-        $fdisplay(trace_file, "%.15e -1 %.6f %0d 32 0", $realtime * 1e-12, vctrl_seen, band);
+        $fdisplay(trace_file, "%.15e -1 %.6f %0d 32 0", now_s(), vctrl_seen, band);
     end
   end
 
-  always @(posedge div_seen) if (edges_file != 0) $fdisplay(edges_file, "div %.15e", $realtime * 1e-12);
+  always @(posedge div_seen) if (edges_file != 0) $fdisplay(edges_file, "div %.15e", now_s());
 
   task automatic finish();
     if (edges_file != 0) $fclose(edges_file);

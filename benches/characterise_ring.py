@@ -1,0 +1,348 @@
+#!/usr/bin/env python3
+"""Ring oscillator with its quadrature buffers, measured as the real-number model uses it."""
+
+import argparse
+import os
+import resource
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from measure import edges  # noqa: E402
+from spicerun import ngspice  # noqa: E402
+
+PS = 1e-12
+BANDS = 16
+
+# control window
+WINDOW_LOW = 0.15
+WINDOW_HEADROOM = 0.35
+LEVELS = 4
+
+# start
+START_BAND = 8
+START_SHARE = 0.39
+START_TOLERANCE = 0.01
+# 8 ns hold the twelve steady periods that the start delay needs at slow, where band 8 runs at 2.5 GHz
+START_STOP = 8e-9
+# the settled period is the mean of the last few, and the run must hold twice as many steady ones
+SETTLED_PERIODS = 4
+ENABLE = 0.1e-9
+
+# windows
+RAMP = 20 * PS
+PERIODS = 3
+SETTLE = 60 * PS
+START_SETTLE = 150 * PS
+SPREAD = 0.01
+# each band's windows are sized from the band above it, which is faster; the ratio of neighbouring
+# bands has stayed near 1.08, so the last ratio seen with 3 % margin covers the next band
+MARGIN = 1.03
+FIRST_RATIO = 1.15
+# band 15 runs first, sized from the start run's period, and is at least this much faster everywhere
+FIRST_SHARE = 0.4
+
+# time steps
+# 50 steps a period keep the fastest band within 0.2 % of a 1 ps run, and steps above 5 ps lose the
+# time step at the ring's supply node (6 ps at bands 8 and 15, 8 ps at band 0, trap and gear alike)
+STEPS_PER_PERIOD = 50
+LARGEST_STEP = 4 * PS
+
+WIRE_NETS = ("vctrl", "en", "band0", "band1", "band2", "band3", "trim0", "trim1", "trim2", "trim3", "trim4",
+             "trim5", "qen", "ck_i", "ck_q", "ck_ib", "ck_qb", "ck_div", "p0", "p1", "p2", "p3", "p4", "p5",
+             "p6", "p7")
+
+
+class CharacterisationError(Exception):
+    pass
+
+
+# waveform arithmetic
+
+def level_spans(time, control, levels, tolerance=1e-4):
+    """First and last time at which the control voltage sits at each level, in order of the levels."""
+    time = np.asarray(time, float)
+    control = np.asarray(control, float)
+    spans = []
+    for level in levels:
+        at = np.nonzero(np.abs(control - level) <= tolerance)[0]
+        if len(at) < 2:
+            raise CharacterisationError(f"vctrl never holds {level:.4f} V")
+        if np.any(np.diff(at) != 1):
+            raise CharacterisationError(f"vctrl leaves {level:.4f} V and comes back")
+        if spans and time[at[0]] < spans[-1][1]:
+            raise CharacterisationError(f"vctrl reaches {level:.4f} V before the previous level ends")
+        spans.append((float(time[at[0]]), float(time[at[-1]])))
+    return spans
+
+
+def window_frequency(rising, start, stop, periods=PERIODS, spread=SPREAD):
+    """Frequency from the last whole periods between the rising edges inside [start, stop]."""
+    rising = np.asarray(rising, float)
+    inside = rising[(rising >= start) & (rising <= stop)]
+    if len(inside) < periods + 1:
+        raise CharacterisationError(f"{len(inside)} rising edges between {start * 1e9:.4f} and {stop * 1e9:.4f} ns, "
+                                    f"where {periods} whole periods need {periods + 1}")
+    # a window sized from a slower guess holds more periods than asked for, and the last are the most settled
+    cycles = np.diff(inside[-(periods + 1):])
+    mean = float(np.mean(cycles))
+    worst = float(np.max(np.abs(cycles / mean - 1)))
+    if not np.isfinite(mean) or mean <= 0 or worst > spread:
+        raise CharacterisationError(f"periods between {start * 1e9:.4f} and {stop * 1e9:.4f} ns differ by "
+                                    f"{worst * 100:.2f} % from their mean")
+    return 1 / mean
+
+
+def fit(levels, frequencies):
+    """c0, c1 and c2 of the least-squares quadratic of frequency against vctrl."""
+    levels = np.asarray(levels, float)
+    frequencies = np.asarray(frequencies, float)
+    if levels.ndim != 1 or levels.shape != frequencies.shape:
+        raise CharacterisationError("the fit needs one frequency for each level")
+    if len(np.unique(levels)) < 4:
+        raise CharacterisationError(f"the fit needs at least 4 distinct levels, not {len(np.unique(levels))}")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(frequencies)) and np.all(frequencies > 0)):
+        raise CharacterisationError("the fit needs finite levels and positive frequencies")
+    c2, c1, c0 = np.polyfit(levels, frequencies, 2)
+    return float(c0), float(c1), float(c2)
+
+
+def start_delay(enable, rising, tolerance=START_TOLERANCE, settled=SETTLED_PERIODS):
+    """Time from enable to the first rising edge after which every period is within tolerance of the
+    settled period, the mean of the last few."""
+    rising = np.asarray(rising, float)
+    after = rising[rising > enable]
+    cycles = np.diff(after)
+    if len(cycles) < 3 * settled:
+        raise CharacterisationError(f"{len(cycles)} periods after enable, where the start needs {3 * settled}")
+    final = np.mean(cycles[-settled:])
+    off = np.nonzero(np.abs(cycles / final - 1) > tolerance)[0]
+    first = off[-1] + 1 if len(off) else 0
+    if len(cycles) - first < 2 * settled:
+        raise CharacterisationError(f"only the last {len(cycles) - first} periods are within "
+                                    f"{tolerance * 100:g} % of the settled period")
+    return float(after[first] - enable)
+
+
+# deck
+
+def levels_for(vdd, count=LEVELS):
+    return np.linspace(WINDOW_LOW, vdd - WINDOW_HEADROOM, count)
+
+
+def body(count=LEVELS):
+    """Ring and quadrature buffers with vctrl stepped through count levels and the band code as parameters."""
+    times = ["t1={w0}"] + [f"t{j + 1}={{t{j}+{RAMP:.0e}+w{j}}}" for j in range(1, count - 1)]
+    points = ["0 {v0}"] + [f"{{t{j}}} {{v{j - 1}}} {{t{j}+{RAMP:.0e}}} {{v{j}}}" for j in range(1, count)]
+    lines = [".param b0=0 b1=0 b2=0 b3=0",
+             ".param " + " ".join(f"v{j}={WINDOW_LOW}" for j in range(count)),
+             ".param " + " ".join(f"w{j}=1n" for j in range(count)),
+             ".param " + " ".join(times),
+             "Vvdd vdd 0 {vdd}",
+             f"Vctrl vctrl 0 PWL({' '.join(points)})",
+             f"Ven en 0 PWL(0 0 {ENABLE:.3e} 0 {ENABLE + 25 * PS:.3e} {{vdd}})",
+             *[f"Vband{bit} band{bit} 0 {{b{bit}*vdd}}" for bit in range(4)],
+             "* trim at the centre code, q pair on",
+             *[f"Vtrim{bit} trim{bit} 0 0" for bit in range(5)],
+             "Vtrim5 trim5 0 {vdd}",
+             "Vqen qen 0 {vdd}",
+             "Xring vctrl en band0 band1 band2 band3 p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 ring",
+             "Xbuf p0 p1 p2 p3 p4 p5 p6 p7 trim0 trim1 trim2 trim3 trim4 trim5 qen ck_i ck_q ck_ib ck_qb ck_div "
+             "vdd 0 quadbuf",
+             "Cload_ck_i ck_i 0 20f", "Cload_ck_q ck_q 0 20f", "Cload_ck_ib ck_ib 0 20f", "Cload_ck_qb ck_qb 0 20f",
+             "Cload_div ck_div 0 0.7f",
+             *[f"Cw_{net} {net} 0 {{0.15f*wire}}" for net in WIRE_NETS],
+             ".save v(ck_i) v(en) v(vctrl) v(vdd)"]
+    return "\n".join(lines)
+
+
+def control(vdd, levels, periods=PERIODS, settle=SETTLE, start_settle=START_SETTLE,
+            steps_per_period=STEPS_PER_PERIOD, largest_step=LARGEST_STEP):
+    """The start run, then every band from 15 down, each in its own transient from en."""
+    count = len(levels)
+    half = vdd / 2
+    start_level = START_SHARE * vdd
+    span = (periods + 1) * MARGIN
+    lines = [f"let half = {half:.6f}",
+             "",
+             "* start run, band 8 with vctrl held",
+             *[f"alterparam b{bit}={START_BAND >> bit & 1}" for bit in range(4)],
+             *[f"alterparam v{j}={start_level:.6f}" for j in range(count)],
+             *[f"alterparam w{j}={START_STOP / count:.4e}" for j in range(count)],
+             "reset",
+             f"tran {largest_step:.2e} {START_STOP:.4e} 0 {largest_step:.2e} uic",
+             "let tend = time[length(time)-1]",
+             f"if tend < {START_STOP * 0.999:.4e}",
+             "  echo \"Error: the start run stopped early\"",
+             "  quit 1",
+             "end",
+             "wrdata start.txt v(ck_i) v(en) v(vdd)",
+             "let pstart = -1",
+             f"meas tran pstart trig v(ck_i) val=$&half rise=1 td={0.6 * START_STOP:.4e} "
+             f"targ v(ck_i) val=$&half rise=3 td={0.6 * START_STOP:.4e}",
+             "if pstart <= 0",
+             "  echo \"Error: no period at the end of the start run\"",
+             "  quit 1",
+             "end",
+             "set text_pstart = \"$&pstart\"",
+             "setplot const",
+             "destroy all",
+             "let pstart = $text_pstart/2",
+             "",
+             "* band sweep, fastest band first",
+             *[f"alterparam v{j}={level:.6f}" for j, level in enumerate(levels)],
+             f"let found = vector({count})",
+             f"let ratio = vector({count})",
+             f"let guess = 0*vector({count}) + pstart",
+             f"let pfast = {FIRST_SHARE}*pstart",
+             "let b = 15",
+             "while b >= 0",
+             "  let bit0 = b - 2*floor(b/2)",
+             "  let bit1 = floor(b/2) - 2*floor(b/4)",
+             "  let bit2 = floor(b/4) - 2*floor(b/8)",
+             "  let bit3 = floor(b/8)",
+             *[f"  alterparam b{bit}=$&bit{bit}" for bit in range(4)],
+             f"  let wins = 1e-12*floor(1e12*({span:.4f}*guess + {settle:.4e}))",
+             f"  let wins[0] = wins[0] + {ENABLE + start_settle - settle:.4e}",
+             *[f"  let w = wins[{j}]\n  alterparam w{j}=$&w" for j in range(count)],
+             "  reset",
+             f"  let tstop = {count}*mean(wins) + {(count - 1) * RAMP:.4e}",
+             f"  let dt = 1e-14*floor(1e14*min(pfast/{steps_per_period}, {largest_step:.2e}))",
+             "  tran $&dt $&tstop 0 $&dt uic",
+             "  let tend = time[length(time)-1]",
+             "  if tend < tstop*0.999",
+             "    echo \"Error: the run of band $&b stopped early\"",
+             "    quit 1",
+             "  end",
+             "  if b < 10",
+             "    set tag = \"0$&b\"",
+             "  else",
+             "    set tag = \"$&b\"",
+             "  end",
+             "  wrdata band{$tag}.txt v(ck_i) v(en) v(vctrl)",
+             f"  let ta = {ENABLE + start_settle:.4e}",
+             "  let j = 0",
+             f"  while j < {count}",
+             "    let cycle = -1",
+             f"    meas tran cycle trig v(ck_i) val=$&half rise=1 td=$&ta targ v(ck_i) val=$&half rise={periods + 1} "
+             "td=$&ta",
+             "    if cycle <= 0",
+             "      echo \"Error: band $&b has no period in window $&j\"",
+             "      quit 1",
+             "    end",
+             "    set text_cycle_$&j = \"$&cycle\"",
+             f"    let ta = ta + wins[j] + {RAMP:.4e}",
+             "    if j eq 0",
+             f"      let ta = wins[0] + {RAMP + settle:.4e}",
+             "    end",
+             "    let j = j + 1",
+             "  end",
+             "  setplot const",
+             "  destroy all",
+             *[f"  let found[{j}] = $text_cycle_{j}/{periods}" for j in range(count)],
+             "  if b eq 15",
+             f"    let ratio = 0*ratio + {FIRST_RATIO}",
+             "  else",
+             "    let ratio = found/(guess/ratio)",
+             "  end",
+             f"  let guess = {MARGIN}*ratio*found",
+             "  let pfast = found[0]",
+             "  let b = b - 1",
+             "end",
+             "echo run_complete"]
+    return "\n".join(lines)
+
+
+def deck(header, netlist, vdd, levels):
+    """The start run and the band sweep in one deck, each band in its own transient."""
+    return "\n".join(["ring characterisation", f".include {header}", f".include {netlist}",
+                      ".options method=trap", body(len(levels)), ".control", "set wr_singlescale",
+                      "set wr_vecnames", control(vdd, levels), ".endc", ".end", ""])
+
+
+def run_deck(folder, text):
+    """Run the deck; any sign of an unfinished run fails."""
+    (folder / "ring.sp").write_text(text)
+    log = folder / "ring.log"
+    result = subprocess.run(["ngspice", "-b", "ring.sp"], cwd=folder, stdout=log.open("w"),
+                                    stderr=subprocess.STDOUT)
+    words = log.read_text(errors="replace")
+    for hazard in ("timestep too small", "simulation interrupted", "doanalyses: ", "error:"):
+        if hazard in words.lower():
+            raise ngspice.SimulationError(f"ring: ngspice reported '{hazard.strip()}'; see {log}")
+    if result.returncode != 0 or "run_complete" not in words:
+        raise ngspice.SimulationError(f"ring: ngspice did not finish (exit {result.returncode}); see {log}")
+
+
+@dataclass(frozen=True)
+class Band:
+    levels: tuple
+    frequencies: tuple
+    coefficients: tuple
+
+
+def band_figures(path, vdd, levels):
+    """Frequency at each level of one band's run, and its quadratic."""
+    wave = edges.read_wrdata(path)
+    rising = edges.crossings(wave["time"], wave["v(ck_i)"], vdd / 2)
+    spans = level_spans(wave["time"], wave["v(vctrl)"], levels)
+    frequencies = []
+    for index, (start, stop) in enumerate(spans):
+        settle = START_SETTLE + ENABLE if index == 0 else SETTLE
+        frequencies.append(window_frequency(rising, start + settle, stop))
+    return Band(tuple(levels), tuple(frequencies), fit(levels, frequencies))
+
+
+def measure(folder, header, netlist, vdd, corner):
+    """Every band's quadratic, the start delay and the control window, as the model's parameters."""
+    folder = ngspice.prepare(folder)
+    levels = levels_for(vdd)
+    run_deck(folder, deck(str(Path(header).resolve()), str(Path(netlist).resolve()), vdd, levels))
+    start = edges.read_wrdata(folder / "start.txt")
+    enable = float(edges.crossings(start["time"], start["v(en)"], vdd / 2)[0])
+    rising = edges.crossings(start["time"], start["v(ck_i)"], vdd / 2)
+    values = {"ring_start_s": start_delay(enable, rising),
+              "ring_window_low_v": float(levels[0]), "ring_window_high_v": float(levels[-1])}
+    for band in range(BANDS):
+        found = band_figures(folder / f"band{band:02d}.txt", vdd, levels)
+        for name, value in zip(("c0", "c1", "c2"), found.coefficients):
+            values[f"ring_{name}_b{band:02d}"] = value
+        for level, frequency in zip(levels, found.frequencies):
+            values.setdefault("_details", []).append((band, level, frequency))
+    details = values.pop("_details")
+    (folder / "bands.txt").write_text("".join(f"band {band:2d} vctrl {level:.4f} V {frequency / 1e9:.4f} GHz\n"
+                                              for band, level, frequency in details))
+    return values
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.parse_args()
+    sys.stdout.reconfigure(line_buffering=True)
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    values = measure(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                     float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_CORNER"])
+    for name, value in values.items():
+        print(f"{name} = {value:.6e}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ngspice.SimulationError, edges.MeasureError, CharacterisationError) as error:
+        print(f"characterise_ring: {error}", file=sys.stderr)
+        sys.exit(1)

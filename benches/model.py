@@ -1,0 +1,92 @@
+#!/usr/bin/env python3
+"""Model bench: every block measured in its cell at the corner, the parameter file written from it, and
+the models with the logic run from reset at N = 12 to 18."""
+
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from benches import characterise_blocks, characterise_quadrature, characterise_ring, model_run  # noqa: E402
+from spicerun import ngspice  # noqa: E402
+
+DIVIDES = range(12, 19)
+# reset to calibration done takes about 3 us at tt; a run that has not finished by then has failed
+STOP_US = 20.0
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def build(folder):
+    """The harness, built from this tree into the run folder."""
+    target = folder / "harness"
+    log = folder / "build.log"
+    with log.open("w") as out:
+        status = subprocess.run(["make", "-C", str(ROOT / "model"), f"BUILD={target}"],
+                                stdout=out, stderr=subprocess.STDOUT).returncode
+    binary = target / "model_tb"
+    if status != 0 or not binary.is_file():
+        raise RuntimeError(f"the model harness did not build (exit {status}); see {log}")
+    return binary
+
+
+def main():
+    sys.stdout.reconfigure(line_buffering=True)
+    folder = ngspice.prepare(os.environ["SIGNOFF_DIR"]).resolve()
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    corner = os.environ["SIGNOFF_CORNER"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    # blocks in their cells
+    values = {}
+    for name, part in (("blocks", characterise_blocks), ("quadrature", characterise_quadrature),
+                       ("ring", characterise_ring)):
+        found = part.measure(folder / name, header, netlist, vdd, corner)
+        overlap = set(found) & set(values)
+        if overlap:
+            raise RuntimeError(f"{name} measured {sorted(overlap)} again")
+        values.update(found)
+        print(f"{name}_cpu_s = {cpu_seconds():.0f}")
+    params = folder / "params.txt"
+    model_run.write_params(params, corner, values)
+
+    # from reset, every N
+    harness = build(folder)
+    print(f"build_cpu_s = {cpu_seconds():.0f}")
+    worst = None
+    misses = []
+    for n in DIVIDES:
+        _, figures = model_run.run(folder, params, ["+mode=reset", f"+n={n}", f"+stop_us={STOP_US}",
+                                                       f"+trace={folder / f'trace_n{n}.txt'}"],
+                                   f"reset_n{n}", harness=harness)
+        time_us = figures["lock_time_us"]
+        settled = figures["in_window"] == 1 and not any(figures[flag] for flag in
+                                                         ("fail_band", "fail_lock", "fail_trim"))
+        print(f"lock_time_n{n}_us = {time_us:.4f}")
+        print(f"band_n{n} = {figures['band']:.0f}")
+        print(f"vctrl_lock_n{n}_v = {figures['vctrl_lock_v']:.4f}")
+        if time_us < 0 or not settled:
+            misses.append(n)
+            print(f"miss: N = {n} did not finish calibration inside the control window "
+                  f"(lock_time_us {time_us}, in_window {figures['in_window']:.0f}, fail_band "
+                  f"{figures['fail_band']:.0f}, fail_lock {figures['fail_lock']:.0f}, "
+                  f"fail_trim {figures['fail_trim']:.0f})", file=sys.stderr)
+            time_us = STOP_US
+        worst = time_us if worst is None else max(worst, time_us)
+    print(f"unsettled = {len(misses)}")
+    print(f"lock_time_us = {worst:.4f}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

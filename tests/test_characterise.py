@@ -1,0 +1,624 @@
+import numpy as np
+import pytest
+
+from benches import characterise_blocks as blocks
+from benches import characterise_quadrature as quadrature
+from benches import characterise_ring as ring
+from measure.edges import MeasureError
+
+PS = 1e-12
+VDD = 0.7
+
+
+# ring: control levels
+
+def stepped_control(levels, hold=400, ramp=20):
+    """vctrl on a 1 ps grid, held for hold ps at each level with a ramp of ramp ps between, and the time of
+    the first and last sample of each hold."""
+    corners, values, spans = [], [], []
+    start = 0
+    for level in levels:
+        corners += [start, start + hold]
+        values += [level, level]
+        spans.append((start * PS, (start + hold) * PS))
+        start += hold + ramp
+    index = np.arange(start - ramp + 1)
+    return index * PS, np.interp(index, corners, values), spans
+
+
+def test_control_window():
+    levels = ring.levels_for(VDD)
+    assert len(levels) == 4
+    assert levels[0] == pytest.approx(0.15)
+    assert levels[-1] == pytest.approx(0.35)
+
+
+@pytest.mark.parametrize("wobble", [0.0, 5e-5])
+def test_level_spans(wobble):
+    levels = ring.levels_for(VDD)
+    time, control, expected = stepped_control(levels)
+    control += wobble * np.sin(np.arange(len(control)) * 0.7)
+    spans = ring.level_spans(time, control, levels)
+    assert len(spans) == 4
+    for (first, last), (start, stop) in zip(spans, expected):
+        assert first == pytest.approx(start, abs=1e-16)
+        assert last == pytest.approx(stop, abs=1e-16)
+
+
+def test_level_spans_follow_the_order_of_the_levels():
+    levels = ring.levels_for(VDD)
+    time, control, _ = stepped_control(levels[::-1])
+    with pytest.raises(ring.CharacterisationError, match="before the previous"):
+        ring.level_spans(time, control, levels)
+
+
+def test_level_that_is_never_held_fails():
+    levels = ring.levels_for(VDD)
+    time, control, _ = stepped_control(levels)
+    with pytest.raises(ring.CharacterisationError, match="never holds"):
+        ring.level_spans(time, control, [levels[0], 0.25])
+
+
+def test_level_touched_by_one_sample_fails():
+    time = np.arange(100) * PS
+    control = np.where(time < 40 * PS, 0.15, 0.2)
+    control[60] = 0.25
+    with pytest.raises(ring.CharacterisationError, match="never holds"):
+        ring.level_spans(time, control, [0.15, 0.25])
+
+
+def test_level_that_comes_back_fails():
+    levels = ring.levels_for(VDD)
+    time, control, _ = stepped_control(list(levels) + [levels[0]])
+    with pytest.raises(ring.CharacterisationError, match="comes back"):
+        ring.level_spans(time, control, levels)
+
+
+# ring: window frequency
+
+def edges_from(periods, first=1e-9):
+    return first + np.concatenate([[0.0], np.cumsum(periods)])
+
+
+def test_window_frequency_takes_the_last_periods():
+    rising = edges_from(np.array([1.08, 1.04, 1.02, 1.0, 1.0, 1.0]) * 250 * PS)
+    assert ring.window_frequency(rising, rising[0], rising[-1]) == pytest.approx(4e9, rel=1e-9)
+
+
+def test_window_bounds_are_inclusive():
+    rising = edges_from(np.array([1.0, 1.0, 1.0, 1.3]) * 250 * PS)
+    assert ring.window_frequency(rising, rising[0], rising[3]) == pytest.approx(4e9, rel=1e-9)
+    with pytest.raises(ring.CharacterisationError, match="3 rising edges"):
+        ring.window_frequency(rising, rising[0], rising[3] - 1 * PS)
+    with pytest.raises(ring.CharacterisationError, match="3 rising edges"):
+        ring.window_frequency(rising, rising[0] + 1 * PS, rising[3])
+
+
+@pytest.mark.parametrize("last, within", [(252 * PS, True), (254 * PS, False), (247 * PS, True), (244 * PS, False)])
+def test_window_frequency_spread(last, within):
+    periods = np.array([250 * PS, 250 * PS, last])
+    rising = edges_from(periods)
+    if within:
+        assert ring.window_frequency(rising, 0, 1) == pytest.approx(1 / np.mean(periods), rel=1e-9)
+    else:
+        with pytest.raises(ring.CharacterisationError, match="differ"):
+            ring.window_frequency(rising, 0, 1)
+
+
+def test_window_frequency_rejects_edges_out_of_order():
+    rising = edges_from(np.full(3, 250 * PS))[::-1]
+    with pytest.raises(ring.CharacterisationError):
+        ring.window_frequency(rising, 0, 1)
+
+
+# ring: quadratic
+
+def test_fit_gives_c0_c1_c2():
+    levels = ring.levels_for(VDD)
+    frequencies = 6e9 - 8e9 * levels + 3e9 * levels ** 2
+    assert ring.fit(levels, frequencies) == pytest.approx((6e9, -8e9, 3e9), rel=1e-9)
+
+
+def test_fit_is_least_squares():
+    levels = np.linspace(0.15, 0.35, 6)
+    basis = np.column_stack([np.ones(6), levels, levels ** 2])
+    scatter = np.array([1, -2, 0.5, 3, -1, 2]) * 1e7
+    scatter -= basis @ np.linalg.lstsq(basis, scatter, rcond=None)[0]
+    frequencies = 6e9 - 8e9 * levels + 3e9 * levels ** 2 + scatter
+    assert ring.fit(levels, frequencies) == pytest.approx((6e9, -8e9, 3e9), rel=1e-6)
+
+
+@pytest.mark.parametrize("garble", ["three", "repeated", "length", "nan", "zero", "negative"])
+def test_fit_rejects_garbled_input(garble):
+    levels = ring.levels_for(VDD)
+    frequencies = 6e9 - 8e9 * levels + 3e9 * levels ** 2
+    if garble == "three":
+        levels, frequencies = levels[:3], frequencies[:3]
+    elif garble == "repeated":
+        levels[3] = levels[2]
+    elif garble == "length":
+        frequencies = frequencies[:3]
+    elif garble == "nan":
+        frequencies[1] = np.nan
+    elif garble == "zero":
+        frequencies[1] = 0.0
+    elif garble == "negative":
+        frequencies = -frequencies
+    with pytest.raises(ring.CharacterisationError):
+        ring.fit(levels, frequencies)
+
+
+# ring: start delay
+
+ENABLE = 0.1e-9
+START_PERIODS = np.array([400, 330, 300, 270, 255, 252.4, 251] + [250] * 14) * PS
+
+
+def test_start_delay_counts_from_the_first_steady_edge():
+    rising = np.concatenate([[0.05e-9], edges_from(START_PERIODS, first=0.35e-9)])
+    expected = 0.35e-9 + np.sum(START_PERIODS[:5]) - ENABLE
+    assert ring.start_delay(ENABLE, rising) == pytest.approx(expected, abs=0.01 * PS)
+
+
+def test_start_delay_of_a_ring_that_starts_steady():
+    rising = edges_from(np.full(14, 250 * PS), first=0.35e-9)
+    assert ring.start_delay(ENABLE, rising) == pytest.approx(0.25e-9, abs=0.01 * PS)
+
+
+@pytest.mark.parametrize("period", [245 * PS, 255 * PS])
+def test_start_delay_sees_a_late_disturbance_of_either_sign(period):
+    periods = START_PERIODS.copy()
+    periods[9] = period
+    rising = edges_from(periods, first=0.35e-9)
+    expected = 0.35e-9 + np.sum(periods[:10]) - ENABLE
+    assert ring.start_delay(ENABLE, rising) == pytest.approx(expected, abs=0.01 * PS)
+
+
+def test_start_needs_twelve_periods_after_enable():
+    rising = edges_from(np.full(12, 250 * PS), first=0.35e-9)
+    assert ring.start_delay(ENABLE, rising) == pytest.approx(0.25e-9, abs=0.01 * PS)
+    with pytest.raises(ring.CharacterisationError, match="11 periods"):
+        ring.start_delay(ENABLE, rising[1:])
+    with pytest.raises(ring.CharacterisationError, match="11 periods"):
+        ring.start_delay(rising[0] + 1 * PS, rising)
+
+
+@pytest.mark.parametrize("steady, passes", [(8, True), (7, False)])
+def test_start_needs_eight_steady_periods(steady, passes):
+    periods = np.full(16, 250 * PS)
+    periods[-steady - 1] = 260 * PS
+    rising = edges_from(periods, first=0.35e-9)
+    if passes:
+        expected = rising[-steady - 1] - ENABLE
+        assert ring.start_delay(ENABLE, rising) == pytest.approx(expected, abs=0.01 * PS)
+    else:
+        with pytest.raises(ring.CharacterisationError, match="only the last 7"):
+            ring.start_delay(ENABLE, rising)
+
+
+def test_start_settles_to_the_mean_of_the_last_four_periods():
+    periods = np.array([400, 330] + [253] * 6 + [250] * 4) * PS
+    with pytest.raises(ring.CharacterisationError, match="only the last 4"):
+        ring.start_delay(ENABLE, edges_from(periods, first=0.35e-9))
+
+
+# blocks: edges and delays
+
+TIME = np.arange(0, 4e-9, 0.5 * PS)
+
+
+def pulses(spans, high=VDD, edge=10 * PS):
+    """Trapezoid pulses that cross half the swing at each (rise, fall) pair."""
+    corners, values = [TIME[0]], [0.0]
+    for rise, fall in spans:
+        corners += [rise - edge / 2, rise + edge / 2, fall - edge / 2, fall + edge / 2]
+        values += [0.0, high, high, 0.0]
+    return np.interp(TIME, corners + [TIME[-1]], values + [0.0])
+
+
+def test_rising_and_falling_edges():
+    wave = pulses([(1e-9, 1.2e-9), (2e-9, 2.3e-9)])
+    assert blocks.rising(TIME, wave, VDD / 2) == pytest.approx([1e-9, 2e-9], abs=1e-16)
+    assert blocks.falling(TIME, wave, VDD / 2) == pytest.approx([1.2e-9, 2.3e-9], abs=1e-16)
+    assert blocks.rising(TIME, wave, VDD / 2, after=1.5e-9) == pytest.approx([2e-9], abs=1e-16)
+    assert blocks.falling(TIME, wave, VDD / 2, after=1.5e-9) == pytest.approx([2.3e-9], abs=1e-16)
+
+
+def test_no_edge_after_the_time_fails():
+    wave = pulses([(1e-9, 1.2e-9)])
+    with pytest.raises(blocks.CharacteriseError, match="rising"):
+        blocks.rising(TIME, wave, VDD / 2, after=1.1e-9)
+    with pytest.raises(blocks.CharacteriseError, match="falling"):
+        blocks.falling(TIME, wave, VDD / 2, after=1.3e-9)
+    with pytest.raises(blocks.CharacteriseError):
+        blocks.rising(TIME, np.zeros_like(TIME), VDD / 2)
+
+
+def test_pulse_width():
+    wave = pulses([(0.5e-9, 0.6e-9), (1e-9, 1.25e-9)])
+    assert blocks.pulse_width(TIME, wave, VDD / 2, after=0.8e-9) == pytest.approx(250 * PS, abs=1e-16)
+
+
+def test_delays_pair_each_cause_with_the_next_effect():
+    causes = np.array([1e-9, 2e-9, 3e-9])
+    effects = np.array([0.99e-9, 1.03e-9, 1.5e-9, 2.05e-9, 3.02e-9])
+    assert blocks.delays(causes, effects) == pytest.approx([30 * PS, 50 * PS, 20 * PS], abs=1e-16)
+
+
+def test_delay_needs_an_effect_before_the_next_cause():
+    with pytest.raises(blocks.CharacteriseError, match="1.0000 ns"):
+        blocks.delays([1e-9, 2e-9], [2.03e-9, 2.5e-9])
+    with pytest.raises(blocks.CharacteriseError, match="2.0000 ns"):
+        blocks.delays([1e-9, 2e-9], [1.03e-9])
+    with pytest.raises(blocks.CharacteriseError, match="no cause"):
+        blocks.delays([], [1.03e-9])
+
+
+def test_latency_from_the_latest_cause():
+    causes = [1e-9, 2e-9, 3e-9]
+    assert blocks.latency(causes, 2.4e-9) == pytest.approx(0.4e-9, abs=1e-16)
+    assert blocks.latency(causes, 3.1e-9) == pytest.approx(0.1e-9, abs=1e-16)
+    with pytest.raises(blocks.CharacteriseError, match="precedes"):
+        blocks.latency(causes, 0.5e-9)
+
+
+def test_reset_pulse_runs_from_the_later_rise_to_the_mean_fall():
+    up = pulses([(0.5e-9, 0.56e-9), (1e-9, 1.08e-9)])
+    dn = pulses([(0.5e-9, 0.56e-9), (1.03e-9, 1.09e-9)])
+    reset = blocks.reset_pulse(TIME, up, dn, VDD / 2, after=0.8e-9)
+    assert reset == pytest.approx(55 * PS, abs=1e-16)
+    assert blocks.reset_pulse(TIME, dn, up, VDD / 2, after=0.8e-9) == pytest.approx(55 * PS, abs=1e-16)
+
+
+def test_reset_pulse_needs_both_outputs():
+    up = pulses([(1e-9, 1.08e-9)])
+    with pytest.raises(blocks.CharacteriseError, match="dn"):
+        blocks.reset_pulse(TIME, up, np.zeros_like(TIME), VDD / 2)
+    stuck = pulses([(1.03e-9, 5e-9)])
+    with pytest.raises(blocks.CharacteriseError, match="dn has no falling"):
+        blocks.reset_pulse(TIME, up, stuck, VDD / 2)
+
+
+# blocks: lockwin threshold
+
+OFFSETS = np.arange(100, 601, 50) * PS
+
+
+def test_threshold_lies_between_the_last_clear_and_the_first_set():
+    flags = OFFSETS >= 350 * PS
+    middle, (clear, flagged) = blocks.threshold(OFFSETS, flags)
+    assert middle == pytest.approx(325 * PS, abs=1e-6 * PS)
+    assert (clear, flagged) == pytest.approx((300 * PS, 350 * PS), abs=1e-6 * PS)
+    order = np.random.default_rng(1).permutation(len(OFFSETS))
+    assert blocks.threshold(OFFSETS[order], flags[order])[0] == pytest.approx(325 * PS, abs=1e-6 * PS)
+
+
+@pytest.mark.parametrize("flags, match", [
+    ([0] * 11, "clear"),
+    ([1] * 11, "set"),
+    ([0] * 5 + [1] * 3 + [0] + [1] * 2, "clears again"),
+    ([1] + [0] * 4 + [1] * 6, "clears again"),
+])
+def test_threshold_needs_one_change(flags, match):
+    with pytest.raises(blocks.CharacteriseError, match=match):
+        blocks.threshold(OFFSETS, flags)
+
+
+@pytest.mark.parametrize("offsets, flags", [(OFFSETS, np.ones(10, bool)), ([], [])])
+def test_threshold_rejects_unequal_or_empty_input(offsets, flags):
+    with pytest.raises(blocks.CharacteriseError, match="offsets against"):
+        blocks.threshold(offsets, flags)
+
+
+def model_flag(offset, delay, reset, window):
+    """The model's lockwin sample: the early output is high from delay until reset after the late output rises."""
+    late = abs(offset)
+    return delay <= window < late + delay + reset
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_lockwin_delay_makes_the_model_flag_from_the_offset(sign):
+    delay, reset, threshold = 32 * PS, 41 * PS, 180 * PS
+    window = blocks.lockwin_delay(threshold, delay, reset)
+    assert window == pytest.approx(253 * PS, abs=1e-6 * PS)
+    assert not model_flag(sign * (threshold - 1 * PS), delay, reset, window)
+    assert model_flag(sign * (threshold + 1 * PS), delay, reset, window)
+
+
+# blocks: hold source and pump
+
+def test_hold_resistance_of_a_thevenin_source():
+    open_level, resistance = 0.3, 2e3
+    level_a, level_b = 0.29, 0.31
+    current_a = (open_level - level_a) / resistance
+    current_b = (open_level - level_b) / resistance
+    assert blocks.hold_resistance(level_a, current_a, level_b, current_b) == pytest.approx(2e3)
+    assert blocks.hold_resistance(level_b, current_b, level_a, current_a) == pytest.approx(2e3)
+
+
+def test_hold_resistance_with_the_wrong_sign_fails():
+    with pytest.raises(blocks.CharacteriseError, match="resistance of -2000"):
+        blocks.hold_resistance(0.29, -5e-6, 0.31, 5e-6)
+
+
+def test_hold_resistance_needs_two_currents():
+    with pytest.raises(blocks.CharacteriseError, match="same current"):
+        blocks.hold_resistance(0.29, 5e-6, 0.31, 5e-6)
+
+
+def test_hold_resistance_rejects_nan():
+    with pytest.raises(blocks.CharacteriseError):
+        blocks.hold_resistance(0.29, np.nan, 0.31, -5e-6)
+
+
+def test_pump_magnitudes():
+    up, dn = blocks.pump_magnitudes([-20e-6, -25e-6, -27e-6], [24e-6, 26e-6, 21e-6])
+    assert up == pytest.approx([20e-6, 25e-6, 27e-6], rel=1e-9, abs=0)
+    assert dn == pytest.approx([24e-6, 26e-6, 21e-6], rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("up, dn, match", [
+    ([-20e-6, 1e-6], [24e-6, 26e-6], "up"),
+    ([-20e-6, 0.0], [24e-6, 26e-6], "up"),
+    ([-20e-6, -25e-6], [24e-6, -1e-6], "dn"),
+    ([24e-6, 26e-6], [-20e-6, -25e-6], "up"),
+])
+def test_pump_with_the_wrong_sign_fails(up, dn, match):
+    with pytest.raises(blocks.CharacteriseError, match=match):
+        blocks.pump_magnitudes(up, dn)
+
+
+def test_pump_magnitudes_reject_nan():
+    with pytest.raises(blocks.CharacteriseError):
+        blocks.pump_magnitudes([-20e-6, np.nan], [24e-6, 26e-6])
+
+
+# blocks: divider count
+
+INPUT = 1 / 4.5e9
+
+
+def div_edges(counts, jitter=0.0):
+    return 1e-9 + np.concatenate([[0.0], np.cumsum(counts)]) * INPUT + jitter
+
+
+def test_counts_right():
+    assert blocks.counts_right(div_edges([18] * 5), INPUT, 18, 5)
+    assert blocks.counts_right(div_edges([18] * 5 + [17]), INPUT, 18, 5)
+    assert not blocks.counts_right(div_edges([18] * 5), INPUT, 17, 5)
+    assert not blocks.counts_right(div_edges([18] * 5), INPUT, 18, 6)
+
+
+@pytest.mark.parametrize("wrong", [17, 19, 36, 9])
+@pytest.mark.parametrize("where", [0, 4])
+def test_one_miscounted_period_fails(wrong, where):
+    counts = [18] * 5
+    counts[where] = wrong
+    assert not blocks.counts_right(div_edges(counts), INPUT, 18, 5)
+
+
+@pytest.mark.parametrize("shift, right", [(0.2, True), (0.3, False)])
+def test_count_tolerance(shift, right):
+    jitter = np.zeros(6)
+    jitter[3] = shift * INPUT
+    assert blocks.counts_right(div_edges([18] * 5, jitter), INPUT, 18, 5) == right
+
+
+# quadrature: window means
+
+PERIOD = quadrature.PERIOD
+
+
+def test_window_means_of_a_ramp_with_a_ripple():
+    time = np.arange(0, 3e-9, 1 * PS)
+    value = 0.2 + 1e7 * time + 0.05 * np.sin(2 * np.pi * time / PERIOD)
+    starts, means = quadrature.window_means(time, value, 0.1e-9, PERIOD, 5)
+    assert starts == pytest.approx(0.1e-9 + np.arange(5) * PERIOD, abs=1e-18)
+    assert means == pytest.approx(0.2 + 1e7 * (starts + PERIOD / 2), abs=1e-6)
+
+
+def test_window_means_reach_the_last_sample():
+    time = np.linspace(0, 10 * PERIOD, 2001)
+    starts, means = quadrature.window_means(time, 0.3 + 0 * time, 0, PERIOD, 10)
+    assert len(starts) == len(means) == 10
+    assert means == pytest.approx(np.full(10, 0.3))
+    with pytest.raises(quadrature.CharacterisationError, match="outside"):
+        quadrature.window_means(time, 0.3 + 0 * time, 0, PERIOD, 11)
+
+
+@pytest.mark.parametrize("start, count", [(-1 * PS, 5), (0.1e-9, 14), (0.1e-9, 0)])
+def test_window_means_outside_the_waveform_fail(start, count):
+    time = np.arange(0, 3e-9, 1 * PS)
+    with pytest.raises(quadrature.CharacterisationError, match="outside"):
+        quadrature.window_means(time, np.zeros_like(time), start, PERIOD, count)
+
+
+# quadrature: two poles
+
+SLOW, FAST = 6e-9, 1.2e-9
+SAMPLES = quadrature.DELAY + quadrature.SKIPPED_PERIODS * PERIOD + np.arange(107) * PERIOD
+FINALS = (-6e-3, 0.4e-3, 7e-3)
+
+
+def settling(finals=FINALS, slow=SLOW, fast=FAST):
+    elapsed = SAMPLES - SAMPLES[0]
+    amplitudes = ((5e-3, -2e-3), (-0.4e-3, 1e-3), (-6e-3, 3e-3))
+    return [final + a * np.exp(-elapsed / slow) + b * np.exp(-elapsed / fast)
+            for final, (a, b) in zip(finals, amplitudes)]
+
+
+def test_two_poles_of_a_known_settling():
+    slow, fast, finals, residual = quadrature.two_poles(SAMPLES, settling())
+    assert slow == pytest.approx(SLOW, rel=1e-4, abs=0)
+    assert fast == pytest.approx(FAST, rel=1e-4, abs=0)
+    assert finals == pytest.approx(FINALS, abs=1e-8)
+    assert residual < 1e-9
+
+
+def test_two_poles_keep_the_order_of_the_waveforms():
+    series = settling()
+    _, _, finals, _ = quadrature.two_poles(SAMPLES, series[::-1])
+    assert finals == pytest.approx(FINALS[::-1], abs=1e-8)
+
+
+def test_two_poles_of_a_ringing_settling_fail():
+    elapsed = SAMPLES - SAMPLES[0]
+    series = [final + 4e-3 * np.exp(-elapsed / SLOW) * np.cos(2 * np.pi * elapsed / 7e-9) for final in FINALS]
+    with pytest.raises(quadrature.CharacterisationError, match="ring"):
+        quadrature.two_poles(SAMPLES, series)
+
+
+def test_two_poles_of_a_growing_waveform_fail():
+    elapsed = SAMPLES - SAMPLES[0]
+    series = [final + 1e-3 * np.exp(elapsed / 20e-9) + 2e-3 * np.exp(-elapsed / FAST) for final in FINALS]
+    with pytest.raises(quadrature.CharacterisationError, match="decay"):
+        quadrature.two_poles(SAMPLES, series)
+
+
+@pytest.mark.parametrize("garble", ["short", "uneven", "length", "none"])
+def test_two_poles_reject_garbled_input(garble):
+    times, series = SAMPLES, settling()
+    if garble == "short":
+        times, series = times[:11], [values[:11] for values in series]
+    elif garble == "uneven":
+        times = times.copy()
+        times[50] += 1 * PS
+    elif garble == "length":
+        series[1] = series[1][:-1]
+    elif garble == "none":
+        series = []
+    with pytest.raises(quadrature.CharacterisationError):
+        quadrature.two_poles(times, series)
+
+
+# quadrature: gain line
+
+def test_line_slope_and_intercept():
+    sums = np.array([-16, 0.5, 16]) * PS
+    finals = 2.4e8 * sums - 1.5e-3
+    assert quadrature.line(sums, finals) == pytest.approx((2.4e8, -1.5e-3), rel=1e-9)
+
+
+@pytest.mark.parametrize("inputs, outputs", [
+    ([1e-12, 1e-12, 1e-12], [1e-3, 2e-3, 3e-3]),
+    ([1e-12, 2e-12], [1e-3, 2e-3, 3e-3]),
+    ([1e-12, 2e-12, 3e-12], [1e-3, np.nan, 3e-3]),
+    ([1e-12, np.inf, 3e-12], [1e-3, 2e-3, 3e-3]),
+])
+def test_line_rejects_garbled_input(inputs, outputs):
+    with pytest.raises(quadrature.CharacterisationError):
+        quadrature.line(inputs, outputs)
+
+
+# quadrature: comparator
+
+SHIFT = 0.3 * 2 * quadrature.SPAN / 2 ** quadrature.BISECTIONS
+LOW, HIGH = -quadrature.SPAN + SHIFT, quadrature.SPAN + SHIFT
+RESOLUTION = 2 * quadrature.SPAN / 2 ** quadrature.BISECTIONS
+
+
+def fixed_thresholds(thresholds, calls):
+    def decide(chops, levels):
+        calls.append((list(chops), list(levels)))
+        return [int(level > thresholds[chop]) for chop, level in zip(chops, levels)]
+    return decide
+
+
+def model_comparator(offset, common):
+    """Decisions of the model's comparator, with a shift of the input common to both chop states."""
+    def decide(chops, levels):
+        decisions = []
+        for chop, difference in zip(chops, levels):
+            vp, vn = (difference - common) / 2, -(difference - common) / 2
+            plus, minus = (vn, vp) if chop else (vp, vn)
+            decisions.append(int(plus - minus - offset > 0) ^ chop)
+        return decisions
+    return decide
+
+
+def test_search_finds_each_chop_state_threshold():
+    calls = []
+    decide = fixed_thresholds({0: 3.1e-3, 1: -1.7e-3}, calls)
+    straight, swapped = quadrature.search(decide, (0, 1), LOW, HIGH, quadrature.BISECTIONS)
+    assert straight == pytest.approx(3.1e-3, abs=RESOLUTION / 2)
+    assert swapped == pytest.approx(-1.7e-3, abs=RESOLUTION / 2)
+    assert len(calls) == quadrature.BISECTIONS + 1
+    assert calls[0] == ([0, 1, 0, 1], [LOW, LOW, HIGH, HIGH])
+    assert quadrature.search(decide, (1, 0), LOW, HIGH, quadrature.BISECTIONS) == pytest.approx(
+        [swapped, straight], abs=1e-12)
+
+
+@pytest.mark.parametrize("thresholds", [{0: 25e-3, 1: 0.0}, {0: 0.0, 1: -25e-3}])
+def test_search_needs_the_threshold_inside_the_bracket(thresholds):
+    with pytest.raises(quadrature.CharacterisationError, match="do not turn"):
+        quadrature.search(fixed_thresholds(thresholds, []), (0, 1), LOW, HIGH, quadrature.BISECTIONS)
+
+
+def test_search_rejects_an_inverted_comparator():
+    def decide(chops, levels):
+        return [int(level < 0) for level in levels]
+    with pytest.raises(quadrature.CharacterisationError, match="do not turn"):
+        quadrature.search(decide, (0, 1), LOW, HIGH, quadrature.BISECTIONS)
+
+
+@pytest.mark.parametrize("offset", [2.5e-3, -2.5e-3, 0.0])
+def test_comparator_offset_of_the_model(offset):
+    decide = model_comparator(offset, common=0.8e-3)
+    straight, swapped = quadrature.search(decide, (0, 1), LOW, HIGH, quadrature.BISECTIONS)
+    assert quadrature.comparator_offset(straight, swapped) == pytest.approx(offset, abs=RESOLUTION)
+
+
+def test_comparator_offset_leaves_out_the_common_part():
+    assert quadrature.comparator_offset(3.3e-3, -1.7e-3) == pytest.approx(2.5e-3)
+    assert quadrature.comparator_offset(-1.7e-3, 3.3e-3) == pytest.approx(-2.5e-3)
+
+
+@pytest.mark.parametrize("straight, swapped", [(np.nan, 1e-3), (1e-3, np.inf)])
+def test_comparator_offset_needs_finite_thresholds(straight, swapped):
+    with pytest.raises(quadrature.CharacterisationError, match="finite"):
+        quadrature.comparator_offset(straight, swapped)
+
+
+# quadrature: buffers
+
+def buffer_errors(spacing=1.5 * PS, step=0.25 * PS, skew=0.4 * PS):
+    """Spacing errors as the model places them, with the two pairs the detector does not null set far off."""
+    errors = {}
+    for code in quadrature.CODES:
+        mean = spacing + step * (code - quadrature.CENTRE)
+        errors[code] = {"i_q": mean + skew, "ib_qb": mean - skew, "q_ib": 9 * PS, "qb_i": -9 * PS}
+    return errors
+
+
+def test_buffer_figures_give_back_the_model():
+    figures = quadrature.buffer_figures(buffer_errors())
+    assert figures["quadbuf_spacing_s"] == pytest.approx(1.5 * PS, rel=1e-9, abs=0)
+    assert figures["quadbuf_step_s"] == pytest.approx(0.25 * PS, rel=1e-9, abs=0)
+    assert figures["quadbuf_pair_skew_s"] == pytest.approx(0.4 * PS, rel=1e-9, abs=0)
+
+
+def test_buffer_skew_sign():
+    figures = quadrature.buffer_figures(buffer_errors(step=-0.1 * PS, skew=-0.6 * PS))
+    assert figures["quadbuf_step_s"] == pytest.approx(-0.1 * PS, rel=1e-9, abs=0)
+    assert figures["quadbuf_pair_skew_s"] == pytest.approx(-0.6 * PS, rel=1e-9, abs=0)
+
+
+def test_buffer_figures_need_every_code():
+    errors = buffer_errors()
+    del errors[48]
+    with pytest.raises(quadrature.CharacterisationError, match="code 48"):
+        quadrature.buffer_figures(errors)
+
+
+def test_buffer_figures_need_finite_spacings():
+    errors = buffer_errors()
+    errors[16]["ib_qb"] = np.nan
+    with pytest.raises(quadrature.CharacterisationError, match="code 16"):
+        quadrature.buffer_figures(errors)
+
+
+def test_buffer_figures_need_both_pairs():
+    errors = buffer_errors()
+    del errors[32]["ib_qb"]
+    with pytest.raises(MeasureError, match="ib_qb"):
+        quadrature.buffer_figures(errors)
