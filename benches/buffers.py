@@ -26,7 +26,14 @@ MISMATCHED = ("ring", "bandcap", "quadbuf", "qdet", "comparator")
 
 WINDOW_LOW = 0.15
 WINDOW_HEADROOM = 0.35
+# comparator decks stay at 2 ps, because 22 of their 292 decisions at tt changed at 3 ps
 STEP = 2e-12
+# ring and buffer decks take a longer step by process. Against 2 ps, the spacings moved by at
+# most 0.08 ps at 3 ps (tt and ss) and 0.17 ps at 2.5 ps (ff) over every seed and N, where a trim
+# step is 0.57 ps at tt, 0.74 ps at ss and 0.33 ps at ff. 4 ps at tt and 3 ps at ff lost the time
+# step, so a deck that stops is rerun at 2 ps.
+RING_STEPS = {"ss": 3e-12, "tt": 3e-12, "ff": 2.5e-12}
+RING_STEP = RING_STEPS.get(os.environ.get("SIGNOFF_PROCESS", "ff"), min(RING_STEPS.values()))
 # the ring is started from en with vctrl preset, and runs steadily after about 0.4 ns
 START = 0.5e-9
 SETTLE = 0.12e-9
@@ -40,7 +47,8 @@ LEVEL_TIME = 0.8e-9
 LEVEL_SETTLE = 0.3e-9
 CLOCK_RISE = 0.15e-9
 DECISION_READ = 0.45e-9
-DECISION_STOP = 0.5e-9
+# the time points up to the read are the same as with a later stop
+DECISION_STOP = 0.46e-9
 WAVES = ["v(ck_i)", "v(ck_q)", "v(ck_ib)", "v(ck_qb)", "v(prescaled)", "v(vp)", "v(vn)",
          "v(xqdet.drive_iq)", "v(xqdet.drive_ibqb)", "v(xqdet.drive_qib)", "v(xqdet.drive_qbi)"]
 
@@ -147,6 +155,17 @@ def trim_sources(schedule, edge=20 * PS):
     return lines
 
 
+def run_ring(folder, name, title, header, netlist, body, stop, saves):
+    def text(step):
+        return ngspice.deck(title, header, netlist, body, f".tran 1p {stop:.4e} 0 {step:.1e} uic",
+                            saves, f"{name}.txt", top=False)
+    try:
+        return ngspice.run(folder, name, text(RING_STEP), f"{name}.txt")
+    except ngspice.SimulationError as error:
+        print(f"buffers: {error}, repeated with a {STEP / PS:g} ps step")
+        return ngspice.run(folder, name, text(STEP), f"{name}.txt")
+
+
 def ring_and_buffers(band, vctrl_line):
     lines = ["Vvdd vdd 0 {vdd}", vctrl_line, "Rctrl vctrl_src vctrl 1k", "Cctrl vctrl 0 100f",
              "Ven en_src 0 PWL(0 0 20p 0 40p {vdd})", "Ren en_src en 1k", "Cen en 0 {0.15f*wire}",
@@ -179,9 +198,7 @@ def frequency_deck(band, voltages):
 def frequencies(folder, header, netlist, name, band, voltages, vdd):
     body, stop = frequency_deck(band, voltages)
     saves = [f"v(ck_{phase})" for phase in quadrature.PHASES]
-    text = ngspice.deck(name, header, netlist, body, f".tran 1p {stop:.4e} 0 {STEP:.1e} uic",
-                        saves, f"{name}.txt", top=False)
-    wave = ngspice.run(folder, name, text, f"{name}.txt")
+    wave = run_ring(folder, name, name, header, netlist, body, stop, saves)
     # the four phases' rising edges together, a quarter period apart
     rising = np.sort(np.concatenate([edges.crossings(wave["time"], wave[save], vdd / 2) for save in saves]))
     found = []
@@ -364,9 +381,8 @@ def case(task):
     seed, n, band, vctrl, period, root, header, netlist, sign, vdd = task
     folder = ngspice.prepare(Path(root) / f"seed{seed}_n{n}")
     body, windows, stop = edge_deck(n, band, vctrl, period)
-    text = ngspice.deck(f"edges seed {seed} n {n}", header, netlist, body,
-                        f".tran 1p {stop:.4e} 0 {STEP:.1e} uic", WAVES, "edges.txt", top=False)
-    found = measure_edges(ngspice.run(folder, "edges", text, "edges.txt"), windows, vdd)
+    wave = run_ring(folder, "edges", f"edges seed {seed} n {n}", header, netlist, body, stop, WAVES)
+    found = measure_edges(wave, windows, vdd)
 
     # detector null from two codes, then the search and its confirmation
     first, second = bracket(CENTRE)

@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
-"""Closed-loop bench: the band search and ring fit, the settling run on a fitted behavioural oscillator,
-then ten reference cycles of the whole transistor deck started at its own lock voltage."""
+"""Closed-loop bench: the band search and ring fit, the settling run on a fitted behavioural oscillator and
+the model's response to the same phase step, then four reference cycles of the whole transistor deck started
+at its own lock voltage."""
 
 import argparse
 import os
 import resource
 import sys
+import traceback
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from benches import compare  # noqa: E402
 from measure import edges, lock  # noqa: E402
 from spicerun import ngspice  # noqa: E402
 
@@ -40,19 +43,27 @@ SETTLE_TIME = {"tt": 0.55e-6, "slow": 0.65e-6, "fast": 0.55e-6}
 # largest trap steps, each tried in turn: the detector loses the time step now and then with longer
 # ones (4 and 5 ps on the ff models at -40 C, 5 ps once and 10 ps always at tt)
 SETTLE_STEPS = {"tt": (4e-12, 2e-12), "slow": (5e-12, 2e-12), "fast": (3e-12, 2e-12)}
+# model runs well past the settling run, so that its own tail gives its final value
+MODEL_STOP_US = 1.0
 
 # whole deck
-# 4 ps steps read the ring 0.3 % slow against 1 ps; the alignment run finds the lock voltage at the same
-# steps, so the cycles still start in lock
-WHOLE_STEPS = (4e-12, 2e-12)
+# largest trap steps, tried in turn for the alignment run and the cycles together, because the ring's
+# period moves with the step (3 ps read the div period 0.055 % longer than 2 ps at tt); the alignment
+# run lost the time step at 4 ps at tt and at 3 and 2.5 ps at fast
+WHOLE_STEPS = {"tt": (3e-12, 2e-12), "slow": (3e-12, 2e-12), "fast": (2e-12, 1e-12)}
 RING_ENABLE = 0.1e-9
 RESET_RELEASE = 1e-9
 # the start kicks vctrl, which settles through the filter for several ns, and the ring takes about 6 ns
 # to settle within 0.1 %, so the deck's period is taken from its third div period and the cycles
 # start there
 ALIGN_EDGE = 2
-ALIGN_STOP = 15.5e-9
-CYCLES = 10
+# the ring's edges in the first 2.2 to 2.5 ns of that period read it within 0.003 % of the whole period at
+# tt and fast, so the alignment run ends there
+ALIGN_STOP = 13.5e-9
+ALIGN_RING_EDGES = 8
+# four cycles keep three points at one sign of the dither and two at the other, and the first four of ten
+# at tt gave the static phase error within 0.04 ps and the gain within 0.07 uA of all ten
+CYCLES = 4
 # the reference alternates early and late, so that the cycles span two phase errors while the mean
 # reference period stays exactly 4 ns
 DITHER = 15 * PS
@@ -137,6 +148,31 @@ def lock_point(coefficients, target, low, high):
     return float(grid[hits[0]])
 
 
+def search_and_fit(folder, header, netlist, vdd):
+    """Band search at the hold voltage by the logic's rule, then the ring's quadratic fit over the window."""
+    target = N * FREF
+
+    def at_hold(code):
+        frequency, level = ring_frequency(folder, header, netlist, f"band{code:02d}", code, None, vdd)
+        holds[code] = level
+        return frequency
+
+    holds = {}
+    band, searched = lock.band_search(at_hold, target)
+    for code in sorted(searched):
+        print(f"search_band{code:02d}_ghz = {searched[code] / 1e9:.4f}")
+    print(f"band = {band}")
+    print(f"vhold_v = {holds[band]:.4f}")
+    print(f"search_cpu_s = {cpu_seconds():.0f}")
+
+    points = [WINDOW_LOW, holds[band], vdd - WINDOW_HEADROOM]
+    frequencies = [ring_frequency(folder, header, netlist, "fit_low", band, WINDOW_LOW, vdd)[0], searched[band],
+                   ring_frequency(folder, header, netlist, "fit_high", band, vdd - WINDOW_HEADROOM, vdd)[0]]
+    for name, frequency in zip(("low", "hold", "high"), frequencies):
+        print(f"fit_{name}_ghz = {frequency / 1e9:.4f}")
+    return band, np.polyfit(points, frequencies, 2)
+
+
 # settling run
 
 def stepped(run, steps):
@@ -150,11 +186,14 @@ def stepped(run, steps):
             print(f"note: {error}; again with steps of {smaller / PS:.0f} ps at most", file=sys.stderr)
 
 
-def settling_run(folder, header, netlist, coefficients, vctrl, vdd, corner, step):
-    """Transistor reference buffer, detector, pump, bias and filter around a fitted oscillator."""
+def settling_run(folder, header, netlist, coefficients, vctrl, vdd, corner, step, start_error=START_ERROR, stop=None,
+                 run=ngspice.run):
+    """Transistor reference buffer, detector, pump, bias and filter around a fitted oscillator.
+
+    The oscillator starts start_error behind the reference, at the frequency that vctrl gives."""
     c2, c1, c0 = coefficients
     frequency = f"({c0:.6e} + {c1:.6e}*v(vctrl) + {c2:.6e}*v(vctrl)*v(vctrl))"
-    stop = SETTLE_TIME[corner]
+    stop = SETTLE_TIME[corner] if stop is None else stop
     ref_edges = np.arange(1, int(stop * FREF) + 2) / FREF
     # the supply rises over 100 ps, because a step from zero with uic loses the time step
     body = "\n".join(["Vvdd vdd 0 PWL(0 0 100p {vdd})", "Vvss vss 0 0",
@@ -173,10 +212,17 @@ def settling_run(folder, header, netlist, coefficients, vctrl, vdd, corner, step
         "Rdiv div_src div 100",
         *[f"C{net} {net} 0 {{0.15f*wire}}" for net in ("ref", "div", "up", "upb", "dn", "dnb", "nbias", "pbias")],
         "Cvctrl vctrl 0 {0.6f*wire}",
-        f".ic v(vctrl)={vctrl:.5f} v(xfilter.{FILTER_NODE})={vctrl:.5f} v(tau)={-START_ERROR / PS:.3f}"])
+        f".ic v(vctrl)={vctrl:.5f} v(xfilter.{FILTER_NODE})={vctrl:.5f} v(tau)={-start_error / PS:.3f}"])
     text = ngspice.deck("settling run", header, netlist, body, f".tran 2p {stop:.4e} 0 {step:.1e} uic",
                         ["v(ref)", "v(div)", "v(vctrl)", "v(tau)"], "settle.txt", top=False)
-    return ngspice.run(folder, "settle", text, "settle.txt")
+    return run(folder, "settle", text, "settle.txt")
+
+
+def detector_errors(wave, vdd):
+    """Phase error at each div edge of the settling run, against ref at the detector."""
+    ref = edges.crossings(wave["time"], wave["v(ref)"], vdd / 2)
+    div = edges.crossings(wave["time"], wave["v(div)"], vdd / 2)
+    return lock.paired_errors(ref, div, 1 / FREF)
 
 
 # whole transistor deck
@@ -221,13 +267,19 @@ def filter_charge(wave, stamps):
     return np.diff(np.interp(stamps, wave["time"], charge))
 
 
-def transistor_cycles(folder, header, netlist, vdd, band, vctrl, kvco, settle, settled=False):
-    """The alignment run, then ten reference cycles of the whole deck (or the settled run).
+def cycle_edges(first, cycles, dither=0.0):
+    """Reference edges of the cycles from first, alternately late and early by dither."""
+    count = np.arange(cycles + 1)
+    return first + count / FREF + dither * (1 - 2 * (count % 2))
+
+
+def transistor_cycles(folder, header, netlist, vdd, corner, band, vctrl, kvco, settle, settled=False):
+    """The alignment run, then the reference cycles of the whole deck (or the settled run).
 
     Both runs take the same largest step, because the ring's period moves with it."""
     status, step = stepped(lambda step: aligned_cycles(folder, header, netlist, vdd, band, vctrl, kvco, settle,
-                                                       settled, step), WHOLE_STEPS)
-    print(f"whole_step_ps = {step / PS:.0f}")
+                                                       settled, step), WHOLE_STEPS[corner])
+    print(f"whole_step_ps = {step / PS:g}")
     return status
 
 
@@ -242,23 +294,24 @@ def aligned_cycles(folder, header, netlist, vdd, band, vctrl, kvco, settle, sett
     buffer_delay = ref[0] - probe[0]
     div = edges.crossings(wave["time"], wave["v(div)"], vdd / 2)
     div = div[div > RESET_RELEASE]
-    if len(div) < ALIGN_EDGE + 2:
-        print(f"the divider gave fewer than {ALIGN_EDGE + 2} edges in {ALIGN_STOP * 1e9:.1f} ns", file=sys.stderr)
+    ring = edges.crossings(wave["time"], wave["v(ck_i)"], vdd / 2)
+    ring = ring[ring > div[ALIGN_EDGE]] if len(div) > ALIGN_EDGE else ring[:0]
+    if len(ring) < ALIGN_RING_EDGES:
+        print(f"the deck gave {len(div)} div edges and {len(ring)} ck_i edges after div edge {ALIGN_EDGE} "
+              f"in {ALIGN_STOP * 1e9:.1f} ns", file=sys.stderr)
         return 1
-    period = div[ALIGN_EDGE + 1] - div[ALIGN_EDGE]
+    period = N * edges.period(ring)
     deck_vctrl = vctrl + (target - N / period) / kvco
     print(f"align_div_period_ns = {period * 1e9:.5f}")
     print(f"vctrl_deck_v = {deck_vctrl:.5f}")
     print(f"align_cpu_s = {cpu_seconds():.0f}")
 
-    # ten cycles in lock
+    # cycles in lock
     start_error = START_ERROR if settled else 0.0
     cycles = int(SETTLED_TIME * FREF) if settled else CYCLES
     # div's edges move with the whole deck's period, counted from the ring's start
     first = RING_ENABLE + (div[ALIGN_EDGE] - RING_ENABLE) * (1 / FREF) / period - settled_offset - start_error
-    ref_at = first + np.arange(cycles + 1) / FREF
-    if not settled:
-        ref_at += DITHER * (1 - 2 * (np.arange(cycles + 1) % 2))
+    ref_at = cycle_edges(first, cycles, 0.0 if settled else DITHER)
     stop = ref_at[-1] + 0.5e-9
     wave = run_whole(folder, header, netlist, "cycles", ref_at - buffer_delay, first - 1.5e-9, deck_vctrl, band,
                      stop, step)
@@ -313,27 +366,8 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     target = N * FREF
 
-    # band search at the hold voltage, by the logic's rule
-    def at_hold(code):
-        frequency, level = ring_frequency(folder, header, netlist, f"band{code:02d}", code, None, vdd)
-        holds[code] = level
-        return frequency
-
-    holds = {}
-    band, searched = lock.band_search(at_hold, target)
-    for code in sorted(searched):
-        print(f"search_band{code:02d}_ghz = {searched[code] / 1e9:.4f}")
-    print(f"band = {band}")
-    print(f"vhold_v = {holds[band]:.4f}")
-    print(f"search_cpu_s = {cpu_seconds():.0f}")
-
-    # ring fit and lock point
-    points = [WINDOW_LOW, holds[band], vdd - WINDOW_HEADROOM]
-    frequencies = [ring_frequency(folder, header, netlist, "fit_low", band, WINDOW_LOW, vdd)[0], searched[band],
-                   ring_frequency(folder, header, netlist, "fit_high", band, vdd - WINDOW_HEADROOM, vdd)[0]]
-    for name, frequency in zip(("low", "hold", "high"), frequencies):
-        print(f"fit_{name}_ghz = {frequency / 1e9:.4f}")
-    coefficients = np.polyfit(points, frequencies, 2)
+    # band search, ring fit and lock point
+    band, coefficients = search_and_fit(folder, header, netlist, vdd)
     vctrl = lock_point(coefficients, target, WINDOW_LOW, vdd - WINDOW_HEADROOM)
     if vctrl is None:
         print(f"band {band} does not reach {target / 1e9:.2f} GHz inside the window", file=sys.stderr)
@@ -346,21 +380,44 @@ def main():
 
     # settling run
     settle = None
+    compared = True
     if not arguments.settled:
         wave, step = stepped(lambda step: settling_run(folder, header, netlist, coefficients, vctrl, vdd, corner, step),
                              SETTLE_STEPS[corner])
         print(f"settle_step_ps = {step / PS:.0f}")
-        ref = edges.crossings(wave["time"], wave["v(ref)"], vdd / 2)
-        div = edges.crossings(wave["time"], wave["v(div)"], vdd / 2)
-        stamps, errors = lock.paired_errors(ref, div, 1 / FREF)
+        stamps, errors = detector_errors(wave, vdd)
         settle = lock.settling(stamps, errors, errors[0])
         print(f"settle_start_error_ps = {errors[0] / PS:.3f}")
         print(f"settle_phase_error_ps = {settle.mean / PS:.3f}")
         print(f"settle_spread_ps = {settle.spread / PS:.3f}")
         print(f"settle_locked = {int(settle.locked)}")
         print(f"settle_cpu_s = {cpu_seconds():.0f}")
+        compared = phase_step_comparison(folder, header, netlist, vdd, corner, band, coefficients, vctrl,
+                                         (stamps, errors))
 
-    return transistor_cycles(folder, header, netlist, vdd, band, vctrl, kvco, settle, arguments.settled)
+    status = transistor_cycles(folder, header, netlist, vdd, corner, band, vctrl, kvco, settle, arguments.settled)
+    return status if compared else 1
+
+
+def phase_step_comparison(folder, header, netlist, vdd, corner, band, coefficients, vctrl, transistor):
+    """The model's response to the settling run's phase step, compared with it; False where it did not run.
+
+    A failure here is reported and the whole deck still runs, so that its figures are not lost, but the bench
+    then exits non-zero."""
+    start = cpu_seconds()
+    try:
+        values = compare.model_values(folder / "blocks", header, netlist, vdd, corner, band, coefficients)
+        model = compare.model_step(folder, values, corner, "phase", band, vctrl, transistor[1][0], MODEL_STOP_US, N)
+        result = compare.compare(transistor, model, "phase")
+    except Exception:
+        traceback.print_exc()
+        print("the model's phase step was not compared", file=sys.stderr)
+        return False
+    print(f"phase step runs: transistor settle.log, model {compare.MODEL_RUNS['phase']}.log")
+    for line in compare.lines("phase_step", result):
+        print(line)
+    print(f"compare_cpu_s = {cpu_seconds() - start:.0f}")
+    return True
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -4,7 +4,6 @@ the models with the logic run from reset at N = 12 to 18."""
 
 import os
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -23,19 +22,6 @@ STOP_US = 20.0
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
-
-
-def build(folder):
-    """The harness, built from this tree into the run folder."""
-    target = folder / "harness"
-    log = folder / "build.log"
-    with log.open("w") as out:
-        status = subprocess.run(["make", "-C", str(ROOT / "model"), f"BUILD={target}"],
-                                stdout=out, stderr=subprocess.STDOUT).returncode
-    binary = target / "model_tb"
-    if status != 0 or not binary.is_file():
-        raise RuntimeError(f"the model harness did not build (exit {status}); see {log}")
-    return binary
 
 
 def main():
@@ -60,7 +46,7 @@ def main():
     model_run.write_params(params, corner, values)
 
     # from reset, every N
-    harness = build(folder)
+    harness = model_run.build(folder)
     print(f"build_cpu_s = {cpu_seconds():.0f}")
     worst = None
     misses = []

@@ -125,10 +125,13 @@ let nominal[0] = 12
 let nominal[1] = 18
 
 * time steps scale with the period: 50 a cycle for frequency, 25 a cycle in the divider run,
-* and never above 3 ps, because longer steps stopped some runs at the ring's supply node
+* and never above 3 ps in the band runs, because steps of 3.9 to 9.6 ps stopped some of them
+* at the ring's supply node (xring.vring)
+* the divider run is capped at 5 ps instead, at which it finished at every corner
 let perstep = 50
 let divstep = 25
 let maxstep = 3e-12
+let divmax = 5e-12
 
 * starts, from the latched common mode and with no initial condition
 * band 0 with vctrl at the fast end, vdiff = p0 - p4
@@ -517,7 +520,7 @@ reset
 let pring = 1/freq[75]
 let tfirst = 0.1e-9 + tsettle + 18*pring
 let tdiv = tfirst + 21.5*18*pring
-let dt = 1e-14*floor(1e14*min(pring/divstep, maxstep))
+let dt = 1e-14*floor(1e14*min(pring/divstep, divmax))
 tran $&dt $&tdiv uic
 let tend = time[length(time)-1]
 if tend < tdiv*0.999

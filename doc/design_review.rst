@@ -41,21 +41,22 @@ Severity: *blocks rows* means that a locked row could not be met, *blocks CI* th
      - An XOR detector of I against Q and Qb never sees Ib and loads the phases unequally.
      - blocks rows
      - Edge-set detector over all four rising edges, every phase driving two equal inputs.
-     - Buffers bench, not built yet.
+     - Buffers bench spacing rows.
    * - R5
      - At N = 12 the detector ripple, sampled at a fixed phase in lock, leaves up to 0.9 ps of offset.
      - blocks rows
      - A second pole of about 1.5 ns on each side of the detector.
-     - Buffers bench (comparator clock stepped over one ring period), not built yet.
+     - Buffers bench prints the detector's ripple (at most 0.40 mV p-p) in place of stepping the comparator
+       clock over one ring period, which stands in ``signoff/pending`` as buffers-ripple-step.
    * - R6
      - A six-bit trim search in transient costs 52 to 200 CPU-minutes a corner.
      - blocks CI
      - The null is found from two trim codes with the detector preset, then confirmed by decisions.
-     - Buffers bench, not built yet.
+     - Buffers bench.
    * - R7
      - The settled whole transistor deck takes close to two hours a corner.
      - blocks CI
-     - CI runs the settling run on a fitted oscillator and ten transistor cycles at every corner. The settled
+     - CI runs the settling run on a fitted oscillator and four transistor cycles at every corner. The settled
        whole deck is a make target (``make settled``), run at tt.
      - Loop bench at every corner; the settled run's figures in the README.
    * - R8
@@ -64,24 +65,25 @@ Severity: *blocks rows* means that a locked row could not be met, *blocks CI* th
      - loses lock
      - The detector is held in reset by ``en`` through bias and band search; the hold voltage sits at the
        frequency centre of a band.
-     - The loop decks hold the detector in reset with ``en`` until the loop closes. The logic's band-search
-       sweep is not built yet.
+     - The loop decks hold the detector in reset with ``en`` until the loop closes. The logic bench checks the
+       enables of every state against the sequencer's table on every cycle, at every corner's parameters.
    * - R9
      - Sixteen-cycle windows cannot see an error below 6.25 %, and windows on div edges miscount.
      - blocks rows
      - Windows on ref's falling edge, the lockwin phase check, loss on a 256-cycle window, a 2 µs time-out.
-     - Logic bench, not built yet.
+     - Logic bench: lock at every N, and loss of lock with div early and late from tracking and low-power mode.
    * - R10
      - fail_band from the search's count alone is raised for targets that band 0 or 15 can still reach.
      - false flag
      - fail_band only after a failed re-search that ended at band 0 or 15.
-     - Logic bench, not built yet.
+     - Logic bench: a target that no band reaches raises fail_band and fail_lock after two searches, and no
+       other case raises it.
    * - R11
      - A low-power request during calibration leaves an unfinished code, and calibration with ``qen`` low sets
        fail_trim.
      - false flag
      - Low-power mode is acted on only in tracking; decisions are ignored while ``qen`` is low.
-     - Logic bench, not built yet.
+     - Logic bench: a low-power request during calibration waits for tracking, with fail_trim low.
    * - R12
      - Near vdd - 0.2 V the header's gate drive falls below threshold and Kvco rises tenfold.
      - blocks rows
@@ -91,37 +93,41 @@ Severity: *blocks rows* means that a locked row could not be met, *blocks CI* th
      - Chopped decisions disagree when the signal is below the comparator's offset, which stalls the search.
      - blocks rows
      - One search in each chop state, and the code is their mean.
-     - Buffers bench and logic bench, not built yet.
+     - Buffers bench (decisions in both chop states on transistors) and logic bench (trim that saturates either
+       way raises fail_trim).
    * - R14
      - The hold voltage came on only at band search, so the first count saw vctrl low.
      - margin
      - The hold voltage is on from the bias phase.
-     - Logic bench, not built yet.
+     - Logic bench (enables against the state table); the model bench reads vctrl 1.3 mV below the hold
+       voltage after band search at N = 18, tt.
    * - R15
      - An inverted MC divides by 5P - S, which equals 4P + S only at N = 18.
      - blocks rows
      - Divider bench at N = 12, 15, 16 and 18, input up to 10 GHz.
-     - Divider bench; its fault (an inverted MC) is not built yet.
+     - Own row divider_miscounts; its fault (an inverted MC) is caught at every corner.
    * - R16
      - The nearer of the last two bands, read literally, is not always the nearest band.
      - margin
      - The last kept and the last rejected trial are compared; band 0 or 15 is counted once more.
-     - Logic bench, not built yet.
+     - Logic bench: the band kept is checked against the nearest band at the search's vctrl in every search;
+       the band-search fault (trial bit with the wrong sign) is caught.
    * - R17
      - The ring swings only to its header's output, so a threshold slicer gave duties of 39 to 47 %.
      - blocks rows
      - The first buffer stage is driven by each complementary pair.
-     - Buffers bench duty rows, not built yet.
+     - Buffers bench duty rows.
    * - R18
      - The prescaler's load on p0 alone moved I to Q by 0.7 ps.
      - margin
      - Identical first stages on all taps; the prescaler is clocked from ``ck_div``.
-     - Buffers bench with the divider running, not built yet.
+     - Buffers bench with the divider running.
    * - R19
      - Decisions taken at once after a trim change follow the previous code.
      - margin
      - Six reference cycles after each trim change.
-     - Logic bench, not built yet.
+     - The quadrature loop waits six reference cycles after each trim change. No case of the logic bench checks
+       the wait on its own.
    * - R20
      - L = 40 nm is not a device of this kit.
      - blocks rows
@@ -132,7 +138,7 @@ Severity: *blocks rows* means that a locked row could not be met, *blocks CI* th
      - margin
      - The trim moves Q and Qb together, as offset binary; a set band bit removes capacitance; chop changes
        only in the comparator's reset.
-     - Ring bench (band order); the comparator's sign from the buffers bench, not built yet.
+     - Ring bench (band order); the comparator's sign from the buffers bench.
    * - S1
      - With div leading ref by 1.5 ns, dn rises with div and both are reset shortly after ref, so a lockwin
        sampled only after ref never sees an early div, and lock can be declared with a large error.
@@ -140,15 +146,15 @@ Severity: *blocks rows* means that a locked row could not be met, *blocks CI* th
      - The detector samples up about 250 ps after ref and dn about 250 ps after div, and lockwin is the OR of the
        two. The logic captures it on ref's falling edge.
      - Own row lockwin_early_late (pump bench): lockwin with div 1 ns early, 1 ns late and on time, at three
-       vctrl levels, at every corner. Lock and loss of lock with both signs in the logic bench, not built yet.
+       vctrl levels, at every corner. Lock and loss of lock with div early and late in the logic bench.
    * - S2
      - A hold divider at vdd/2 sits at the top of the control window, so a band chosen at the hold voltage can
        need vctrl above the window, where Kvco rises steeply.
      - blocks rows
      - The hold tap sits at 0.40 vdd, just above the bands' frequency centres measured by the ring bench (0.370 at
        tt, 0.360 at slow, 0.383 at fast), which leaves more reach for supply sag and heat.
-     - Ring bench prints the centre of every band. The check that every N from 12 to 18 settles inside the window
-       after a real band search needs the model and logic, not built yet.
+     - Ring bench prints the centre of every band. Own row model_settles (model bench): every N from 12 to 18
+       reaches tracking inside the control window after a real band search, at every corner.
    * - S3
      - The band is held in tracking, so supply sag and heating after lock must be taken up by vctrl alone. At tt
        a held band moved 8.7 % for vdd 0.665 V and 10.3 % for 125 °C, against a reach of 10 % to 11 %.
@@ -161,14 +167,14 @@ Severity: *blocks rows* means that a locked row could not be met, *blocks CI* th
      - loses lock
      - The logic's rule: on loss of lock or an accepted ndiv change, raise qen, hold the detector in reset, turn
        the hold voltage on and restart from band search, from low-power mode too.
-     - Logic bench, not built yet.
+     - Logic bench: relock after loss of lock and after an ndiv write, from tracking and from low-power mode.
    * - S5
      - The prescaler loaded only the I phase, so its clock load, which changes with MC1, skewed I against Q in a
        way that the trim cannot remove.
      - margin
      - ``ck_div`` is taken through a small isolating buffer after the I stage, and identical dummy buffers sit
        at the same point of the Q, Ib and Qb chains.
-     - Buffers bench with the prescaler switching, not built yet.
+     - Buffers bench with the prescaler switching.
 
 Review of the first closed loop
 -------------------------------
@@ -193,8 +199,8 @@ Review of the first closed loop
      - Ten transistor cycles that count N ring cycles per div period pass at any ring frequency. A deck 1.4 % slow
        passed, and the alignment run at fast read a div period of 4.0106 ns that nothing judged.
      - blocks rows
-     - The mean div period of the ten cycles must lie within 0.05 % of 4 ns. An alignment run of the whole deck
-       with the detector off measures its own period after the ring has settled (third div period) and moves vctrl
+     - The mean div period of the transistor cycles must lie within 0.05 % of 4 ns. An alignment run of the whole deck
+       with the detector off measures its own period after the ring has settled (N ring periods after the third div edge) and moves vctrl
        by the period error over Kvco, and the cycles start there.
      - ``tests/test_lock.py`` (a ring 1.4 % slow is not lock); loop bench prints div_period_error_pct at every
        corner.

@@ -51,7 +51,8 @@ Vectors lost with their plot
 
 Stiff control nodes stopped the ring bench
    A 100 Ω source into a few femtofarads on vctrl and the band bits stopped runs with "timestep too small" at
-   steps of 5 ps or more. Those nodes are driven directly, and the step is capped at 3 ps.
+   steps of 5 ps or more. Those nodes are driven directly, and the band, drift and start runs are capped at 3 ps.
+   The divider run takes 25 steps a ring cycle up to 5 ps, which it finished at every corner (4.8 ps at tt).
 
 Equal crossing stages gave a short duty
    Equal 16 + 16-fin crossing stages gave duties of 45 % to 48 % at tt, because the ring's taps swing only to the
@@ -258,3 +259,50 @@ Ring bench cheaper by longer steps
 Version checks in .ci/run
    ``iverilog -V | head -1`` under ``pipefail`` failed when ``head`` closed the pipe, so the check reported an old
    Icarus on a machine with version 13. The versions are now read into a variable first.
+
+Model bench
+-----------
+
+Equality in the ring characterisation's control section
+   The deck that sweeps every band in one run sized each band's windows with ``(j == 0)`` and ``if b == 15``,
+   which ngspice's control language does not parse, so every window after the first was measured with the
+   previous value. The comparisons are written with ``eq``, and any ``error:`` in the log fails the run.
+
+Start run too short at slow
+   The ring's start delay needs twelve periods after enable, and band 8 at 0.39 vdd runs at 2.5 GHz at slow, so a
+   5 ns start run held eleven. The start run is 8 ns.
+
+First window of band 15 still settling
+   Band 15 is sized from the start run and its first window held nine edges whose periods spread by 1.26 % as the
+   ring settled. The frequency is taken from the last three periods of each window.
+
+Detector common mode read past the run's end
+   The deck's stop time was written with seven digits, a few femtoseconds before the stop that the measurement
+   computed, so the last period lay outside the waveform. The common mode is taken over the period that ends at
+   the waveform's last point.
+
+Model edges on whole picoseconds
+   Verilator 5.046 turned ``$realtime * 1e-12`` into an integer expression, so every model read the time floored
+   to whole picoseconds and the phase step settled tens of picoseconds off. The models read the time through a
+   real variable (``now_s()``), and their edge files now hold femtosecond times.
+
+Pump model stopped at its grid
+   In the unreachable-band case the loop drives vctrl toward ground, past the pump bench's lowest point
+   (0.05 V), and the pump model stopped on its grid assertion. Past the grid the sinking side now falls linearly
+   to zero at ground and the sourcing side to zero at vdd, as the transistors do, and only a vctrl outside the
+   rails stops the model.
+
+Frequency step judged over different spans
+   At slow the step bench read 23.45 % (model settling 527 ns against 427 ns). The transistor run stops once its
+   error has spanned less than 10 ps for 110 ns (at 570 ns), and the model ran to 1.5 µs, where its final value is
+   16.8 ps against 4.4 ps at 570 ns, so the two settling times were measured to different final values. The model
+   is now judged over the transistor run's span. Over the same span the model settles in 414 ns. The model's own
+   static phase error at slow (16.7 ps after 1 µs, against -2.3 ps in the 0.65 µs settling run) stays listed.
+
+Loop bench over its CPU share
+   The whole-deck part of the loop bench cost 563 CPU-seconds at tt, with the alignment run losing the time step
+   at 4 ps and rerunning at 2 ps. The steps are now tried per corner (3 then 2 ps at tt and slow, 2 then 1 ps at
+   fast, where 3 and 2.5 ps lost the time step), the alignment run takes the deck's period from the ring's edges
+   after the third div edge and ends 2 ns sooner, and the transistor cycles are four, not ten: the first four of
+   ten at tt gave the static phase error within 0.04 ps and the pump gain within 0.07 µA of all ten. The bench
+   cost 623, 695 and 871 CPU-seconds at tt, slow and fast in runs beside other work. Six cycles cost 903 at fast.

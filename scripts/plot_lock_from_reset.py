@@ -53,8 +53,8 @@ def main():
     bottom.set_yticks(range(len(STATES)), STATES, fontsize=7)
     bottom.set_ylabel("state")
     bottom.set_xlabel("time (µs), reset released at 0.01 µs")
-    top.set_title(f"lock from reset at N = {arguments.n}, tt: real-number model with the logic, "
-                  "parameters from the model bench", fontsize=9)
+    top.set_title(f"lock from reset at N = {arguments.n}, tt: real-number model with the logic\n"
+                  f"model bench run (signoff sim signoff/kunqgen.toml model), trace_n{arguments.n}.txt", fontsize=9)
     for axis in (top, middle, bottom):
         axis.grid(alpha=0.3)
     figure.tight_layout()

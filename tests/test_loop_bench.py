@@ -49,3 +49,14 @@ def test_reference_edges_fall_where_asked():
     rising = time[1:][(level[:-1] == 0) & (level[1:] > 0)]
     falling = time[:-1][(level[:-1] == 0) & (level[1:] > 0)]
     assert (rising + falling) / 2 == pytest.approx([4e-9, 8e-9])
+
+
+def test_cycles_keep_the_mean_reference_period_at_both_signs_of_the_dither():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import loop as bench
+
+    cycles = np.arange(bench.CYCLES + 1)
+    offsets = (bench.cycle_edges(0.0, bench.CYCLES, bench.DITHER) - cycles / bench.FREF) / bench.PS
+    assert offsets[[0, -1]] == pytest.approx([bench.DITHER / bench.PS] * 2)
+    assert min(np.sum(offsets > 0), np.sum(offsets < 0)) >= 2
+    assert bench.cycle_edges(1e-9, 4) * 1e9 == pytest.approx(1 + 4 * np.arange(5))
