@@ -23,8 +23,10 @@ with TSPC program and swallow counts.
 Every figure below comes from `make check` (`signoff run signoff/kunqgen.toml`) on a clean clone of this
 version, unless its row says otherwise. The source of each is the schematic (transistors, pre-layout), except
 the settling run of the loop bench, whose detector, pump, bias and filter are transistors around an oscillator and
-divider that follow the ring fit made in the same run. The specification's limits are in
-`signoff/kunqgen.limits.toml`, and the rows marked *own* are the project's.
+divider that follow the ring fit made in the same run (the step bench's too), and the model bench's and the logic
+bench's rows, whose source is the real-number model with the logic, on parameters measured from the schematic in
+the same bench run (model) or in a model bench run whose files are committed in `model/params/` (logic). The
+specification's limits are in `signoff/kunqgen.limits.toml`, and the rows marked *own* are the project's.
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
@@ -39,12 +41,18 @@ divider that follow the ring fit made in the same run. The specification's limit
 | divider_miscounts (own) | 0 | 0 | 0 | 0 | divider |
 | lockwin_early_late (own) | 0 | 0 | 0 | 0 | pump |
 | reference_spur (dBc, stretch) | at most -35 | -79.6 | -83.1 | -71.5 | pump, with the ring bench's largest Kvco as a stated figure |
-| lock_typical, lock | 1 | 1 | 1 | 1 | loop: settling run and ten transistor cycles |
-| static_phase_error (ps) | at most 50 | 3.24 | 2.74 | 2.69 | loop: ten transistor cycles |
-| power (mW) | at most 12 at tt (9 stretch) | 1.195 | | | loop: ten transistor cycles, analog blocks only |
-| spacing_trimmed (ps) | at most 2 | 1.81 | **2.54 (unmet)** | 1.02 | buffers, 8 seeds, N = 12 and 18 |
-| spacing_untrimmed (ps, reported) | | 2.39 | 3.53 | 1.90 | buffers |
-| duty_low, duty_high (%) | 47 to 53 | 48.75 to 50.65 | 47.48 to 50.48 | 49.12 to 50.79 | buffers |
+| lock_typical, lock | 1 | 1 | 1 | 1 | loop: settling run and four transistor cycles |
+| static_phase_error (ps) | at most 50 | 3.42 | 2.36 | 2.66 | loop: four transistor cycles |
+| power (mW) | at most 12 at tt (9 stretch) | 1.194 | | | loop: four transistor cycles, analog blocks only |
+| spacing_trimmed (ps) | at most 2 | 1.80 | **2.52 (unmet)** | 1.07 | buffers, 8 seeds, N = 12 and 18 |
+| spacing_untrimmed (ps, reported) | | 2.38 | 3.52 | 1.92 | buffers |
+| duty_low, duty_high (%) | 47 to 53 | 48.74 to 50.65 | 47.48 to 50.48 | 49.13 to 50.79 | buffers |
+| lock_time (µs) | at most 5 | 2.904 | 3.204 | 3.220 | model: logic and models from reset, worst of N = 12 to 18 |
+| model_settles (own) | 0 | 0 | 0 | 0 | model |
+| model_phase_step (%) | at most 20 | 9.44 | 8.90 | 11.93 | loop: settling run against the model |
+| model_frequency_step (%) | at most 20 | 4.18 | 7.96 | 4.14 | step: settling run started 1 % fast against the model |
+| logic_bench (failed checks) | 0 | 0 (18 cases at the parameters of every corner) | | | logic |
+| logic_reset (unknown outputs) | 0 | 0 (reset in all 7 states) | | | logic |
 
 Supporting figures from the same run:
 
@@ -55,22 +63,34 @@ Supporting figures from the same run:
 | Kvco at the lock voltage (GHz/V) | -13.4 | -10.1 | -13.9 | loop: ring fit |
 | settling run: final phase error (ps) | -2.10 | -2.79 | 0.79 | loop: settling run |
 | settling run: largest departure over the last 200 ns (ps) | 0.78 | 1.14 | 0.30 | loop: settling run |
-| mean div period error of the ten cycles (%) | 0.0053 | -0.0022 | 0.0047 | loop: ten transistor cycles |
-| pump gain from charge against phase error (µA) | 23.2 | 24.9 | 23.8 | loop: ten transistor cycles |
-| loop bench CPU (s) | 1,545 | 1,090 | 1,594 | loop |
-| buffers bench CPU (s) | 722 | 672 | 671 | buffers |
-| divider bench CPU (s) | 312 | 275 | 513 | divider |
+| mean div period error of the four cycles (%) | 0.0087 | 0.0025 | 0.0082 | loop: four transistor cycles |
+| pump gain from charge against phase error (µA) | 23.2 | 25.0 | 23.7 | loop: four transistor cycles |
+| phase step, transistors: overshoot (ps), settling to 10 ps (ns) | 37.5, 240.9 | 28.7, 263.6 | 59.2, 222.0 | loop: settling run |
+| phase step, model: overshoot (ps), settling to 10 ps (ns) | 33.9, 234.2 | 26.2, 258.6 | 52.2, 213.3 | loop: model run `model_phase_step` |
+| frequency step, transistors: peak (ps), settling to 10 ps (ns) | 223.6, 316.9 | 242.4, 427.0 | 228.6, 220.8 | step: settling run |
+| frequency step, model: peak (ps), settling to 10 ps (ns) | 214.3, 304.2 | 223.1, 411.9 | 220.4, 211.7 | step: model run `model_freq_step` |
+| band kept by the logic at N = 12 and N = 18 | 5, 11 | 10, 15 | 0, 5 | model |
+| loop bench CPU (s) | 717 | 685 | 906 | loop |
+| step bench CPU (s) | 373 | 682 | 429 | step |
+| model bench CPU (s) | 519 | 549 | 507 | model |
+| buffers bench CPU (s) | 313 | 281 | 392 | buffers |
+| divider bench CPU (s) | 169 | 144 | 263 | divider |
+| logic bench CPU (s) | 89 | | | logic, all three parameter files |
 
-The ring and pump decks print no CPU figure. Run alone on an idle machine, the ring deck used 613 CPU-seconds
-at tt; in earlier design runs beside other work it read 955, 1,150 and 835, and the pump deck 80, 72 and 85, at
-tt, slow and fast. The whole clean-clone run of `.ci/run` took 42.7 minutes on 8 cores and 3.13 CPU-hours, of
-which the spec check took 1,988 s and the fault (an inverted MC, caught by divider_miscounts at every corner)
-410 s. That is over the 30 minutes and 3 CPU-hours aimed at, and stands in `signoff/pending` as ci-time.
+The ring and pump decks print no CPU figure. In runs beside other work the ring deck used 355, 340 and 301
+CPU-seconds at tt, slow and fast, and the pump deck earlier 80, 72 and 85. The whole clean-clone run of `.ci/run`
+took 35.5 minutes on 8 cores and 2.87 CPU-hours, of which the spec check took 1,261 s and the three faults 846 s
+(each caught at every corner: an inverted MC by divider_miscounts, the band search stepping with the wrong sign by
+logic_bench, and a starved bias by lock_time). That is within the 3 CPU-hours but over the 30 minutes aimed at,
+and stands in `signoff/pending` as ci-time. The model's phase and frequency steps are judged over the transistor
+run's span; after 1 µs the model alone settles 15.6 ps off zero at slow, where the transistors settle 2.3 ps off,
+which stands in `signoff/pending` as model-static-error.
 
 Power is the mean supply current of the whole transistor deck over the four cycles at N = 18, including the four
-20 fF clock loads and the quadrature detector and comparator running. The control logic is not built yet, so its
-share (0.5 mW in the plan's budget) is not in it. Rows that are not built (the model, step, logic and flow rows)
-and rows still missed stand in `signoff/pending`.
+20 fF clock loads and the quadrature detector and comparator running. The control logic is not in the transistor
+deck, so its share (0.5 mW in the plan's budget) is not in it; the logic's power will come from the flow's report,
+which is not built yet. Rows that are not built (the jitter and flow rows) and rows still missed stand in
+`signoff/pending`.
 
 ## Commands
 
