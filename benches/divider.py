@@ -5,6 +5,7 @@ import os
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 PS = 1e-12
@@ -40,6 +41,9 @@ TAP_RESISTANCE = "2.4k"
 # shorter step is tried first.
 STEP = {"ss": 5 * PS, "tt": 5 * PS, "ff": 4 * PS}
 STEP_FALLBACK = (1.0, 0.95, 0.9, 0.8, 0.7, 0.5, 0.25)
+
+# the count and sweep runs share nothing, so they run side by side, each in a folder of its own
+WORKERS = 4
 
 
 class SimulationError(Exception):
@@ -241,14 +245,23 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    (folder / ".spiceinit").write_text(SPICEINIT.format(pdk=pdk))
     vdd = float(os.environ["SIGNOFF_VDD"])
     process = os.environ.get("SIGNOFF_PROCESS", "ff")
     ceiling = CEILING_GHZ.get(process, max(CEILING_GHZ.values()))
     step = STEP.get(process, min(STEP.values()))
 
-    errors = {n: count_errors(folder, n, vdd, step) for n in N_VALUES}
-    fmax = {modulus: sweep(folder, modulus, ceiling, vdd, step) for modulus in (4, 5)}
+    def worker_folder(name):
+        run_folder = folder / name
+        run_folder.mkdir(exist_ok=True)
+        (run_folder / ".spiceinit").write_text(SPICEINIT.format(pdk=pdk))
+        return run_folder
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        counts = {n: pool.submit(count_errors, worker_folder(f"count{n}"), n, vdd, step) for n in N_VALUES}
+        sweeps = {modulus: pool.submit(sweep, worker_folder(f"sweep{modulus}"), modulus, ceiling, vdd, step)
+                  for modulus in (4, 5)}
+        errors = {n: job.result() for n, job in counts.items()}
+        fmax = {modulus: job.result() for modulus, job in sweeps.items()}
 
     for n, value in errors.items():
         print(f"errors_n{n} = {value}")

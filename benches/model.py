@@ -5,6 +5,7 @@ the models with the logic run from reset at N = 12 to 18."""
 import os
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -32,22 +33,25 @@ def main():
     corner = os.environ["SIGNOFF_CORNER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    # blocks in their cells
-    values = {}
-    for name, part in (("blocks", characterise_blocks), ("quadrature", characterise_quadrature),
-                       ("ring", characterise_ring)):
-        found = part.measure(folder / name, header, netlist, vdd, corner)
-        overlap = set(found) & set(values)
-        if overlap:
-            raise RuntimeError(f"{name} measured {sorted(overlap)} again")
-        values.update(found)
-        print(f"{name}_cpu_s = {cpu_seconds():.0f}")
+    # blocks in their cells and the harness build, each in a folder of its own; they share nothing, so they
+    # run side by side, which shortens the bench's wall time and leaves its CPU time as it was
+    parts = (("blocks", characterise_blocks), ("quadrature", characterise_quadrature), ("ring", characterise_ring))
+    with ThreadPoolExecutor(len(parts) + 1) as pool:
+        jobs = {name: pool.submit(part.measure, folder / name, header, netlist, vdd, corner) for name, part in parts}
+        building = pool.submit(model_run.build, folder)
+        values = {}
+        for name, job in jobs.items():
+            found = job.result()
+            overlap = set(found) & set(values)
+            if overlap:
+                raise RuntimeError(f"{name} measured {sorted(overlap)} again")
+            values.update(found)
+        harness = building.result()
+    print(f"blocks_cpu_s = {cpu_seconds():.0f}")
     params = folder / "params.txt"
     model_run.write_params(params, corner, values)
 
     # from reset, every N
-    harness = model_run.build(folder)
-    print(f"build_cpu_s = {cpu_seconds():.0f}")
     worst = None
     misses = []
     for n in DIVIDES:

@@ -306,3 +306,11 @@ Loop bench over its CPU share
    after the third div edge and ends 2 ns sooner, and the transistor cycles are four, not ten: the first four of
    ten at tt gave the static phase error within 0.04 ps and the pump gain within 0.07 µA of all ten. The bench
    cost 623, 695 and 871 CPU-seconds at tt, slow and fast in runs beside other work. Six cycles cost 903 at fast.
+
+CI over its 30 minutes
+   The clean-clone run took 35.5 minutes: 21 for the spec check, bound by the total CPU time over eight cores, and
+   14 for the faults, which run one after another, each as long as its slowest corner (the model bench about
+   9 minutes under the starved bias, the divider bench 4). The model bench now measures its three groups of
+   blocks and builds its harness side by side, each in a folder of its own, and the divider bench runs its
+   count and sweep runs four at a time the same way. At tt the model bench took 179 s in place of about 500, and
+   the divider bench 47 s in place of about 140, with the same figures. Verilator builds at -O1.
