@@ -313,4 +313,5 @@ CI over its 30 minutes
    9 minutes under the starved bias, the divider bench 4). The model bench now measures its three groups of
    blocks and builds its harness side by side, each in a folder of its own, and the divider bench runs its
    count and sweep runs four at a time the same way. At tt the model bench took 179 s in place of about 500, and
-   the divider bench 47 s in place of about 140, with the same figures. Verilator builds at -O1.
+   the divider bench 47 s in place of about 140, with the same figures. Verilator builds at -O1. The next
+   clean-clone run took 22.8 minutes and 2.33 CPU-hours (spec check 922 s, faults 432 s).

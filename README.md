@@ -70,21 +70,21 @@ Supporting figures from the same run:
 | frequency step, transistors: peak (ps), settling to 10 ps (ns) | 223.6, 316.9 | 242.4, 427.0 | 228.6, 220.8 | step: settling run |
 | frequency step, model: peak (ps), settling to 10 ps (ns) | 214.3, 304.2 | 223.1, 411.9 | 220.4, 211.7 | step: model run `model_freq_step` |
 | band kept by the logic at N = 12 and N = 18 | 5, 11 | 10, 15 | 0, 5 | model |
-| loop bench CPU (s) | 717 | 685 | 906 | loop |
-| step bench CPU (s) | 373 | 682 | 429 | step |
-| model bench CPU (s) | 519 | 549 | 507 | model |
-| buffers bench CPU (s) | 313 | 281 | 392 | buffers |
-| divider bench CPU (s) | 169 | 144 | 263 | divider |
-| logic bench CPU (s) | 89 | | | logic, all three parameter files |
+| loop bench CPU (s) | 579 | 553 | 714 | loop |
+| step bench CPU (s) | 312 | 519 | 327 | step |
+| model bench CPU (s) | 390 | 401 | 377 | model |
+| buffers bench CPU (s) | 263 | 241 | 303 | buffers |
+| divider bench CPU (s) | 152 | 133 | 239 | divider |
+| logic bench CPU (s) | 40 | | | logic, all three parameter files |
 
 The ring and pump decks print no CPU figure. In runs beside other work the ring deck used 355, 340 and 301
 CPU-seconds at tt, slow and fast, and the pump deck earlier 80, 72 and 85. The whole clean-clone run of `.ci/run`
-took 35.5 minutes on 8 cores and 2.87 CPU-hours, of which the spec check took 1,261 s and the three faults 846 s
+took 22.8 minutes on 8 cores and 2.33 CPU-hours, of which the spec check took 922 s and the three faults 432 s
 (each caught at every corner: an inverted MC by divider_miscounts, the band search stepping with the wrong sign by
-logic_bench, and a starved bias by lock_time). That is within the 3 CPU-hours but over the 30 minutes aimed at,
-and stands in `signoff/pending` as ci-time. The model's phase and frequency steps are judged over the transistor
-run's span; after 1 µs the model alone settles 15.6 ps off zero at slow, where the transistors settle 2.3 ps off,
-which stands in `signoff/pending` as model-static-error.
+logic_bench, and a starved bias by lock_time). That is within the 30 minutes and 3 CPU-hours aimed at; on two
+cores the same CPU time comes to about 70 minutes by arithmetic, which was not run. The model's phase and frequency
+steps are judged over the transistor run's span; after 1 µs the model alone settles 15.6 ps off zero at slow,
+where the transistors settle 2.3 ps off, which stands in `signoff/pending` as model-static-error.
 
 Power is the mean supply current of the whole transistor deck over the four cycles at N = 18, including the four
 20 fF clock loads and the quadrature detector and comparator running. The control logic is not in the transistor
