@@ -81,8 +81,10 @@ The ring and pump decks print no CPU figure. In runs beside other work the ring 
 CPU-seconds at tt, slow and fast, and the pump deck earlier 80, 72 and 85. The whole clean-clone run of `.ci/run`
 took 22.8 minutes on 8 cores and 2.33 CPU-hours, of which the spec check took 922 s and the three faults 432 s
 (each caught at every corner: an inverted MC by divider_miscounts, the band search stepping with the wrong sign by
-logic_bench, and a starved bias by lock_time). That is within the 30 minutes and 3 CPU-hours aimed at; on two
-cores the same CPU time comes to about 70 minutes by arithmetic, which was not run. The model's phase and frequency
+logic_bench, and a starved bias by lock_time). A second clean-clone run, after the phase-noise integration of
+`measure/jitter.py` was added, took 26.6 minutes and 2.86 CPU-hours (spec check 1,150 s, faults 421 s), which
+shows how much the CPU time moves with the machine's load. Both are within the 30 minutes and 3 CPU-hours aimed
+at; on two cores the larger CPU time comes to about 86 minutes by arithmetic, which was not run. The model's phase and frequency
 steps are judged over the transistor run's span; after 1 µs the model alone settles 15.6 ps off zero at slow,
 where the transistors settle 2.3 ps off, which stands in `signoff/pending` as model-static-error.
 
