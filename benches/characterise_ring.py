@@ -4,7 +4,6 @@
 import argparse
 import os
 import resource
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -267,20 +266,6 @@ def deck(header, netlist, vdd, levels):
                       "set wr_vecnames", control(vdd, levels), ".endc", ".end", ""])
 
 
-def run_deck(folder, text):
-    """Run the deck; any sign of an unfinished run fails."""
-    (folder / "ring.sp").write_text(text)
-    log = folder / "ring.log"
-    result = subprocess.run(["ngspice", "-b", "ring.sp"], cwd=folder, stdout=log.open("w"),
-                                    stderr=subprocess.STDOUT)
-    words = log.read_text(errors="replace")
-    for hazard in ("timestep too small", "simulation interrupted", "doanalyses: ", "error:"):
-        if hazard in words.lower():
-            raise ngspice.SimulationError(f"ring: ngspice reported '{hazard.strip()}'; see {log}")
-    if result.returncode != 0 or "run_complete" not in words:
-        raise ngspice.SimulationError(f"ring: ngspice did not finish (exit {result.returncode}); see {log}")
-
-
 @dataclass(frozen=True)
 class Band:
     levels: tuple
@@ -304,8 +289,8 @@ def measure(folder, header, netlist, vdd, corner):
     """Every band's quadratic, the start delay and the control window, as the model's parameters."""
     folder = ngspice.prepare(folder)
     levels = levels_for(vdd)
-    run_deck(folder, deck(str(Path(header).resolve()), str(Path(netlist).resolve()), vdd, levels))
-    start = edges.read_wrdata(folder / "start.txt")
+    start = ngspice.run(folder, "ring", deck(str(Path(header).resolve()), str(Path(netlist).resolve()), vdd, levels),
+                        "start.txt")
     enable = float(edges.crossings(start["time"], start["v(en)"], vdd / 2)[0])
     rising = edges.crossings(start["time"], start["v(ck_i)"], vdd / 2)
     values = {"ring_start_s": start_delay(enable, rising),

@@ -4,7 +4,6 @@ the model's response to the same phase step, then four reference cycles of the w
 at its own lock voltage."""
 
 import argparse
-import os
 import resource
 import sys
 import traceback
@@ -359,11 +358,7 @@ def main():
     arguments = parser.parse_args()
     sys.stdout.reconfigure(line_buffering=True)
 
-    folder = ngspice.prepare(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    corner = os.environ["SIGNOFF_CORNER"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    folder, header, netlist, corner, vdd = ngspice.bench_environment()
     target = N * FREF
 
     # band search, ring fit and lock point

@@ -2,7 +2,6 @@
 """Model bench: every block measured in its cell at the corner, the parameter file written from it, and
 the models with the logic run from reset at N = 12 to 18."""
 
-import os
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -27,11 +26,7 @@ def cpu_seconds():
 
 def main():
     sys.stdout.reconfigure(line_buffering=True)
-    folder = ngspice.prepare(os.environ["SIGNOFF_DIR"]).resolve()
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    corner = os.environ["SIGNOFF_CORNER"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    folder, header, netlist, corner, vdd = ngspice.bench_environment()
 
     # blocks in their cells and the harness build, each in a folder of its own; they share nothing, so they
     # run side by side, which shortens the bench's wall time and leaves its CPU time as it was

@@ -2,7 +2,6 @@
 """Frequency-step bench: the loop's transistor blocks around the oscillator fitted at the corner, started
 1 % fast at zero phase error, against the real-number model started the same way."""
 
-import os
 import re
 import subprocess
 import sys
@@ -96,11 +95,7 @@ def until_settled(bound):
 
 def main():
     sys.stdout.reconfigure(line_buffering=True)
-    folder = ngspice.prepare(os.environ["SIGNOFF_DIR"]).resolve()
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    corner = os.environ["SIGNOFF_CORNER"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    folder, header, netlist, corner, vdd = ngspice.bench_environment()
     target = loop.N * loop.FREF
     low, high = loop.WINDOW_LOW, vdd - loop.WINDOW_HEADROOM
 

@@ -33,6 +33,13 @@ def prepare(folder):
     return folder
 
 
+def bench_environment():
+    """What signoff gives a command bench: its prepared run folder, header, netlist, corner and supply."""
+    folder = prepare(os.environ["SIGNOFF_DIR"]).resolve()
+    return (folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_CORNER"],
+            float(os.environ["SIGNOFF_VDD"]))
+
+
 def deck(title, header, netlist, body, tran, saves, output, top=True, control=()):
     """A deck that includes the corner's header and cells, and the top level when asked."""
     lines = [title, f".include {header}", f".include {netlist}"]
