@@ -1,0 +1,970 @@
+kunqgen quadrature clock PLL
+============================
+
+kunqgen is an integer-N charge-pump PLL that gives four quadrature clocks (I, Q, Ib and Qb) from 3.0 to 4.5 GHz
+in 250 MHz steps, for the PHY of a wide stacked-memory interface. The reference is 250 MHz and the feedback
+divider is a true-single-phase-clock 4/5 prescaler with program and swallow counts, for N = 4P + S from 12 to 18.
+The oscillator is a four-stage pseudo-differential inverter ring with sixteen switched-capacitor bands, and the
+quadrature spacing is calibrated and tracked through a switched-capacitor trim, an edge-set detector and a
+chopped comparator. The IP is pre-layout on the ASAP7 predictive models at 0.7 V ±5 % from -40 to 125 °C. Every
+analog block is hand-written SPICE, the control logic is synthesisable SystemVerilog, and real-number
+SystemVerilog models of every block are delivered for integration.
+
+Block diagram
+-------------
+
+::
+
+    ref_in ─ refbuf ─┬─ pfd (en) ─ up/dn ─ pump ─ vctrl ─┬─ filter (R, C1, C2)
+                     │   ▲ lockwin                       ├─ bias: beta multiplier, hold divider (vhold_en)
+                     │   │                               └─ ring (en, band[3:0]): 4 pseudo-differential stages
+                     │   │                                      │ p0 ... p7
+                     │   │                                   quadbuf (trim[5:0], qen) ─ ck_i, ck_q, ck_ib, ck_qb
+                     │   └── div ─ counters (p4, s[1:0]) ─ prescaler 4/5 ─ ck_div
+                     ├── comparator clock                qdet ─ vp/vn ─ comparator (chop) ─ qerr
+                     └── logic (ref domain): registers, sequencer, band search, lock detection,
+                         quadrature loop, low-power mode; in: div, lockwin, qerr; out: every en, band, p4, s, trim, chop
+
+The analog top level is the subcircuit ``kunqgen`` in ``spice/kunqgen.sp``, and the control logic's top is
+``kunqgen_logic`` in ``rtl/kunqgen_logic.sv``. The chip connects the two as ``model/kunqgen_top.sv`` does, with
+the logic's ``div_rst`` on the analog ``rst`` and each control bus bit on its analog port. The logic is clocked
+by the 250 MHz reference. The transistor top level keeps the buffered reference inside, while the model brings
+it out as ``ref_clk`` for the logic's clock.
+
+Phase pk of the ring lies at k × 45°, so I, Q, Ib and Qb follow p0, p2, p4 and p6. The ring's gain is negative
+(a higher vctrl starves the header), and band 15 is the fastest band. The swallow count is decoded from the
+program counter's state (MC low while the count is below S) rather than held in a counter of its own. This
+divides exactly as a separate S counter would, because S never exceeds P.
+
+Loop design
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Parameter
+     - Value
+     - Source
+   * - Pump current, each way
+     - 23 µA at tt
+     - schematic, pump bench
+   * - Filter
+     - R = 2.2 kΩ in series with C1 = 54 pF, and C2 = 1.8 pF across
+     - netlist, ±20 % with the corner
+   * - Oscillator gain at the lock voltage
+     - -13.4, -10.1 and -13.9 GHz/V at tt, slow and fast
+     - ring fit in the loop bench, 36e4d23
+   * - Crossover at N = 18
+     - about 5.9 MHz at tt
+     - arithmetic from the above
+   * - Phase margin over N = 12 to 18
+     - 55.6° to 66.2° (worst at fast with the lowest Kvco)
+     - arithmetic, sampled loop with half a reference period's delay
+   * - Hold voltage
+     - 0.40 vdd, 0.280 V with a source resistance of 623 Ω at tt
+     - schematic, model bench of f0c44a8
+
+The filter was designed from the ring's measured gain with R = 2π·N·fc/(Icp·Kvco), the zero at fc/4.5 and
+C2 = C1/30. The phase margin is computed, not simulated.
+
+Ports
+-----
+
+Analog top level
+~~~~~~~~~~~~~~~~
+
+Every control input is driven by the logic from the reference domain. The testbenches drive them through 1 kΩ
+with 30 ps edges and drive ``ref_in`` through 100 Ω with 30 ps edges. Each clock output was characterised into
+20 fF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 20 52
+
+   * - Port
+     - Direction
+     - Domain
+     - Function
+   * - ``ref_in``
+     - in
+     - reference, 250 MHz
+     - Reference clock. Two inverters (refbuf) give a 30 ps edge to the detector and the comparator's clock.
+   * - ``bias_en``
+     - in
+     - ref
+     - Enables the beta multiplier and the pump bias.
+   * - ``ring_en``
+     - in
+     - ref
+     - Low holds p0 low and p4 high, so that the ring can only start in its differential mode.
+   * - ``pfd_en``
+     - in
+     - ref
+     - Low holds both detector flip-flops in reset, so the pump is quiet.
+   * - ``vhold_en``
+     - in
+     - ref
+     - High connects the hold divider (0.40 vdd) to vctrl. It draws current only while high.
+   * - ``rst``
+     - in
+     - ref
+     - High holds the program and swallow counts in reset (the logic's ``div_rst``).
+   * - ``band0`` to ``band3``
+     - in
+     - ref, static in lock
+     - Oscillator band. A set bit removes capacitance, and band 15 is the fastest.
+   * - ``p4``, ``s0``, ``s1``
+     - in
+     - ref, static in lock
+     - Division ratio N = 4(3 + ``p4``) + ``s``.
+   * - ``trim0`` to ``trim5``
+     - in
+     - ref
+     - Quadrature trim as offset binary. Code 32 is the centre and a higher code delays Q and Qb.
+   * - ``qen``
+     - in
+     - ref
+     - Low stops ``ck_q`` and ``ck_qb`` and turns the quadrature detector off.
+   * - ``chop``
+     - in
+     - ref, falling edge
+     - Comparator chop state. It may change only while ref is low, when the comparator is in reset.
+   * - ``ck_i``, ``ck_q``, ``ck_ib``, ``ck_qb``
+     - out
+     - output clock, 3.0 to 4.5 GHz
+     - Quadrature clocks at 0°, 90°, 180° and 270°.
+   * - ``div``
+     - out
+     - div, 250 MHz in lock
+     - Feedback clock, counted by the logic.
+   * - ``lockwin``
+     - out
+     - ref, falling edge
+     - Phase flag, the OR of up sampled about 250 ps after ref and dn sampled about 250 ps after div.
+   * - ``qerr``
+     - out
+     - ref, falling edge
+     - Comparator decision, high when Q and Qb lag I and Ib.
+   * - ``vctrl``
+     - inout
+     - analog
+     - Loop filter node, brought out for observation. Any load adds to C2 and any leakage to the static phase
+       error.
+   * - ``vdd``, ``vss``
+     - supply
+     -
+     - 0.7 V ±5 %. See Supply.
+
+Control logic
+~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 16 46
+
+   * - Port
+     - Direction
+     - Domain
+     - Function
+   * - ``clk``
+     - in
+     - ref
+     - 250 MHz reference.
+   * - ``rst_n``
+     - in
+     - asynchronous
+     - Reset, asserted asynchronously and released through two flip-flops on ``clk``.
+   * - ``reg_write``, ``reg_addr[2:0]``, ``reg_wdata[7:0]``
+     - in
+     - ref
+     - One-cycle write strobe, address and data.
+   * - ``reg_rdata[7:0]``
+     - out
+     - ref
+     - Combinational read of ``reg_addr``.
+   * - ``div``
+     - in
+     - div
+     - Feedback clock. It is counted in its own domain between synchronised gate edges.
+   * - ``lockwin``
+     - in
+     - ref
+     - Captured on the falling edge of ``clk``.
+   * - ``qerr``
+     - in
+     - ref
+     - Captured on the falling edge of ``clk``.
+   * - ``bias_en``, ``ring_en``, ``pfd_en``, ``vhold_en``, ``qen``
+     - out
+     - ref
+     - Analog enables, set by the sequencer's state (see Operation).
+   * - ``div_rst``
+     - out
+     - ref
+     - High holds the divider counts in reset.
+   * - ``chop``
+     - out
+     - ref, falling edge
+     - Comparator chop state.
+   * - ``band[3:0]``, ``p4``, ``s[1:0]``, ``trim[5:0]``
+     - out
+     - ref
+     - Band, division ratio and trim, as at the analog ports.
+   * - ``locked``
+     - out
+     - ref
+     - Lock declared and not lost.
+
+The timing exceptions of the logic (the count gate and the div-domain count bus, and the falling-edge captures)
+are given in the control logic's reference manual (*Control logic*, section Timing exceptions).
+
+Registers
+---------
+
+Registers are written through the one-cycle strobe and read combinationally. Other addresses read as zero.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 62 16
+
+   * - Address
+     - Register
+     - Fields
+     - Reset
+   * - 0
+     - ctrl
+     - start (bit 0), lp_req (1), band_override (2), trim_override (3)
+     - 0x01
+   * - 1
+     - ndiv
+     - n[4:0]. A write outside 12 to 18 (19 included) is rejected, keeps the old value and sets n_err. A legal
+       write clears n_err and restarts the loop.
+     - 18
+   * - 2
+     - band
+     - band[3:0]. Used while band_override is set, otherwise reads the band in use.
+     - 0
+   * - 3
+     - trim
+     - trim[5:0], two's complement (the analog code is this plus 32). Used while trim_override is set, otherwise
+       reads the trim in use.
+     - 0
+   * - 4
+     - status (read only)
+     - locked (bit 0), fail_band (1), fail_lock (2), fail_trim (3), n_err (4), state[2:0] (7:5)
+     - 0
+
+Start resets to 1, so the PLL calibrates itself after reset. Start low holds the sequencer in reset, and a rising
+start restarts it. The state codes are 0 reset, 1 bias, 2 band search, 3 lock, 4 calibration, 5 tracking and
+6 low power.
+
+Operation
+---------
+
+The sequencer drives the analog enables in each state as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - ``bias_en``
+     - ``ring_en``
+     - ``pfd_en``
+     - ``vhold_en``
+     - ``qen``
+     - ``div_rst``
+   * - reset
+     - low
+     - low
+     - low
+     - high
+     - high
+     - high
+   * - bias
+     - high
+     - low
+     - low
+     - high
+     - high
+     - high
+   * - band search
+     - high
+     - high
+     - low
+     - high
+     - high
+     - low
+   * - lock, calibration, tracking
+     - high
+     - high
+     - high
+     - low
+     - high
+     - low
+   * - low power
+     - high
+     - high
+     - high
+     - low
+     - low while asleep
+     - low
+
+Power-up and bias
+~~~~~~~~~~~~~~~~~
+
+``rst_n`` must be asserted while the supply comes up. After its release, with start high, the sequencer enters
+the bias state for 192 reference cycles (768 ns). The beta multiplier starts, the ring and the detector are held
+off and the divider is held in reset. The hold divider pulls vctrl to 0.40 vdd through the filter's zero resistor,
+with a time constant near 140 ns at tt and 200 ns at slow, so that C1 is charged before the first count. The
+model bench reads vctrl 1.3 mV below the hold voltage after band search at N = 18 and tt. The same settling has
+not been run on transistors.
+
+Band search
+~~~~~~~~~~~
+
+The ring is enabled at the hold voltage and the band is found by a binary search over band[3:0], most
+significant bit first. Each trial waits 8 reference cycles, then counts ``div`` over 64 reference cycles, where
+64 is on target (a resolution of 1.6 %). A count above 64 clears the trial bit. The search ends with the last
+kept and the last rejected band and keeps the one whose count is nearer 64 (the kept band on a tie). Where it
+ends at band 0 or 15, that band is counted once more. A search takes about 450 reference cycles.
+
+At N = 18 the search at the hold voltage keeps band 11 at tt, 15 at slow and 5 at fast (loop bench, 36e4d23).
+With the logic and models from reset, the bands kept at N = 12 and 18 are 5 and 11 at tt, 10 and 15 at slow,
+and 0 and 5 at fast (model bench, 36e4d23).
+
+Lock
+~~~~
+
+The hold divider is switched off and the detector is enabled, which closes the loop. Lock is declared after
+four successive windows of 16 reference cycles, each with a count of exactly 16, and no ``lockwin`` flag captured
+in the last 16 cycles. Once locked, the counter runs windows of 256 cycles. Lock is lost when a 256-cycle window
+is off by one count or more, or when ``lockwin`` is captured in four successive cycles. A frequency disturbance
+that holds the phase error past the flag's threshold (230 ps at tt in the model's parameters) for four cycles is
+therefore taken as a loss of lock.
+
+Lock must come within 2 µs (500 reference cycles) of closing the loop, or the band search runs once more. A
+second miss sets fail_lock, and also fail_band where that search ended at band 0 or 15. The sequencer then stays
+in the lock state and goes on when lock comes. Both flags clear on a relock or a restart.
+
+Quadrature calibration and tracking
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Calibration is a six-bit successive approximation on the trim, starting from code 32. After each trim change
+the loop waits six reference cycles for the detector to settle before it takes a decision. The search runs once
+with ``chop`` low and once with ``chop`` high, and the code is the mean of the two results, rounded up. This
+keeps the code centred when the comparator offset is larger than the signal.
+
+Tracking then takes one decision each reference cycle with ``chop`` alternating, and moves the code by one step
+for every eight agreeing decisions. A disagreement restarts the count, and after a step the loop waits six
+cycles. A trim that reaches 0 or 63 while the detector still asks for more sets fail_trim, which clears at the
+start of each calibration.
+
+The lock time from the release of reset to the end of calibration is 2.904, 3.204 and 3.220 µs at tt, slow and
+fast, the worst of N = 12 to 18 (model bench, 36e4d23).
+
+Low-power mode
+~~~~~~~~~~~~~~
+
+Setting lp_req takes effect only in tracking, and a request made in any other state waits until tracking. On
+entry the quadrature loop holds its code for one cycle, then ``qen`` falls, which stops ``ck_q`` and ``ck_qb``
+and turns the detector off. Decisions are ignored and fail_trim is frozen while ``qen`` is low. I, Ib, the loop
+and the lock detector keep running. When lp_req falls, ``qen`` rises, 16 cycles pass and tracking resumes from
+the held code.
+
+Relock
+~~~~~~
+
+A loss of lock in calibration, tracking or low power, or an accepted ndiv write in band search or any later
+state, raises ``qen``, holds the detector in reset, turns the hold voltage on and restarts from band search.
+``div_rst`` is high for four cycles after every accepted ndiv write, so that the counts start clean at the new
+ratio. An ndiv write during bias leaves the bias phase running. With band_override set, the search is skipped
+and the loop relocks from the overridden band.
+
+Sign-off and results
+--------------------
+
+``signoff`` is the project's sign-off command. ``signoff run signoff/kunqgen.toml`` runs every bench at the
+three corners and ends with one verdict. Only SIGNOFF PASS is signed off, and while any item stands in
+``signoff/pending`` the run ends SIGNOFF OPEN at best. The version described here is not signed off.
+
+The corners are tt (tt models, 0.7 V, 25 °C), slow (ss, 0.665 V, 125 °C, passives +20 %) and fast (ff, 0.735 V,
+-40 °C, passives -20 %). Every figure below comes from the clean-clone run of ``make check`` on commit 36e4d23
+unless its row says otherwise. Its source is one of the following.
+
+* Schematic. Transistors before layout, every inner net loaded with 0.15 fF × ``wire`` (``wire`` = 1) and ideal
+  resistors and capacitors spread with the corner.
+* Settling run. The schematic reference buffer, detector, pump, bias and filter around a behavioural oscillator
+  and divider that follow the ring fit made in the same run.
+* Model. The real-number models with the logic, on parameters measured from the schematic in the same bench run
+  (model bench) or in the model bench run of f0c44a8 whose files are committed (logic bench).
+* Logic RTL. The control logic alone in Icarus.
+* Routed logic. The control logic after the stock OpenROAD flow.
+
+Rows marked *own* are the project's, and the others are the specification's. A dash marks a corner at which the
+row is not judged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 17 12 9 9 9 18 26
+
+   * - Row
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Source
+     - Run
+   * - band_low (GHz)
+     - at most 3.0
+     - 1.63
+     - 1.18
+     - 2.28
+     - schematic
+     - ring bench
+   * - band_high (GHz)
+     - at least 4.5
+     - 8.27
+     - 5.46
+     - 12.18
+     - schematic
+     - ring bench
+   * - band_overlap (%)
+     - at least 20
+     - 81.7
+     - 73.0
+     - 86.2
+     - schematic
+     - ring bench
+   * - ring_start (ns)
+     - at most 2
+     - 0.018
+     - 0.066
+     - 0.219
+     - schematic
+     - ring bench
+   * - ring_divider (errors)
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic
+     - ring bench, band 15 into the divider at N = 18
+   * - drift_reserve (%, own)
+     - at least 0
+     - 13.6
+     - 12.3
+     - 12.9
+     - schematic
+     - ring bench
+   * - kvco_ratio (own)
+     - at most 2
+     - 1.43
+     - 1.35
+     - 1.63
+     - schematic
+     - ring bench
+   * - prescaler_div4 (GHz)
+     - at least 5.6
+     - 10
+     - 7
+     - 13
+     - schematic
+     - divider bench, the ceiling of the sweep with no point failed
+   * - prescaler_div5 (GHz)
+     - at least 5.6
+     - 10
+     - 7
+     - 13
+     - schematic
+     - divider bench, as prescaler_div4
+   * - divider_miscounts (own)
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic
+     - divider bench, N = 12 to 18
+   * - lockwin_early_late (own)
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic
+     - pump bench
+   * - reference_spur (dBc, stretch)
+     - at most -35
+     - (pending)
+     - (pending)
+     - (pending)
+     - schematic
+     - pump bench, run (pending)
+   * - lock_typical
+     - 1
+     - 1
+     - \-
+     - \-
+     - settling run and schematic
+     - loop bench, settling run and four transistor cycles
+   * - lock
+     - 1
+     - 1
+     - 1
+     - 1
+     - settling run and schematic
+     - loop bench, settling run and four transistor cycles
+   * - static_phase_error (ps)
+     - at most 50
+     - 3.42
+     - 2.36
+     - 2.66
+     - schematic
+     - loop bench, four transistor cycles
+   * - power (mW)
+     - at most 12
+     - 1.194
+     - \-
+     - \-
+     - schematic
+     - loop bench, four transistor cycles, analog blocks only
+   * - power_stretch (mW, stretch)
+     - at most 9
+     - 1.194
+     - \-
+     - \-
+     - schematic
+     - as power
+   * - model_phase_step (%)
+     - at most 20
+     - 9.44
+     - 8.90
+     - 11.93
+     - settling run against model
+     - loop bench
+   * - model_frequency_step (%)
+     - at most 20
+     - 4.18
+     - 7.96
+     - 4.14
+     - settling run against model
+     - step bench, started 1 % fast
+   * - spacing_trimmed (ps)
+     - at most 2
+     - 1.80
+     - **2.52 (not met)**
+     - 1.07
+     - schematic
+     - buffers bench, 8 seeds, N = 12 and 18
+   * - spacing_untrimmed (ps, reported)
+     -
+     - 2.38
+     - 3.52
+     - 1.92
+     - schematic
+     - buffers bench
+   * - duty_low (%)
+     - at least 47
+     - 48.74
+     - 47.48
+     - 49.13
+     - schematic
+     - buffers bench
+   * - duty_high (%)
+     - at most 53
+     - 50.65
+     - 50.48
+     - 50.79
+     - schematic
+     - buffers bench
+   * - jitter (ps rms)
+     - at most 5
+     - (pending)
+     - (pending)
+     - (pending)
+     - model (estimate)
+     - model bench, run (pending)
+   * - lock_time (µs)
+     - at most 5
+     - 2.904
+     - 3.204
+     - 3.220
+     - model
+     - model bench, worst of N = 12 to 18
+   * - model_settles (own)
+     - 0
+     - 0
+     - 0
+     - 0
+     - model
+     - model bench
+   * - logic_bench (failed checks)
+     - 0
+     - 0
+     - \-
+     - \-
+     - model
+     - logic bench, 18 cases with the parameter files of every corner
+   * - logic_reset (unknown outputs)
+     - 0
+     - 0
+     - \-
+     - \-
+     - logic RTL
+     - logic bench, Icarus reset test in all 7 states
+   * - flow_route (violations)
+     - 0
+     - (pending)
+     - \-
+     - \-
+     - routed logic
+     - flow bench, run (pending)
+   * - flow_slack_slow (ps)
+     - at least 0
+     - (pending)
+     - \-
+     - \-
+     - routed logic
+     - flow bench, slow corner with a 5 % derate
+   * - flow_slack_fast (ps)
+     - at least 0
+     - (pending)
+     - \-
+     - \-
+     - routed logic
+     - flow bench, fast corner with a 5 % derate
+
+The jitter row is an estimate from .noise and impulse-sensitivity runs, because ngspice has no periodic noise
+analysis and its devices are silent in transient. The kit's model cards carry no noise parameters, so the
+device noise is BSIM-CMG's default flicker. The flow rows stand at one corner because the flow times its slow
+and fast corners itself in one run.
+
+Open rows
+~~~~~~~~~
+
+These rows stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Row
+     - Figure
+     - Reason
+   * - spacing_trimmed
+     - 2.52 ps at slow
+     - The I pair skews against the Q pair by 2.52 ps after trim at slow (buffers bench, 36e4d23), which the
+       common trim cannot remove. Three sizings of quadbuf are recorded in *Design failures* (section Oscillator
+       and buffers). tt (1.80 ps) and fast (1.07 ps) are met.
+   * - jitter
+     - (pending) ps at the worst corner
+     - Estimate from the model bench, run (pending).
+   * - flow_route
+     - (pending) violations
+     - Stock OpenROAD flow on the logic, run (pending).
+   * - flow_slack_slow
+     - (pending) ps
+     - As flow_route.
+   * - flow_slack_fast
+     - (pending) ps
+     - As flow_route.
+
+The other items in ``signoff/pending`` are not rows. Among those that bear on integration, the ring, buffers and
+loop have not all been run at the crossings (see Crossings), the bias phase's settling has been checked in the
+model alone, the settled whole transistor deck has not been rerun with this ring and filter, and the model's
+static phase error differs from the transistors' (see Real-number model).
+
+Operating point
+~~~~~~~~~~~~~~~
+
+At N = 18 (4.5 GHz), from the loop and step benches of the same run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Band kept (search at the hold voltage)
+     - 11
+     - 15
+     - 5
+   * - Lock voltage from the ring fit (V)
+     - 0.289
+     - 0.256
+     - 0.299
+   * - Pump gain from charge against phase error (µA)
+     - 23.2
+     - 25.0
+     - 23.7
+   * - Phase step, transistors: overshoot (ps), settling to 10 ps (ns)
+     - 37.5, 240.9
+     - 28.7, 263.6
+     - 59.2, 222.0
+   * - Frequency step of 1 %, transistors: peak (ps), settling to 10 ps (ns)
+     - 223.6, 316.9
+     - 242.4, 427.0
+     - 228.6, 220.8
+
+The phase-step figures come from the settling run and the frequency-step figures from the step bench's settling
+run, both with the fitted oscillator.
+
+Supply
+------
+
+The ring runs from vdd through its header, and its frequency follows the supply strongly, so the IP must be
+given a quiet supply. The supply pushing at a fixed vctrl is large, about 16 GHz/V from a scratch deck on the
+schematic at band 11, vctrl 0.15 V and -40 °C. The ring bench does not yet measure it, and the bench figure has
+not been made. At that pushing, 1 mV on vdd moves the ring by about 16 MHz, and the loop removes such a
+disturbance only below its crossover of about 6 MHz.
+
+Supply drift is covered by the drift reserve. The band kept at each corner still reaches 3.0 and 4.5 GHz with
+vdd 5 % either way at -40 and 125 °C, with 12.3 % or more of reach left (row drift_reserve).
+
+Power
+-----
+
+The analog blocks draw 1.194 mW at tt in lock at N = 18 (schematic, loop bench, the mean supply current of the
+whole transistor deck over its four transistor cycles, 36e4d23). This includes the four 20 fF clock loads and
+the quadrature detector and comparator running. The control logic is not in the transistor deck. Its share at
+250 MHz is (pending) mW from the flow's power report on the routed logic, which brings the IP to
+(pending) mW against the limit of 12 mW.
+
+No split by block has been measured. The architecture plan's budget (*kunqgen architecture*, section Budgets) is
+given below for orientation and is the plan's, not a measurement.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Block
+     - Plan's budget (mW)
+     - Measured (mW)
+   * - ring and band bank
+     - 1.5
+     - not measured
+   * - quadrature buffers into 4 × 20 fF
+     - 1.5
+     - not measured
+   * - prescaler and counters
+     - 0.6
+     - not measured
+   * - detector, pump and bias
+     - 0.2
+     - not measured
+   * - quadrature detector and comparator
+     - 0.2
+     - not measured
+   * - analog blocks together
+     - 4.0
+     - 1.194
+   * - control logic
+     - 0.5
+     - (pending)
+
+Area
+----
+
+The analog area is an estimate from the netlists, made by ``scripts/area_estimate.py``. No layout has been drawn.
+The estimate counts the fins of every transistor through the subcircuit hierarchy of ``spice/kunqgen.sp`` and
+every drawn capacitor, at the nominal corner. The figures below are from the script run on the netlists of
+36e4d23.
+
+* Each fin is given one gate pitch (54 nm, GATE.S.1) by one fin pitch (27 nm, FIN.S.1), from the GATE and FIN
+  design rules of the ASAP7 design rule manual. The fins are assumed to cover 25 % of the transistors' area, the
+  rest going to diffusion breaks, contacts, dummies and guard rings. On the same count the kit's 7.5-track cells
+  INVx1 and INVx4 give 20 % and 40 %.
+* The kit has no capacitor device. A MOM stack in the lower metals at 2 fF/µm² is assumed, filling 75 % of its
+  area after wiring.
+* Wire loads (75 fF in all) are not drawn capacitors and are left out. The resistors (286 kΩ in all, 240 kΩ of
+  it in the quadrature detector) are left out because the kit has no resistor device.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 16 14 20 22
+
+   * - Block
+     - Transistors
+     - Fins
+     - Capacitance (pF)
+     - Area (µm²)
+   * - refbuf
+     - 4
+     - 16
+     - 0
+     - 0.1
+   * - pfd
+     - 79
+     - 138
+     - 0.021
+     - 14.8
+   * - pump
+     - 28
+     - 110
+     - 0.250
+     - 167.3
+   * - bias
+     - 17
+     - 390
+     - 0
+     - 2.3
+   * - filter
+     - 0
+     - 0
+     - 55.800
+     - 37,200.0
+   * - ring (with its band bank)
+     - 257
+     - 1,198
+     - 0.206
+     - 144.1
+   * - quadbuf
+     - 138
+     - 1,231
+     - 0.113
+     - 82.4
+   * - prescaler
+     - 43
+     - 99
+     - 0
+     - 0.6
+   * - counters
+     - 78
+     - 146
+     - 0
+     - 0.9
+   * - qdet
+     - 66
+     - 312
+     - 0.400
+     - 268.5
+   * - comparator
+     - 37
+     - 218
+     - 0
+     - 1.3
+   * - analog total
+     - 747
+     - 3,858
+     - 56.789
+     - 37,882 (0.038 mm²)
+   * - control logic (routed)
+     -
+     -
+     -
+     - (pending)
+
+The filter's C1 and C2 take 98 % of the analog area, and the transistors 22.5 µm². With a MIM-like density of
+10 fF/µm² (``--density 10``) the analog total falls to 7,594 µm². The logic's area is taken from the flow's report
+on the routed design.
+
+Wire loads
+----------
+
+The schematic carries 0.15 fF × ``wire`` on every inner net, and the corners use ``wire`` = 1. The wire-load
+report runs every bench that has corners at tt, slow and fast with ``wire`` = 2 and tabulates each row beside
+its figure at ``wire`` = 1. The least margin at ``wire`` = 2 is (pending), on row (pending) at the (pending)
+corner.
+
+Crossings
+---------
+
+The specification's ranges allow two crossings beyond the three corners: ss at 0.665 V and -40 °C with passives
++20 %, and ff at 0.665 V and 125 °C with passives -20 %. The crossings record runs the shortest bench of each
+block there, outside CI. The figures below are on the schematic. The divider and pump figures were recorded with
+commit 3d91d18, whose netlists are those of 36e4d23.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - ss, 0.665 V, -40 °C
+     - ff, 0.665 V, 125 °C
+   * - divider miscounts over N = 12 to 18
+     - 0
+     - 0
+   * - prescaler divides by 4 and 5 up to (GHz, ceiling of the sweep)
+     - 7
+     - 13
+   * - pump current (µA)
+     - 14.9 to 15.2
+     - 36.3 to 37.8
+   * - pump mismatch (%)
+     - 1.08
+     - -1.21
+   * - reset pulse (ps)
+     - 57.8 to 58.3
+     - 46.2 to 46.6
+   * - lockwin errors
+     - 0
+     - 0
+   * - band_low and band_high (GHz)
+     - (pending)
+     - (pending)
+   * - spacing_trimmed (ps)
+     - (pending)
+     - (pending)
+   * - lock_time (µs)
+     - (pending)
+     - (pending)
+
+The pump current spreads 2.5:1 across the crossings because the beta multiplier's current follows T/R, which
+the three corners hide by pairing heat with high resistance. The loop has not been run at the crossings.
+
+Plots
+-----
+
+.. figure:: plots/tuning_tt.png
+
+   The sixteen bands over the control window at tt (schematic, ring bench at tt run with dc87651, whose
+   netlists are those of 36e4d23).
+
+.. figure:: plots/lock_tt.png
+
+   vctrl and the phase error at the detector in the settling run at tt (schematic detector, pump, bias and
+   filter around the fitted oscillator and divider, loop bench of 3d91d18, on the netlists of 36e4d23).
+
+.. figure:: plots/lock_from_reset.png
+
+   Lock from reset at N = 18 and tt, through bias, band search, lock and calibration (model with the logic,
+   model bench of f0c44a8, on the netlists of 36e4d23).
+
+.. figure:: plots/phase_noise_tt.png
+
+   Phase noise at tt, estimated from the model bench's .noise and impulse-sensitivity runs (model, run
+   (pending)).
+
+Real-number model
+-----------------
+
+The real-number models are in ``model/``, one block a file. ``kunqgen_model`` connects them as
+``spice/kunqgen.sp`` does, and ``kunqgen_top`` adds the logic. They read their parameters from a plain file at
+time zero, and they stop with ``$fatal`` on inputs they cannot handle: an unknown band, a trim out of range, an
+illegal N, vctrl off the rails, or a clock above the divider's limit. These assertions have no test of their own.
+
+To integrate the model, instantiate ``kunqgen_top`` (or ``kunqgen_model`` without the logic), compile with
+``--timescale 1ps/1fs`` and pass ``+params=model/params/<corner>.txt``. ``kunqgen_model`` also has the real input
+``drift``, which scales the held band's frequency and must be tied to 1.0 outside a testbench, and the output
+``ref_clk``, which clocks the logic. The parameter files in ``model/params/`` were written by
+``scripts/model_params.py`` from the model bench run of f0c44a8, whose netlists are those of 36e4d23, and each
+file names its run.
+
+The model bench writes the parameter file at each corner from its own block runs: the bias block's hold voltage
+and source resistance, the pump's up and down currents at eight vctrl points, the filter, the reference buffer's
+delay, the detector's delay, reset pulse and lockwin threshold, the divider's latency and speed limit, the
+quadrature buffers' spacing, trim step and pair skew, the quadrature detector's gain, offset and two poles, the
+comparator's offset, and every band of the ring as a quadratic in vctrl with its start delay.
+
+``tb/model_tb.sv`` is the harness that the benches use. ``+mode=reset +n=N`` runs from reset to tracking and
+prints the lock time. ``+mode=phase_step`` and ``+mode=freq_step`` close the loop alone from a preset vctrl with
+the first feedback edge at ``+phase_ps``. ``+edges=`` and ``+trace=`` write the edges at the detector and one trace
+line a reference cycle.
+
+The model agrees with the transistors within 9.44 to 11.93 % on a phase step and 4.14 to 7.96 % on a 1 %
+frequency step (rows model_phase_step and model_frequency_step). It is judged over the transistor run's span.
+In the clean-clone run of f0c44a8, after 1 µs the model's loop alone settled 15.6 ps off zero at slow and 3.0 ps
+at tt and at fast, where the loop bench's settling runs ended at -2.3 ps at slow, -1.9 ps at tt and 0.7 ps at
+fast. The cause has not been found, so a static phase error read from the model must not be taken for the
+transistors'.

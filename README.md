@@ -212,6 +212,8 @@ nearest band at the search's vctrl. A case that fails stays in and is printed as
 
 ## Notes
 
+`doc/datasheet.rst` is the datasheet for integrating the IP, with its area estimated by `scripts/area_estimate.py`.
+
 ### Loop design
 
 The filter was designed from the ring's measured gain. The loop bench's fit gives about -13 GHz/V at the lock
