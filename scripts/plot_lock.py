@@ -24,6 +24,7 @@ def main():
                         help="folder of the loop bench's run at tt")
     parser.add_argument("--settled", type=Path, help="folder of the settled whole-deck run, where it has finished")
     parser.add_argument("--output", default=ROOT / "doc/plots/lock_tt.png", type=Path)
+    parser.add_argument("--made-by", default="", help="the run that made the waveforms, added to the title")
     arguments = parser.parse_args()
 
     if arguments.settled:
@@ -49,6 +50,8 @@ def main():
     lower.plot(stamps * 1e9, errors * 1e12, ".-", markersize=2, linewidth=0.6)
     lower.set_ylabel("phase error at PFD (ps)")
     lower.set_xlabel("time (ns)")
+    if arguments.made_by:
+        title += f"\n{arguments.made_by}"
     upper.set_title(title, fontsize=8)
     for axes in (upper, lower):
         axes.grid(True, linewidth=0.3)
