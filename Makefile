@@ -63,3 +63,8 @@ rtl:
 
 clean:
 	rm -rf build
+
+# the logic through the stock OpenROAD flow into build/flow, judged at the slow and fast corners
+.PHONY: flow
+flow:
+	SIGNOFF_DIR=$(abspath build/flow) $(PYTHON) benches/flow.py

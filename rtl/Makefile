@@ -1,5 +1,4 @@
-SOURCES := kunqgen_regs.sv kunqgen_counter.sv kunqgen_bandsearch.sv kunqgen_lockdetect.sv \
-           kunqgen_quadloop.sv kunqgen_sequencer.sv kunqgen_logic.sv
+include sources.mk
 BUILD   := ../build/logic
 
 .PHONY: check lint synth reset
