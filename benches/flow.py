@@ -7,6 +7,7 @@ import os
 import re
 import resource
 import shutil
+import signal
 import subprocess
 import sys
 import time
@@ -35,14 +36,19 @@ def cpu_seconds():
 
 
 def run(command, log, timeout, env=None, cwd=None):
-    try:
-        with log.open("w") as out:
-            status = subprocess.run(command, stdout=out, stderr=subprocess.STDOUT, env=env, cwd=cwd,
-                                    timeout=timeout).returncode
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{command[0]} timed out after {timeout} s; see {log}")
-    except FileNotFoundError:
-        raise BenchError(f"{command[0]} is not on PATH")
+    # the flow's tools run under make, so a time-out stops the whole process group
+    with log.open("w") as out:
+        try:
+            process = subprocess.Popen(command, stdout=out, stderr=subprocess.STDOUT, env=env, cwd=cwd,
+                                       start_new_session=True)
+        except FileNotFoundError:
+            raise BenchError(f"{command[0]} is not on PATH")
+        try:
+            status = process.wait(timeout=timeout)
+        except subprocess.TimeoutExpired:
+            os.killpg(process.pid, signal.SIGKILL)
+            process.wait()
+            raise BenchError(f"{command[0]} timed out after {timeout} s; see {log}")
     return status, log.read_text(errors="replace")
 
 

@@ -179,3 +179,14 @@ def test_nets_without_parasitics(design):
     stand_in(tools, ["setup_ps = 217.7", "hold_ps = 54.3", "unannotated_nets = 3"])
     with pytest.raises(flow.BenchError, match="3 connected nets at slow have no parasitics"):
         flow.sta(folder, results, ["ss.lib"], "slow", "timing")
+
+
+def test_time_out_stops_children(tmp_path):
+    script = tmp_path / "slow.sh"
+    marker = tmp_path / "late"
+    script.write_text(f"#!/bin/sh\n(sleep 2; touch {marker}) &\nsleep 30\n")
+    script.chmod(0o755)
+    with pytest.raises(flow.BenchError, match="timed out after 1 s"):
+        flow.run([str(script)], tmp_path / "slow.log", 1)
+    flow.time.sleep(2.5)
+    assert not marker.exists()
