@@ -325,15 +325,15 @@ Slack read in seconds
    ``set_cmd_units`` (ps), and a slack beyond 10⁶ ps stops the bench as a design with no timed path.
 
 Flow over its CPU share
-   The stock flow on the logic cost 501 CPU-seconds on 4 cores in a run of its own and 622 in the flow bench
-   beside other work, against the 480 planned. The detailed router takes about 300 of them. It starts from about
-   320 violations at the cells' pins on M2 and M3 (end-of-line keep-out and spacing) and needs four iterations to
-   clear them. Global routing with its pin access takes about 50, and each of the other steps 4 to 15, most of it
-   reading both corners' Liberty. A core utilisation of 30 % and a placement density of 0.45 in place of 40 % and
-   0.60 still started the router at 347 violations and cost 448 CPU-seconds on 2 cores, and ABC's area script
-   gave 1583 cells in place of 1581, so neither was kept. The figures are recorded and the flow is unchanged.
+   The flow bench cost 440 to 622 CPU-seconds on 4 cores, depending on the other work on the machine (535 through
+   ``make flow``), against the 480 planned. The detailed router takes 270 to 310 of them. It starts from about 320
+   violations at the cells' pins on M2 and M3 (end-of-line keep-out and spacing) and needs four iterations to clear
+   them. Global routing with its pin access takes about 50, and each of the other steps 4 to 15, most of it reading
+   both corners' Liberty. A core utilisation of 30 % and a placement density of 0.45 in place of 40 % and 0.60
+   still started the router at 347 violations and cost 448 CPU-seconds on 2 cores, and ABC's area script gave 1583
+   cells in place of 1581, so neither was kept. The figures are recorded and the flow is unchanged.
 
 Period fault over its CPU share
    With the reference period written in ns, the flow repairs setup against a 4 ps clock after the clock tree
-   and after global routing, and the faulted bench cost 833 CPU-seconds on 4 cores (627 on 2), against the 480
+   and after global routing, and the faulted bench cost 591 to 833 CPU-seconds on 4 cores, against the 480
    planned. It still ends, with both slack rows failing, so it was kept.

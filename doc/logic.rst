@@ -286,22 +286,22 @@ Timing exceptions
 Constraints
 -----------
 
-The OpenROAD flow (``flow/``) reads the constraints in ps and fF, the units of the ASAP7 Liberty. ref is a
-4000 ps clock on ``clk``. ``div`` is a 950 ps clock, a round figure below the fastest divided clock that the
-band search counts, which is band_high / 12 at fast (12.18 GHz in the ring bench of the clean-clone run, so about 985 ps). The two
-clocks are asynchronous and no path between them is timed, because the count is read only after its gate has
-closed, as in the table above. The register port is driven and sampled on ref's rising edge. Its inputs arrive
-1200 ps after the edge and ``reg_rdata`` must be valid 1200 ps before the next one, which leaves 1600 ps for the
-combinational read from ``reg_addr``. ``qerr`` arrives 1000 ps after the rising edge and is captured 1000 ps
-later on the falling edge. The analog controls must be settled 1000 ps before the next rising edge. ``rst_n`` and
-``lockwin`` are asynchronous inputs and are not timed. Inputs change no sooner than 200 ps after the edge and
-are driven by a BUFx2 cell, outputs carry 4 fF, and the clock uncertainty is 20 ps for setup and 10 ps for hold.
-Every delay is derated by 5 % (late 1.05, early 0.95).
+The OpenROAD flow (``flow/``) reads the constraints in ps and fF, the units of the ASAP7 Liberty. ref is a 4000 ps
+clock on ``clk``. ``div`` is a 950 ps clock, a round figure below the fastest divided clock that the band search
+counts, which is band_high / 12 at fast (12.18 GHz in the ring bench of the clean-clone run, so about 985 ps). The
+two clocks are asynchronous and no path between them is timed, because the count is read only after its gate has
+closed, as in the table above. The register port is driven and sampled on ref's rising edge. Its inputs arrive 1200
+ps after the edge and ``reg_rdata`` must be valid 1200 ps before the next one, which leaves 1600 ps for the
+combinational read from ``reg_addr``. ``qerr`` arrives 1000 ps after the rising edge and is captured 1000 ps later
+on the falling edge. The analog controls must be settled 1000 ps before the next rising edge. ``rst_n`` and
+``lockwin`` are asynchronous inputs and are not timed. Inputs change no sooner than 200 ps after the edge and are
+driven by a BUFx2 cell, outputs carry 4 fF, and the clock uncertainty is 20 ps for setup and 10 ps for hold. Every
+delay is derated by 5 % (late 1.05, early 0.95).
 
-The flow maps at the kit's slow Liberty corner and repairs at slow and fast, with 20 ps of margin on hold.
-Sign-off loads each corner's Liberty alone with the routed netlist and its extracted parasitics. The kit's
-corners are SS at 0.63 V and 100 °C and FF at 0.77 V and 0 °C, which do not coincide with the specification's
-supply and temperature range.
+The flow maps at the kit's slow Liberty corner and repairs at slow and fast, with 20 ps of margin on hold. The flow
+bench loads each corner's Liberty alone with the routed netlist and its extracted parasitics. The kit's corners are
+SS at 0.63 V and 100 °C and FF at 0.77 V and 0 °C, which do not coincide with the specification's supply and
+temperature range.
 
 Reset testbench
 ---------------
