@@ -43,12 +43,18 @@ RING_TT := build/signoff/kunqgen.sim.ring/spec/ring/tt
 $(RING_TT)/run.log:
 	signoff sim $(CONFIG) ring --corner tt || test -f $@
 
+MODEL_TT := build/signoff/kunqgen.sim.model/spec/model/tt
+
+$(MODEL_TT)/noise/phase_noise_n18.txt:
+	signoff sim $(CONFIG) model --corner tt || test -f $@
+
 # the settled whole-deck run where it has finished, else the settling run of the loop bench at tt;
-# the tuning curves from the ring bench at tt
-plots: $(RING_TT)/run.log
+# the tuning curves from the ring bench at tt; the phase noise from the model bench at tt
+plots: $(RING_TT)/run.log $(MODEL_TT)/noise/phase_noise_n18.txt
 	if [ -f build/settled/cycles.txt ]; then $(PYTHON) scripts/plot_lock.py --settled build/settled; \
 	else $(MAKE) $(LOOP_TT)/settle.txt && $(PYTHON) scripts/plot_lock.py; fi
 	$(PYTHON) scripts/plot_tuning.py
+	$(PYTHON) scripts/plot_phase_noise.py
 
 # verilator builds of the model harness and the logic bench; the logic's lint, synthesis check and
 # Icarus reset test

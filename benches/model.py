@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Model bench: every block measured in its cell at the corner, the parameter file written from it, and
-the models with the logic run from reset at N = 12 to 18."""
+"""Model bench: every block measured in its cell at the corner, the parameter file written from it, the
+models with the logic run from reset at N = 12 to 18, and the jitter estimate at N = 12 and 18."""
 
 import resource
 import sys
@@ -11,7 +11,9 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from benches import characterise_blocks, characterise_quadrature, characterise_ring, model_run  # noqa: E402
+from benches import (characterise_blocks, characterise_noise, characterise_quadrature,  # noqa: E402
+                     characterise_ring, model_run)
+from measure.edges import MeasureError  # noqa: E402
 from spicerun import ngspice  # noqa: E402
 
 DIVIDES = range(12, 19)
@@ -49,6 +51,7 @@ def main():
     # from reset, every N
     worst = None
     misses = []
+    locks = {}
     for n in DIVIDES:
         _, figures = model_run.run(folder, params, ["+mode=reset", f"+n={n}", f"+stop_us={STOP_US}",
                                                        f"+trace={folder / f'trace_n{n}.txt'}"],
@@ -59,6 +62,7 @@ def main():
         print(f"lock_time_n{n}_us = {time_us:.4f}")
         print(f"band_n{n} = {figures['band']:.0f}")
         print(f"vctrl_lock_n{n}_v = {figures['vctrl_lock_v']:.4f}")
+        locks[n] = (int(figures["band"]), figures["vctrl_lock_v"])
         if time_us < 0 or not settled:
             misses.append(n)
             print(f"miss: N = {n} did not finish calibration inside the control window "
@@ -69,6 +73,19 @@ def main():
         worst = time_us if worst is None else max(worst, time_us)
     print(f"unsettled = {len(misses)}")
     print(f"lock_time_us = {worst:.4f}")
+
+    # jitter at the bands and lock voltages the logic kept; a failure here leaves the jitter figures out,
+    # so that their row fails and the lock rows are still judged
+    before = cpu_seconds()
+    try:
+        noise = characterise_noise.measure(folder / "noise", header, netlist, vdd, corner, values,
+                                           {n: locks[n] for n in characterise_noise.DIVIDES})
+    except (characterise_noise.NoiseError, ngspice.SimulationError, MeasureError) as error:
+        print(f"jitter: no estimate: {error}", file=sys.stderr)
+        noise = {}
+    for name, value in noise.items():
+        print(f"{name} = {value:.6g}")
+    print(f"noise_cpu_s = {cpu_seconds() - before:.0f}")
     print(f"cpu_s = {cpu_seconds():.0f}")
     return 0
 

@@ -315,3 +315,33 @@ CI over its 30 minutes
    count and sweep runs four at a time the same way. At tt the model bench took 179 s in place of about 500, and
    the divider bench 47 s in place of about 140, with the same figures. Verilator builds at -O1. The next
    clean-clone run took 22.8 minutes and 2.33 CPU-hours (spec check 922 s, faults 432 s).
+
+Jitter estimate
+---------------
+
+Impulse kicks during the ring's start
+   The first impulse runs kicked the ring from 0.8 ns. At N = 12 (3.0 GHz) that left fewer than two periods
+   after the start, and the edge fit missed by 45 fs rms against kick shifts of about 340 fs rms. The kicks now
+   begin eight periods after enable, and the fit leaves 5.5 fs rms at N = 12 and 2.4 fs at N = 18 (scratch
+   runs on the tt loop bench's cells).
+
+Halved kicks at another phase
+   The halved kicks first ran in the same transient as the full ones, timed to the same phase of the period that
+   the band's quadratic gives. That period was 0.4 % off the ring's own, so each pair met the ring up to 0.25
+   cycle apart after all the full kicks, and 0.01 cycle apart when each followed its full kick three periods
+   later, which still matters where the sensitivity changes fast. Halving read 0.19 and then 0.90 of the full
+   shift. The halved kicks now run in a short transient of their own, at exactly the times of the first four
+   full kicks.
+
+Halved kicks read 0.54 of the full ones
+   vring still settles after the start, so the ring's period drifts by about 0.003 % over the impulse run, and
+   the fit, which held the period constant, put that drift into the kicks' steps. One kick followed by 25 clean
+   periods showed the same drift at 0.25 and 0.5 fC. A drift in the square and cube of time brought halving to
+   0.51 of the full shift at tt, but the first run at slow (band 15) still read 0.45 and stopped the bench.
+   The drift now runs to the fifth power of time, and halving reads 0.51 at tt and 0.49 at slow on the same
+   runs.
+
+Pump noise above 10 MHz
+   The pump's current noise at a held vctrl rises above 10 MHz through the capacitances of its inner nodes, so a
+   white plus 1/f fit over 1 kHz to 1 GHz missed by 99 %. Every source is fitted from 1 kHz to 10 MHz, where the
+   spectra are white plus 1/f within 5 %.
