@@ -345,3 +345,9 @@ Pump noise above 10 MHz
    The pump's current noise at a held vctrl rises above 10 MHz through the capacitances of its inner nodes, so a
    white plus 1/f fit over 1 kHz to 1 GHz missed by 99 %. Every source is fitted from 1 kHz to 10 MHz, where the
    spectra are white plus 1/f within 5 %.
+
+Edges miscounted at fast, N = 12
+   Band 0 at fast ran 0.95 % slower than its quadratic promised at the lock voltage (336.5 ps against 333.3 ps),
+   and the impulse fit counted edges in the asked period, so after some sixty periods an edge took its
+   neighbour's number and the fit missed by 12 ps. Edges are now counted in the ring's own period from the
+   edges before the first kick, and the ring may run up to 2 % off the carrier.
