@@ -56,8 +56,8 @@ FIT_RESIDUAL = 0.05
 # the model's loop and the band's quadratic must agree on the lock voltage
 LOCK_AGREEMENT = 0.02
 
-# .noise sweeps; white and flicker are fitted below 10 MHz, above which the capacitances of the pump's
-# inner nodes lift its spectrum at the held vctrl
+# .noise sweeps; white and flicker are fitted below 10 MHz, because the pump's spectrum at the held vctrl
+# rises above about 20 MHz
 SWEEP = "dec 5 1e3 1e7"
 SPECTRUM_POINTS_PER_DECADE = 20
 STAGE_FIT_RESIDUAL = 0.05

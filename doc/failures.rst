@@ -322,8 +322,8 @@ Jitter estimate
 Impulse kicks during the ring's start
    The first impulse runs kicked the ring from 0.8 ns. At N = 12 (3.0 GHz) that left fewer than two periods
    after the start, and the edge fit missed by 45 fs rms against kick shifts of about 340 fs rms. The kicks now
-   begin eight periods after enable, and the fit leaves 5.5 fs rms at N = 12 and 2.4 fs at N = 18 (scratch
-   runs on the tt loop bench's cells).
+   begin eight periods after enable, and the fit leaves 3.8 fs rms at N = 12 and 2.4 fs at N = 18 (model
+   bench at tt).
 
 Halved kicks at another phase
    The halved kicks first ran in the same transient as the full ones, timed to the same phase of the period that
@@ -342,9 +342,10 @@ Halved kicks read 0.54 of the full ones
    runs.
 
 Pump noise above 10 MHz
-   The pump's current noise at a held vctrl rises above 10 MHz through the capacitances of its inner nodes, so a
-   white plus 1/f fit over 1 kHz to 1 GHz missed by 99 %. Every source is fitted from 1 kHz to 10 MHz, where the
-   spectra are white plus 1/f within 5 %.
+   The pump's current noise at a held vctrl rises above about 20 MHz, to ten times its white amplitude at 1 GHz, so
+   a white plus 1/f fit over 1 kHz to 1 GHz missed by 99 %. The cause was not looked into. Every source is fitted
+   from 1 kHz to 10 MHz, where the spectra are white plus 1/f within 5 %, and the pump's density above 10 MHz
+   is taken from that fit.
 
 Edges miscounted at fast, N = 12
    Band 0 at fast ran 0.95 % slower than its quadratic promised at the lock voltage (336.5 ps against 333.3 ps),
