@@ -6,7 +6,6 @@ BSIM-CMG's default."""
 import datetime
 import math
 import os
-import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 

@@ -344,8 +344,8 @@ Halved kicks read 0.54 of the full ones
 Pump noise above 10 MHz
    The pump's current noise at a held vctrl rises above about 20 MHz, to ten times its white amplitude at 1 GHz, so
    a white plus 1/f fit over 1 kHz to 1 GHz missed by 99 %. The cause was not looked into. Every source is fitted
-   from 1 kHz to 10 MHz, where the spectra are white plus 1/f within 5 %, and the pump's density above 10 MHz
-   is taken from that fit.
+   from 1 kHz to 10 MHz, where the spectra are white plus 1/f within 5 %, and the pump's density above 10 MHz is
+   taken from that fit.
 
 Edges miscounted at fast, N = 12
    Band 0 at fast ran 0.95 % slower than its quadratic promised at the lock voltage (336.5 ps against 333.3 ps),
