@@ -337,3 +337,40 @@ Period fault over its CPU share
    With the reference period written in ns, the flow repairs setup against a 4 ps clock after the clock tree
    and after global routing, and the faulted bench cost 591 to 833 CPU-seconds on 4 cores, against the 480
    planned. It still ends, with both slack rows failing, so it was kept.
+
+Jitter estimate
+---------------
+
+Impulse kicks during the ring's start
+   The first impulse runs kicked the ring from 0.8 ns. At N = 12 (3.0 GHz) that left fewer than two periods
+   after the start, and the edge fit missed by 45 fs rms against kick shifts of about 340 fs rms. The kicks now
+   begin eight periods after enable, and the fit leaves 3.8 fs rms at N = 12 and 2.4 fs at N = 18 (model
+   bench at tt).
+
+Halved kicks at another phase
+   The halved kicks first ran in the same transient as the full ones, timed to the same phase of the period that
+   the band's quadratic gives. That period was 0.4 % off the ring's own, so each pair met the ring up to 0.25
+   cycle apart after all the full kicks, and 0.01 cycle apart when each followed its full kick three periods
+   later, which still matters where the sensitivity changes fast. Halving read 0.19 and then 0.90 of the full
+   shift. The halved kicks now run in a short transient of their own, at exactly the times of the first four
+   full kicks.
+
+Halved kicks read 0.54 of the full ones
+   vring still settles after the start, so the ring's period drifts by about 0.003 % over the impulse run, and
+   the fit, which held the period constant, put that drift into the kicks' steps. One kick followed by 25 clean
+   periods showed the same drift at 0.25 and 0.5 fC. A drift in the square and cube of time brought halving to
+   0.51 of the full shift at tt, but the first run at slow (band 15) still read 0.45 and stopped the bench.
+   The drift now runs to the fifth power of time, and halving reads 0.51 at tt and 0.49 at slow on the same
+   runs.
+
+Pump noise above 10 MHz
+   The pump's current noise at a held vctrl rises above about 20 MHz, to ten times its white amplitude at 1 GHz, so
+   a white plus 1/f fit over 1 kHz to 1 GHz missed by 99 %. The cause was not looked into. Every source is fitted
+   from 1 kHz to 10 MHz, where the spectra are white plus 1/f within 5 %, and the pump's density above 10 MHz is
+   taken from that fit.
+
+Edges miscounted at fast, N = 12
+   Band 0 at fast ran 0.95 % slower than its quadratic promised at the lock voltage (336.5 ps against 333.3 ps),
+   and the impulse fit counted edges in the asked period, so after some sixty periods an edge took its
+   neighbour's number and the fit missed by 12 ps. Edges are now counted in the ring's own period from the
+   edges before the first kick, and the ring may run up to 2 % off the carrier.
