@@ -245,11 +245,23 @@ have not been run at the crossings. Both gaps stand in `signoff/pending`.
 ### Settled whole transistor deck
 
 `make settled` runs the whole transistor deck for 0.5 µs from a 250 ps phase error at tt, on one thread, after
-the same search, fit and alignment as the loop bench. Its last run was made with the previous ring and filter
-(0.644 mW, settled to +1.9 ps after 320 ns, 10,012 CPU-seconds) and has not been repeated with this version,
-which stands in `signoff/pending`. `doc/plots/lock_tt.png` shows the settling run of the loop bench at tt of this
-version (`make`, schematic detector, pump, bias and filter with the fitted oscillator), and
-`doc/plots/tuning_tt.png` the ring bench at tt of this version, each plot naming its run.
+the same search, fit and alignment as the loop bench. It was last run on 08e47c5, whose circuits are those of this
+version, and took 3,000 CPU-seconds. Every one of its 125 div periods counted 18 ring cycles, the mean div period
+was 0.049 % short over the whole run (the settling included), and the whole deck drew 1.195 mW. It settled to
++2.30 ps with no cycle more than 0.57 ps from that over the last 200 ns. `scripts/compare_settled.py` measures
+its lock transient beside the loop bench's settling run and the model's phase step from the same bench run at tt
+(each over the settled run's span, overshoot past its own final value and settling to within 10 ps of it):
+
+| run | start (ps) | overshoot (ps) | settling to 10 ps (ns) | final (ps) |
+|---|---|---|---|---|
+| whole transistor deck (`make settled`) | 249.6 | 37.1 | 228 | +2.30 |
+| settling run, fitted oscillator and divider (loop bench) | 234.8 | 37.4 | 240 | -2.02 |
+| model (loop bench's `model_phase_step`) | 234.8 | 33.7 | 232 | +2.70 |
+
+The three agree within 10 % on overshoot and 5 % on settling. The final values differ by up to 4.7 ps, all well
+inside the static phase error's 50 ps; why the whole deck and the settling run settle on opposite sides of zero
+was not traced. `doc/plots/lock_tt.png` shows
+the settled run, and `doc/plots/tuning_tt.png` the ring bench at tt, each plot naming its run.
 
 ### Known gaps
 
