@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/kunqgen.toml
 LOOP_TT := build/signoff/kunqgen.sim.loop/spec/loop/tt
 
-.PHONY: all main loop test check settled plots clean model logic rtl
+.PHONY: all main loop test check settled plots clean model logic rtl crossings
 
 all: main
 
@@ -49,6 +49,14 @@ plots: $(RING_TT)/run.log
 	if [ -f build/settled/cycles.txt ]; then $(PYTHON) scripts/plot_lock.py --settled build/settled; \
 	else $(MAKE) $(LOOP_TT)/settle.txt && $(PYTHON) scripts/plot_lock.py; fi
 	$(PYTHON) scripts/plot_tuning.py
+
+# the shortest bench of each block at the two crossings of the specification's ranges, outside CI
+# (about 45 CPU-minutes); CROSSING_BENCHES picks some of ring, divider, pump, buffers and model
+CROSSING_BENCHES ?=
+CROSSING_JOBS ?= 2
+
+crossings:
+	$(PYTHON) scripts/crossings.py -j $(CROSSING_JOBS) $(CROSSING_BENCHES)
 
 # verilator builds of the model harness and the logic bench; the logic's lint, synthesis check and
 # Icarus reset test
