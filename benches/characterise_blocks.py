@@ -211,12 +211,22 @@ def static_deck(header, netlist, corner, vdd):
                     f"let hold_v_{tag} = v(vctrl)", f"echo hold_v_{tag} = $&hold_v_{tag}",
                     f"let hold_i_{tag} = i(vctrl)", f"echo hold_i_{tag} = $&hold_i_{tag}"]
     control.append("alter vvhold_en dc = 0")
-    for k, level in enumerate(grid):
-        control.append(f"alter vctrl dc = {level:.6f}")
-        for side, other in (("up", "dn"), ("dn", "up")):
-            control += [f"alter v{side} dc = {vdd:.6f}", f"alter v{side}b dc = 0",
-                        f"alter v{other} dc = 0", f"alter v{other}b dc = {vdd:.6f}", "op",
-                        f"let pump_{side}_{k} = i(vctrl)", f"echo pump_{side}_{k} = $&pump_{side}_{k}"]
+
+    # pump points as a sweep from the top of the grid down, each point starting from the one before
+    # Separate operating points found no solution for four of the eight points at ss, 0.665 V and -40 C
+    # (xpump.sink_mid), and an upward sweep failed at its first point.
+    step = (grid[-1] - grid[0]) / (len(grid) - 1)
+    for side, other in (("up", "dn"), ("dn", "up")):
+        control += [f"alter v{side} dc = {vdd:.6f}", f"alter v{side}b dc = 0",
+                    f"alter v{other} dc = 0", f"alter v{other}b dc = {vdd:.6f}",
+                    f"dc vctrl {grid[-1]:.6f} {grid[0] - step / 2:.6f} {-step:.6f}",
+                    f"let {side}_current = i(vctrl)", f"let {side}_level = v(vctrl_src)",
+                    f"let {side}_points = length({side}_current)", f"echo pump_{side}_points = $&{side}_points"]
+        for k in range(len(grid)):
+            place = len(grid) - 1 - k
+            control += [f"let pump_{side}_{k} = {side}_current[{place}]", f"echo pump_{side}_{k} = $&pump_{side}_{k}",
+                        f"let pump_{side}_at_{k} = {side}_level[{place}]",
+                        f"echo pump_{side}_at_{k} = $&pump_{side}_at_{k}"]
     # ngspice.run reads a waveform, so the hold's open level comes from a short transient at its
     # operating point, and the loads and pump points follow as operating points
     return ngspice.deck(f"loop blocks, static points at {corner}", header, netlist, body,
@@ -238,6 +248,11 @@ def static_figures(folder, header, netlist, vdd, corner):
     if drift > 1e-4:
         raise CharacteriseError(f"the open hold level moved by {drift * 1e3:.2f} mV in its transient")
     grid = pump_grid(vdd)
+    for side in ("up", "dn"):
+        points = ngspice.echoed(folder, "static", f"pump_{side}_points")
+        levels = [ngspice.echoed(folder, "static", f"pump_{side}_at_{k}") for k in range(len(grid))]
+        if points != len(grid) or max(abs(level - point) for level, point in zip(levels, grid)) > 1e-5:
+            raise CharacteriseError(f"the {side} sweep ran {points:g} points at {levels}, not the grid {list(grid)}")
     up, dn = pump_magnitudes([ngspice.echoed(folder, "static", f"pump_up_{k}") for k in range(len(grid))],
                              [ngspice.echoed(folder, "static", f"pump_dn_{k}") for k in range(len(grid))])
     values = {"hold_v": echo["hold_open"],

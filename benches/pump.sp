@@ -1,4 +1,4 @@
-kunqgen pump bench: pfd, pump and bias with vctrl held across the window
+kunqgen pump bench: pfd, pump and bias with vctrl held across the window, then in lock on the filter
 
 .include ../spice/refbuf.sp
 .include ../spice/pfd.sp
@@ -9,12 +9,7 @@ kunqgen pump bench: pfd, pump and bias with vctrl held across the window
 .param vsel=1
 .param vlevel={0.15 + vsel*(vdd - 0.35 - 0.15)/2}
 .param holdon=0
-
-* ring gain for the spur estimate
-* The largest Kvco of any band over the window in the ring bench: 18.4 GHz/V at tt, 10.9 at slow and 28.4 at fast.
-* The corner is told apart by its passive spread, so a crossing takes the figure of the corner with its passives.
-.param kvco={rscale > 1.1 ? 10.9 : (rscale < 0.9 ? 28.4 : 18.4)}
-Vkvco kvco_ghz 0 {kvco}
+.param lockrun=0 lockdelay=0
 
 * supplies, split to read each block's power
 Vbuf vdd_buf 0 {vdd}
@@ -34,7 +29,11 @@ Vdiv div_src 0 PWL(0 0
 + 14.9875n 0 15.0125n {vdd} 16.4875n {vdd} 16.5125n 0
 + 17.9675n 0 17.9925n {vdd} 19.4675n {vdd} 19.4925n 0
 + 20.9875n 0 21.0125n {vdd} 22.4875n {vdd} 22.5125n 0)
-Rdiv div_src div_in 100
+Rdiv div_src div_in {lockrun > 0.5 ? 1e12 : 100}
+
+* lock run: div follows ref by lockdelay in every cycle
+Vdivlock divlock_src 0 PULSE(0 {vdd} {1.9875n + lockdelay} 25p 25p 1.975n 4n)
+Rdivlock divlock_src div_in {lockrun > 0.5 ? 100 : 1e12}
 Ven en_src 0 PWL(0 0 0.9875n 0 1.0125n {vdd})
 Ren en_src en 100
 Vholden holden_src 0 {holdon*vdd}
@@ -64,8 +63,11 @@ Cpbias pbias 0 {0.3f*wire}
 Cvctrl vctrl 0 {0.3f*wire}
 
 * vctrl held through 10 ohm, so the filter draws almost nothing from the pump
+* In the lock run the hold is open and vctrl rides on the filter from the level, which .ic sets
+* for the operating point alone.
 Vhold hold 0 {vlevel}
-Rhold hold vctrl 10
+Rhold hold vctrl {lockrun > 0.5 ? 1e12 : 10}
+.ic v(vctrl)={vlevel}
 
 * filter alone, driven by 1 A for its impedance
 xfilterz zfilter vdd_pump 0 filter
@@ -82,7 +84,6 @@ Izfilter 0 zfilter DC 0 AC 1
 .control
 let fref = 250e6
 let zfilter_ohm = 0
-let kvco_ghz_v = 0
 let vhold_open = 0
 let vload = 0
 let filter_c = 0
@@ -103,7 +104,6 @@ let worst_mismatch = 0
 let worst_null = 0
 let worst_leak = 0
 let worst_spe = 0
-let worst_spur = -400
 let reset_max = 0
 let reset_min = 1e3
 let icp_max = 0
@@ -123,7 +123,6 @@ alter rhold = 1e12
 op
 let vhold_open = v(vctrl)
 let hold_ratio = vhold_open / v(vdd_bias)
-let kvco_ghz_v = v(kvco_ghz)
 let bias_hold_uw = -1e6 * i(vbias) * v(vdd_bias)
 let vload = vhold_open - 0.02
 alter rhold = 10
@@ -249,13 +248,6 @@ foreach sel 0 1 2
     let leak_phase = 1e12 * leak_a / (fref * icp_mean)
     let spe = abs(null_offset) + abs(leak_phase)
 
-    * reference spur, narrowband FM
-    * The mismatch charge of each reset pulse and the charge that replaces a cycle of leakage are taken
-    * as one pulse a cycle, whose first harmonic 2 q fref flows into the filter.
-    let q_ripple = abs(icp_up - icp_dn) * reset * 1e-12 + abs(leak_a) / fref
-    let ripple = 2 * q_ripple * fref * zfilter_ohm
-    let spur = 20 * log10(kvco_ghz_v * 1e9 * ripple / (2 * fref))
-
     let icp_up_ua = 1e6 * icp_up
     let icp_dn_ua = 1e6 * icp_dn
     echo vctrl_v_$tag = $&vctrl_v
@@ -270,7 +262,6 @@ foreach sel 0 1 2
     echo bias_uw_$tag = $&pbias
     echo pump_uw_$tag = $&ppump
     echo pfd_uw_$tag = $&ppfd
-    echo spur_dbc_$tag = $&spur
 
     if abs(mismatch) > abs(worst_mismatch)
       let worst_mismatch = mismatch
@@ -283,9 +274,6 @@ foreach sel 0 1 2
     end
     if spe > worst_spe
       let worst_spe = spe
-    end
-    if spur > worst_spur
-      let worst_spur = spur
     end
     if reset > reset_max
       let reset_max = reset
@@ -317,7 +305,34 @@ foreach sel 0 1 2
     if ppfd > pfd_max
       let pfd_max = ppfd
     end
-    let levels_done = levels_done + 1
+
+    * lock run: div at the offset that nulls a cycle's charge, vctrl on the filter alone, and the
+    * ripple over the last four reference periods written for the spur
+    let lockdelay_s = q_zero / icp_mean
+    alterparam lockrun = 1
+    alterparam lockdelay = $&lockdelay_s
+    reset
+    * The tone is a residue below a microvolt of pulses near 100 uV, so the run takes a tight tolerance:
+    * at the default the low level at tt read 0.23 uV, at 1e-4 0.35 uV and at 2e-5 0.38 uV, the same
+    * with a 2 ps step. Tighter than that, the operating point was not found. The next reset restores it.
+    option reltol=2e-5 vntol=1e-9
+    tran 10p 36.05n 20.05n
+    let lock_start = 0
+    let lock_end = 0
+    meas tran lock_start find v(vctrl) at=20.1n
+    meas tran lock_end find v(vctrl) at=36n
+    if lock_end > 0.1
+      let lock_drift_uv = 1e6 * (lock_end - lock_start)
+      let lock_level_mv = 1e3 * (lock_start - v(hold)[0])
+      echo lock_drift_uv_$tag = $&lock_drift_uv
+      echo lock_level_mv_$tag = $&lock_level_mv
+      set wr_singlescale
+      set wr_vecnames
+      wrdata ripple_{$tag}.txt v(vctrl)
+      let levels_done = levels_done + 1
+    end
+    alterparam lockrun = 0
+    alterparam lockdelay = 0
   end
 end
 
@@ -348,8 +363,6 @@ echo bias_uw = $&bias_max
 echo pump_uw = $&pump_max
 echo pfd_uw = $&pfd_max
 echo zfilter_ohm = $&zfilter_ohm
-echo kvco_ghz_v = $&kvco_ghz_v
-echo spur_dbc = $&worst_spur
 echo lockwin_errors = $&lockwin_errors
 .endc
 

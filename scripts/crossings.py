@@ -163,6 +163,8 @@ def row_value(row, values):
     if len(numbers) < len(values):
         return math.nan, "missed (nan)"
     worst = max(numbers) if "max" in row else min(numbers)
+    if "max" not in row and "min" not in row:
+        return worst, "reported"
     held = ("max" not in row or worst <= row["max"]) and ("min" not in row or worst >= row["min"])
     return worst, ("held" if held else "missed") + " (stretch)" * bool(row.get("stretch"))
 
@@ -176,8 +178,15 @@ def limit_text(row):
     return " and ".join(parts) or "reported"
 
 
+def pending_rows():
+    path = ROOT / "signoff/pending"
+    keys = [line.split()[0] for line in path.read_text().split("\n") if line.strip()] if path.is_file() else []
+    return {key.split(":")[2] for key in keys if key.count(":") == 2 and key.split(":")[1] == "spec"}
+
+
 def tables(results, benches):
     crossings = list(CROSSINGS)
+    pending = pending_rows()
     figures = {(result["crossing"], result["bench"]): figures_of(OUT / result["crossing"] / result["bench"])
                for result in results}
 
@@ -209,6 +218,7 @@ def tables(results, benches):
                 continue
             worst, status = row_value(row, found.get(name.lower(), []))
             missed += status.startswith(("missed", "no figure")) and not row.get("stretch")
+            status += " (pending)" * (row["name"] in pending and not status.startswith(("held", "reported")))
             cells.append(status if worst is None else f"{worst:.5g} {status}")
         lines.append(f"| {row['name']} | {row['figure']} | {limit_text(row)} | " + " | ".join(cells) + " |")
     (OUT / "rows.md").write_text("\n".join(lines) + "\n")
@@ -230,20 +240,22 @@ def tables(results, benches):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("benches", nargs="*", default=BENCHES)
+    parser.add_argument("benches", nargs="*", default=BENCHES, metavar="BENCH[:CROSSING]")
     parser.add_argument("-j", dest="jobs", type=int, default=2, help="benches run at once, one core each")
     parser.add_argument("--tables", action="store_true", help="only collect the runs already in build/crossings")
     args = parser.parse_args()
-    unknown = [bench for bench in args.benches if bench not in BENCHES]
+    asked = [word.partition(":")[::2] for word in args.benches]
+    unknown = [bench for bench, crossing in asked if bench not in BENCHES or crossing and crossing not in CROSSINGS]
     if unknown:
-        parser.error(f"no crossing run for {', '.join(unknown)}; there are: {', '.join(BENCHES)}")
+        parser.error(f"no crossing run for {', '.join(unknown)}; there are: {', '.join(BENCHES)} at "
+                     f"{', '.join(CROSSINGS)}")
 
     OUT.mkdir(parents=True, exist_ok=True)
     benches = tomllib.loads(CONFIG.read_text())["bench"]
     decks = {entry["name"] for entry in benches if "deck" in entry}
     generated = write_config(crossing_corners())
-    jobs = [(bench, crossing, command(bench, crossing, decks, generated)) for bench in args.benches
-            for crossing in CROSSINGS]
+    jobs = [(bench, crossing, command(bench, crossing, decks, generated)) for bench, only in asked
+            for crossing in CROSSINGS if only in ("", crossing)]
 
     if args.tables:
         results = []
@@ -265,7 +277,7 @@ def main():
 
     # every run already collected for the other benches goes in the tables too
     done = [(bench, crossing) for bench in BENCHES for crossing in CROSSINGS
-            if bench not in args.benches and (OUT / crossing / f"{bench}.status").is_file()]
+            if not any(job[:2] == (bench, crossing) for job in jobs) and (OUT / crossing / f"{bench}.status").is_file()]
     for bench, crossing in done:
         status, cpu, wall = (OUT / crossing / f"{bench}.status").read_text().split()
         results.append({"bench": bench, "crossing": crossing, "status": int(status), "cpu": float(cpu),
