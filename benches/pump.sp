@@ -19,21 +19,34 @@ Vbias vdd_bias 0 {vdd}
 
 * reference and feedback edges
 * div follows ref by 0 ns in cycles 0 and 1, lags by 20 ps in cycle 2 and by 1 ns in cycle 3,
-* and leads by 20 ps in cycle 4 and by 1 ns in cycle 5.
+* and leads by 20 ps in cycle 4 and by 1 ns in cycle 5. In the lock run it follows by lockdelay in
+* every cycle, with the same width as ref, so that the two falling edges meet as well.
+.param dlock={lockrun > 0.5 ? lockdelay : 0}
+.param dslag={lockrun > 0.5 ? lockdelay : 20p} dlag={lockrun > 0.5 ? lockdelay : 1n}
+.param dslead={lockrun > 0.5 ? lockdelay : -20p} dlead={lockrun > 0.5 ? lockdelay : -1n}
+.param dwidth={lockrun > 0.5 ? 1.975n : 1.475n}
 Vref ref_src 0 PULSE(0 {vdd} 1.9875n 25p 25p 1.975n 4n)
 Rref ref_src ref_in 100
 Vdiv div_src 0 PWL(0 0
-+ 1.9875n 0 2.0125n {vdd} 3.4875n {vdd} 3.5125n 0
-+ 5.9875n 0 6.0125n {vdd} 7.4875n {vdd} 7.5125n 0
-+ 10.0075n 0 10.0325n {vdd} 11.5075n {vdd} 11.5325n 0
-+ 14.9875n 0 15.0125n {vdd} 16.4875n {vdd} 16.5125n 0
-+ 17.9675n 0 17.9925n {vdd} 19.4675n {vdd} 19.4925n 0
-+ 20.9875n 0 21.0125n {vdd} 22.4875n {vdd} 22.5125n 0)
-Rdiv div_src div_in {lockrun > 0.5 ? 1e12 : 100}
-
-* lock run: div follows ref by lockdelay in every cycle
-Vdivlock divlock_src 0 PULSE(0 {vdd} {1.9875n + lockdelay} 25p 25p 1.975n 4n)
-Rdivlock divlock_src div_in {lockrun > 0.5 ? 100 : 1e12}
++ {1.9875n + dlock} 0 {1.9875n + dlock + 25p} {vdd} {1.9875n + dlock + 25p + dwidth} {vdd}
++ {1.9875n + dlock + 50p + dwidth} 0
++ {5.9875n + dlock} 0 {5.9875n + dlock + 25p} {vdd} {5.9875n + dlock + 25p + dwidth} {vdd}
++ {5.9875n + dlock + 50p + dwidth} 0
++ {9.9875n + dslag} 0 {9.9875n + dslag + 25p} {vdd} {9.9875n + dslag + 25p + dwidth} {vdd}
++ {9.9875n + dslag + 50p + dwidth} 0
++ {13.9875n + dlag} 0 {13.9875n + dlag + 25p} {vdd} {13.9875n + dlag + 25p + dwidth} {vdd}
++ {13.9875n + dlag + 50p + dwidth} 0
++ {17.9875n + dslead} 0 {17.9875n + dslead + 25p} {vdd} {17.9875n + dslead + 25p + dwidth} {vdd}
++ {17.9875n + dslead + 50p + dwidth} 0
++ {21.9875n + dlead} 0 {21.9875n + dlead + 25p} {vdd} {21.9875n + dlead + 25p + dwidth} {vdd}
++ {21.9875n + dlead + 50p + dwidth} 0
++ {25.9875n + dlock} 0 {25.9875n + dlock + 25p} {vdd} {25.9875n + dlock + 25p + dwidth} {vdd}
++ {25.9875n + dlock + 50p + dwidth} 0
++ {29.9875n + dlock} 0 {29.9875n + dlock + 25p} {vdd} {29.9875n + dlock + 25p + dwidth} {vdd}
++ {29.9875n + dlock + 50p + dwidth} 0
++ {33.9875n + dlock} 0 {33.9875n + dlock + 25p} {vdd} {33.9875n + dlock + 25p + dwidth} {vdd}
++ {33.9875n + dlock + 50p + dwidth} 0)
+Rdiv div_src div_in 100
 Ven en_src 0 PWL(0 0 0.9875n 0 1.0125n {vdd})
 Ren en_src en 100
 Vholden holden_src 0 {holdon*vdd}
@@ -312,10 +325,11 @@ foreach sel 0 1 2
     alterparam lockrun = 1
     alterparam lockdelay = $&lockdelay_s
     reset
-    * The tone is a residue below a microvolt of pulses near 100 uV, so the run takes a tight tolerance:
-    * at the default the low level at tt read 0.23 uV, at 1e-4 0.35 uV and at 2e-5 0.38 uV, the same
-    * with a 2 ps step. Tighter than that, the operating point was not found. The next reset restores it.
-    option reltol=2e-5 vntol=1e-9
+    * The tone is a residue below a microvolt of pulses near 100 uV, so the run takes a tighter reltol.
+    * At tt the low level read 0.23 uV at the default, 0.35 uV at 1e-4 and 0.38 uV at 2e-5, the same
+    * with a 2 ps step, and the worst level 0.94 uV at all three. At 2e-5 the operating point was lost
+    * at the ss crossing, so 1e-4 is kept. The next reset restores the default.
+    option reltol=1e-4 vntol=1e-9
     tran 10p 36.05n 20.05n
     let lock_start = 0
     let lock_end = 0

@@ -152,8 +152,27 @@ Pump switch dropped 0.23 V
 
 No operating point with ff models at -40 °C
    A plain inverter's DC sweep returned its input once the output fell. The pump bench sets
-   ``.options rshunt=1e9``. The ss crossing at -40 °C still has no operating point at vctrl = 0.15 V, so the pump
-   bench fails there (open).
+   ``.options rshunt=1e9``.
+
+No operating point at the ss crossing
+   At ss, 0.665 V, -40 °C with the passives at -20 %, the pump bench's held run at the middle vctrl level finds no
+   operating point: gmin and source stepping end with NaN at every node. The deck before the lock runs passed the
+   same point, and taking out its one unused source alone (the stated Kvco) made it fail, so the convergence
+   there is marginal and hangs on the matrix order. ``itl1``, ``gmin``, ``gminsteps`` and ``srcsteps``,
+   ``noopiter``, KLU and ``pivrel`` did not help. Open: the bench prints no reference spur or lockwin figure at
+   that crossing.
+
+Spur tone below the tolerance
+   The lock run's tone at the reference is a residue below a microvolt of pulses near 100 µV on vctrl. At the
+   default ``reltol`` the low level at tt read 0.23 µV, at 1e-4 0.35 µV and at 2e-5 0.38 µV, the same with a
+   2 ps step, while the worst level stayed at 0.94 µV. At 2e-5 the operating point was lost at the ss crossing,
+   so the lock run takes 1e-4.
+
+Spur read from a div narrower than ref
+   A lock run that kept the held run's div pulse, which falls 0.5 ns before ref, read -87.9 dBc at tt against
+   -89.2 dBc with div as wide as ref, and -90.6 against -97.8 dBc at the low level: the two falling edges reach
+   vctrl at different times. In the lock run div now has ref's width, so the figure holds the detector and pump
+   with edges that meet, and a divider whose output falls away from ref's falling edge adds to it.
 
 lockwin flagged zero error at fast
    The sample delay was only 50 ps with 1 fF loads. The delay stages now carry 3.5 fF.
@@ -285,6 +304,14 @@ Model edges on whole picoseconds
    Verilator 5.046 turned ``$realtime * 1e-12`` into an integer expression, so every model read the time floored
    to whole picoseconds and the phase step settled tens of picoseconds off. The models read the time through a
    real variable (``now_s()``), and their edge files now hold femtosecond times.
+
+Pump points lost at the ss crossing
+   The loop blocks' static deck, which the model, loop and step benches share, set each pump point as an
+   operating point of its own. At ss, 0.665 V, -40 °C with the passives at -20 %, seven of the sixteen points
+   found no solution (trouble at ``xpump.sink_mid``), and ``rshunt`` and ``itl1`` did not help, so the model
+   bench stopped there. Each side is now a DC sweep from the top of the grid down, every point starting from the
+   one before (a sweep upward failed at its first point). At the ff crossing the sweeps gave the same currents as
+   the separate points within 0.004 %, and the model bench at the ss crossing runs.
 
 Pump model stopped at its grid
    In the unreachable-band case the loop drives vctrl toward ground, past the pump bench's lowest point
