@@ -159,8 +159,8 @@ No operating point at the ss crossing
    operating point: gmin and source stepping end with NaN at every node. The deck before the lock runs passed the
    same point, and taking out its one unused source alone (the stated Kvco) made it fail, so the convergence
    there is marginal and hangs on the matrix order. ``itl1``, ``gmin``, ``gminsteps`` and ``srcsteps``,
-   ``noopiter``, KLU and ``pivrel`` did not help. Open: the bench prints no reference spur or lockwin figure at
-   that crossing.
+   ``noopiter``, KLU and ``pivrel`` did not help. It stays open, and the bench prints no reference spur or
+   lockwin figure at that crossing.
 
 Spur tone below the tolerance
    The lock run's tone at the reference is a residue below a microvolt of pulses near 100 µV on vctrl. At the
@@ -170,8 +170,8 @@ Spur tone below the tolerance
 
 Spur read from a div narrower than ref
    A lock run that kept the held run's div pulse, which falls 0.5 ns before ref, read -87.9 dBc at tt against
-   -89.2 dBc with div as wide as ref, and -90.6 against -97.8 dBc at the low level: the two falling edges reach
-   vctrl at different times. In the lock run div now has ref's width, so the figure holds the detector and pump
+   -89.2 dBc with div as wide as ref, and -90.6 against -97.8 dBc at the low level, because the two falling edges
+   reach vctrl at different times. In the lock run div now has ref's width, so the figure holds the detector and pump
    with edges that meet, and a divider whose output falls away from ref's falling edge adds to it.
 
 lockwin flagged zero error at fast
