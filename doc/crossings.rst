@@ -42,8 +42,10 @@ their passives to the cells that they include. Those two decks run the crossings
    signoff sim build/crossings/crossings.toml ring -j 1 --out build/crossings/ss_cold/ring --corner ss_cold
 
 The command benches start ngspice processes of their own (the divider bench four, the buffers bench two, the
-model bench one for each group of blocks), so on a shared machine the target is run under a two-core affinity.
-The pump runs and the rerun of the model bench were made with ``taskset -c 6,7``.
+model bench one for each group of blocks), so on a shared machine the target is run under a two-core affinity
+(for example ``taskset -c 6,7 make crossings``). The pump runs were made so, and the rerun of the model bench
+was moved to those two cores while it ran. The first runs were not held, and the divider and model benches
+then used more than one core each at times.
 
 The runs below were made on the branch that added the target. The ring, divider and buffers benches and the
 model bench at ff_hot ran at commit 3c57b97, the model bench at ss_cold after the mend below at 1a5351b, and the
@@ -57,8 +59,8 @@ ring                  ss_cold   362    every row held
 ring                  ff_hot    326    every row held
 divider               ss_cold   164    every row held
 divider               ff_hot    205    every row held
-pump                  ss_cold   67     failed: no operating point at the middle vctrl level
-pump                  ff_hot    82     every row held
+pump                  ss_cold   75     failed: no operating point at the middle vctrl level
+pump                  ff_hot    92     every row held
 buffers               ss_cold   254    spacing_trimmed missed (2.435 ps)
 buffers               ff_hot    294    every row held
 model, first run      ss_cold   391    failed: pump points of the static deck found no solution
@@ -66,8 +68,8 @@ model, after the mend ss_cold   398    lock_time and model_settles held, no jitt
 model                 ff_hot    482    lock_time and model_settles held, no jitter figure
 ===================== ========= ====== =================================================================
 
-The recorded runs took 3,025 CPU-seconds. The first pump runs at both crossings (161 CPU-seconds, with an
-earlier form of the lock run) are left out of the tables.
+The recorded runs took 3,043 CPU-seconds. Earlier pump runs at the crossings (454 CPU-seconds, with an earlier
+form of the lock run, with the same deck, and with a trial ``.nodeset``) are left out of the tables.
 
 Results
 -------
@@ -116,6 +118,7 @@ pump current, up and down (µA)                26.7 to 27.3 (low, high)     22.3
 pump mismatch (%)                             1.21 (low), 0.56 (high)      0.15 to 0.56         pump
 null offset (ps)                              7.7 to 8.1 (low, high)       4.0 to 5.6           pump
 reset pulse (ps)                              50.1 to 50.5 (low, high)     54.9 to 55.3         pump
+wrong lockwin decisions                       0 (low, high)                0                    pump
 leakage (nA)                                  -0.90 to -1.89 (low, high)   0.46 to -1.89        pump
 spur at low, mid, high vctrl (dBc)            -78.5, none, -78.4           -85.0, -96.8, -88.6  pump
 band kept at N = 12 and N = 18                7, 13                        5, 10                model
@@ -138,8 +141,9 @@ Failures at the crossings
 Pump bench at ss_cold
    The held run at the middle vctrl level (0.2325 V) finds no operating point: gmin and source stepping end with
    NaN at every node. The deck before the lock runs passed the same point, and taking out its one unused source
-   alone made it fail, so the convergence is marginal and depends on the matrix order. The options tried are
-   listed in the design failures. It stays open, so reference_spur and lockwin_early_late have no figure at
+   alone made it fail, so the convergence is marginal and depends on the matrix order. A ``.nodeset`` of the
+   detector's reset state let the middle level run and lost the low one. The options tried are listed in the
+   design failures. It stays open, so reference_spur and lockwin_early_late have no figure at
    ss_cold.
 
 Model bench at ss_cold

@@ -159,8 +159,9 @@ No operating point at the ss crossing
    operating point: gmin and source stepping end with NaN at every node. The deck before the lock runs passed the
    same point, and taking out its one unused source alone (the stated Kvco) made it fail, so the convergence
    there is marginal and hangs on the matrix order. ``itl1``, ``gmin``, ``gminsteps`` and ``srcsteps``,
-   ``noopiter``, KLU and ``pivrel`` did not help. It stays open, and the bench prints no reference spur or
-   lockwin figure at that crossing.
+   ``noopiter``, KLU and ``pivrel`` did not help, and a ``.nodeset`` of the detector's reset state moved the
+   failure to the low level. It stays open, and the bench prints no reference spur or lockwin figure at that
+   crossing.
 
 Spur tone below the tolerance
    The lock run's tone at the reference is a residue below a microvolt of pulses near 100 µV on vctrl. At the
@@ -310,8 +311,9 @@ Pump points lost at the ss crossing
    operating point of its own. At ss, 0.665 V, -40 °C with the passives at -20 %, seven of the sixteen points
    found no solution (trouble at ``xpump.sink_mid``), and ``rshunt`` and ``itl1`` did not help, so the model
    bench stopped there. Each side is now a DC sweep from the top of the grid down, every point starting from the
-   one before (a sweep upward failed at its first point). At the ff crossing the sweeps gave the same currents as
-   the separate points within 0.004 %, and the model bench at the ss crossing runs.
+   one before (a sweep upward failed at its first point). The sweeps gave the same currents as the separate
+   points within 0.004 % at the ff crossing and within 0.003 % of the committed tt parameters, the model bench
+   at tt gave the same lock_time (2.904 µs), and the model bench at the ss crossing runs.
 
 Pump model stopped at its grid
    In the unreachable-band case the loop drives vctrl toward ground, past the pump bench's lowest point
