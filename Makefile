@@ -51,7 +51,7 @@ plots: $(RING_TT)/run.log
 	$(PYTHON) scripts/plot_tuning.py
 
 # the shortest bench of each block at the two crossings of the specification's ranges, outside CI
-# (about 45 CPU-minutes); CROSSING_BENCHES picks some of ring, divider, pump, buffers and model
+# (about 50 CPU-minutes); CROSSING_BENCHES picks some of ring, divider, pump, buffers and model
 CROSSING_BENCHES ?=
 CROSSING_JOBS ?= 2
 
