@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/kunqgen.toml
 LOOP_TT := build/signoff/kunqgen.sim.loop/spec/loop/tt
 
-.PHONY: all main loop test check settled plots clean model logic rtl
+.PHONY: all main loop test check settled plots clean model logic rtl crossings
 
 all: main
 
@@ -55,6 +55,14 @@ plots: $(RING_TT)/run.log $(MODEL_TT)/noise/phase_noise_n18.txt
 	else $(MAKE) $(LOOP_TT)/settle.txt && $(PYTHON) scripts/plot_lock.py; fi
 	$(PYTHON) scripts/plot_tuning.py
 	$(PYTHON) scripts/plot_phase_noise.py
+
+# the shortest bench of each block at the two crossings of the specification's ranges, outside CI
+# (about 50 CPU-minutes); CROSSING_BENCHES picks some of ring, divider, pump, buffers and model
+CROSSING_BENCHES ?=
+CROSSING_JOBS ?= 2
+
+crossings:
+	$(PYTHON) scripts/crossings.py -j $(CROSSING_JOBS) $(CROSSING_BENCHES)
 
 # verilator builds of the model harness and the logic bench; the logic's lint, synthesis check and
 # Icarus reset test

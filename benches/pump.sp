@@ -1,4 +1,4 @@
-kunqgen pump bench: pfd, pump and bias with vctrl held across the window
+kunqgen pump bench: pfd, pump and bias with vctrl held across the window, then in lock on the filter
 
 .include ../spice/refbuf.sp
 .include ../spice/pfd.sp
@@ -9,12 +9,7 @@ kunqgen pump bench: pfd, pump and bias with vctrl held across the window
 .param vsel=1
 .param vlevel={0.15 + vsel*(vdd - 0.35 - 0.15)/2}
 .param holdon=0
-
-* ring gain for the spur estimate
-* The largest Kvco of any band over the window in the ring bench: 18.4 GHz/V at tt, 10.9 at slow and 28.4 at fast.
-* The corner is told apart by its passive spread, so a crossing takes the figure of the corner with its passives.
-.param kvco={rscale > 1.1 ? 10.9 : (rscale < 0.9 ? 28.4 : 18.4)}
-Vkvco kvco_ghz 0 {kvco}
+.param lockrun=0 lockdelay=0
 
 * supplies, split to read each block's power
 Vbuf vdd_buf 0 {vdd}
@@ -24,16 +19,33 @@ Vbias vdd_bias 0 {vdd}
 
 * reference and feedback edges
 * div follows ref by 0 ns in cycles 0 and 1, lags by 20 ps in cycle 2 and by 1 ns in cycle 3,
-* and leads by 20 ps in cycle 4 and by 1 ns in cycle 5.
+* and leads by 20 ps in cycle 4 and by 1 ns in cycle 5. In the lock run it follows by lockdelay in
+* every cycle, with the same width as ref, so that the two falling edges meet as well.
+.param dlock={lockrun > 0.5 ? lockdelay : 0}
+.param dslag={lockrun > 0.5 ? lockdelay : 20p} dlag={lockrun > 0.5 ? lockdelay : 1n}
+.param dslead={lockrun > 0.5 ? lockdelay : -20p} dlead={lockrun > 0.5 ? lockdelay : -1n}
+.param dwidth={lockrun > 0.5 ? 1.975n : 1.475n}
 Vref ref_src 0 PULSE(0 {vdd} 1.9875n 25p 25p 1.975n 4n)
 Rref ref_src ref_in 100
 Vdiv div_src 0 PWL(0 0
-+ 1.9875n 0 2.0125n {vdd} 3.4875n {vdd} 3.5125n 0
-+ 5.9875n 0 6.0125n {vdd} 7.4875n {vdd} 7.5125n 0
-+ 10.0075n 0 10.0325n {vdd} 11.5075n {vdd} 11.5325n 0
-+ 14.9875n 0 15.0125n {vdd} 16.4875n {vdd} 16.5125n 0
-+ 17.9675n 0 17.9925n {vdd} 19.4675n {vdd} 19.4925n 0
-+ 20.9875n 0 21.0125n {vdd} 22.4875n {vdd} 22.5125n 0)
++ {1.9875n + dlock} 0 {1.9875n + dlock + 25p} {vdd} {1.9875n + dlock + 25p + dwidth} {vdd}
++ {1.9875n + dlock + 50p + dwidth} 0
++ {5.9875n + dlock} 0 {5.9875n + dlock + 25p} {vdd} {5.9875n + dlock + 25p + dwidth} {vdd}
++ {5.9875n + dlock + 50p + dwidth} 0
++ {9.9875n + dslag} 0 {9.9875n + dslag + 25p} {vdd} {9.9875n + dslag + 25p + dwidth} {vdd}
++ {9.9875n + dslag + 50p + dwidth} 0
++ {13.9875n + dlag} 0 {13.9875n + dlag + 25p} {vdd} {13.9875n + dlag + 25p + dwidth} {vdd}
++ {13.9875n + dlag + 50p + dwidth} 0
++ {17.9875n + dslead} 0 {17.9875n + dslead + 25p} {vdd} {17.9875n + dslead + 25p + dwidth} {vdd}
++ {17.9875n + dslead + 50p + dwidth} 0
++ {21.9875n + dlead} 0 {21.9875n + dlead + 25p} {vdd} {21.9875n + dlead + 25p + dwidth} {vdd}
++ {21.9875n + dlead + 50p + dwidth} 0
++ {25.9875n + dlock} 0 {25.9875n + dlock + 25p} {vdd} {25.9875n + dlock + 25p + dwidth} {vdd}
++ {25.9875n + dlock + 50p + dwidth} 0
++ {29.9875n + dlock} 0 {29.9875n + dlock + 25p} {vdd} {29.9875n + dlock + 25p + dwidth} {vdd}
++ {29.9875n + dlock + 50p + dwidth} 0
++ {33.9875n + dlock} 0 {33.9875n + dlock + 25p} {vdd} {33.9875n + dlock + 25p + dwidth} {vdd}
++ {33.9875n + dlock + 50p + dwidth} 0)
 Rdiv div_src div_in 100
 Ven en_src 0 PWL(0 0 0.9875n 0 1.0125n {vdd})
 Ren en_src en 100
@@ -64,8 +76,11 @@ Cpbias pbias 0 {0.3f*wire}
 Cvctrl vctrl 0 {0.3f*wire}
 
 * vctrl held through 10 ohm, so the filter draws almost nothing from the pump
+* In the lock run the hold is open and vctrl rides on the filter from the level, which .ic sets
+* for the operating point alone.
 Vhold hold 0 {vlevel}
-Rhold hold vctrl 10
+Rhold hold vctrl {lockrun > 0.5 ? 1e12 : 10}
+.ic v(vctrl)={vlevel}
 
 * filter alone, driven by 1 A for its impedance
 xfilterz zfilter vdd_pump 0 filter
@@ -82,7 +97,6 @@ Izfilter 0 zfilter DC 0 AC 1
 .control
 let fref = 250e6
 let zfilter_ohm = 0
-let kvco_ghz_v = 0
 let vhold_open = 0
 let vload = 0
 let filter_c = 0
@@ -103,7 +117,6 @@ let worst_mismatch = 0
 let worst_null = 0
 let worst_leak = 0
 let worst_spe = 0
-let worst_spur = -400
 let reset_max = 0
 let reset_min = 1e3
 let icp_max = 0
@@ -123,7 +136,6 @@ alter rhold = 1e12
 op
 let vhold_open = v(vctrl)
 let hold_ratio = vhold_open / v(vdd_bias)
-let kvco_ghz_v = v(kvco_ghz)
 let bias_hold_uw = -1e6 * i(vbias) * v(vdd_bias)
 let vload = vhold_open - 0.02
 alter rhold = 10
@@ -249,13 +261,6 @@ foreach sel 0 1 2
     let leak_phase = 1e12 * leak_a / (fref * icp_mean)
     let spe = abs(null_offset) + abs(leak_phase)
 
-    * reference spur, narrowband FM
-    * The mismatch charge of each reset pulse and the charge that replaces a cycle of leakage are taken
-    * as one pulse a cycle, whose first harmonic 2 q fref flows into the filter.
-    let q_ripple = abs(icp_up - icp_dn) * reset * 1e-12 + abs(leak_a) / fref
-    let ripple = 2 * q_ripple * fref * zfilter_ohm
-    let spur = 20 * log10(kvco_ghz_v * 1e9 * ripple / (2 * fref))
-
     let icp_up_ua = 1e6 * icp_up
     let icp_dn_ua = 1e6 * icp_dn
     echo vctrl_v_$tag = $&vctrl_v
@@ -270,7 +275,6 @@ foreach sel 0 1 2
     echo bias_uw_$tag = $&pbias
     echo pump_uw_$tag = $&ppump
     echo pfd_uw_$tag = $&ppfd
-    echo spur_dbc_$tag = $&spur
 
     if abs(mismatch) > abs(worst_mismatch)
       let worst_mismatch = mismatch
@@ -283,9 +287,6 @@ foreach sel 0 1 2
     end
     if spe > worst_spe
       let worst_spe = spe
-    end
-    if spur > worst_spur
-      let worst_spur = spur
     end
     if reset > reset_max
       let reset_max = reset
@@ -317,7 +318,35 @@ foreach sel 0 1 2
     if ppfd > pfd_max
       let pfd_max = ppfd
     end
-    let levels_done = levels_done + 1
+
+    * lock run: div at the offset that nulls a cycle's charge, vctrl on the filter alone, and the
+    * ripple over the last four reference periods written for the spur
+    let lockdelay_s = q_zero / icp_mean
+    alterparam lockrun = 1
+    alterparam lockdelay = $&lockdelay_s
+    reset
+    * The tone is a residue below a microvolt of pulses near 100 uV, so the run takes a tighter reltol.
+    * At tt the low level read 0.23 uV at the default, 0.35 uV at 1e-4 and 0.38 uV at 2e-5, the same
+    * with a 2 ps step, and the worst level 0.94 uV at all three. At 2e-5 the operating point was lost
+    * at the ss crossing, so 1e-4 is kept. The next reset restores the default.
+    option reltol=1e-4 vntol=1e-9
+    tran 10p 36.05n 20.05n
+    let lock_start = 0
+    let lock_end = 0
+    meas tran lock_start find v(vctrl) at=20.1n
+    meas tran lock_end find v(vctrl) at=36n
+    if lock_end > 0.1
+      let lock_drift_uv = 1e6 * (lock_end - lock_start)
+      let lock_level_mv = 1e3 * (lock_start - v(hold)[0])
+      echo lock_drift_uv_$tag = $&lock_drift_uv
+      echo lock_level_mv_$tag = $&lock_level_mv
+      set wr_singlescale
+      set wr_vecnames
+      wrdata ripple_{$tag}.txt v(vctrl)
+      let levels_done = levels_done + 1
+    end
+    alterparam lockrun = 0
+    alterparam lockdelay = 0
   end
 end
 
@@ -348,8 +377,6 @@ echo bias_uw = $&bias_max
 echo pump_uw = $&pump_max
 echo pfd_uw = $&pfd_max
 echo zfilter_ohm = $&zfilter_ohm
-echo kvco_ghz_v = $&kvco_ghz_v
-echo spur_dbc = $&worst_spur
 echo lockwin_errors = $&lockwin_errors
 .endc
 
