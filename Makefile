@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/kunqgen.toml
 LOOP_TT := build/signoff/kunqgen.sim.loop/spec/loop/tt
 
-.PHONY: all main loop test check settled plots clean model logic rtl
+.PHONY: all main loop test check settled plots clean model logic rtl wire-loads
 
 all: main
 
@@ -60,6 +60,15 @@ logic:
 
 rtl:
 	$(MAKE) -C rtl check reset
+
+# every bench with corners at tt, slow and fast with wire = 2, three runs at a time, each in
+# build/wire_loads/BENCH/CORNER, then one table of their rows and figures in build/wire_loads/table.md;
+# WIRE_BENCHES sets the order to start them in, and the benches with no corners are listed, not run
+WIRE_BENCHES ?=
+WIRE_JOBS ?= 3
+
+wire-loads:
+	$(PYTHON) scripts/wire_loads.py --jobs $(WIRE_JOBS) $(WIRE_BENCHES)
 
 clean:
 	rm -rf build
