@@ -65,6 +65,13 @@ Duty and spacing at slow
    is 2.54 ps at slow, still above 2 ps. The three sizings (2.54, 3.44 and 2.54 ps at slow, buffers bench) are
    the recorded attempts on that row, which stays listed.
 
+Spacing at slow with doubled wire loads
+   With wire = 2 the trimmed spacing at slow is 3.14 ps (buffers bench, seed 67 at N = 18), against 2.52 ps with
+   wire = 1. The Ib-to-Qb interval is 3.14 ps long and the I-to-Q interval 1.89 ps short, because the skew inside
+   the I pair differs from that inside the Q pair and the common trim moves only their mean. The doubled loads slow
+   the edges at slow, so the same threshold offsets give more delay. No fix is taken. The row is open with wire = 1
+   as well (see above), and a resized quadrature path must be checked with wire = 2 too.
+
 Binary trim not linear
    Each trim element's wire and switch capacitance made the low bits weak (0.29 against 0.52 ps a step) and the
    top bit short, and a run that turned bits off left floating plates. The upper two bits are decoded into three
@@ -163,7 +170,7 @@ Reset pulse too long at slow
    cscale capacitors spread 2.07:1 from fast to slow against a 2:1 window. A first resistor of 20 kΩ into a bare
    gate gave only about 5 ps of RC. The delay is now 22 kΩ into an 8-fin gate capacitor with two stages removed
    and the reset loop at 2 to 4 fins, which gives 50, 61 and 42 ps at tt, slow and fast (76 ps at slow with
-   wire = 2 in a scratch deck).
+   wire = 2 in the pump bench).
 
 Hold divider switches
    Switching both legs of the hold divider dropped 64 and 72 mV across the switches at slow, put the tap at

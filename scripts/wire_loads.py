@@ -21,6 +21,7 @@ RUNS = OUT / "runs.csv"
 RUN_FIELDS = ("bench", "corner", "commit", "exit", "cpu_s", "wall_s", "command")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:\s|$)")
+JUDGED = re.compile(rf"^{NUMBER}(?: [^\s(]+)? \(")
 PLACE = re.compile(r" at \S+ wire=\S+$")
 ROW = re.compile(r"^row (\S+), ([^:]+)(?:: (.*))?$")
 
@@ -113,13 +114,17 @@ def printed_figures(bench, corner):
     return {name: (min(values), max(values), len(values)) for name, values in figures.items()}
 
 
+def judged_cell(verdict, rest):
+    return f"{PLACE.sub('', rest)} ({verdict})" if JUDGED.match(rest) else verdict
+
+
 def shown(least, greatest):
     return f"{least:.5g}" if least == greatest else f"{least:.5g} to {greatest:.5g}"
 
 
 def collect(runs, skipped):
     OUT.mkdir(parents=True, exist_ok=True)
-    problems, missed = ([] if runs else ["no run to collect"]), []
+    problems, missed, unmeasured = ([] if runs else ["no run to collect"]), [], []
     pending = pending_rows()
     rows, figures = {}, {}
     for (bench, corner), run in sorted(runs.items()):
@@ -131,12 +136,10 @@ def collect(runs, skipped):
             continue
         for name, (verdict, rest) in judged.items():
             rows.setdefault((name, bench), {})[corner] = (verdict, rest)
-            if not re.search(NUMBER, rest.split("(")[0]):
-                if name in pending:
-                    continue
-                problems.append(f"{name} at {corner}: {verdict} {rest}".strip())
-            elif not verdict.startswith("met"):
-                missed.append(f"{name} at {corner}: {verdict}: {rest}")
+            if not JUDGED.match(rest):
+                (unmeasured if name in pending else problems).append(f"{name} at {corner}: {verdict}")
+            elif not verdict.startswith(("met", "measured")):
+                missed.append(f"{name} at {corner}: {verdict}: {PLACE.sub('', rest)}")
         for name, values in printed.items():
             figures.setdefault((bench, name), {})[corner] = values
 
@@ -144,8 +147,7 @@ def collect(runs, skipped):
              f"Each run is `signoff sim {CONFIG} BENCH --corner CORNER --at wire={WIRE}` in build/wire_loads/BENCH/CORNER.",
              "", "## Rows", "", "| row | bench | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
     for (name, bench), by_corner in sorted(rows.items(), key=lambda item: item[0][::-1]):
-        cells = [f"{PLACE.sub('', by_corner[corner][1])} ({by_corner[corner][0]})" if corner in by_corner else "not run"
-                 for corner in CORNERS]
+        cells = [judged_cell(*by_corner[corner]) if corner in by_corner else "not run" for corner in CORNERS]
         lines.append(f"| {name} | {bench} | " + " | ".join(cells) + " |")
 
     lines += ["", "## Printed figures", "", "| bench | figure | " + " | ".join(CORNERS) + " |",
@@ -163,6 +165,8 @@ def collect(runs, skipped):
     if skipped:
         lines += ["", "## Not run", ""]
         lines += [f"- {name}: {reason}" for name, reason in skipped]
+    if unmeasured:
+        lines += ["", "## No figure, listed in signoff/pending", ""] + [f"- {line}" for line in unmeasured]
     if missed or problems:
         lines += ["", "## Missed or unread", ""] + [f"- {line}" for line in missed + problems]
     (OUT / "table.md").write_text("\n".join(lines) + "\n")
