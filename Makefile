@@ -63,7 +63,7 @@ rtl:
 
 # every bench with corners at tt, slow and fast with wire = 2, three runs at a time, each in
 # build/wire_loads/BENCH/CORNER, then one table of their rows and figures in build/wire_loads/table.md;
-# WIRE_BENCHES sets the order to start them in, and the benches with no corners are listed, not run
+# WIRE_BENCHES picks benches and the order to start them in; benches with no corners are listed, not run
 WIRE_BENCHES ?=
 WIRE_JOBS ?= 3
 
