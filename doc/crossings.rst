@@ -66,7 +66,13 @@ buffers               ff_hot    294    every row held
 model, first run      ss_cold   391    failed: pump points of the static deck found no solution
 model, after the mend ss_cold   398    lock_time and model_settles held, no jitter figure
 model                 ff_hot    482    lock_time and model_settles held, no jitter figure
+model, with jitter    ss_cold   465    lock_time, model_settles and jitter held
+model, with jitter    ff_hot    442    lock_time, model_settles and jitter held
 ===================== ========= ====== =================================================================
+
+The model bench was run once more at both crossings at commit 4895d96, after the jitter estimate was added
+(``CROSSING_BENCHES=model make crossings``), and its lock_time and model_settles figures were the same as in
+the earlier runs.
 
 The recorded runs took 3,043 CPU-seconds. Earlier pump runs at the crossings (454 CPU-seconds, with an earlier
 form of the lock run, with the same deck, and with a trial ``.nodeset``) are left out of the tables.
@@ -100,8 +106,14 @@ spacing_untrimmed (ps)          reported     2.38         3.52         1.92     
 duty_low, duty_high (%)         47 to 53     48.74, 50.65 47.48, 50.48 49.13, 50.79 48.60, 51.04    48.81, 50.66
 lock_time (µs)                  at most 5    2.904        3.204        3.220        2.912           2.920
 model_settles                   0            0            0            0            0               0
-jitter (ps)                     at most 5    not built    not built    not built    not built       not built
+jitter (ps)                     at most 5    3.62         4.51         3.09         3.51            4.03
 =============================== ============ ============ ============ ============ =============== =============
+
+The jitter figures are estimates from .noise and impulse-sensitivity runs in the model bench, with
+BSIM-CMG's default flicker because the kit's model cards carry no noise parameters, each the worse of N = 12
+and N = 18. Those at the three corners come from model bench runs of the branch that added the estimate, with the
+same files as 4895d96. At ss_cold N = 18 is the worse (3.51 ps against 3.10 ps at N = 12), and at ff_hot N = 12
+(4.03 ps against 3.88 ps).
 
 The prescaler figures are the highest point tested (7, 10 and 13 GHz by process), so each is a floor. Figures
 in bold miss their row. The README's clean-clone run gave the reference spur as -79.6, -83.1 and -71.5 dBc at
@@ -154,8 +166,5 @@ Model bench at ss_cold
 spacing_trimmed at ss_cold
    The trimmed spacing is 2.435 ps against 2 ps, as at the slow corner (2.52 ps), where it already stands open:
    the I pair against the Q pair skews by more than the common trim can remove.
-
-jitter
-   The model bench prints no jitter figure at any corner, because the noise runs are not built.
 
 The open items stand in ``signoff/pending``, and the failures met with their causes in the design failures.
