@@ -4,6 +4,7 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
+from scipy import signal
 
 from measure import jitter
 from measure.edges import MeasureError
@@ -61,9 +62,13 @@ def impedance(loop, frequencies):
 
 
 def open_loop(loop, frequencies):
-    """G(f) = Icp Z Kvco / (N s), with Kvco in Hz/V."""
-    s = 2j * math.pi * _frequencies(frequencies)
-    return loop.icp * impedance(loop, frequencies) * loop.kvco / (loop.n * s)
+    """G(f) = Icp Z Kvco / (N s), with Kvco in Hz/V, as a ratio of polynomials in s."""
+    frequencies = _frequencies(frequencies)
+    gain = loop.icp * loop.kvco / loop.n
+    numerator = [gain * loop.resistance * loop.c1, gain]
+    denominator = [loop.resistance * loop.c1 * loop.c2, loop.c1 + loop.c2, 0.0, 0.0]
+    _, response = signal.freqs(numerator, denominator, worN=2 * math.pi * frequencies)
+    return response
 
 
 def transfer(loop, kind, frequencies):
