@@ -54,7 +54,7 @@ Loop design
      - netlist, ±20 % with the corner
    * - Oscillator gain at the lock voltage
      - -13.4, -10.1 and -13.9 GHz/V at tt, slow and fast
-     - ring fit in the loop bench, 36e4d23
+     - ring fit in the loop bench, 308a472
    * - Crossover at N = 18
      - about 5.9 MHz at tt
      - arithmetic from the above
@@ -329,9 +329,9 @@ significant bit first. Each trial waits 8 reference cycles, then counts ``div`` 
 kept and the last rejected band and keeps the one whose count is nearer 64 (the kept band on a tie). Where it
 ends at band 0 or 15, that band is counted once more. A search takes about 450 reference cycles.
 
-At N = 18 the search at the hold voltage keeps band 11 at tt, 15 at slow and 5 at fast (loop bench, 36e4d23).
+At N = 18 the search at the hold voltage keeps band 11 at tt, 15 at slow and 5 at fast (loop bench, 308a472).
 With the logic and models from reset, the bands kept at N = 12 and 18 are 5 and 11 at tt, 10 and 15 at slow,
-and 0 and 5 at fast (model bench, 36e4d23).
+and 0 and 5 at fast (model bench, 308a472).
 
 Lock
 ~~~~
@@ -361,7 +361,7 @@ cycles. A trim that reaches 0 or 63 while the detector still asks for more sets 
 start of each calibration.
 
 The lock time from the release of reset to the end of calibration is 2.904, 3.204 and 3.220 µs at tt, slow and
-fast, the worst of N = 12 to 18 (model bench, 36e4d23).
+fast, the worst of N = 12 to 18 (model bench, 308a472).
 
 Low-power mode
 ~~~~~~~~~~~~~~
@@ -389,8 +389,8 @@ three corners and ends with one verdict. Only SIGNOFF PASS is signed off, and wh
 ``signoff/pending`` the run ends SIGNOFF OPEN at best. The version described here is not signed off.
 
 The corners are tt (tt models, 0.7 V, 25 °C), slow (ss, 0.665 V, 125 °C, passives +20 %) and fast (ff, 0.735 V,
--40 °C, passives -20 %). Every figure below comes from the clean-clone run of ``make check`` on commit 36e4d23
-unless its row says otherwise. Its source is one of the following.
+-40 °C, passives -20 %). Every figure below comes from the clean-clone run of ``.ci/run`` (``make check``) on commit 308a472, whose
+netlists are those of 36e4d23, unless its row says otherwise. Its source is one of the following.
 
 * Schematic. Transistors before layout, every inner net loaded with 0.15 fF × ``wire`` (``wire`` = 1) and ideal
   resistors and capacitors spread with the corner.
@@ -494,11 +494,11 @@ row is not judged.
      - pump bench
    * - reference_spur (dBc, stretch)
      - at most -35
-     - (pending)
-     - (pending)
-     - (pending)
+     - -89.2
+     - -90.6
+     - -83.3
      - schematic
-     - pump bench, run (pending)
+     - pump bench, tone of the vctrl ripple in a lock run at each level, with the ring bench's largest Kvco
    * - lock_typical
      - 1
      - 1
@@ -536,15 +536,15 @@ row is not judged.
      - as power
    * - model_phase_step (%)
      - at most 20
-     - 9.44
-     - 8.90
-     - 11.93
+     - 9.42
+     - 8.79
+     - 11.94
      - settling run against model
      - loop bench
    * - model_frequency_step (%)
      - at most 20
-     - 4.18
-     - 7.96
+     - 4.17
+     - 7.85
      - 4.14
      - settling run against model
      - step bench, started 1 % fast
@@ -578,11 +578,11 @@ row is not judged.
      - buffers bench
    * - jitter (ps rms)
      - at most 5
-     - (pending)
-     - (pending)
-     - (pending)
+     - 3.62
+     - 4.51
+     - 3.09
      - model (estimate)
-     - model bench, run (pending)
+     - model bench, .noise and impulse sensitivities, the worse of N = 12 and 18 (N = 12 at every corner)
    * - lock_time (µs)
      - at most 5
      - 2.904
@@ -613,30 +613,33 @@ row is not judged.
      - logic bench, Icarus reset test in all 7 states
    * - flow_route (violations)
      - 0
-     - (pending)
+     - 0
      - \-
      - \-
      - routed logic
-     - flow bench, run (pending)
+     - flow bench, stock OpenROAD flow for asap7
    * - flow_slack_slow (ps)
      - at least 0
-     - (pending)
+     - 54.3
      - \-
      - \-
      - routed logic
-     - flow bench, slow corner with a 5 % derate
+     - flow bench, SS Liberty alone with a 5 % derate (hold; setup 217.7)
    * - flow_slack_fast (ps)
      - at least 0
-     - (pending)
+     - 19.7
      - \-
      - \-
      - routed logic
-     - flow bench, fast corner with a 5 % derate
+     - flow bench, FF Liberty alone with a 5 % derate (hold; setup 589.9)
 
 The jitter row is an estimate from .noise and impulse-sensitivity runs, because ngspice has no periodic noise
 analysis and its devices are silent in transient. The kit's model cards carry no noise parameters, so the
-device noise is BSIM-CMG's default flicker. The flow rows stand at one corner because the flow times its slow
-and fast corners itself in one run.
+device noise is BSIM-CMG's default flicker. The ring's inverters dominate at every corner (4.04 of 4.51 ps at
+slow), followed by the filter resistor (about 1.4 ps) and the header (1.1 to 1.3 ps). The quadrature buffers, the
+phase detector, the divider's TSPC stages and the band switches are not in the estimate. With 3.23 ps at N = 18 and
+the power row's 1.194 mW, the figure of merit 10·log10(σ²·P/1 mW) is -229.1 dB at tt. The flow rows stand at one
+corner because the flow times its slow and fast corners itself in one run.
 
 Open rows
 ~~~~~~~~~
@@ -651,27 +654,18 @@ These rows stand in ``signoff/pending``.
      - Figure
      - Reason
    * - spacing_trimmed
-     - 2.52 ps at slow
-     - The I pair skews against the Q pair by 2.52 ps after trim at slow (buffers bench, 36e4d23), which the
-       common trim cannot remove. Three sizings of quadbuf are recorded in *Design failures* (section Oscillator
-       and buffers). tt (1.80 ps) and fast (1.07 ps) are met.
-   * - jitter
-     - (pending) ps at the worst corner
-     - Estimate from the model bench, run (pending).
-   * - flow_route
-     - (pending) violations
-     - Stock OpenROAD flow on the logic, run (pending).
-   * - flow_slack_slow
-     - (pending) ps
-     - As flow_route.
-   * - flow_slack_fast
-     - (pending) ps
-     - As flow_route.
+     - 2.52 ps at slow on two intervals, 2.45 / 4.33 / 2.49 ps at tt / slow / fast on all four
+     - The buffers bench still judges the row on the I-to-Q and Ib-to-Qb intervals, where the I pair skews
+       against the Q pair by 2.52 ps after trim at slow, which the common trim cannot remove. The limit names all
+       four rising-edge intervals, and over all four the worst after trim is 2.45, 4.33 and 2.49 ps (the bench's
+       ``spacing_all_pairs_ps``), because the single trim is blind to each pair's own skew. Three sizings of
+       quadbuf are recorded in *Design failures* (section Oscillator and buffers).
 
-The other items in ``signoff/pending`` are not rows. Among those that bear on integration, the ring, buffers and
-loop have not all been run at the crossings (see Crossings), the bias phase's settling has been checked in the
-model alone, the settled whole transistor deck has not been rerun with this ring and filter, and the model's
-static phase error differs from the transistors' (see Real-number model).
+The other items in ``signoff/pending`` are not rows. Among those that bear on integration, the loop and step
+benches have not been run at the crossings and the pump bench has no operating point at one of its levels at the
+cold slow crossing (see Crossings), the bias phase's settling has been checked in the model alone, the jitter
+estimate leaves out the quadrature buffers, the phase detector, the divider's TSPC stages and the band switches,
+and the model's static phase error differs from the transistors' (see Real-number model).
 
 Operating point
 ~~~~~~~~~~~~~~~
@@ -728,8 +722,9 @@ Power
 The analog blocks draw 1.194 mW at tt in lock at N = 18 (schematic, loop bench, the mean supply current of the
 whole transistor deck over its four transistor cycles, 36e4d23). This includes the four 20 fF clock loads and
 the quadrature detector and comparator running. The control logic is not in the transistor deck. Its share at
-250 MHz is (pending) mW from the flow's power report on the routed logic, which brings the IP to
-(pending) mW against the limit of 12 mW.
+250 MHz is 0.209 mW from the flow's power report on the routed logic (TT Liberty at 0.70 V and 25 °C, ref and div
+at 250 MHz, OpenSTA's default switching activity, flow bench of 308a472), which brings the IP to about 1.40 mW
+against the limit of 12 mW. The logic's figure is the flow's report, not a simulation of the logic's activity.
 
 No split by block has been measured. The architecture plan's budget (*kunqgen architecture*, section Budgets) is
 given below for orientation and is the plan's, not a measurement.
@@ -761,7 +756,7 @@ given below for orientation and is the plan's, not a measurement.
      - 1.194
    * - control logic
      - 0.5
-     - (pending)
+     - 0.209 (flow's power report)
 
 Area
 ----
@@ -853,65 +848,85 @@ every drawn capacitor, at the nominal corner. The figures below are from the scr
      -
      -
      -
-     - (pending)
+     - 226.8 (1,821 cells)
 
 The filter's C1 and C2 take 98 % of the analog area, and the transistors 22.5 µm². With a MIM-like density of
-10 fF/µm² (``--density 10``) the analog total falls to 7,594 µm². The logic's area is taken from the flow's report
-on the routed design.
+10 fF/µm² (``--density 10``) the analog total falls to 7,594 µm². The logic's area is the standard-cell area of
+the routed design from the flow bench of 308a472, and is not an estimate.
 
 Wire loads
 ----------
 
 The schematic carries 0.15 fF × ``wire`` on every inner net, and the corners use ``wire`` = 1. The wire-load
-report runs every bench that has corners at tt, slow and fast with ``wire`` = 2 and tabulates each row beside
-its figure at ``wire`` = 1. The least margin at ``wire`` = 2 is (pending), on row (pending) at the (pending)
-corner.
+report (*Margins with doubled wire loads*) runs every bench that has corners at tt, slow and fast with ``wire`` = 2
+and tabulates each row beside its figure at ``wire`` = 1. Every row met at ``wire`` = 1 is still met at
+``wire`` = 2. The least margin is duty_low at slow (47.25 % against 47 %), and the jitter estimate at slow comes to
+4.63 ps against 5 ps. The doubled loads lengthen the detector's reset pulse by a fifth to a quarter (76 ps at
+slow), which raises the static phase error by 1.8 to 2.8 ps and the reference spur by up to 5.7 dB.
+spacing_trimmed at slow, already open, goes from 2.52 to 3.14 ps. The logic and flow rows have no wire load of the
+analog schematics and were not run.
 
 Crossings
 ---------
 
-The specification's ranges allow two crossings beyond the three corners: ss at 0.665 V and -40 °C with passives
-+20 %, and ff at 0.665 V and 125 °C with passives -20 %. The crossings record runs the shortest bench of each
-block there, outside CI. The figures below are on the schematic. The divider and pump figures were recorded with
-commit 3d91d18, whose netlists are those of 36e4d23.
+The specification's ranges allow crossings beyond the three corners. The crossings record (*Crossings*) runs the
+shortest bench of each block once, outside CI, at ss with 0.665 V, -40 °C and passives -20 %, and at ff with
+0.665 V, 125 °C and passives +20 %. Every figure is on the schematic, except lock_time and jitter, which come from
+the model bench.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 25 25
+   :widths: 40 20 20 20
 
    * - Figure
+     - Limit
      - ss, 0.665 V, -40 °C
      - ff, 0.665 V, 125 °C
-   * - divider miscounts over N = 12 to 18
-     - 0
-     - 0
-   * - prescaler divides by 4 and 5 up to (GHz, ceiling of the sweep)
+   * - band_low, band_high (GHz)
+     - at most 3.0, at least 4.5
+     - 1.43, 7.46
+     - 1.84, 7.95
+   * - band_overlap (%)
+     - at least 20
+     - 83.3
+     - 74.1
+   * - drift_reserve (%)
+     - at least 0
+     - 11.3
+     - 10.0
+   * - prescaler, divides by 4 and 5 up to (GHz, ceiling tested)
+     - at least 5.6
      - 7
      - 13
-   * - pump current (µA)
-     - 14.9 to 15.2
-     - 36.3 to 37.8
-   * - pump mismatch (%)
-     - 1.08
-     - -1.21
-   * - reset pulse (ps)
-     - 57.8 to 58.3
-     - 46.2 to 46.6
-   * - lockwin errors
+   * - divider_miscounts
      - 0
      - 0
-   * - band_low and band_high (GHz)
-     - (pending)
-     - (pending)
+     - 0
+   * - reference_spur (dBc)
+     - at most -35
+     - no figure (see below)
+     - -85.0
    * - spacing_trimmed (ps)
-     - (pending)
-     - (pending)
+     - at most 2
+     - **2.44**
+     - 1.77
+   * - duty (%)
+     - 47 to 53
+     - 48.60 to 51.04
+     - 48.81 to 50.66
    * - lock_time (µs)
-     - (pending)
-     - (pending)
+     - at most 5
+     - 2.912
+     - 2.920
+   * - jitter (ps rms, estimate)
+     - at most 5
+     - 3.51
+     - 4.03
 
-The pump current spreads 2.5:1 across the crossings because the beta multiplier's current follows T/R, which
-the three corners hide by pairing heat with high resistance. The loop has not been run at the crossings.
+At the cold slow crossing the pump bench finds no operating point at its middle vctrl level, so its spur and
+lockwin figures are missing there. Its low and high levels give 26.7 to 27.3 µA of pump current and no wrong
+lockwin decision. spacing_trimmed misses there as at the slow corner. The loop and step benches have not been run
+at the crossings.
 
 Plots
 -----
@@ -923,8 +938,10 @@ Plots
 
 .. figure:: plots/lock_tt.png
 
-   vctrl and the phase error at the detector in the settling run at tt (schematic detector, pump, bias and
-   filter around the fitted oscillator and divider, loop bench of 3d91d18, on the netlists of 36e4d23).
+   vctrl and the phase error at the detector as the whole transistor deck settles from a 250 ps phase error at
+   tt (schematic, ``make settled`` on 08e47c5, whose netlists are those of 36e4d23). It settled to +2.30 ps, with
+   an overshoot of 37.1 ps and 228 ns to settle within 10 ps, against 37.4 ps and 240 ns in the loop bench's
+   settling run and 33.7 ps and 232 ns in the model.
 
 .. figure:: plots/lock_from_reset.png
 
@@ -933,8 +950,8 @@ Plots
 
 .. figure:: plots/phase_noise_tt.png
 
-   Phase noise at tt, estimated from the model bench's .noise and impulse-sensitivity runs (model, run
-   (pending)).
+   Phase noise by source at N = 18 and tt, estimated from the model bench's .noise and impulse-sensitivity runs
+   with BSIM-CMG's default flicker (model, model bench of the clean-clone run of 308a472).
 
 Real-number model
 -----------------
@@ -962,7 +979,7 @@ prints the lock time. ``+mode=phase_step`` and ``+mode=freq_step`` close the loo
 the first feedback edge at ``+phase_ps``. ``+edges=`` and ``+trace=`` write the edges at the detector and one trace
 line a reference cycle.
 
-The model agrees with the transistors within 9.44 to 11.93 % on a phase step and 4.14 to 7.96 % on a 1 %
+The model agrees with the transistors within 8.79 to 11.94 % on a phase step and 4.14 to 7.85 % on a 1 %
 frequency step (rows model_phase_step and model_frequency_step). It is judged over the transistor run's span.
 In the clean-clone run of f0c44a8, after 1 µs the model's loop alone settled 15.6 ps off zero at slow and 3.0 ps
 at tt and at fast, where the loop bench's settling runs ended at -2.3 ps at slow, -1.9 ps at tt and 0.7 ps at

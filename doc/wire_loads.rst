@@ -30,6 +30,12 @@ Runs
        ``signoff sim signoff/kunqgen.toml BENCH --corner CORNER --at wire=2 --out build/wire_loads/BENCH/CORNER``
        for every bench with corners, three at a time pinned to three cores, and collects their rows and printed
        figures into ``build/wire_loads/table.md``
+   * - 2
+     - 4895d96 (adds the jitter estimate to the model bench and the spur's lock runs to the pump bench)
+     - ``make wire-loads WIRE_BENCHES="model pump"``, the model and pump benches again at every corner
+   * - 1
+     - 308a472
+     - the clean-clone run of ``.ci/run`` of this version, for the jitter, reference spur and flow rows
    * - 1
      - 9bd6fe0
      - ``signoff sim signoff/kunqgen.toml BENCH --corner CORNER`` for the buffers and pump benches, for the
@@ -81,9 +87,9 @@ lower bound.
    "", "", "fast", "13", "at least 7.4 (132 %)", "13", "at least 7.4 (132 %)"
    "divider_miscounts (own)", "at most 0", "all three", "0", "no error", "0", "no error"
    "lockwin_early_late (own)", "at most 0", "all three", "0", "no error", "0", "no error"
-   "reference_spur (dBc, stretch)", "at most -35", "tt", "-79.6", "44.6 dB", "-76.5", "41.5 dB"
-   "", "", "slow", "-83.1", "48.1 dB", "-83.2", "48.2 dB"
-   "", "", "fast", "-71.5", "36.5 dB", "-68.9", "33.9 dB"
+   "reference_spur (dBc, stretch)", "at most -35", "tt", "-89.2", "54.2 dB", "-83.5", "48.5 dB"
+   "", "", "slow", "-90.6", "55.6 dB", "-85.1", "50.1 dB"
+   "", "", "fast", "-83.3", "48.3 dB", "-82.7", "47.7 dB"
    "lock_typical (tt), lock", "at least 1", "all three", "1", "locked", "1", "locked"
    "static_phase_error (ps)", "at most 50", "tt", "3.42", "46.58 (93 %)", "5.96", "44.04 (88 %)"
    "", "", "slow", "2.36", "47.64 (95 %)", "4.18", "45.82 (92 %)"
@@ -112,14 +118,18 @@ lower bound.
    "model_frequency_step (%)", "at most 20", "tt", "4.18", "15.82 points", "4.12", "15.88 points"
    "", "", "slow", "7.96", "12.04 points", "7.46", "12.54 points"
    "", "", "fast", "4.14", "15.86 points", "2.69", "17.31 points"
-   "jitter (ps)", "at most 5", "all three", "no figure", "", "no figure", ""
+   "jitter (ps, estimate)", "at most 5", "tt", "3.62", "1.38 (28 %)", "3.52", "1.48 (30 %)"
+   "", "", "slow", "4.51", "0.49 (10 %)", "4.63", "0.37 (7 %)"
+   "", "", "fast", "3.09", "1.91 (38 %)", "2.95", "2.05 (41 %)"
    "logic_bench, logic_reset (failures, unknown outputs)", "at most 0", "tt", "0, 0", "no error", "not run", ""
-   "flow_route, flow_slack_slow, flow_slack_fast", "0, 0 ps, 0 ps", "tt", "not built", "", "not built", ""
+   "flow_route (violations)", "at most 0", "tt", "0", "no violation", "not run", ""
+   "flow_slack_slow, flow_slack_fast (ps)", "at least 0", "tt", "54.3, 19.7", "54.3, 19.7 ps", "not run", ""
 
 Every row that is met at ``wire`` = 1 is met at ``wire`` = 2. The margins that shrink most are the drift reserve at
-slow (12.3 to 9.8 points), the trimmed spacing at slow (from 0.52 to 1.14 ps over its limit), the reference spur at
-tt and fast (3.1 and 2.6 dB), the static phase error (1.8 to 2.8 ps at each corner) and the low duty at slow (0.48
-to 0.25 points). Band 15 at slow still reaches 5.40 GHz, 0.90 GHz above 4.5 GHz.
+slow (12.3 to 9.8 points), the trimmed spacing at slow (from 0.52 to 1.14 ps over its limit), the reference spur
+(5.7 and 5.5 dB at tt and slow, 0.6 dB at fast), the static phase error (1.8 to 2.8 ps at each corner), the jitter
+at slow (4.51 to 4.63 ps, 0.37 ps from its limit) and the low duty at slow (0.48 to 0.25 points). The jitter at tt
+and fast falls slightly with the heavier loads. Band 15 at slow still reaches 5.40 GHz, 0.90 GHz above 4.5 GHz.
 
 The static phase error and the spur follow the detector's reset pulse, which the doubled loads lengthen by a fifth
 to a quarter (table below). The pump's mismatch acts for the length of that pulse, so the pump bench's null offset
@@ -165,7 +175,7 @@ as well. It was not mended here, and the case stands in ``signoff/pending``.
 Not run
 -------
 
-The logic bench has no corners. It runs the control logic with the models on the committed parameter files, which
-no wire load reaches, so it was not run at ``wire`` = 2. The jitter row has no figure at either load, because the
-noise runs are not built, and the flow rows wait for the logic's flow. The crossings of the specification's ranges
+The logic and flow benches have no corners. The logic bench runs the control logic with the models on the
+committed parameter files, and the flow bench the logic's standard cells through their own extraction, which no
+wire load of the analog schematics reaches, so neither was run at ``wire`` = 2. The crossings of the specification's ranges
 (ss at -40 °C, ff at 0.665 V and 125 °C) and the settled whole-deck run were not run at ``wire`` = 2.

@@ -60,6 +60,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default=ROOT / RUN, type=Path, help="folder of the model bench's run at tt")
     parser.add_argument("--output", default=ROOT / "doc/plots/phase_noise_tt.png", type=Path)
+    parser.add_argument("--made-by", default=COMMAND, help="the command that made the run, for the plot's foot")
     arguments = parser.parse_args()
 
     path = arguments.run / SPECTRUM
@@ -87,7 +88,7 @@ def main():
     axes.legend(fontsize=7, loc="lower left")
     figure.text(0.01, 0.035, "model estimate from .noise and ISF sensitivities, BSIM-CMG default flicker "
                 "(the kit's model cards carry no noise parameters)", fontsize=6)
-    figure.text(0.01, 0.01, f"{COMMAND}: {run}", fontsize=6)
+    figure.text(0.01, 0.01, f"{arguments.made_by}: {run}", fontsize=6)
     figure.tight_layout(rect=(0, 0.05, 1, 1))
     arguments.output.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(arguments.output, dpi=90)

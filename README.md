@@ -20,12 +20,13 @@ with TSPC program and swallow counts.
 
 ## Results
 
-Every figure below comes from `make check` (`signoff run signoff/kunqgen.toml`) on a clean clone of this
-version, unless its row says otherwise. The source of each is the schematic (transistors, pre-layout), except
+Every figure below comes from `.ci/run` (`make check`, which ends in `signoff run signoff/kunqgen.toml`) on a
+clean clone of 308a472, unless its row says otherwise. The source of each is the schematic (transistors, pre-layout), except
 the settling run of the loop bench, whose detector, pump, bias and filter are transistors around an oscillator and
 divider that follow the ring fit made in the same run (the step bench's too), and the model bench's and the logic
 bench's rows, whose source is the real-number model with the logic, on parameters measured from the schematic in
-the same bench run (model) or in a model bench run whose files are committed in `model/params/` (logic). The
+the same bench run (model) or in a model bench run whose files are committed in `model/params/` (logic), and
+the flow bench's, whose source is the routed logic. The
 specification's limits are in `signoff/kunqgen.limits.toml`, and the rows marked *own* are the project's.
 
 | row | limit | tt | slow | fast | bench |
@@ -40,7 +41,7 @@ specification's limits are in `signoff/kunqgen.limits.toml`, and the rows marked
 | prescaler_div4, prescaler_div5 (GHz) | at least 5.6 | 10 (ceiling tested) | 7 (ceiling tested) | 13 (ceiling tested) | divider |
 | divider_miscounts (own) | 0 | 0 | 0 | 0 | divider |
 | lockwin_early_late (own) | 0 | 0 | 0 | 0 | pump |
-| reference_spur (dBc, stretch) | at most -35 | -79.6 | -83.1 | -71.5 | pump, with the ring bench's largest Kvco as a stated figure |
+| reference_spur (dBc, stretch) | at most -35 | -89.2 | -90.6 | -83.3 | pump: tone at the reference of the vctrl ripple in a lock run at each level, with the ring bench's largest Kvco as a stated figure |
 | lock_typical, lock | 1 | 1 | 1 | 1 | loop: settling run and four transistor cycles |
 | static_phase_error (ps) | at most 50 | 3.42 | 2.36 | 2.66 | loop: four transistor cycles |
 | power (mW) | at most 12 at tt (9 stretch) | 1.194 | | | loop: four transistor cycles, analog blocks only |
@@ -49,10 +50,14 @@ specification's limits are in `signoff/kunqgen.limits.toml`, and the rows marked
 | duty_low, duty_high (%) | 47 to 53 | 48.74 to 50.65 | 47.48 to 50.48 | 49.13 to 50.79 | buffers |
 | lock_time (µs) | at most 5 | 2.904 | 3.204 | 3.220 | model: logic and models from reset, worst of N = 12 to 18 |
 | model_settles (own) | 0 | 0 | 0 | 0 | model |
-| model_phase_step (%) | at most 20 | 9.44 | 8.90 | 11.93 | loop: settling run against the model |
-| model_frequency_step (%) | at most 20 | 4.18 | 7.96 | 4.14 | step: settling run started 1 % fast against the model |
+| model_phase_step (%) | at most 20 | 9.42 | 8.79 | 11.94 | loop: settling run against the model |
+| model_frequency_step (%) | at most 20 | 4.17 | 7.85 | 4.14 | step: settling run started 1 % fast against the model |
+| jitter (ps rms, 10 kHz to 100 MHz) | at most 5 | 3.62 | 4.51 | 3.09 | model: estimate from .noise and ISF sensitivities with BSIM-CMG's default flicker, worse of N = 12 and 18 |
 | logic_bench (failed checks) | 0 | 0 (18 cases at the parameters of every corner) | | | logic |
 | logic_reset (unknown outputs) | 0 | 0 (reset in all 7 states) | | | logic |
+| flow_route (violations) | 0 | 0 | | | flow: stock OpenROAD flow, detailed router |
+| flow_slack_slow (ps) | at least 0 | 54.3 (hold; setup 217.7) | | | flow: OpenSTA on the routed netlist and parasitics, SS Liberty alone, 5 % derate |
+| flow_slack_fast (ps) | at least 0 | 19.7 (hold; setup 589.9) | | | flow: FF Liberty alone, 5 % derate |
 
 Supporting figures from the same run:
 
@@ -70,29 +75,33 @@ Supporting figures from the same run:
 | frequency step, transistors: peak (ps), settling to 10 ps (ns) | 223.6, 316.9 | 242.4, 427.0 | 228.6, 220.8 | step: settling run |
 | frequency step, model: peak (ps), settling to 10 ps (ns) | 214.3, 304.2 | 223.1, 411.9 | 220.4, 211.7 | step: model run `model_freq_step` |
 | band kept by the logic at N = 12 and N = 18 | 5, 11 | 10, 15 | 0, 5 | model |
-| loop bench CPU (s) | 579 | 553 | 714 | loop |
-| step bench CPU (s) | 312 | 519 | 327 | step |
-| model bench CPU (s) | 390 | 401 | 377 | model |
-| buffers bench CPU (s) | 263 | 241 | 303 | buffers |
-| divider bench CPU (s) | 152 | 133 | 239 | divider |
-| logic bench CPU (s) | 40 | | | logic, all three parameter files |
+| jitter at N = 18 and N = 12 (ps rms, estimate) | 3.23, 3.62 | 4.46, 4.51 | 2.90, 3.09 | model |
+| logic area (µm²), cells | 226.8, 1,821 | | | flow, routed design |
+| logic power at 250 MHz (mW) | 0.209 | | | flow: power report on the routed netlist and parasitics, TT Liberty at 0.70 V and 25 °C, ref and div at 250 MHz, OpenSTA's default activity |
+| loop bench CPU (s) | 508 | 490 | 654 | loop |
+| step bench CPU (s) | 282 | 473 | 298 | step |
+| model bench CPU (s), of which the jitter estimate | 454, 97 | 476, 91 | 465, 102 | model |
+| buffers bench CPU (s) | 211 | 200 | 260 | buffers |
+| divider bench CPU (s) | 130 | 113 | 212 | divider |
+| logic bench CPU (s) | 42 | | | logic, all three parameter files |
+| flow bench CPU (s) | 395 (388 s wall on 8 cores) | | | flow |
 
-The ring and pump decks print no CPU figure. In runs beside other work the ring deck used 355, 340 and 301
-CPU-seconds at tt, slow and fast, and the pump deck earlier 80, 72 and 85. The whole clean-clone run of `.ci/run`
-took 22.8 minutes on 8 cores and 2.33 CPU-hours, of which the spec check took 922 s and the three faults 432 s
-(each caught at every corner: an inverted MC by divider_miscounts, the band search stepping with the wrong sign by
-logic_bench, and a starved bias by lock_time). A second clean-clone run, after the phase-noise integration of
-`measure/jitter.py` was added, took 26.6 minutes and 2.86 CPU-hours (spec check 1,150 s, faults 421 s), which
-shows how much the CPU time moves with the machine's load. Both are within the 30 minutes and 3 CPU-hours aimed
-at; on two cores the larger CPU time comes to about 86 minutes by arithmetic, which was not run. The model's phase and frequency
-steps are judged over the transistor run's span; after 1 µs the model alone settles 15.6 ps off zero at slow,
-where the transistors settle 2.3 ps off, which stands in `signoff/pending` as model-static-error.
+The ring and pump decks print no CPU figure. Run by `make wire-loads` (wire = 2) the ring deck took 342, 395 and
+335 CPU-seconds at tt, slow and fast, and the pump deck with its lock runs 91, 80 and 101. The whole clean-clone
+run of `.ci/run` took 26.7 minutes on 8 cores and 2.53 CPU-hours (9,102 s of user and system time), of which the
+spec check took 1,131 s and the four faults 449 s of wall time. Each fault was caught: an inverted MC by
+divider_miscounts at every corner, the band search stepping with the wrong sign by logic_bench, a starved bias by
+lock_time at every corner, and the reference period written in ns in the flow's constraints by flow_slack_slow
+(-2,657.6 ps). Both figures are within the 30 minutes and 3 CPU-hours aimed at. On two cores the CPU time
+comes to about 76 minutes by arithmetic, which was not run. The model's phase and frequency steps are judged over
+the transistor run's span. After 1 µs the model alone settles 15.6 ps off zero at slow, where the transistors
+settle 2.8 ps off, which stands in `signoff/pending` as model-static-error.
 
 Power is the mean supply current of the whole transistor deck over the four cycles at N = 18, including the four
 20 fF clock loads and the quadrature detector and comparator running. The control logic is not in the transistor
-deck, so its share (0.5 mW in the plan's budget) is not in it; the logic's power will come from the flow's report,
-which is not built yet. Rows that are not built (the jitter and flow rows) and rows still missed stand in
-`signoff/pending`.
+deck. The flow's power report gives it 0.209 mW at 250 MHz (TT Liberty at 0.70 V and 25 °C, OpenSTA's default
+activity), which brings the IP to about 1.40 mW at tt. The rows still missed stand in `signoff/pending`, and
+`make check` prints them.
 
 ## Commands
 
@@ -217,7 +226,9 @@ nearest band at the search's vctrl. A case that fails stays in and is printed as
 
 ## Notes
 
-`doc/datasheet.rst` is the datasheet for integrating the IP, with its area estimated by `scripts/area_estimate.py`.
+`doc/datasheet.rst` is the datasheet for integrating the IP. It gives the analog area as an estimate from the
+netlists' fins and capacitors (`scripts/area_estimate.py`, 0.038 mm², 98 % of it the filter's capacitors at an
+assumed 2 fF/µm²) and the logic's from the routed design (226.8 µm²).
 
 ### Loop design
 
@@ -227,25 +238,75 @@ the zero sits at fc/4.5 (C1 = 54 pF) and C2 = C1/30. By arithmetic over N = 12 t
 each corner (about 8 to 15 GHz/V), with a sampled loop of half a reference period's delay, the phase margin is
 55.6° to 66.2° (worst at fast with the lowest Kvco), and fref/fc is 27 to 64.
 
+### Jitter
+
+Random jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in
+transient. The model bench measures the ring's impulse sensitivity with 20 charge kicks of 0.25 fC into one tap,
+three periods apart in one transient, at the band and lock voltage that the logic keeps for N = 18 and for N = 12,
+and checks at N = 18 that half the charge gives half the shift. The device noise of the ring's stage comes from
+.noise at the node voltages of the kicks' phases, and the header, pump, bias, filter resistor, reference buffer and
+divider from .noise (or 4kTR) at their lock bias. `measure/noise_budget.py` shapes each source with the loop's
+transfer functions, built from the pump current, filter and Kvco measured in the same run, and `measure/jitter.py`
+integrates the result from 10 kHz to 100 MHz. The kit's model cards carry no noise parameters, so every flicker
+term is BSIM-CMG's default. The quadrature buffers, the phase detector, the divider's TSPC stages and the band
+switches are not in the estimate (`signoff/pending`, jitter-sources).
+
+Each source's share at the worse N, from the clean-clone run's model bench (ps rms, estimate):
+
+| source | tt (N = 12) | slow (N = 12) | fast (N = 12) |
+|---|---|---|---|
+| ring inverters | 3.09 | 4.04 | 2.50 |
+| filter resistor | 1.43 | 1.45 | 1.38 |
+| header | 1.17 | 1.29 | 1.10 |
+| pump | 0.42 | 0.44 | 0.41 |
+| divider | 0.06 | 0.10 | 0.04 |
+| reference buffer | 0.02 | 0.03 | 0.02 |
+| bias | 0.01 | 0.01 | 0.00 |
+| total (jitter row) | 3.62 | 4.51 | 3.09 |
+| total at N = 18 | 3.23 | 4.46 | 2.90 |
+
+The ring's own inverters dominate at every corner, followed by the filter resistor and the header.
+`doc/plots/phase_noise_tt.png` shows each source at N = 18 at tt. With the power row's 1.194 mW and 3.23 ps at
+N = 18, the figure of merit 10·log10(σ²·P/1 mW) is -229.1 dB at tt.
+
+### Logic flow
+
+`flow/run.sh` takes the logic through the kit's stock OpenROAD flow for asap7 (synthesis at the slow corner,
+repair at both, `HOLD_SLACK_MARGIN` 20 ps), with ref at 4,000 ps, the band-search div clock at 950 ps (band_high/12
+at fast is about 1 GHz), the two clocks asynchronous, and the register port and analog controls constrained as
+`doc/logic.rst` gives. The flow bench then counts the router's violations and times the routed netlist with its
+parasitics in OpenSTA, each corner's Liberty loaded alone, with a 5 % derate. The kit's Liberty corners are
+SS at 0.63 V and 100 °C and FF at 0.77 V and 0 °C, not the specification's supply and temperature range.
+
+| figure | value |
+|---|---|
+| router violations | 0 |
+| slack at SS, 5 % derate (ps) | setup 217.7, hold 54.3 |
+| slack at FF, 5 % derate (ps) | setup 589.9, hold 19.7 |
+| area (µm²), standard cells | 226.8, 1,821 |
+| power at 250 MHz (mW, flow's power report, TT) | 0.209 |
+| CPU (s), wall time on 8 cores (s) | 395, 388 |
+
+These are from the clean-clone run's flow bench. The fault for the flow writes the reference period in ns (4.0)
+in constraints whose unit is ps. The faulted flow ends with -2,657.6 ps of slack at SS and is caught by
+flow_slack_slow.
+
+### Wire loads
+
+`doc/wire_loads.rst` gives every row with its figure and margin at wire = 1 and wire = 2 side by side at every
+corner (`make wire-loads`). Every row met at wire = 1 is still met at wire = 2. spacing_trimmed at slow goes from
+2.52 to 3.14 ps, and the margins that shrink most are the drift reserve at slow (12.3 to 9.8 %), the reference
+spur (by up to 5.7 dB), the static phase error (up by 1.8 to 2.8 ps) and the jitter at slow (4.51 to 4.63 ps).
+
 ### Crossings
 
-The divider and pump benches were run once, outside CI, at the two crossings that the specification's ranges
-allow (`signoff sim` with `--corner slow --at temp=-40`, and `--corner fast --at vdd=0.665 --at temp=125`), on
-the schematic.
-
-| figure | ss, 0.665 V, -40 °C, passives +20 % | ff, 0.665 V, 125 °C, passives -20 % |
-|---|---|---|
-| divider miscounts over N = 12 to 18 | 0 | 0 |
-| prescaler, every point divides by 4 and by 5 up to (GHz, ceiling tested) | 7 | 13 |
-| reset pulse (ps) | 57.8 to 58.3 | 46.2 to 46.6 |
-| pump mismatch (%) | 1.08 | -1.21 |
-| null offset (ps) | 9.10 | 5.42 |
-| pump current (µA) | 14.9 to 15.2 | 36.3 to 37.8 |
-| lockwin errors | 0 | 0 |
-
-The pump current spreads 2.5:1 across the crossings because the beta multiplier's current follows T/R, which
-the three corners hide by pairing heat with high resistance. The re-ranged ring, the buffers bench and the loop
-have not been run at the crossings. Both gaps stand in `signoff/pending`.
+The shortest bench of each block (ring, divider, pump, buffers and model) was run once, outside CI, at ss
+0.665 V -40 °C with passives -20 % and at ff 0.665 V 125 °C with passives +20 % (`make crossings`).
+`doc/crossings.rst` gives every figure with its commit. Every row held at ff. At ss, spacing_trimmed read
+2.435 ps, and the pump bench found no operating point at its middle vctrl level, so reference_spur and
+lockwin_early_late have no figure there. The jitter estimate is 3.51 ps at ss and 4.03 ps at ff, and lock_time
+2.912 and 2.920 µs. The loop and step benches were not run at the crossings. These gaps stand in
+`signoff/pending`.
 
 ### Settled whole transistor deck
 
@@ -272,6 +333,7 @@ the settled run, and `doc/plots/tuning_tt.png` the ring bench at tt, each plot n
 
 The rows and parts that are not met or not built stand in `signoff/pending`, each with its reason, and `make
 check` prints them. The design review of the plan and of the first closed loop, with its status, is in
-`doc/design_review.rst`, the failures met while building in `doc/failures.rst`, and the rules for the control
-logic in `doc/logic.rst`. The swallow count is decoded from the program counter's state
+`doc/design_review.rst`, the failures met while building in `doc/failures.rst`, the rules for the control
+logic and its timing constraints in `doc/logic.rst`, the margins with doubled wire loads in `doc/wire_loads.rst`,
+and the crossings run in `doc/crossings.rst`. The swallow count is decoded from the program counter's state
 rather than held in a counter of its own, which gives the same division because S never exceeds P.
