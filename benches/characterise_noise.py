@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.characterise_ring import WIRE_NETS
+from benches.characterise_ring import loaded_ring
 from benches.loop import FREF
 from measure import edges, noise_budget
 from measure.jitter import BAND
@@ -162,16 +162,7 @@ def isf_deck(header, netlist, band, level, period, halved):
         f"Vctrl vctrl 0 {level:.6f}",
         f"Ven en 0 PWL(0 0 {ENABLE:.3e} 0 {ENABLE + 25 * PS:.3e} {{vdd}})",
         *[f"Vband{bit} band{bit} 0 {{{band >> bit & 1}*vdd}}" for bit in range(4)],
-        "* trim at the centre code, q pair on",
-        *[f"Vtrim{bit} trim{bit} 0 0" for bit in range(5)],
-        "Vtrim5 trim5 0 {vdd}",
-        "Vqen qen 0 {vdd}",
-        "Xring vctrl en band0 band1 band2 band3 p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 ring",
-        "Xbuf p0 p1 p2 p3 p4 p5 p6 p7 trim0 trim1 trim2 trim3 trim4 trim5 qen ck_i ck_q ck_ib ck_qb ck_div "
-        "vdd 0 quadbuf",
-        "Cload_ck_i ck_i 0 20f", "Cload_ck_q ck_q 0 20f", "Cload_ck_ib ck_ib 0 20f", "Cload_ck_qb ck_qb 0 20f",
-        "Cload_div ck_div 0 0.7f",
-        *[f"Cw_{net} {net} 0 {{0.15f*wire}}" for net in WIRE_NETS],
+        *loaded_ring(),
         "* Gaussian charge kicks into one tap, which set no breakpoints in the run",
         f"Bkick 0 {KICK_NODE} I = {pulses}"])
     saves = [f"v({tap})" for tap in TAP_NAMES] + ["v(ck_i)", "v(xring.vring)"]

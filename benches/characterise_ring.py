@@ -148,18 +148,23 @@ def body(count=LEVELS):
              f"Vctrl vctrl 0 PWL({' '.join(points)})",
              f"Ven en 0 PWL(0 0 {ENABLE:.3e} 0 {ENABLE + 25 * PS:.3e} {{vdd}})",
              *[f"Vband{bit} band{bit} 0 {{b{bit}*vdd}}" for bit in range(4)],
-             "* trim at the centre code, q pair on",
-             *[f"Vtrim{bit} trim{bit} 0 0" for bit in range(5)],
-             "Vtrim5 trim5 0 {vdd}",
-             "Vqen qen 0 {vdd}",
-             "Xring vctrl en band0 band1 band2 band3 p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 ring",
-             "Xbuf p0 p1 p2 p3 p4 p5 p6 p7 trim0 trim1 trim2 trim3 trim4 trim5 qen ck_i ck_q ck_ib ck_qb ck_div "
-             "vdd 0 quadbuf",
-             "Cload_ck_i ck_i 0 20f", "Cload_ck_q ck_q 0 20f", "Cload_ck_ib ck_ib 0 20f", "Cload_ck_qb ck_qb 0 20f",
-             "Cload_div ck_div 0 0.7f",
-             *[f"Cw_{net} {net} 0 {{0.15f*wire}}" for net in WIRE_NETS],
+             *loaded_ring(),
              ".save v(ck_i) v(en) v(vctrl) v(vdd)"]
     return "\n".join(lines)
+
+
+def loaded_ring():
+    """The ring loaded by quadbuf at the centre trim code, with the clock and wire loads of the ring's benches."""
+    return ["* trim at the centre code, q pair on",
+            *[f"Vtrim{bit} trim{bit} 0 0" for bit in range(5)],
+            "Vtrim5 trim5 0 {vdd}",
+            "Vqen qen 0 {vdd}",
+            "Xring vctrl en band0 band1 band2 band3 p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 ring",
+            "Xbuf p0 p1 p2 p3 p4 p5 p6 p7 trim0 trim1 trim2 trim3 trim4 trim5 qen ck_i ck_q ck_ib ck_qb ck_div "
+            "vdd 0 quadbuf",
+            "Cload_ck_i ck_i 0 20f", "Cload_ck_q ck_q 0 20f", "Cload_ck_ib ck_ib 0 20f", "Cload_ck_qb ck_qb 0 20f",
+            "Cload_div ck_div 0 0.7f",
+            *[f"Cw_{net} {net} 0 {{0.15f*wire}}" for net in WIRE_NETS]]
 
 
 def control(vdd, levels, periods=PERIODS, settle=SETTLE, start_settle=START_SETTLE,
