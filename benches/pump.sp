@@ -81,6 +81,9 @@ Cvctrl vctrl 0 {0.3f*wire}
 Vhold hold 0 {vlevel}
 Rhold hold vctrl {lockrun > 0.5 ? 1e12 : 10}
 .ic v(vctrl)={vlevel}
+* The filter's integral node starts the operating point at vctrl, where C1 holds it at DC anyway; at ss,
+* 0.665 V, -40 C the solver found no operating point at the middle level without it.
+.nodeset v(xfilter.zero)={vlevel}
 
 * filter alone, driven by 1 A for its impedance
 xfilterz zfilter vdd_pump 0 filter

@@ -68,11 +68,14 @@ model, after the mend ss_cold   398    lock_time and model_settles held, no jitt
 model                 ff_hot    482    lock_time and model_settles held, no jitter figure
 model, with jitter    ss_cold   465    lock_time, model_settles and jitter held
 model, with jitter    ff_hot    442    lock_time, model_settles and jitter held
+pump, with nodeset    ss_cold   94     every row held
+pump, with nodeset    ff_hot    80     every row held
 ===================== ========= ====== =================================================================
 
 The model bench was run once more at both crossings at commit 4895d96, after the jitter estimate was added
 (``CROSSING_BENCHES=model make crossings``), and its lock_time and model_settles figures were the same as in
-the earlier runs.
+the earlier runs. The pump bench was run once more at both crossings (``CROSSING_BENCHES=pump make
+crossings``) after the mend of its operating point below, on the commit that added it.
 
 The recorded runs took 3,043 CPU-seconds. Earlier pump runs at the crossings (454 CPU-seconds, with an earlier
 form of the lock run, with the same deck, and with a trial ``.nodeset``) are left out of the tables.
@@ -99,8 +102,8 @@ drift_reserve (%)               at least 0   13.6         12.3         12.9     
 kvco_ratio                      at most 2    1.43         1.35         1.63         1.28            1.39
 prescaler_div4, _div5 (GHz)     at least 5.6 10           7            13           7               13
 divider_miscounts               0            0            0            0            0               0
-lockwin_early_late              0            0            0            0            not measured    0
-reference_spur (dBc, stretch)   at most -35  -89.2        -90.6        -83.3        not measured    -85.0
+lockwin_early_late              0            0            0            0            0               0
+reference_spur (dBc, stretch)   at most -35  -89.2        -90.6        -83.3        -77.2           -84.9
 spacing_trimmed (ps)            at most 2    1.80         **2.52**     1.07         **2.44**        1.77
 spacing_untrimmed (ps)          reported     2.38         3.52         1.92         3.11            2.29
 duty_low, duty_high (%)         47 to 53     48.74, 50.65 47.48, 50.48 49.13, 50.79 48.60, 51.04    48.81, 50.66
@@ -126,20 +129,18 @@ Supporting figures from the same runs:
 Figure                                        ss_cold                      ff_hot               Bench
 ============================================= ============================ ==================== ==========
 largest Kvco over the window (GHz/V)          20.8                         15.5                 ring
-pump current, up and down (µA)                26.7 to 27.3 (low, high)     22.3 to 23.0         pump
-pump mismatch (%)                             1.21 (low), 0.56 (high)      0.15 to 0.56         pump
-null offset (ps)                              7.7 to 8.1 (low, high)       4.0 to 5.6           pump
-reset pulse (ps)                              50.1 to 50.5 (low, high)     54.9 to 55.3         pump
-wrong lockwin decisions                       0 (low, high)                0                    pump
-leakage (nA)                                  -0.90 to -1.89 (low, high)   0.46 to -1.89        pump
-spur at low, mid, high vctrl (dBc)            -78.5, none, -78.4           -85.0, -96.8, -88.6  pump
+pump current, up and down (µA)                26.7 to 27.3                 22.3 to 23.0         pump
+pump mismatch (%)                             0.55 to 1.24                 0.15 to 0.56         pump
+null offset (ps)                              7.7 to 8.1                   4.0 to 5.6           pump
+reset pulse (ps)                              50.1 to 50.5                 54.9 to 55.3         pump
+wrong lockwin decisions                       0                            0                    pump
+leakage (nA)                                  -0.90 to -1.89               0.46 to -1.89        pump
+spur, worst level (dBc)                       -77.2 (mid)                  -84.9                pump
 band kept at N = 12 and N = 18                7, 13                        5, 10                model
 band kept at N = 12 and N = 18                6, 11                        4, 9                 buffers
 ============================================= ============================ ==================== ==========
 
-At ss_cold the pump bench ran its low and high levels to the end before it stopped, and the figures marked
-(low, high) are those two levels. Its spur for each of them was computed from the ripple files that the run
-wrote, with ``measure/spur.py`` and the same Kvco as the post script; the run itself printed no spur. The
+The pump figures are from the runs with the mended operating point. The
 post script takes the largest stated Kvco (28.4 GHz/V, fast corner) at any point that is not one of the three
 corners, which is above the ring's own largest Kvco at both crossings.
 
@@ -150,13 +151,14 @@ T/R and these crossings pair cold with low resistance and heat with high resista
 Failures at the crossings
 -------------------------
 
-Pump bench at ss_cold
-   The held run at the middle vctrl level (0.2325 V) finds no operating point: gmin and source stepping end with
-   NaN at every node. The deck before the lock runs passed the same point, and taking out its one unused source
-   alone made it fail, so the convergence is marginal and depends on the matrix order. A ``.nodeset`` of the
-   detector's reset state let the middle level run and lost the low one. The options tried are listed in the
-   design failures. It stays open, so reference_spur and lockwin_early_late have no figure at
-   ss_cold.
+Pump bench at ss_cold (mended)
+   The held run at the middle vctrl level (0.2325 V) found no operating point: gmin and source stepping ended
+   with NaN at every node. The circuit is not at fault. Powered up from zero in a transient at that point and
+   at four others around it, the held configuration settles to one state (bias unit 5.48 µA with the start-up
+   device off, pump switches 27.4 to 27.6 µA, the follower on vctrl), and a DC operating point started from that
+   state converges at once to the same state. The deck now starts the filter's integral node at the level
+   (``.nodeset``), where C1 holds it at DC anyway, and the bench runs whole there. At tt its figures were the same
+   as before within the solver's tolerance (spur -89.19 against -89.19 dBc).
 
 Model bench at ss_cold
    The static deck of the loop blocks found no operating point for seven of its sixteen pump points. Each side

@@ -662,8 +662,7 @@ These rows stand in ``signoff/pending``.
        quadbuf are recorded in *Design failures* (section Oscillator and buffers).
 
 The other items in ``signoff/pending`` are not rows. Among those that bear on integration, the loop and step
-benches have not been run at the crossings and the pump bench has no operating point at one of its levels at the
-cold slow crossing (see Crossings), the bias phase's settling has been checked in the model alone, the jitter
+benches have not been run at the crossings (see Crossings), the bias phase's settling has been checked in the model alone, the jitter
 estimate leaves out the quadrature buffers, the phase detector, the divider's TSPC stages and the band switches,
 and the model's static phase error differs from the transistors' (see Real-number model).
 
@@ -904,8 +903,8 @@ the model bench.
      - 0
    * - reference_spur (dBc)
      - at most -35
-     - no figure (see below)
-     - -85.0
+     - -77.2
+     - -84.9
    * - spacing_trimmed (ps)
      - at most 2
      - **2.44**
@@ -923,9 +922,8 @@ the model bench.
      - 3.51
      - 4.03
 
-At the cold slow crossing the pump bench finds no operating point at its middle vctrl level, so its spur and
-lockwin figures are missing there. Its low and high levels give 26.7 to 27.3 µA of pump current and no wrong
-lockwin decision. spacing_trimmed misses there as at the slow corner. The loop and step benches have not been run
+The pump gives 26.7 to 27.3 µA at the cold slow crossing and 22.3 to 23.0 µA at the hot fast one, with no wrong
+lockwin decision at either. spacing_trimmed misses at the cold slow crossing as at the slow corner. The loop and step benches have not been run
 at the crossings.
 
 Plots

@@ -167,8 +167,10 @@ No operating point at the ss crossing
    same point, and taking out its one unused source alone (the stated Kvco) made it fail, so the convergence
    there is marginal and hangs on the matrix order. ``itl1``, ``gmin``, ``gminsteps`` and ``srcsteps``,
    ``noopiter``, KLU and ``pivrel`` did not help, and a ``.nodeset`` of the detector's reset state moved the
-   failure to the low level. It stays open, and the bench prints no reference spur or lockwin figure at that
-   crossing.
+   failure to the low level. A transient power-up from zero at that point and four others around it settles to
+   one state, and an operating point started from that state converges at once to it, so only the solver was
+   at fault. The deck now sets a ``.nodeset`` of the filter's integral node to the level, where C1 holds it at DC,
+   and the bench runs whole at the crossing with its figures at tt unchanged.
 
 Spur tone below the tolerance
    The lock run's tone at the reference is a residue below a microvolt of pulses near 100 µV on vctrl. At the

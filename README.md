@@ -303,8 +303,8 @@ spur (by up to 5.7 dB), the static phase error (up by 1.8 to 2.8 ps) and the jit
 The shortest bench of each block (ring, divider, pump, buffers and model) was run once, outside CI, at ss
 0.665 V -40 °C with passives -20 % and at ff 0.665 V 125 °C with passives +20 % (`make crossings`).
 `doc/crossings.rst` gives every figure with its commit. Every row held at ff. At ss, spacing_trimmed read
-2.435 ps, and the pump bench found no operating point at its middle vctrl level, so reference_spur and
-lockwin_early_late have no figure there. The jitter estimate is 3.51 ps at ss and 4.03 ps at ff, and lock_time
+2.435 ps. The pump bench found no DC operating point at its middle vctrl level there until the deck started
+the filter's integral node at the level, and then held its rows (spur -77.2 dBc). The jitter estimate is 3.51 ps at ss and 4.03 ps at ff, and lock_time
 2.912 and 2.920 µs. The loop and step benches were not run at the crossings. These gaps stand in
 `signoff/pending`.
 
