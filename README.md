@@ -92,7 +92,7 @@ run of `.ci/run` took 26.7 minutes on 8 cores and 2.53 CPU-hours (9,102 s of use
 spec check took 1,131 s and the four faults 449 s of wall time. Each fault was caught: an inverted MC by
 divider_miscounts at every corner, the band search stepping with the wrong sign by logic_bench, a starved bias by
 lock_time at every corner, and the reference period written in ns in the flow's constraints by flow_slack_slow
-(-2,657.6 ps). A second clean-clone run, of 905a0af (which shares one loaded-ring fixture between the ring characterisation and the impulse-sensitivity deck, with the same deck text), gave every row's figure the same and took 28.9 minutes and 2.65 CPU-hours, with one other simulation running beside it. Both runs are within the 30 minutes and 3 CPU-hours aimed at. On two cores the CPU time
+(-2,657.6 ps). A second clean-clone run, of 905a0af (which shares one loaded-ring fixture between the ring characterisation and the impulse-sensitivity deck, with the same deck text), gave every row's figure the same and took 28.9 minutes and 2.65 CPU-hours, with one other simulation running beside it. A third, of 42dd7b3 (the pump deck's operating point started at the filter's level), gave the same figures except the reference spur at fast (-83.19 against -83.25 dBc) and took 28.8 minutes and 2.74 CPU-hours. All three runs are within the 30 minutes and 3 CPU-hours aimed at. On two cores the CPU time
 comes to about 76 minutes by arithmetic, which was not run. The model's phase and frequency steps are judged over
 the transistor run's span. After 1 µs the model alone settles 15.6 ps off zero at slow, where the transistors
 settle 2.8 ps off, which stands in `signoff/pending` as model-static-error.
