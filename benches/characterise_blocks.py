@@ -14,7 +14,7 @@ if str(ROOT) not in sys.path:
 
 from benches.loop import FREF, N, PROGRAM, WINDOW_HEADROOM, WINDOW_LOW, ramp, source, stepped  # noqa: E402
 from measure import edges  # noqa: E402
-from spicerun import ngspice  # noqa: E402
+from spicerun import codes, ngspice  # noqa: E402
 
 PS = 1e-12
 
@@ -284,9 +284,9 @@ def detector_run(folder, header, netlist, corner, vdd, name, offsets):
         ramp("pfd_en", "pfd_en", ENABLE),
         f"Vctrl vctrl_src 0 {(WINDOW_LOW + vdd - WINDOW_HEADROOM) / 2:.4f}", "Rctrl vctrl_src vctrl 10",
         "* the comparator on ref, its inputs at the detector's common mode through the detector's output",
-        "xcomparator vp vn ref chop qerr vdd vss comparator", source("chop", "chop", "0"),
-        "Vvp vp_src 0 0.2", "Rvp vp_src vp {40k*rscale}", "Cvp vp 0 {40f*cscale}",
-        "Vvn vn_src 0 0.201", "Rvn vn_src vn {40k*rscale}", "Cvn vn 0 {40f*cscale}",
+        f"xcomparator vp vn ref chop {codes.zero_offset('vdd', 'vss')} qerr vdd vss comparator", source("chop", "chop", "0"),
+        "Vvp vp_src 0 0.2", "Rvp vp_src vp {40k*rscale}", "Cvp vp 0 {80f*cscale}",
+        "Vvn vn_src 0 0.201", "Rvn vn_src vn {40k*rscale}", "Cvn vn 0 {80f*cscale}",
         "* the logic's input on lockwin and qerr",
         "Cllockwin lockwin 0 1f", "Clqerr qerr 0 1f", "Cref ref 0 {0.6f*wire}",
         "Cvctrl vctrl 0 {0.6f*wire}", *wires(["div", "up", "upb", "dn", "dnb", "nbias", "pbias"])])

@@ -15,7 +15,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from measure import edges  # noqa: E402
-from spicerun import ngspice  # noqa: E402
+from spicerun import codes, ngspice  # noqa: E402
 
 PS = 1e-12
 BANDS = 16
@@ -54,8 +54,7 @@ FIRST_SHARE = 0.4
 STEPS_PER_PERIOD = 50
 LARGEST_STEP = 4 * PS
 
-WIRE_NETS = ("vctrl", "en", "band0", "band1", "band2", "band3", "trim0", "trim1", "trim2", "trim3", "trim4",
-             "trim5", "qen", "ck_i", "ck_q", "ck_ib", "ck_qb", "ck_div", "p0", "p1", "p2", "p3", "p4", "p5",
+WIRE_NETS = ("vctrl", "en", "band0", "band1", "band2", "band3", "qen", "ck_i", "ck_q", "ck_ib", "ck_qb", "ck_div", "p0", "p1", "p2", "p3", "p4", "p5",
              "p6", "p7")
 
 
@@ -155,12 +154,10 @@ def body(count=LEVELS):
 
 def loaded_ring():
     """The ring loaded by quadbuf at the centre trim code, with the clock and wire loads of the ring's benches."""
-    return ["* trim at the centre code, q pair on",
-            *[f"Vtrim{bit} trim{bit} 0 0" for bit in range(5)],
-            "Vtrim5 trim5 0 {vdd}",
+    return ["* q pair on, trims at code 0",
             "Vqen qen 0 {vdd}",
             "Xring vctrl en band0 band1 band2 band3 p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 ring",
-            "Xbuf p0 p1 p2 p3 p4 p5 p6 p7 trim0 trim1 trim2 trim3 trim4 trim5 qen ck_i ck_q ck_ib ck_qb ck_div "
+            f"Xbuf p0 p1 p2 p3 p4 p5 p6 p7 {codes.centre_trims()} qen ck_i ck_q ck_ib ck_qb ck_div "
             "vdd 0 quadbuf",
             "Cload_ck_i ck_i 0 20f", "Cload_ck_q ck_q 0 20f", "Cload_ck_ib ck_ib 0 20f", "Cload_ck_qb ck_qb 0 20f",
             "Cload_div ck_div 0 0.7f",

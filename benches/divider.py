@@ -8,6 +8,10 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from spicerun import codes  # noqa: E402
+
 PS = 1e-12
 GHZ = 1e9
 
@@ -130,11 +134,9 @@ def sweep_deck(modulus, points, vdd):
     for tap in range(8):
         lines += [smooth_clock(f"tap{tap}", f"tapsource{tap}", "phase", tap / 8, TAP_SWING * vdd),
                   f"Rtap{tap} tapsource{tap} p{tap} {TAP_RESISTANCE}"]
-    # trim at the centre code, q pair on
-    for bit in range(6):
-        lines.append(f"Vtrim{bit} trim{bit} 0 {vdd if bit == 5 else 0:.6g}")
+    # q pair on, trims at code 0
     lines += [f"Vqen qen 0 {vdd:.6g}",
-              "Xquadbuf p0 p1 p2 p3 p4 p5 p6 p7 trim0 trim1 trim2 trim3 trim4 trim5 qen "
+              f"Xquadbuf p0 p1 p2 p3 p4 p5 p6 p7 {codes.centre_trims('vsupply')} qen "
               "ck_i ck_q ck_ib ck_qb ck_div vsupply 0 quadbuf"]
     lines += [f"Cload_{phase_name} {phase_name} 0 20f" for phase_name in ("ck_i", "ck_q", "ck_ib", "ck_qb")]
     # mc held through about the on-resistance of the counters' mc buffer

@@ -17,7 +17,7 @@ if str(ROOT) not in sys.path:
 
 from benches import compare  # noqa: E402
 from measure import edges, lock  # noqa: E402
-from spicerun import ngspice  # noqa: E402
+from spicerun import codes, ngspice  # noqa: E402
 
 FREF = 250e6
 N = 18
@@ -118,7 +118,7 @@ def ring_frequency(folder, header, netlist, name, band, vctrl, vdd):
         "Cctrl vctrl 0 1p",
         ramp("en", "en", 0.1e-9), source("qen", "qen", "{vdd}"),
         "xring vctrl en band0 band1 band2 band3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss ring",
-        "xquadbuf ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 trim0 trim1 trim2 trim3 trim4 trim5 qen "
+        f"xquadbuf ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 {codes.centre_trims('vdd', 'vss')} qen "
         "ck_i ck_q ck_ib ck_qb ck_div vdd vss quadbuf",
         "Cli ck_i 0 20f", "Clq ck_q 0 20f", "Clib ck_ib 0 20f", "Clqb ck_qb 0 20f", "Clck_div ck_div 0 0.5f",
         *[f"C{net} {net} 0 {{0.15f*wire}}" for net in
@@ -236,7 +236,8 @@ def whole_deck(ref_edges, pfd_enable, vctrl, band):
         ramp("rst", "rst", RESET_RELEASE, rising=False),
         ramp("pfd_en", "pfd_en", pfd_enable) if pfd_enable else source("pfd_en", "pfd_en", "0"),
         "xk ref_in bias_en ring_en pfd_en vhold_en rst band0 band1 band2 band3 p4 s0 s1 "
-        "trim0 trim1 trim2 trim3 trim4 trim5 qen chop ck_i ck_q ck_ib ck_qb div lockwin qerr vctrl vdd vss kunqgen",
+        f"{codes.centre_trims('vdd', 'vss')} qen vss vss chop {codes.zero_offset('vdd', 'vss')} "
+        "ck_i ck_q ck_ib ck_qb div lockwin qerr vctrl vdd vss kunqgen",
         "* the four clocks into the PHY, and the logic's inputs",
         "Cli ck_i 0 20f", "Clq ck_q 0 20f", "Clib ck_ib 0 20f", "Clqb ck_qb 0 20f",
         "Cldiv div 0 1f", "Cllockwin lockwin 0 1f", "Clqerr qerr 0 1f",

@@ -2,6 +2,7 @@ ring oscillator with quadrature buffers: start, band sweep, drift reserve and di
 .include ../spice/ring.sp
 .include ../spice/bandcap.sp
 .include ../spice/quadbuf.sp
+.include ../spice/trimbank.sp
 .include ../spice/tspc_dff.sp
 .include ../spice/prescaler.sp
 .include ../spice/counters.sp
@@ -30,17 +31,15 @@ Vband1 band1 0 {b1*vdd}
 Vband2 band2 0 {b2*vdd}
 Vband3 band3 0 {b3*vdd}
 
-* trim at the centre code, q pair on
-Vtrim0 trim0 0 0
-Vtrim1 trim1 0 0
-Vtrim2 trim2 0 0
-Vtrim3 trim3 0 0
-Vtrim4 trim4 0 0
-Vtrim5 trim5 0 {vdd}
+* q pair on, trims at code 0
 Vqen qen 0 {vdd}
 
 Xring vctrl en band0 band1 band2 band3 p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 ring
-Xbuf p0 p1 p2 p3 p4 p5 p6 p7 trim0 trim1 trim2 trim3 trim4 trim5 qen ck_i ck_q ck_ib ck_qb ck_div vdd 0 quadbuf
+Xbuf p0 p1 p2 p3 p4 p5 p6 p7
++ vdd vdd vdd vdd 0 0 0 0 0 0 0
++ vdd vdd vdd vdd 0 0 0 0 0 0 0
++ vdd vdd vdd vdd 0 0 0 0 0 0 0
++ qen ck_i ck_q ck_ib ck_qb ck_div vdd 0 quadbuf
 
 * loads
 Cload_ck_i ck_i 0 20f
@@ -81,12 +80,6 @@ Cw_band0 band0 0 {0.15f*wire}
 Cw_band1 band1 0 {0.15f*wire}
 Cw_band2 band2 0 {0.15f*wire}
 Cw_band3 band3 0 {0.15f*wire}
-Cw_trim0 trim0 0 {0.15f*wire}
-Cw_trim1 trim1 0 {0.15f*wire}
-Cw_trim2 trim2 0 {0.15f*wire}
-Cw_trim3 trim3 0 {0.15f*wire}
-Cw_trim4 trim4 0 {0.15f*wire}
-Cw_trim5 trim5 0 {0.15f*wire}
 Cw_qen qen 0 {0.15f*wire}
 Cw_ck_i ck_i 0 {0.15f*wire}
 Cw_ck_q ck_q 0 {0.15f*wire}

@@ -1,4 +1,5 @@
-.subckt comparator vp vn clk chop q vdd vss
+.subckt comparator vp vn clk chop os_pb0 os_pb1 os_pb2 os_pb3 os_pb4 os_pb5 os_pb6
++ os_nb0 os_nb1 os_nb2 os_nb3 os_nb4 os_nb5 os_nb6 q vdd vss
 
 * clock and chop
 Npclk clkb clk vdd vdd pmos_lvt l=20n nfin=8 $ drives the tail and four reset devices
@@ -34,6 +35,27 @@ Cdrain_left drain_left vss {0.15f*wire}
 Cdrain_right drain_right vss {0.15f*wire}
 Cout_left out_left vss {0.15f*wire}
 Cout_right out_right vss {0.15f*wire}
+
+* offset trim
+* Each element is an nmos capacitor from an input drain to its control line, larger while the line is low.
+* The lines are active low. A positive code loads the right drain, so that q = 1 becomes less likely, and a
+* negative code the left. One fin moves the threshold by about 0.5 mV at every corner.
+Cfix_left drain_left vss {6f*cscale} $ fixed load, so that one fin is about 0.5 mV
+Cfix_right drain_right vss {6f*cscale} $ matched to the left
+Ntrim_right0 os_pb0 drain_right os_pb0 vss nmos_lvt l=20n nfin=1
+Ntrim_right1 os_pb1 drain_right os_pb1 vss nmos_lvt l=20n nfin=2
+Ntrim_right2 os_pb2 drain_right os_pb2 vss nmos_lvt l=20n nfin=4
+Ntrim_right3 os_pb3 drain_right os_pb3 vss nmos_lvt l=20n nfin=8
+Ntrim_right4 os_pb4 drain_right os_pb4 vss nmos_lvt l=20n nfin=16
+Ntrim_right5 os_pb5 drain_right os_pb5 vss nmos_lvt l=20n nfin=32
+Ntrim_right6 os_pb6 drain_right os_pb6 vss nmos_lvt l=20n nfin=64
+Ntrim_left0 os_nb0 drain_left os_nb0 vss nmos_lvt l=20n nfin=1
+Ntrim_left1 os_nb1 drain_left os_nb1 vss nmos_lvt l=20n nfin=2
+Ntrim_left2 os_nb2 drain_left os_nb2 vss nmos_lvt l=20n nfin=4
+Ntrim_left3 os_nb3 drain_left os_nb3 vss nmos_lvt l=20n nfin=8
+Ntrim_left4 os_nb4 drain_left os_nb4 vss nmos_lvt l=20n nfin=16
+Ntrim_left5 os_nb5 drain_left os_nb5 vss nmos_lvt l=20n nfin=32
+Ntrim_left6 os_nb6 drain_left os_nb6 vss nmos_lvt l=20n nfin=64
 
 * output swap
 * Both latch outputs are low while clk is low, so set and reset may be swapped there without a glitch.
