@@ -78,6 +78,22 @@ Binary trim not linear
    thermometer units, the low capacitors were enlarged and their switches sized in proportion, and the bench only
    ever adds units during a run.
 
+Output keepers fought the pair trims
+   With the trim banks on the Ib and Qb chains alone and 16-fin keepers between each pair's outputs, a bank at
+   +63 moved I by +8.6 ps and Ib by +4.5 ps at tt, so the I-to-Ib interval fell where it was meant to rise. Driving
+   the I chain's bank with the complement code gave +6.8 ps at tt but -9.2 ps at slow, a sign that the logic
+   cannot follow. Without keepers every bank moved its own chain alone (+10.0 ps at tt, +4.9 ps at fast), but the
+   nominal duty was 51.7 %, 47.6 % and 53.3 % at tt, slow and fast. With 6-fin keepers the sign is the same at
+   every corner (+4.0 ps at tt, +2.2 ps at fast, about +9.6 ps at slow) and the nominal duty is 50.7 %, 48.3 % and
+   51.6 %. Scratch decks of the ring at band 4 and 12 with quadbuf and the detector, one window a code.
+
+Port list of 100 nodes
+   quadbuf with a bank on every chain driven by a code and its complement had 106 ports, and kunqgen 131. ngspice
+   reads the 100th and later nodes of an instance line as parameters and wrapped the supply in braces, so every
+   stage of quadbuf ran from a node called ``{vdd}`` and the clocks sat at 0.09 V. A bare test subcircuit showed
+   the limit at 100 nodes. The banks use 7 thermometer units and 4 binary bits (11 lines a code), and the
+   complement lines were dropped with the keepers' change above, so quadbuf has 49 ports and kunqgen 96.
+
 Input-swap switches left an offset
    The comparator's chop switches at its inputs left up to 5.5 mV that chopping does not cancel. nmos-only 8-fin
    input switches and 4-fin output-swap switches leave 1 mV or less.
@@ -210,6 +226,13 @@ Failed level printed zeros
 
 Quadrature detector and comparator
 ----------------------------------
+
+Switched capacitors too small for the offset trim
+   A capacitor on one input drain of the StrongARM moves its threshold by about 110 mV/fF, so a 1 mV step needs
+   9 aF. Behind a switch the plate's own 0.15 fF of wire keeps most of such a capacitor when the switch is off,
+   which left an effective step of a few aF. The trim is an nmos capacitor from each drain to its active-low
+   control line, with 6 fF fixed on each drain, and one fin moves the threshold by 0.50 to 0.57 mV at the three
+   corners (scratch deck of the nominal comparator, thresholds to 0.5 mV).
 
 Comparator output on a source node
    The comparator's output nodes shared their names with phase sources in the detector bench, so the output
