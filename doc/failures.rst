@@ -92,7 +92,7 @@ Port list of 100 nodes
    reads the 100th and later nodes of an instance line as parameters and wrapped the supply in braces, so every
    stage of quadbuf ran from a node called ``{vdd}`` and the clocks sat at 0.09 V. A bare test subcircuit showed
    the limit at 100 nodes. The banks use 7 thermometer units and 4 binary bits (11 lines a code), and the
-   complement lines were dropped with the keepers' change above, so quadbuf has 49 ports and kunqgen 96.
+   complement lines were dropped with the keepers' change above, so quadbuf has 49 ports and kunqgen 74.
 
 Input-swap switches left an offset
    The comparator's chop switches at its inputs left up to 5.5 mV that chopping does not cancel. nmos-only 8-fin
