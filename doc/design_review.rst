@@ -295,3 +295,190 @@ Review of the first closed loop
      - margin
      - ``make`` prints the table in every case and then returns the status of ``signoff sim``.
      - Makefile.
+
+Review of the calibrated loop
+-----------------------------
+
+The calibrated loop was reviewed by reading, a clean-clone run, sixteen seeds that the buffers bench did not
+use, altered copies of the logic and scratch decks. The items of the quadrature path are below. Items C6 to C20
+concern the loop's lock detection, controls, benches and budget, and are entered with their repairs, which are
+not built yet; ``signoff/pending`` lists them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 30 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - spacing_trimmed was judged on I to Q and Ib to Qb only. Over all four intervals the worst after trim was
+       2.45, 4.33 and 2.49 ps at tt, slow and fast, where the row read 1.80, 2.52 and 1.07 ps.
+     - blocks rows
+     - Both spacing rows take the worst of the four intervals. The figure's test is turned round.
+     - ``tests/test_quadrature.py`` (a die with I to Q right and Q to Ib off fails); buffers bench rows
+       spacing_trimmed and spacing_untrimmed at every corner.
+   * - C2
+     - The detector nulled a + c against b + d and was blind to each pair's own skew (σ 1.46 and 1.93 ps at slow
+       for the I and Q pairs).
+     - blocks rows
+     - Three trims (trim_i on the Ib chain, trim_q on the Qb chain, trim_iq on both Q chains) and pairing
+       switches in qdet (qsel 0 to 3). The output keepers were cut to 6 fins so that a pair trim moves its own
+       chain with one sign at every corner (failure note *Output keepers fought the pair trims*).
+     - Buffers bench: the three codes found by the comparator's decisions at every corner, each interval's σ
+       printed beside the worst.
+   * - C3
+     - Each chop state's search ends on the floor of its null and the mean rounded half up, so the kept code sat
+       about half a step low. The step was 0.89 ps at N = 12 at slow.
+     - margin
+     - Banks of 7 units of 16 steps and 4 binary bits, 0.21 ps a step at slow in a scratch deck. The kept code is
+       (c0 + c1 + 1)/2 with ties going down and up in turn.
+     - Logic bench case with a null half a step above a code; buffers bench prints each trim's step.
+   * - C4
+     - With chop alternating in tracking, an error smaller than the comparator's offset was never corrected (up
+       to 3.1 ps at slow).
+     - loses calibration
+     - The offset is cancelled by its own trim at qsel 3 before the clock searches and again between tracking
+       rounds.
+     - Logic bench cases with a drift inside the old offset and with the offset moving 3 mV after calibration.
+   * - C5
+     - Eight seeds at two N are eight dies, and offsets drawn in netlist order redrew every later device when one
+       was resized.
+     - blocks rows
+     - Sixteen seeds, each offset drawn from the seed and the device's instance path, σ printed beside the worst;
+       ``make mismatch`` runs 64 seeds at the three corners.
+     - Buffers bench; ``make mismatch`` (recorded in the README).
+   * - C21
+     - duty_low reached 47.06 % at slow on sixteen other seeds.
+     - margin
+     - Nominal duty centred within ±0.5 % at every corner, keeping 1 % of margin over the seeds.
+     - Buffers bench prints the nominal duty and its σ at every corner.
+
+Review of the changed plan
+--------------------------
+
+The changed plan was read once more by a reader who saw only the specification, the plan and the earlier
+reviews. Items P3 to P5 are entered with their repairs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 30 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - 1 ps of pair skew is 2 mV at the detector at N = 12 at slow, so a comparator offset of 7.5 mV σ is worth
+       3.75 ps to the pair trims, and one chop state of a die can clip while the other does not.
+     - blocks rows
+     - The comparator's offset is cancelled in its own units (qsel 3, both sides from one node) before any clock
+       trim is searched. Each trim's reach is judged at the corner of its smallest step.
+     - Buffers bench: offset code and step, each trim's reach against the untrimmed worst of its kind at every
+       corner.
+   * - P2
+     - An offset trim loaded from the chopped clock codes converts through a gain that moves 2 to 3 times over
+       corners and drifts with temperature.
+     - loses calibration
+     - The offset is searched directly at qsel 3, and again between tracking rounds. Its step is 0.50 to 0.57 mV
+       at the three corners, 127 steps either way.
+     - Logic bench case with the offset drifting 3 mV after calibration; buffers bench offset codes.
+
+Review of the quadrature design
+-------------------------------
+
+The design of the three trims, the pairing switches and the offset trim was reviewed before it was built by a
+reader who saw only the specification, the plan and the design, by arithmetic and two scratch decks. Its items
+continue the P series.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 30 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P6
+     - Sixteen seeds at two N in 7 CPU-minutes leave about 13 CPU-seconds a sample, against a longer transient
+       and some twenty decision decks.
+     - blocks CI
+     - One transient per sample with short windows, the three clock searches side by side in one deck per bit.
+     - Buffers bench prints its CPU-seconds; README.
+   * - P7
+     - Windows at codes 0 and 127 only would never simulate mid-code, and the judgement at the kept codes is an
+       interpolation.
+     - blocks rows
+     - A window at code 0 (mid-range) of all three trims gives the untrimmed figures. The kept codes are judged by
+       interpolation between measured windows; a second transient at the kept codes is not run.
+     - Buffers bench. The interpolation stands in ``signoff/pending`` (buffers-replica-filter).
+   * - P8
+     - Each clock trim raises its own side, so q = 1 lowers the code, while the offset search raises it on
+       q = 1; one routine for both would drive every code to an end.
+     - blocks rows
+     - The sense of each search is stated in ``doc/logic.rst``.
+     - Logic bench cases of known sign for each code.
+   * - P9
+     - Floor searches with ties rounded one way leave half a step of bias, 0.3 ps on Qb to I at slow.
+     - margin
+     - (c0 + c1 + 1)/2 with ties alternating.
+     - Logic bench case with the null half a step above a code.
+   * - P10
+     - A floor search of the offset leaves up to one step, which at fast, N = 12, is three clock steps of dead
+       zone in tracking with a 0.8 mV step.
+     - loses calibration
+     - The offset step is 0.50 to 0.57 mV (7 bits a side). The residual is still up to one step, about 0.23 ps at
+       fast, N = 12, which is two clock steps there.
+     - Buffers bench offset step; the residual stands in ``signoff/pending`` (offset-residual).
+   * - P11
+     - The offset step set on the nominal latch can shrink over temperature and supply, and sign-magnitude lines
+       cannot make code -128.
+     - loses calibration
+     - The step is measured at every corner (0.50 to 0.57 mV, about ±63 mV of reach) and the code is limited to
+       ±127.
+     - Model bench and buffers bench print the offset step at every corner.
+   * - P12
+     - The reach at fast is smaller than the first trim's, and the untrimmed figures at fast were guessed.
+     - margin
+     - The untrimmed mean and worst of each kind and each trim's reach are printed at every corner.
+     - Buffers bench and ``make mismatch``.
+   * - P13
+     - At qsel 1 and 2 the ripple is a bias of up to 0.24 ps at fast, N = 12, and the bench's preset filters never
+       see it.
+     - margin
+     - The detector's second pole moved from 1.6 to 3.2 ns (80 fF), which halves the ripple.
+     - Buffers bench prints the ripple; the bench's preset filters stand in ``signoff/pending``
+       (buffers-ripple-step).
+   * - P14
+     - A binary carry passes through intermediate codes, up to 8 steps on one edge with three binary bits.
+     - margin
+     - Not fixed. The thermometer units change one element at a time, but a carry inside the four binary bits
+       can move one edge by up to 16 steps for the flip-flops' skew.
+     - Stands in ``signoff/pending`` (trim-carry).
+   * - P15
+     - The status register was full, and the override and fail_trim in tracking were not stated.
+     - blocks rows
+     - status holds qvalid, and n_err is read back in bit 7 of ndiv. Registers 3, 5 and 6 hold the three codes
+       and 7 the offset code. Both behaviours are stated in ``doc/logic.rst``.
+     - Logic bench register cases.
+   * - P16
+     - A successive approximation never tries code 0 and always reads 127 as asking for more, and one chop state
+       that clips shifts the mean with no flag.
+     - false flag
+     - One decision at the end code in each chop state; fail_trim only when both ask beyond the same end, and
+       the end code is kept when one clips.
+     - Logic bench cases one step inside and beyond each end.
+   * - P17
+     - Calibration adds about 1.6 µs, which leaves lock_time 0.1 µs under its aim.
+     - margin
+     - The offset search takes one or two cycles a bit.
+     - Logic bench prints lock_time at every N and corner.
+   * - P18
+     - One percent of duty margin needs a σ of 0.6 % or less, and the extra node capacitance slows the slope.
+     - margin
+     - Nominal duty and its σ are printed at every corner.
+     - Buffers bench.
