@@ -118,13 +118,12 @@ let nominal[0] = 12
 let nominal[1] = 18
 
 * time steps scale with the period: 50 a cycle for frequency, 25 a cycle in the divider run,
-* and never above 3 ps in the band runs, because steps of 3.9 to 9.6 ps stopped some of them
-* at the ring's supply node (xring.vring)
-* the divider run is capped at 5 ps instead, at which it finished at every corner
+* and never above 3 ps, because steps of 3.9 to 9.6 ps stopped some runs at the ring's supply
+* node (xring.vring), and 5 ps stopped the divider run at tt once quadbuf carried its trim banks
 let perstep = 50
 let divstep = 25
 let maxstep = 3e-12
-let divmax = 5e-12
+let divmax = 3e-12
 
 * starts, from the latched common mode and with no initial condition
 * band 0 with vctrl at the fast end, vdiff = p0 - p4
