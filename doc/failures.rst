@@ -231,8 +231,11 @@ Switched capacitors too small for the offset trim
    A capacitor on one input drain of the StrongARM moves its threshold by about 110 mV/fF, so a 1 mV step needs
    9 aF. Behind a switch the plate's own 0.15 fF of wire keeps most of such a capacitor when the switch is off,
    which left an effective step of a few aF. The trim is an nmos capacitor from each drain to its active-low
-   control line, with 6 fF fixed on each drain, and one fin moves the threshold by 0.50 to 0.57 mV at the three
-   corners (scratch deck of the nominal comparator, thresholds to 0.5 mV).
+   control line. With 6 fF fixed on each drain one fin moved the threshold by 0.5 mV in a deck with a single
+   trim device a side, but the 127 fins a side that are off at code 0 load the drains as well, and the buffers
+   bench read 0.08 to 0.16 mV a step, so offsets ran to the end of the code. Without the fixed capacitors a step
+   is about 0.5 mV near code 0 and code 127 reaches 37 to 43 mV at the three corners (scratch deck of the
+   nominal comparator, thresholds to 2 mV).
 
 Comparator output on a source node
    The comparator's output nodes shared their names with phase sources in the detector bench, so the output

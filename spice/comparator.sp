@@ -39,9 +39,8 @@ Cout_right out_right vss {0.15f*wire}
 * offset trim
 * Each element is an nmos capacitor from an input drain to its control line, larger while the line is low.
 * The lines are active low. A positive code loads the right drain, so that q = 1 becomes less likely, and a
-* negative code the left. One fin moves the threshold by about 0.5 mV at every corner.
-Cfix_left drain_left vss {6f*cscale} $ fixed load, so that one fin is about 0.5 mV
-Cfix_right drain_right vss {6f*cscale} $ matched to the left
+* negative code the left. The elements that are off load both drains alike, so one fin moves the threshold by
+* about 0.5 mV near code 0 and code 127 by 37 to 43 mV over the corners.
 Ntrim_right0 os_pb0 drain_right os_pb0 vss nmos_lvt l=20n nfin=1
 Ntrim_right1 os_pb1 drain_right os_pb1 vss nmos_lvt l=20n nfin=2
 Ntrim_right2 os_pb2 drain_right os_pb2 vss nmos_lvt l=20n nfin=4
