@@ -29,9 +29,16 @@ set_input_delay -max 1000 -clock ref [get_ports qerr]
 set_input_delay -min 200 -clock ref [get_ports qerr]
 
 # analog controls
-set analog_outputs [get_ports {bias_en ring_en pfd_en vhold_en div_rst qen chop band[*] p4 s[*] trim[*] locked}]
+set analog_outputs [get_ports {bias_en ring_en pfd_en vhold_en div_rst qen band[*] p4 s[*] locked
+  trim_iq_u[*] trim_iq_b[*] trim_i_u[*] trim_i_b[*] trim_q_u[*] trim_q_b[*] qsel[*]}]
 set_output_delay -max 1000 -clock ref $analog_outputs
 set_output_delay -min 0 -clock ref $analog_outputs
+
+# chop and the offset lines are launched on ref's falling edge and must be steady before the
+# comparator's next rising edge
+set comparator_outputs [get_ports {chop os_pb[*] os_nb[*]}]
+set_output_delay -max 1000 -clock ref $comparator_outputs
+set_output_delay -min 0 -clock ref $comparator_outputs
 
 # rst_n is released through two flip-flops on ref, and lockwin is sampled by the detector at
 # neither clock's edge, so both are asynchronous inputs.

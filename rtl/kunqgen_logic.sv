@@ -18,7 +18,15 @@ module kunqgen_logic (
   output logic [3:0] band,
   output logic       p4,
   output logic [1:0] s,
-  output logic [5:0] trim,
+  output logic [7:1] trim_iq_u,
+  output logic [3:0] trim_iq_b,
+  output logic [7:1] trim_i_u,
+  output logic [3:0] trim_i_b,
+  output logic [7:1] trim_q_u,
+  output logic [3:0] trim_q_b,
+  output logic [1:0] qsel,
+  output logic [6:0] os_pb,
+  output logic [6:0] os_nb,
   output logic       locked
 );
 
@@ -30,7 +38,14 @@ module kunqgen_logic (
   logic       trim_override;
   logic [4:0] ndiv;
   logic [3:0] band_reg;
-  logic [5:0] trim_reg;
+  logic [6:0] trim_iq_reg;
+  logic [6:0] trim_i_reg;
+  logic [6:0] trim_q_reg;
+  logic [6:0] trim_iq;
+  logic [6:0] trim_i;
+  logic [6:0] trim_q;
+  logic [7:0] offset_code;
+  logic       qvalid;
   logic       ndiv_written;
   logic [2:0] state;
   logic       search_start;
@@ -66,7 +81,11 @@ module kunqgen_logic (
     .reg_wdata     (reg_wdata),
     .reg_rdata     (reg_rdata),
     .band_now      (band),
-    .trim_now      (trim),
+    .trim_iq_now   (trim_iq),
+    .trim_i_now    (trim_i),
+    .trim_q_now    (trim_q),
+    .offset_now    (offset_code),
+    .qvalid        (qvalid),
     .locked        (locked),
     .fail_band     (fail_band),
     .fail_lock     (fail_lock),
@@ -78,7 +97,9 @@ module kunqgen_logic (
     .trim_override (trim_override),
     .ndiv          (ndiv),
     .band_reg      (band_reg),
-    .trim_reg      (trim_reg),
+    .trim_iq_reg   (trim_iq_reg),
+    .trim_i_reg    (trim_i_reg),
+    .trim_q_reg    (trim_q_reg),
     .ndiv_written  (ndiv_written)
   );
 
@@ -105,6 +126,7 @@ module kunqgen_logic (
     .pfd_en        (pfd_en),
     .vhold_en      (vhold_en),
     .qen           (qen),
+    .qvalid        (qvalid),
     .div_rst       (div_rst),
     .fail_lock     (fail_lock),
     .fail_band     (fail_band)
@@ -131,19 +153,33 @@ module kunqgen_logic (
   );
 
   kunqgen_quadloop quadloop (
-    .clk           (clk),
-    .rst_n         (reset_n),
-    .qerr          (qerr),
-    .qen           (qen),
-    .calibrate     (calibrate),
-    .calibrating   (calibrating),
-    .track         (track),
-    .override      (trim_override),
-    .override_code (trim_reg),
-    .trim          (trim),
-    .chop          (chop),
-    .calibrated    (calibrated),
-    .fail_trim     (fail_trim)
+    .clk         (clk),
+    .rst_n       (reset_n),
+    .qerr        (qerr),
+    .qen         (qen),
+    .calibrate   (calibrate),
+    .calibrating (calibrating),
+    .track       (track),
+    .override    (trim_override),
+    .override_iq (trim_iq_reg),
+    .override_i  (trim_i_reg),
+    .override_q  (trim_q_reg),
+    .trim_iq_u   (trim_iq_u),
+    .trim_iq_b   (trim_iq_b),
+    .trim_i_u    (trim_i_u),
+    .trim_i_b    (trim_i_b),
+    .trim_q_u    (trim_q_u),
+    .trim_q_b    (trim_q_b),
+    .qsel        (qsel),
+    .chop        (chop),
+    .os_pb       (os_pb),
+    .os_nb       (os_nb),
+    .code_iq     (trim_iq),
+    .code_i      (trim_i),
+    .code_q      (trim_q),
+    .offset_code (offset_code),
+    .calibrated  (calibrated),
+    .fail_trim   (fail_trim)
   );
 
   assign band = band_override ? band_reg : search_band;

@@ -21,6 +21,7 @@ module kunqgen_sequencer (
   output logic       pfd_en,
   output logic       vhold_en,
   output logic       qen,
+  output logic       qvalid,
   output logic       div_rst,
   output logic       fail_lock,
   output logic       fail_band
@@ -63,11 +64,13 @@ module kunqgen_sequencer (
       wake          <= 5'd0;
       search_start  <= 1'b0;
       calibrate     <= 1'b0;
+      qvalid        <= 1'b0;
       fail_lock     <= 1'b0;
       fail_band     <= 1'b0;
     end else begin
       search_start <= 1'b0;
       calibrate    <= 1'b0;
+      qvalid       <= 1'b0;
       if (!start) begin
         state      <= Reset;
         second_try <= 1'b0;
@@ -140,13 +143,18 @@ module kunqgen_sequencer (
           end
 
           Calibration: begin
-            if (calibrated) state <= Tracking;
+            if (calibrated) begin
+              state  <= Tracking;
+              qvalid <= 1'b1;
+            end
           end
 
           Tracking: begin
             if (lp_req) begin
               state <= LowPower;
               sleep <= Enter;
+            end else begin
+              qvalid <= 1'b1;
             end
           end
 
@@ -161,8 +169,12 @@ module kunqgen_sequencer (
                 end
               end
               Waking: begin
-                if (wake != 5'd0) wake <= wake - 5'd1;
-                else              state <= Tracking;
+                if (wake != 5'd0) begin
+                  wake <= wake - 5'd1;
+                end else begin
+                  state  <= Tracking;
+                  qvalid <= 1'b1;
+                end
               end
               default: sleep <= Enter;
             endcase

@@ -16,7 +16,10 @@ module reset_tb;
   logic       bias_en, ring_en, pfd_en, vhold_en, div_rst, qen, chop, p4, locked;
   logic [3:0] band;
   logic [1:0] s;
-  logic [5:0] trim;
+  logic [7:1] trim_iq_u, trim_i_u, trim_q_u;
+  logic [3:0] trim_iq_b, trim_i_b, trim_q_b;
+  logic [1:0] qsel;
+  logic [6:0] os_pb, os_nb;
 
   kunqgen_logic dut (.*);
 
@@ -54,8 +57,15 @@ module reset_tb;
     end
   end
 
-  // qerr high asks for a lower code
-  assign qerr = (spacing_ps + step_ps * (real'(trim) - 32.0)) > 0.0;
+  // qerr high asks for a lower trim code, or at qsel 3 for a higher offset code
+  function automatic int code_of(input logic [7:1] units, input logic [3:0] binary);
+    int count = 0;
+    for (int k = 1; k <= 7; k++) count += int'(units[k]);
+    return 16 * count + int'(binary) - 64;
+  endfunction
+
+  assign qerr = qsel == 2'd3 ? (int'(7'(~os_pb)) - int'(7'(~os_nb)) < 3)
+              : (spacing_ps + step_ps * real'(code_of(trim_i_u, trim_i_b))) > 0.0;
 
   // checks
   int unknown_outputs = 0;
@@ -71,7 +81,8 @@ module reset_tb;
 
   task automatic count_unknown();
     int count;
-    count = unknown_bits({bias_en, ring_en, pfd_en, vhold_en, div_rst, qen, chop, band, p4, s, trim, locked}, 21);
+    count = unknown_bits({bias_en, ring_en, pfd_en, vhold_en, div_rst, qen, chop, band, p4, s, locked}, 15)
+          + unknown_bits({trim_iq_u, trim_iq_b, trim_i_u, trim_i_b, trim_q_u, trim_q_b, qsel, os_pb, os_nb}, 49);
     for (int address = 0; address < 8; address++) begin
       reg_addr = 3'(address);
       #1;
@@ -96,7 +107,7 @@ module reset_tb;
     for (int cycle = 0; cycle < limit_cycles; cycle++) begin
       @(posedge clk);
       #1;
-      if (reg_rdata[7:5] === 3'(code)) return;
+      if (reg_rdata[6:4] === 3'(code)) return;
     end
   endtask
 
@@ -107,7 +118,7 @@ module reset_tb;
 
   task automatic reset_in(input int code);
     #1;
-    if (reg_rdata[7:5] !== 3'(code)) begin
+    if (reg_rdata[6:4] !== 3'(code)) begin
       $display("state %0d (%s) not reached", code, names[code]);
       return;
     end
