@@ -46,7 +46,7 @@ def main():
     top.plot(time_us, trace[:, 2], lw=1)
     top.set_ylabel("vctrl (V)")
     middle.step(time_us, trace[:, 3], where="post", lw=1, label="band")
-    middle.step(time_us, trace[:, 4], where="post", lw=1, label="trim (analog code)")
+    middle.step(time_us, trace[:, 4], where="post", lw=1, label="trim_iq code")
     middle.legend(loc="upper right", fontsize=8)
     middle.set_ylabel("code")
     bottom.step(time_us, trace[:, 1], where="post", lw=1)

@@ -45,8 +45,16 @@ module model_tb;
     .ref_in(loop_ref), .bias_en(1'b1), .ring_en(loop_ring_en), .pfd_en(loop_pfd_en), .vhold_en(1'b0),
     .rst(1'b0), .band0(loop_band[0]), .band1(loop_band[1]), .band2(loop_band[2]), .band3(loop_band[3]),
     .p4(loop_p4), .s0(loop_s[0]), .s1(loop_s[1]),
-    .trim0(1'b0), .trim1(1'b0), .trim2(1'b0), .trim3(1'b0), .trim4(1'b0), .trim5(1'b1),
-    .qen(1'b0), .chop(1'b0), .drift(loop_drift),
+    .trim_iq_u1(1'b1), .trim_iq_u2(1'b1), .trim_iq_u3(1'b1), .trim_iq_u4(1'b1), .trim_iq_u5(1'b0), .trim_iq_u6(1'b0), .trim_iq_u7(1'b0),
+    .trim_iq_b0(1'b0), .trim_iq_b1(1'b0), .trim_iq_b2(1'b0), .trim_iq_b3(1'b0),
+    .trim_i_u1(1'b1), .trim_i_u2(1'b1), .trim_i_u3(1'b1), .trim_i_u4(1'b1), .trim_i_u5(1'b0), .trim_i_u6(1'b0), .trim_i_u7(1'b0),
+    .trim_i_b0(1'b0), .trim_i_b1(1'b0), .trim_i_b2(1'b0), .trim_i_b3(1'b0),
+    .trim_q_u1(1'b1), .trim_q_u2(1'b1), .trim_q_u3(1'b1), .trim_q_u4(1'b1), .trim_q_u5(1'b0), .trim_q_u6(1'b0), .trim_q_u7(1'b0),
+    .trim_q_b0(1'b0), .trim_q_b1(1'b0), .trim_q_b2(1'b0), .trim_q_b3(1'b0),
+    .qen(1'b0), .qsel0(1'b1), .qsel1(1'b1), .chop(1'b0),
+    .os_pb0(1'b1), .os_pb1(1'b1), .os_pb2(1'b1), .os_pb3(1'b1), .os_pb4(1'b1), .os_pb5(1'b1), .os_pb6(1'b1),
+    .os_nb0(1'b1), .os_nb1(1'b1), .os_nb2(1'b1), .os_nb3(1'b1), .os_nb4(1'b1), .os_nb5(1'b1), .os_nb6(1'b1),
+    .drift(loop_drift),
     .ck_i(loop_i), .ck_q(loop_q), .ck_ib(loop_ib), .ck_qb(loop_qb), .div(loop_div), .lockwin(loop_lockwin),
     .qerr(loop_qerr), .ref_clk(loop_ref_out), .vctrl(loop_vctrl));
 
@@ -98,7 +106,7 @@ module model_tb;
   endfunction
 
   function automatic logic [2:0] state();
-    return dut.logic_block.reg_rdata[7:5];
+    return dut.logic_block.reg_rdata[6:4];
   endfunction
 
   // edges at the detector and one trace line a reference cycle
@@ -113,9 +121,9 @@ module model_tb;
     if (trace_file != 0) begin
       if (reset_mode)
         $fdisplay(trace_file, "%.15e %0d %.6f %0d %0d %0d", now_s(), state(), vctrl_seen,
-                  dut.band, dut.trim, locked);
+                  dut.band, $signed(dut.logic_block.trim_iq), locked);
       else
-        $fdisplay(trace_file, "%.15e -1 %.6f %0d 32 0", now_s(), vctrl_seen, band);
+        $fdisplay(trace_file, "%.15e -1 %.6f %0d 0 0", now_s(), vctrl_seen, band);
     end
   end
 
@@ -192,7 +200,10 @@ module model_tb;
     $display("fail_band = %0d", status[1]);
     $display("fail_lock = %0d", status[2]);
     $display("fail_trim = %0d", status[3]);
-    $display("trim = %0d", dut.trim);
+    $display("trim_iq = %0d", $signed(dut.logic_block.trim_iq));
+    $display("trim_i = %0d", $signed(dut.logic_block.trim_i));
+    $display("trim_q = %0d", $signed(dut.logic_block.trim_q));
+    $display("offset_code = %0d", $signed(dut.logic_block.offset_code));
   endtask
 
   // step modes: loop closed from a preset, first div edge phase_ps after the first ref edge
