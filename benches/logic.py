@@ -14,6 +14,7 @@ CORNERS = ("tt", "slow", "fast")
 STATES = 7
 CASE = re.compile(r"^case (\S+): (pass|FAIL)(?: \((.*)\))?$")
 FIGURE = re.compile(r"^([a-z_]+) = (-?\d+)$")
+LOCK_TIME = re.compile(r"^lock_time_us_n(\d+) = (\d+\.\d+)$")
 
 
 class BenchError(Exception):
@@ -72,6 +73,10 @@ def corner_run(folder, binary, corner):
     failing = [(match.group(1), match.group(3) or "") for match in cases if match.group(2) == "FAIL"]
     if bool(failing) != bool(found["failures"]):
         raise BenchError(f"{corner}: failures = {found['failures']} against {len(failing)} failing cases; see {log}")
+    for line in result.stdout.splitlines():
+        match = LOCK_TIME.match(line.strip())
+        if match:
+            print(f"lock_time_n{match.group(1)}_us_{corner} = {match.group(2)}")
     return found["failures"], len(cases), failing
 
 

@@ -5,7 +5,7 @@ module logic_tb;
 
   localparam real HALF_PS = 2000.0;
   localparam real REF_HZ = 250.0e6;
-  localparam int CTRL = 0, NDIV = 1, STATUS = 4;
+  localparam int CTRL = 0, NDIV = 1, TRIM_IQ = 3, STATUS = 4, TRIM_I = 5, TRIM_Q = 6, OFFSET = 7;
   localparam int RESET = 0, BIAS = 1, SEARCH = 2, LOCK = 3, CALIBRATION = 4, TRACKING = 5, LOW_POWER = 6;
 
   // 12 us covers bias, two searches and the lock time-out; a slip must show within 2 us
@@ -18,10 +18,20 @@ module logic_tb;
   // div_rst stays high for four cycles after the write has been taken
   localparam int DIV_RESET_CYCLES = 6;
 
-  // spacing offsets past the trim's reach, in trim steps. The early one is smaller because Q is placed
-  // from a tap an eighth of a period ahead, which the model cannot move earlier.
-  localparam real LATE_STEPS = 48.0;
-  localparam real EARLY_STEPS = -36.0;
+  // a skew past trim_iq's reach, in steps beyond its end
+  localparam real SATURATE_STEPS = 48.0;
+
+  // start to qvalid
+  localparam real LOCK_TIME_LIMIT_US = 5.0;
+
+  // a tracking round is about 240 cycles: three codes served for 64 decisions each, and the offset search
+  localparam int DRIFT_CYCLES = 750;
+  localparam int OFFSET_DRIFT_CYCLES = 600;
+  localparam real OFFSET_DRIFT_V = 3.0e-3;
+  localparam real OLD_OFFSET_V = 6.0e-3;
+
+  // reference cycles averaged for the residual skews
+  localparam int SKEW_CYCLES = 32;
 
   // each search count resolves 1/64 of the target, and two counts are compared
   localparam real BAND_TOLERANCE = 2.0 / 64.0;
@@ -30,7 +40,7 @@ module logic_tb;
   localparam real UNREACHABLE = 0.8;
 
   logic ref_in = 0;
-  logic rst_n = 0, reg_write = 0;
+  logic rst_n = 1, reg_write = 0;
   logic [2:0] reg_addr = STATUS;
   logic [7:0] reg_wdata = 0, reg_rdata;
   logic ck_i, ck_q, ck_ib, ck_qb, locked;
@@ -45,12 +55,12 @@ module logic_tb;
   int cases = 0;
   int case_failures;
   string case_name, case_notes;
-  real spacing_saved;
   int ref_count = 0;
   int ndiv_write_count = -1000;
   int ck_i_edges = 0;
   int searches = 0;
   bit table_reported = 0;
+  bit qvalid_reported = 0;
   int last_state = RESET;
   real tracking_ps = -1.0;
   real search_vctrl = 0.0;
@@ -61,6 +71,7 @@ module logic_tb;
     case_failures = 0;
     case_notes = "";
     table_reported = 0;
+    qvalid_reported = 0;
     searches = 0;
     tracking_ps = -1.0;
   endtask
@@ -105,6 +116,10 @@ module logic_tb;
     if (((actual ^ expected) & care) !== 6'b000000 && !table_reported) begin
       table_reported = 1;
       check(0, $sformatf("state %0d drives enables %b, the table gives %b", state, actual, expected));
+    end
+    if (dut.logic_block.qvalid !== (state == TRACKING) && !qvalid_reported) begin
+      qvalid_reported = 1;
+      check(0, $sformatf("qvalid %b in state %0d", dut.logic_block.qvalid, state));
     end
     if (last_state == SEARCH && state == LOCK) begin
       searches++;
@@ -156,12 +171,40 @@ module logic_tb;
   endtask
 
   function automatic int state_of(logic [7:0] status);
-    return int'(status[7:5]);
+    return int'(status[6:4]);
   endfunction
 
   function automatic string flags(logic [7:0] status);
-    return $sformatf("state %0d locked %0d fail_band %0d fail_lock %0d fail_trim %0d n_err %0d",
-                     status[7:5], status[0], status[1], status[2], status[3], status[4]);
+    return $sformatf("state %0d qvalid %0d locked %0d fail_band %0d fail_lock %0d fail_trim %0d",
+                     status[6:4], status[7], status[0], status[1], status[2], status[3]);
+  endfunction
+
+  // codes as the registers read them: trim_iq, trim_i, trim_q and the offset code
+  typedef struct {
+    int iq;
+    int i;
+    int q;
+    int offset;
+  } codes_t;
+
+  task automatic read_codes(output codes_t codes);
+    logic [7:0] value;
+    read_register(TRIM_IQ, value);
+    codes.iq = int'($signed(value));
+    read_register(TRIM_I, value);
+    codes.i = int'($signed(value));
+    read_register(TRIM_Q, value);
+    codes.q = int'($signed(value));
+    read_register(OFFSET, value);
+    codes.offset = int'($signed(value));
+  endtask
+
+  function automatic string show(codes_t codes);
+    return $sformatf("trim_iq %0d trim_i %0d trim_q %0d offset %0d", codes.iq, codes.i, codes.q, codes.offset);
+  endfunction
+
+  function automatic int distance(int a, int b);
+    return a > b ? a - b : b - a;
   endfunction
 
   task automatic cycles(int count);
@@ -196,17 +239,87 @@ module logic_tb;
     end
   endtask
 
-  // quadbuf's spacing offset, as the model reads it from the parameter table
-  task automatic set_spacing(real spacing_s);
-    values["quadbuf_spacing_s"] = spacing_s;
-    dut.analog.xquadbuf.known = 0;
+  // bench hooks of the models
+  task automatic set_hooks(real iq_s, real i_s, real q_s, real offset_v);
+    dut.analog.xquadbuf.extra_iq_skew_s = iq_s;
+    dut.analog.xquadbuf.extra_i_pair_skew_s = i_s;
+    dut.analog.xquadbuf.extra_q_pair_skew_s = q_s;
+    dut.analog.xcomparator.extra_offset_v = offset_v;
+  endtask
+
+  // residual skews at the outputs, in ps, over rising edges of the four clocks
+  real edge_i = -1.0, edge_q = -1.0, edge_ib = -1.0, edge_qb = -1.0;
+  real sum_iq, sum_i, sum_q;
+  int measured = 0;
+  bit measuring = 0;
+
+  always @(posedge ck_q) edge_q = $realtime;
+  always @(posedge ck_ib) edge_ib = $realtime;
+  always @(posedge ck_qb) edge_qb = $realtime;
+  always @(posedge ck_i) begin
+    real now, a, b, c, d;
+    now = $realtime;
+    if (measuring && edge_i > 0.0 && edge_q > edge_i && edge_ib > edge_q && edge_qb > edge_ib) begin
+      a = edge_q - edge_i;
+      b = edge_ib - edge_q;
+      c = edge_qb - edge_ib;
+      d = now - edge_qb;
+      sum_iq += (a + c - b - d) / 4.0;
+      sum_i += (a + b - c - d) / 2.0;
+      sum_q += (b + c - d - a) / 2.0;
+      measured++;
+    end
+    edge_i = now;
+  end
+
+  // each pairing's residual must lie within one step of its code, plus the detector's own offset
+  // referred to that pairing
+  task automatic check_skews(string what);
+    real residual[3], step[3], weight[3], limit;
+    string names[3];
+    sum_iq = 0.0;
+    sum_i = 0.0;
+    sum_q = 0.0;
+    measured = 0;
+    measuring = 1;
+    cycles(SKEW_CYCLES);
+    measuring = 0;
+    check(measured >= SKEW_CYCLES, $sformatf("%s: %0d clock cycles measured", what, measured));
+    if (measured == 0) return;
+    residual[0] = sum_iq / measured;
+    residual[1] = sum_i / measured;
+    residual[2] = sum_q / measured;
+    step[0] = get("quadbuf_step_iq_s");
+    step[1] = get("quadbuf_step_i_s");
+    step[2] = get("quadbuf_step_q_s");
+    weight[0] = 4.0;
+    weight[1] = 2.0;
+    weight[2] = 2.0;
+    names[0] = "iq";
+    names[1] = "i";
+    names[2] = "q";
+    for (int k = 0; k < 3; k++) begin
+      limit = (step[k] + magnitude(get("qdet_offset_v")) / (weight[k] * get("qdet_gain_v_per_s"))) * 1e12 + 0.02;
+      check(magnitude(residual[k]) <= limit, $sformatf("%s: %s skew %.3f ps after calibration, limit %.3f ps",
+                                                    what, names[k], residual[k], limit));
+    end
+  endtask
+
+  function automatic real offset_null(real extra_v);
+    return (get("comparator_offset_v") + extra_v) / get("comparator_step_v");
+  endfunction
+
+  task automatic check_offset(string what, int code, real extra_v);
+    real null_code = offset_null(extra_v);
+    check(code >= null_code - 1.0 && code <= null_code + 1.0,
+          $sformatf("%s: offset code %0d, the comparator's null at %.2f", what, code, null_code));
   endtask
 
   // the register port is usable once the release has passed the two synchronising flip-flops
   task automatic power_on(real drift);
     rst_n = 0;
     dut.drift = drift;
-    set_spacing(spacing_saved);
+    set_hooks(0.0, 0.0, 0.0, 0.0);
     cycles(4);
     @(negedge ref_in);
     rst_n = 1;
@@ -244,37 +357,63 @@ module logic_tb;
     read_register(STATUS, status);
     check(status[0] == 1'b1 && locked === 1'b1, $sformatf("%s: not locked in tracking, %s", what, flags(status)));
     check(status[3:1] == 3'b000, $sformatf("%s: fail flag in tracking, %s", what, flags(status)));
+    check(status[7] == (state_of(status) == TRACKING), $sformatf("%s: qvalid wrong, %s", what, flags(status)));
     check_divider(n, what);
   endtask
 
-  // lock from reset at every N
+  // cycles until qvalid rises, or -1
+  task automatic wait_qvalid(int limit, output int waited);
+    logic [7:0] status;
+    waited = -1;
+    for (int cycle = 0; cycle < limit; cycle++) begin
+      @(posedge ref_in);
+      read_register(STATUS, status);
+      if (status[7] == 1'b1) begin
+        waited = cycle + 1;
+        return;
+      end
+    end
+  endtask
+
+  // lock from reset at every N; the lock time runs from the start write to qvalid
   task automatic lock_every_n();
-    real start_ps;
+    real start_ps, lock_us;
+    int waited;
     for (int n = 12; n <= 18; n++) begin
       begin_case($sformatf("lock_n%0d", n));
       start_at(n, 1.0);
-      start_ps = $realtime;
+      start_ps = $realtime - HALF_PS;
+      wait_qvalid(LOCK_CYCLES, waited);
+      lock_us = (($realtime - start_ps) * 1e-6);
+      check(waited >= 0, "qvalid never rose");
+      if (waited >= 0) begin
+        $display("lock_time_us_n%0d = %.4f", n, lock_us);
+        check(lock_us <= LOCK_TIME_LIMIT_US, $sformatf("lock time %.3f us", lock_us));
+      end
       expect_tracking("from reset", n, LOCK_CYCLES);
-      if (tracking_ps > 0.0) $display("lock_time_us_n%0d = %.4f", n, (tracking_ps - start_ps) * 1e-6);
+      check_skews("from reset");
       check(searches >= 1, "no band search");
       end_case();
     end
   endtask
 
-  // a spacing the trim cannot reach: the code ends at its stop with fail_trim set, and the loop stays locked
-  task automatic trim_saturates(string name, real steps, int stop);
+  // a skew a trim cannot reach: that code ends at its stop with fail_trim set, and the loop stays locked
+  task automatic trim_saturates(string name, real steps);
     logic [7:0] status;
+    codes_t codes;
     int waited;
+    real step = get("quadbuf_step_iq_s");
     begin_case(name);
     start_at(12, 1.0);
-    set_spacing(spacing_saved + steps * get("quadbuf_step_s"));
+    dut.analog.xquadbuf.extra_iq_skew_s = -(get("quadbuf_iq_skew_s") + step * steps);
     wait_state(TRACKING, LOCK_CYCLES, waited);
     check(waited >= 0, "no tracking");
     cycles(SETTLE_CYCLES);
     read_register(STATUS, status);
-    check(status[3] == 1'b1, $sformatf("fail_trim low with the spacing %.0f steps off, %s", steps, flags(status)));
+    read_codes(codes);
+    check(status[3] == 1'b1, $sformatf("fail_trim low with trim_iq's null at %.0f, %s", steps, flags(status)));
     check(status[2:1] == 2'b00 && status[0] == 1'b1, $sformatf("lock lost or flagged, %s", flags(status)));
-    check(dut.trim == 6'(stop), $sformatf("trim at %0d, not at %0d", dut.trim, stop));
+    check(codes.iq == (steps < 0.0 ? -64 : 63), $sformatf("%s at the end of calibration", show(codes)));
     end_case();
   endtask
 
@@ -293,14 +432,15 @@ module logic_tb;
       read_register(NDIV, ndiv);
       read_register(STATUS, status);
       check(ndiv[4:0] == 5'd14, $sformatf("ndiv reads %0d after a write of %0d", ndiv[4:0], value));
-      check(status[4] == 1'b1, $sformatf("n_err low after a write of %0d", value));
+      check(ndiv[7] == 1'b1, $sformatf("n_err low after a write of %0d", value));
       check(state_of(status) == TRACKING && status[0] == 1'b1 && searches == searched,
             $sformatf("loop disturbed by a rejected write of %0d, %s", value, flags(status)));
       check(dut.p4 === 1'b0 && dut.s === 2'd2, $sformatf("p4 %b s %b after a write of %0d", dut.p4, dut.s, value));
       write_register(NDIV, 14);
       cycles(2);
       read_register(STATUS, status);
-      check(status[4] == 1'b0, "n_err still set after a legal write");
+      read_register(NDIV, ndiv);
+      check(ndiv[7] == 1'b0, "n_err still set after a legal write");
       check(state_of(status) == SEARCH, $sformatf("no restart after a legal write, %s", flags(status)));
       expect_tracking($sformatf("after the rejected %0d", value), 14, LOCK_CYCLES);
     end
@@ -363,7 +503,7 @@ module logic_tb;
   // and the code is the one held on entry
   task automatic low_power_waits();
     logic [7:0] status;
-    logic [5:0] held;
+    codes_t held, woken;
     int waited, next_state = -1, qen_cycle = -1, track_cycle = -1;
     bit qen_dropped = 0;
     begin_case("low_power_waits");
@@ -382,7 +522,7 @@ module logic_tb;
     end
     check(next_state == TRACKING, $sformatf("calibration left for state %0d", next_state));
     check(!qen_dropped, "qen fell during calibration");
-    held = dut.trim;
+    read_codes(held);
     wait_state(LOW_POWER, 200, waited);
     check(waited >= 0, "no low-power mode after tracking");
     cycles(20);
@@ -401,7 +541,9 @@ module logic_tb;
     end
     check(qen_cycle >= 0 && track_cycle - qen_cycle >= WAKE_CYCLES,
           $sformatf("qen high at cycle %0d and tracking at %0d after lp_req fell", qen_cycle, track_cycle));
-    check(dut.trim === held, $sformatf("trim %0d after waking, %0d held", dut.trim, held));
+    read_codes(woken);
+    check(woken.iq == held.iq && woken.i == held.i && woken.q == held.q,
+          $sformatf("%s after waking, %s held", show(woken), show(held)));
     end_case();
   endtask
 
@@ -430,15 +572,173 @@ module logic_tb;
     end_case();
   endtask
 
+  // calibrate at N = 15 with the hooks as set, and wait a settled stretch of tracking
+  task automatic calibrated(string what, output codes_t codes, output logic [7:0] status);
+    int waited;
+    wait_state(TRACKING, LOCK_CYCLES, waited);
+    check(waited >= 0, $sformatf("%s: no tracking", what));
+    cycles(SETTLE_CYCLES);
+    read_register(STATUS, status);
+    read_codes(codes);
+  endtask
+
+  // a comparator offset several times the signal of one step: the offset code ends at its null and
+  // the clock codes are those of no offset
+  task automatic offset_large(string name, real offset_v);
+    logic [7:0] status;
+    codes_t codes;
+    begin_case(name);
+    start_at(15, 1.0);
+    dut.analog.xcomparator.extra_offset_v = offset_v;
+    calibrated("offset", codes, status);
+    check(status[3:0] == 4'b0001, $sformatf("fail flag or no lock, %s", flags(status)));
+    check_offset("calibration", codes.offset, offset_v);
+    check_skews("calibration");
+    $display("codes_%s: %s", name, show(codes));
+    end_case();
+  endtask
+
+  // a pair skew that only its own trim removes: that code moves by the skew, the others stay
+  task automatic pair_skew(string name, bit q_pair, real steps);
+    logic [7:0] status;
+    codes_t base, codes;
+    int moved, expected;
+    real step = get(q_pair ? "quadbuf_step_q_s" : "quadbuf_step_i_s");
+    begin_case(name);
+    start_at(15, 1.0);
+    calibrated("without the skew", base, status);
+    start_at(15, 1.0);
+    if (q_pair) dut.analog.xquadbuf.extra_q_pair_skew_s = steps * step;
+    else        dut.analog.xquadbuf.extra_i_pair_skew_s = steps * step;
+    calibrated("with the skew", codes, status);
+    check(status[3:0] == 4'b0001, $sformatf("fail flag or no lock, %s", flags(status)));
+    moved = q_pair ? codes.q - base.q : codes.i - base.i;
+    expected = -$rtoi(steps);
+    check(distance(moved, expected) <= 1, $sformatf("%s moved by %0d for a skew of %.0f steps",
+                                                    q_pair ? "trim_q" : "trim_i", moved, steps));
+    check(distance(q_pair ? codes.i : codes.q, q_pair ? base.i : base.q) <= 1 && distance(codes.iq, base.iq) <= 1,
+          $sformatf("%s, %s without the skew", show(codes), show(base)));
+    check_skews("with the skew");
+    end_case();
+  endtask
+
+  // one code's null one step inside an end (no flag) or four steps beyond it (fail_trim, code at the end)
+  task automatic trim_end(int which, bit high, bit beyond);
+    logic [7:0] status;
+    codes_t codes;
+    string name, side, where;
+    real null_code = high ? (beyond ? 67.0 : 62.0) : (beyond ? -68.0 : -63.0);
+    real step_iq = get("quadbuf_step_iq_s"), step_i = get("quadbuf_step_i_s"), step_q = get("quadbuf_step_q_s");
+    real skew_i = get("quadbuf_i_pair_skew_s"), skew_q = get("quadbuf_q_pair_skew_s");
+    int code, end_code = high ? 63 : -64;
+    name = which == 0 ? "iq" : (which == 1 ? "i" : "q");
+    side = high ? "high" : "low";
+    where = beyond ? "beyond" : "inside";
+    begin_case($sformatf("trim_%s_%s_%s", name, side, where));
+    start_at(15, 1.0);
+    case (which)
+      0: dut.analog.xquadbuf.extra_iq_skew_s = -(get("quadbuf_iq_skew_s") + (skew_i - skew_q) / 2.0 + step_iq * null_code);
+      1: dut.analog.xquadbuf.extra_i_pair_skew_s = -(skew_i + step_i * null_code);
+      default: dut.analog.xquadbuf.extra_q_pair_skew_s = -(skew_q + step_q * null_code);
+    endcase
+    calibrated("at the end", codes, status);
+    code = which == 0 ? codes.iq : (which == 1 ? codes.i : codes.q);
+    check(status[2:0] == 3'b001, $sformatf("lock lost or flagged, %s", flags(status)));
+    if (beyond) begin
+      check(status[3] == 1'b1, $sformatf("fail_trim low with the null at %.1f, %s", null_code, flags(status)));
+      check(code == end_code, $sformatf("%s with the null at %.1f", show(codes), null_code));
+    end else begin
+      check(status[3] == 1'b0, $sformatf("fail_trim set with the null at %.1f, %s", null_code, flags(status)));
+      check(code >= null_code - 1.0 && code <= null_code + 1.0,
+            $sformatf("%s with the null at %.1f", show(codes), null_code));
+      check_skews("inside the end");
+    end
+    end_case();
+  endtask
+
+  // a drift in tracking whose signal is smaller than the comparator offset found at calibration;
+  // the offset trim lets tracking remove it
+  task automatic tracking_drift();
+    logic [7:0] status;
+    codes_t start_codes, end_codes;
+    real step = get("quadbuf_step_i_s");
+    int steps = $rtoi(0.7 * OLD_OFFSET_V / (2.0 * get("qdet_gain_v_per_s") * step));
+    begin_case("tracking_drift");
+    start_at(15, 1.0);
+    dut.analog.xcomparator.extra_offset_v = OLD_OFFSET_V;
+    calibrated("calibration", start_codes, status);
+    check(steps >= 1, "drift of less than one step");
+    dut.analog.xquadbuf.extra_i_pair_skew_s = steps * step;
+    cycles(DRIFT_CYCLES);
+    read_register(STATUS, status);
+    read_codes(end_codes);
+    check(status[3:0] == 4'b0001, $sformatf("fail flag or no lock, %s", flags(status)));
+    check(distance(end_codes.i - start_codes.i, -steps) <= 1,
+          $sformatf("trim_i moved by %0d in %0d cycles for a drift of %0d steps (%.2f mV against %.1f mV)",
+                    end_codes.i - start_codes.i, DRIFT_CYCLES, steps,
+                    2e3 * get("qdet_gain_v_per_s") * step * steps, 1e3 * OLD_OFFSET_V));
+    check_skews("after the drift");
+    end_case();
+  endtask
+
+  // the comparator's offset moves after calibration; the search between rounds follows it and the
+  // clock codes stay
+  task automatic offset_drift();
+    logic [7:0] status;
+    codes_t start_codes, end_codes;
+    begin_case("offset_drift");
+    start_at(15, 1.0);
+    calibrated("calibration", start_codes, status);
+    dut.analog.xcomparator.extra_offset_v = OFFSET_DRIFT_V;
+    cycles(OFFSET_DRIFT_CYCLES);
+    read_register(STATUS, status);
+    read_codes(end_codes);
+    check(status[3:0] == 4'b0001, $sformatf("fail flag or no lock, %s", flags(status)));
+    check_offset($sformatf("%0d cycles after the drift", OFFSET_DRIFT_CYCLES), end_codes.offset, OFFSET_DRIFT_V);
+    check(distance(end_codes.iq, start_codes.iq) <= 1 && distance(end_codes.i, start_codes.i) <= 1 && distance(end_codes.q, start_codes.q) <= 1,
+          $sformatf("%s after the offset drift, %s before", show(end_codes), show(start_codes)));
+    end_case();
+  endtask
+
+  // qvalid low until calibration ends and in low-power mode, high again after waking
+  task automatic qvalid_cases();
+    logic [7:0] status;
+    int waited, cycle;
+    bit early = 0;
+    begin_case("qvalid");
+    start_at(16, 1.0);
+    for (cycle = 0; cycle < LOCK_CYCLES; cycle++) begin
+      @(posedge ref_in);
+      read_register(STATUS, status);
+      if (state_of(status) == TRACKING) break;
+      if (status[7]) early = 1;
+    end
+    check(!early, "qvalid high before calibration ended");
+    check(state_of(status) == TRACKING && status[7] == 1'b1, $sformatf("in tracking, %s", flags(status)));
+    write_register(CTRL, 3);
+    wait_state(LOW_POWER, 100, waited);
+    check(waited >= 0, "no low-power mode");
+    cycles(20);
+    read_register(STATUS, status);
+    check(status[7] == 1'b0, $sformatf("qvalid high in low-power mode, %s", flags(status)));
+    write_register(CTRL, 1);
+    cycles(2);
+    read_register(STATUS, status);
+    check(status[7] == 1'b0, $sformatf("qvalid high while waking, %s", flags(status)));
+    wait_state(TRACKING, 4 * WAKE_CYCLES, waited);
+    read_register(STATUS, status);
+    check(status[7] == 1'b1, $sformatf("qvalid low after waking, %s", flags(status)));
+    end_case();
+  endtask
+
   initial begin
-    spacing_saved = get("quadbuf_spacing_s");
     $display("corner %s", corner);
 
     lock_every_n();
     ndiv_rejected();
     low_power_waits();
-    trim_saturates("trim_saturates_low", LATE_STEPS, 0);
-    trim_saturates("trim_saturates_high", EARLY_STEPS, 63);
+    trim_saturates("trim_saturates_low", -64.0 - SATURATE_STEPS);
+    trim_saturates("trim_saturates_high", 63.0 + SATURATE_STEPS);
     slip("early", 1.10, 0);
     slip("late", 0.90, 0);
     slip("early_low_power", 1.10, 1);
@@ -446,6 +746,17 @@ module logic_tb;
     relock_after_ndiv("ndiv_relock", 0);
     relock_after_ndiv("ndiv_relock_low_power", 1);
     band_unreachable();
+    offset_large("offset_large_positive", 8.0e-3);
+    offset_large("offset_large_negative", -6.0e-3);
+    pair_skew("i_pair_skew", 0, 10.0);
+    pair_skew("q_pair_skew", 1, -10.0);
+    for (int which = 0; which < 3; which++)
+      for (int high = 0; high < 2; high++)
+        for (int beyond = 0; beyond < 2; beyond++)
+          trim_end(which, high, beyond);
+    tracking_drift();
+    offset_drift();
+    qvalid_cases();
 
     $display("cases = %0d", cases);
     $display("failures = %0d", failures);
