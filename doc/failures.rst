@@ -354,6 +354,16 @@ CI over its 30 minutes
    the divider bench 47 s in place of about 140, with the same figures. Verilator builds at -O1. The next
    clean-clone run took 22.8 minutes and 2.33 CPU-hours (spec check 922 s, faults 432 s).
 
+Quadrature logic
+----------------
+
+Offset search in tracking ran with chop high
+   Tracking toggles ``chop`` every cycle and the first version entered the offset search between rounds with
+   whatever chop state it had. With chop high the comparator's offset changes sign, so the search ran to -127 for
+   a positive offset and the offset-drift case of the logic testbench failed at every corner (stand-in quadrature
+   models, before the model bench had measured the new parameters). The loop now sets ``chop`` low on entering the
+   offset search.
+
 Logic flow
 ----------
 

@@ -52,15 +52,27 @@ Ports
    * - ``chop``
      - out
      - comparator chop state, changes on the falling edge of ``clk`` only
+   * - ``os_pb[6:0]``, ``os_nb[6:0]``
+     - out
+     - comparator offset trim, sign-magnitude and active low, change on the falling edge of ``clk`` only
+   * - ``qsel[1:0]``
+     - out
+     - detector pairing
    * - ``band[3:0]``
      - out
      - oscillator band, 15 is the fastest
    * - ``p4``, ``s[1:0]``
      - out
      - N = 4(3 + ``p4``) + ``s``
-   * - ``trim[5:0]``
+   * - ``trim_iq_u[7:1]``, ``trim_iq_b[3:0]``
      - out
-     - offset binary, 32 is the centre, a higher code delays Q and Qb
+     - trim_iq as thermometer units and binary lines, a higher code delays Q and Qb
+   * - ``trim_i_u[7:1]``, ``trim_i_b[3:0]``
+     - out
+     - trim_i, a higher code delays Ib
+   * - ``trim_q_u[7:1]``, ``trim_q_b[3:0]``
+     - out
+     - trim_q, a higher code delays Qb
    * - ``locked``
      - out
      - lock declared and not lost
@@ -81,23 +93,35 @@ Registers
      - 0x01
    * - 1
      - ndiv
-     - n[4:0]
+     - n[4:0], bit 7 n_err (read only)
      - 18
    * - 2
      - band
      - band[3:0], used while band_override is set, reads the band in use
      - 0
    * - 3
-     - trim
-     - trim[5:0] two's complement (analog trim = register + 32), used while trim_override is set, reads the trim in
-       use
+     - trim_iq
+     - bits 6:0 two's complement (-64 to 63), used while trim_override is set, reads the code in use sign-extended
+       to eight bits
      - 0
    * - 4
      - status (read only)
-     - bit 0 locked, 1 fail_band, 2 fail_lock, 3 fail_trim, 4 n_err, bits 7:5 state
+     - bit 0 locked, 1 fail_band, 2 fail_lock, 3 fail_trim, bits 6:4 state, 7 qvalid
+     - 0
+   * - 5
+     - trim_i
+     - as trim_iq
+     - 0
+   * - 6
+     - trim_q
+     - as trim_iq
+     - 0
+   * - 7
+     - offset (read only)
+     - comparator offset code, two's complement (-127 to 127)
      - 0
 
-Other addresses read as zero. Start resets to 1, so the PLL calibrates itself from reset. Start low holds the
+Start resets to 1, so the PLL calibrates itself from reset. Start low holds the
 sequencer in reset and a rising start restarts it. An ndiv write outside 12 to 18 (19 included) is rejected,
 keeps the old value and sets n_err. A write of a legal value clears n_err and is accepted, which restarts the loop
 (see Relock). ``p4`` is high for N = 16 to 18 (P = 4) and low for N = 12 to 15 (P = 3), and ``s`` = N - 4P.
@@ -161,7 +185,7 @@ Sequencer
      - low
      - high
      - low
-     - the trim search has run in both chop states
+     - the three codes are calibrated, or the time-out has passed
    * - 5
      - tracking
      - high
@@ -218,26 +242,88 @@ sequencer then stays in the lock state and goes on when lock comes. Both flags c
 Quadrature loop
 ---------------
 
-Calibration is a six-bit successive approximation on the trim as offset binary, starting from 32. After each
-trim change the loop waits six reference cycles for the detector to settle before it takes a decision. ``qerr``
-high means that Q and Qb lag I and Ib, so the trial bit is cleared. The search runs once with ``chop`` low and
-once with ``chop`` high, and the code is the mean of the two results, rounded up. This keeps the code centred
-when the comparator offset is larger than the signal, where the chopped decisions disagree.
+The loop sets three clock codes and the comparator's offset code. The clock codes are seven-bit two's complement
+numbers from -64 to 63, held at the switches as offset binary u = code + 64. The upper three bits of u drive seven
+thermometer units of 16 steps (line ``uk`` is on when k is at most u[6:4]) and the lower four bits drive the binary
+lines b0 to b3 directly, so code 0 turns on units u1 to u4. A higher code always delays the trimmed edges.
 
-Tracking then takes one decision each cycle with ``chop`` alternating, and moves the code one step for every
-eight agreeing decisions. A disagreement starts the count again, and after a step the loop waits six cycles.
+.. list-table::
+   :header-rows: 1
 
-A trim that reaches 0 or 63 while the detector still asks for more sets fail_trim. A search that ends at 63 has
-asked for more at 63. A search that ends at 0 checks code 0 once more, and sets fail_trim if the detector asks to
-go lower there. While ``qen`` is low the detector's decisions are ignored and fail_trim is frozen. fail_trim
-clears at the start of each calibration.
+   * - Code
+     - Delays
+     - Pairing (``qsel``)
+     - Detector compares
+   * - trim_i
+     - Ib
+     - 1
+     - a + b against c + d
+   * - trim_q
+     - Qb
+     - 2
+     - b + c against d + a
+   * - trim_iq
+     - Q and Qb together
+     - 0
+     - a + c against b + d
+   * - offset
+     - the comparator's threshold
+     - 3
+     - a + c on both sides
+
+Here a, b, c and d are the intervals I to Q, Q to Ib, Ib to Qb and Qb to I between rising edges. A code that
+moves up raises vp - vn at its own pairing, so ``qerr`` high asks for a lower clock code. At pairing 3 the detector
+gives no signal and ``qerr`` high means that the offset code is too low. The offset code is eight-bit two's
+complement limited to -127 to 127. It reaches the comparator in sign-magnitude on active-low lines: ``os_pb`` carries
+the magnitude of a positive code and ``os_nb`` that of a negative one, and code 0 leaves all fourteen lines high.
+
+Every analog control of the loop comes from its own flip-flop. The trim lines and ``qsel`` change on the rising
+edge of ``clk`` from the code in use, one cycle after the loop's own register. ``chop`` and the offset lines change
+on the falling edge, while the comparator is in reset.
+
+Calibration runs in this order:
+
+#. The offset search, at pairing 3 with ``chop`` low. It is an eight-bit successive approximation from code 0 in
+   which each trial is decided on the comparator cycle that follows it, so a bit takes two reference cycles. Its
+   result is the floor of the comparator's null, and -128 is taken as -127.
+#. trim_i at pairing 1, then trim_q at pairing 2, then trim_iq at pairing 0. trim_iq comes last because its pairing
+   also sees the Ib and Qb edges. Each code is searched twice, with ``chop`` low and then high, by a seven-bit
+   successive approximation from u = 64. Each search ends on the floor of its null, c0 and c1, and the code kept
+   is (c0 + c1 + 1) / 2. When c0 + c1 + 1 is odd, the half is rounded down and up in turn, so that the rounding
+   has no bias.
+
+Every trial of a clock code waits six reference cycles after its lines have moved, so a bit takes eight cycles.
+The same wait follows every change of ``qsel``. A successive approximation never tries code 0 and always reads 127
+as asking for more, so a search that ends at u = 0 or 127 takes one more decision at that end. fail_trim is set
+only when both chop states ask beyond the same end. When only one of them does, that end code is kept.
+
+Without end decisions the calibration takes 22 cycles for the offset and 112 for each clock code, 358 reference
+cycles (1.43 µs) in all, and each end decision adds eight. A time-out of 640 cycles (2.56 µs) ends the calibration
+with fail_trim set and the codes as they stand.
+
+Tracking serves trim_i, trim_q and trim_iq in turn at their pairings, each for 64 decisions, and then runs the
+offset search again, so a round lasts about 240 reference cycles, a little more when codes step. The loop takes one decision each cycle with
+``chop`` alternating and moves the code one step for every eight agreeing decisions. A disagreement starts the
+count again, and after a step or a change of ``qsel`` the loop waits six cycles. Alternating the chop leaves a dead
+band as wide as the comparator's residual offset, which the offset search between rounds keeps below one offset
+step (about 0.5 mV). A code that sits at an end while eight agreeing decisions ask beyond it sets fail_trim.
+
+While ``qen`` is low the detector's decisions are ignored and fail_trim is frozen. fail_trim clears at the start of
+each calibration. qvalid in the status register is high only in tracking, that is once calibration has ended and
+while the chip is not in low-power mode. It falls on every relock.
+
+The loop changes a code by one step at a time, but a step that carries into the next thermometer unit or between
+binary lines switches several flip-flops on one edge. Their clock-to-output skew makes the bank pass briefly through
+intermediate codes, at most 16 steps away and for a fraction of a reference cycle, and it is not synchronised to
+the ring. The logic therefore does not guarantee that a code changes only where no edge of the trimmed node can
+move. One clock edge can be displaced by up to 16 steps when a carry coincides with it.
 
 Low power
 ---------
 
 Low-power mode is acted on only in tracking, so a request in any other state waits until tracking. Entering, the
-quadrature loop holds its code for one cycle, then ``qen`` falls. Leaving, ``qen`` rises, 16 cycles pass, then
-tracking resumes from the held code. The loop and the lock detector keep running in low-power mode.
+quadrature loop holds its codes for one cycle, then ``qen`` falls. Leaving, ``qen`` rises, 16 cycles pass, then
+tracking resumes from the held codes. The loop and the lock detector keep running in low-power mode.
 
 Relock
 ------
@@ -253,9 +339,10 @@ Overrides
 
 With band_override set, ``band`` follows the band register and the search is skipped, so bias and every relock go
 straight to the lock state from the overridden band. A lock miss then restarts the 2 µs wait once before
-fail_lock is set, and fail_band is never set. With trim_override set, ``trim`` follows the trim register plus 32,
-calibration ends at once and tracking takes no decisions. The loop's code follows the register meanwhile, so
-tracking resumes from it when the override is cleared.
+fail_lock is set, and fail_band is never set. With trim_override set, the three clock codes follow registers 3, 5 and 6 in
+every state. Calibration runs the offset search only, and tracking repeats the offset search without serving the
+clock codes. The loop's codes follow the registers meanwhile, so tracking resumes from them when the override is
+cleared.
 
 Timing exceptions
 -----------------
@@ -276,10 +363,9 @@ Timing exceptions
      - Captured on ref's falling edge.
    * - ``qerr``
      - Captured on the falling edge of ``clk``, while the comparator's decision of that cycle is valid. A decision
-       at a rising edge uses the comparator cycle that began one edge earlier, so six settle cycles after a trim
-       change put the first decision on a comparator cycle that starts six cycles after the change.
-   * - ``chop``
-     - Changes on the falling edge of ``clk`` only, while the comparator is in reset.
+       at a rising edge uses the comparator cycle that began one edge earlier.
+   * - ``chop``, ``os_pb``, ``os_nb``
+     - Change on the falling edge of ``clk`` only, while the comparator is in reset.
    * - ``rst_n``
      - Asynchronous assert, release through two flip-flops on ``clk``.
 
@@ -293,7 +379,8 @@ two clocks are asynchronous and no path between them is timed, because the count
 closed, as in the table above. The register port is driven and sampled on ref's rising edge. Its inputs arrive 1200
 ps after the edge and ``reg_rdata`` must be valid 1200 ps before the next one, which leaves 1600 ps for the
 combinational read from ``reg_addr``. ``qerr`` arrives 1000 ps after the rising edge and is captured 1000 ps later
-on the falling edge. The analog controls must be settled 1000 ps before the next rising edge. ``rst_n`` and
+on the falling edge. The analog controls, including ``chop`` and the offset lines launched on the
+falling edge, must be settled 1000 ps before the next rising edge. ``rst_n`` and
 ``lockwin`` are asynchronous inputs and are not timed. Inputs change no sooner than 200 ps after the edge and are
 driven by a BUFx2 cell, outputs carry 4 fF, and the clock uncertainty is 20 ps for setup and 10 ps for hold. Every
 delay is derated by 5 % (late 1.05, early 0.95).
@@ -307,7 +394,7 @@ Reset testbench
 ---------------
 
 ``tb/reset_tb.sv`` drives the logic with a behavioural stand-in for the analog side (a ring 4 % per band divided
-by N, phase-locked to ref while ``pfd_en`` is high, ``lockwin`` low and ``qerr`` from a set spacing). It walks the
+by N, phase-locked to ref while ``pfd_en`` is high, ``lockwin`` low and ``qerr`` from a set trim_i null, or from a set offset null at pairing 3). It walks the
 sequencer into each of the seven states, asserts ``rst_n`` there, and after each release counts every output bit
 (``reg_rdata`` at all eight addresses) that is X or Z. It prints ``unknown_outputs`` and ``states_reset``, names
 any state not reached, and exits non-zero unless both figures are 0 and 7.
