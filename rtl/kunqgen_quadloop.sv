@@ -399,17 +399,24 @@ module kunqgen_quadloop (
     return lines;
   endfunction
 
-  // chop and the offset lines move while the comparator is in reset
+  // chop and the offset lines move while the comparator is in reset. The lines are held active high in
+  // their flip-flops, so that flops that start at zero in simulation read as offset code 0.
+  logic [6:0] offset_positive;
+  logic [6:0] offset_negative;
+
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      chop  <= 1'b0;
-      os_pb <= 7'h7f;
-      os_nb <= 7'h7f;
+      chop            <= 1'b0;
+      offset_positive <= 7'd0;
+      offset_negative <= 7'd0;
     end else begin
-      chop  <= chop_request;
-      os_pb <= offset_applied[7] ? 7'h7f : ~offset_applied[6:0];
-      os_nb <= offset_applied[7] ? ~7'(-offset_applied) : 7'h7f;
+      chop            <= chop_request;
+      offset_positive <= offset_applied[7] ? 7'd0 : offset_applied[6:0];
+      offset_negative <= offset_applied[7] ? 7'(-offset_applied) : 7'd0;
     end
   end
+
+  assign os_pb = ~offset_positive;
+  assign os_nb = ~offset_negative;
 
 endmodule

@@ -598,11 +598,13 @@ module logic_tb;
     end_case();
   endtask
 
-  // a pair skew that only its own trim removes: that code moves by the skew, the others stay
+  // a pair skew that only its own trim removes: that code moves by the skew and the other pair's code stays.
+  // The hook holds (a + c - b - d) at code 0, so once the pair's own code has moved its edge back, trim_iq
+  // moves by half the skew as well.
   task automatic pair_skew(string name, bit q_pair, real steps);
     logic [7:0] status;
     codes_t base, codes;
-    int moved, expected;
+    int moved, iq_moved, iq_expected;
     real step = get(q_pair ? "quadbuf_step_q_s" : "quadbuf_step_i_s");
     begin_case(name);
     start_at(15, 1.0);
@@ -613,11 +615,14 @@ module logic_tb;
     calibrated("with the skew", codes, status);
     check(status[3:0] == 4'b0001, $sformatf("fail flag or no lock, %s", flags(status)));
     moved = q_pair ? codes.q - base.q : codes.i - base.i;
-    expected = -$rtoi(steps);
-    check(distance(moved, expected) <= 1, $sformatf("%s moved by %0d for a skew of %.0f steps",
-                                                    q_pair ? "trim_q" : "trim_i", moved, steps));
-    check(distance(q_pair ? codes.i : codes.q, q_pair ? base.i : base.q) <= 1 && distance(codes.iq, base.iq) <= 1,
-          $sformatf("%s, %s without the skew", show(codes), show(base)));
+    iq_moved = codes.iq - base.iq;
+    iq_expected = $rtoi((q_pair ? 1.0 : -1.0) * steps * step / (2.0 * get("quadbuf_step_iq_s")));
+    check(distance(moved, -$rtoi(steps)) <= 1, $sformatf("%s moved by %0d for a skew of %.0f steps",
+                                                         q_pair ? "trim_q" : "trim_i", moved, steps));
+    check(distance(q_pair ? codes.i : codes.q, q_pair ? base.i : base.q) <= 1
+          && distance(iq_moved, iq_expected) <= 1,
+          $sformatf("%s, %s without the skew, trim_iq expected to move by %0d", show(codes), show(base),
+                    iq_expected));
     check_skews("with the skew");
     end_case();
   endtask
