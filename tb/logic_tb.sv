@@ -30,6 +30,9 @@ module logic_tb;
   localparam real OFFSET_DRIFT_V = 3.0e-3;
   localparam real OLD_OFFSET_V = 6.0e-3;
 
+  // calibration time-out of the loop
+  localparam int TIMEOUT_CYCLES = 640;
+
   // reference cycles averaged for the residual skews
   localparam int SKEW_CYCLES = 32;
 
@@ -705,6 +708,24 @@ module logic_tb;
     end_case();
   endtask
 
+  // decisions withheld from the loop in calibration: the time-out ends it with fail_trim, and tracking
+  // follows with the loop locked
+  task automatic calibration_timeout();
+    logic [7:0] status;
+    int waited;
+    begin_case("calibration_timeout");
+    start_at(14, 1.0);
+    wait_state(CALIBRATION, LOCK_CYCLES, waited);
+    check(waited >= 0, "calibration never reached");
+    force dut.logic_block.quadloop.qen = 1'b0;
+    wait_state(TRACKING, TIMEOUT_CYCLES + 10, waited);
+    release dut.logic_block.quadloop.qen;
+    check(waited > TIMEOUT_CYCLES - 10, $sformatf("tracking %0d cycles after calibration began", waited));
+    read_register(STATUS, status);
+    check(status[3] == 1'b1 && status[2:0] == 3'b001, $sformatf("after the time-out, %s", flags(status)));
+    end_case();
+  endtask
+
   // qvalid low until calibration ends and in low-power mode, high again after waking
   task automatic qvalid_cases();
     logic [7:0] status;
@@ -762,6 +783,7 @@ module logic_tb;
     tracking_drift();
     offset_drift();
     qvalid_cases();
+    calibration_timeout();
 
     $display("cases = %0d", cases);
     $display("failures = %0d", failures);

@@ -121,3 +121,21 @@ def test_missing_parameter_file_fails(project):
     _, folder = project
     with pytest.raises(logic.BenchError, match="fast.txt"):
         logic.corner_run(folder, stand_in(folder, CLEAN), "fast")
+
+
+# lock times relayed with their corner
+
+def test_lock_times_printed(project, capsys):
+    _, folder = project
+    lines = ["lock_time_us_n12 = 4.2880", "case lock_n12: pass", "lock_time_us_n18 = 3.8720", "case lock_n18: pass",
+             "cases = 2", "failures = 0"]
+    assert logic.corner_run(folder, stand_in(folder, lines), "slow") == (0, 2, [])
+    printed = capsys.readouterr().out.splitlines()
+    assert printed == ["lock_time_n12_us_slow = 4.2880", "lock_time_n18_us_slow = 3.8720"]
+
+
+def test_garbled_lock_time_not_relayed(project, capsys):
+    _, folder = project
+    lines = ["lock_time_us_n12 = soon", "case lock_n12: FAIL (qvalid never rose)", "cases = 1", "failures = 1"]
+    assert logic.corner_run(folder, stand_in(folder, lines), "tt") == (1, 1, [("lock_n12", "qvalid never rose")])
+    assert capsys.readouterr().out == ""
