@@ -109,9 +109,11 @@ module kunqgen_quadloop (
 
   // mean of the two chop states, each the floor of its null; ties round down and up in turn
   function automatic logic [6:0] mean(input logic [6:0] a, input logic [6:0] b, input logic up);
-    logic [7:0] sum;
-    sum = {1'b0, a} + {1'b0, b} + 8'd1;
-    return 7'((sum + {7'd0, sum[0] & up}) >> 1);
+    logic [8:0] sum;
+    logic [7:0] half;
+    sum  = {2'd0, a} + {2'd0, b} + 9'd1;
+    half = 8'((sum + {8'd0, sum[0] & up}) >> 1);
+    return half[7] ? 7'd127 : half[6:0];
   endfunction
 
   function automatic logic [1:0] qsel_of(input logic [1:0] target);
