@@ -102,16 +102,18 @@ def test_extremes_in_either_order(values):
     assert quadrature.extremes(values) == (0.49, 0.53)
 
 
-def case(i_q, ib_qb, untrimmed_i_q=0.0, untrimmed_ib_qb=0.0, duty=0.5, phase="i"):
+def case(trimmed, untrimmed=None, duty=0.5, phase="i"):
+    """A die's spacing errors (a, b, c, d) trimmed and untrimmed, and its duties."""
     duties = {name: 0.5 for name in quadrature.PHASES} | {phase: duty}
-    return {"trimmed": {"i_q": i_q, "ib_qb": ib_qb, "q_ib": 9.0, "qb_i": -9.0},
-            "untrimmed": {"i_q": untrimmed_i_q, "ib_qb": untrimmed_ib_qb}, "duty": duties}
+    untrimmed = untrimmed or (0.0, 0.0, 0.0, 0.0)
+    return {"trimmed": dict(zip(quadrature.INTERVALS, trimmed)),
+            "untrimmed": dict(zip(quadrature.INTERVALS, untrimmed)), "duty": duties}
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_figures_take_the_worst_seed(order):
-    cases = [case(0.5 * PS, -1.8 * PS, untrimmed_i_q=3 * PS, duty=0.48, phase="qb"),
-             case(1.2 * PS, 0.1 * PS, untrimmed_ib_qb=-4 * PS, duty=0.52, phase="q")][::order]
+    cases = [case((0.5 * PS, 0.2 * PS, -1.8 * PS, 1.1 * PS), (3 * PS, 0, 0, -3 * PS), duty=0.48, phase="qb"),
+             case((1.2 * PS, -0.3 * PS, 0.1 * PS, -1.0 * PS), (0, 0, -4 * PS, 4 * PS), duty=0.52, phase="q")][::order]
     found = quadrature.figures(cases)
     assert found["spacing_trimmed"] == pytest.approx(1.8 * PS)
     assert found["spacing_untrimmed"] == pytest.approx(4 * PS)
@@ -119,9 +121,22 @@ def test_figures_take_the_worst_seed(order):
     assert found["duty_max"] == pytest.approx(0.52)
 
 
-def test_figures_judge_only_the_detected_pairs():
-    # q_ib and qb_i carry 9 in every case and must not be the trimmed figure
-    assert quadrature.figures([case(PS, PS)])["spacing_trimmed"] == pytest.approx(PS)
+@pytest.mark.parametrize("off", quadrature.INTERVALS[1:])
+def test_figures_judge_every_interval(off):
+    # I to Q is right and another interval is 3 ps off: the die must fail a 2 ps row
+    errors = {name: 0.0 for name in quadrature.INTERVALS} | {off: 3 * PS}
+    found = quadrature.figures([case([errors[name] for name in quadrature.INTERVALS])])
+    assert found["spacing_trimmed"] == pytest.approx(3 * PS)
+    assert found["spacing_trimmed"] > 2 * PS
+
+
+def test_skews_of_the_intervals():
+    # Q late by 1 ps, Ib late by 2 ps
+    a, b, c, d = 1 * PS, 1 * PS, -2 * PS, 0.0
+    found = quadrature.skews(dict(zip(quadrature.INTERVALS, (a, b, c, d))))
+    assert found["iq"] == pytest.approx(-0.5 * PS)
+    assert found["i_pair"] == pytest.approx(2 * PS)
+    assert found["q_pair"] == pytest.approx(-1 * PS)
 
 
 # trim arithmetic
@@ -208,11 +223,15 @@ def test_null_needs_a_slope():
 
 
 def test_figures_reject_missing_entries():
-    broken = case(PS, PS)
-    del broken["trimmed"]["ib_qb"]
+    broken = case((PS, PS, PS, PS))
+    del broken["trimmed"]["qb_i"]
     with pytest.raises(MeasureError):
         quadrature.figures([broken])
-    broken = case(PS, PS)
+    broken = case((PS, PS, PS, PS))
+    broken["untrimmed"]["q_ib"] = math.nan
+    with pytest.raises(MeasureError):
+        quadrature.figures([broken])
+    broken = case((PS, PS, PS, PS))
     del broken["duty"]["q"]
     with pytest.raises(MeasureError):
         quadrature.figures([broken])
