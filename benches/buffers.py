@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
-"""Buffers bench: spacing and duty of the four clocks over mismatch seeds, and the trim search
-in both chop states."""
+"""Buffers bench: spacing of all four intervals and duty of the four clocks over mismatch seeds, with the
+comparator's offset and the three trims found as the logic finds them."""
 
 import math
 import os
 import re
 import resource
 import sys
+import zlib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -14,43 +15,61 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from spicerun import ngspice  # noqa: E402
+from spicerun import codes as lines, ngspice  # noqa: E402
 from measure import edges, quadrature  # noqa: E402
+from measure.quadrature import INTERVALS, TRIMS  # noqa: E402
 
 FREF = 250e6
 PS = 1e-12
 PROGRAM = {12: {"p4": 0, "s1": 0, "s0": 0}, 18: {"p4": 1, "s1": 1, "s0": 0}}
-SEEDS = (11, 23, 37, 41, 53, 67, 79, 97)
+# seeds 1 to BUFFERS_SEEDS; the mismatch run asks for more than the 16 of the row
+SEEDS = tuple(range(1, int(os.environ.get("BUFFERS_SEEDS", "16")) + 1))
 WORKERS = int(os.environ.get("BUFFERS_WORKERS", "2"))
-MISMATCHED = ("ring", "bandcap", "quadbuf", "qdet", "comparator")
+# the die's own instances; bandcap and trimbank get a copy for each instance inside them
+DIE = {"ring": "xring", "quadbuf": "xquadbuf", "qdet": "xqdet", "comparator": "xcomparator"}
+NESTED = ("bandcap", "trimbank")
 
 WINDOW_LOW = 0.15
 WINDOW_HEADROOM = 0.35
 # comparator decks stay at 2 ps, because 22 of their 292 decisions at tt changed at 3 ps
 STEP = 2e-12
 # ring and buffer decks take a longer step by process. Against 2 ps, the spacings moved by at
-# most 0.08 ps at 3 ps (tt and ss) and 0.17 ps at 2.5 ps (ff) over every seed and N, where a trim
-# step is 0.57 ps at tt, 0.74 ps at ss and 0.33 ps at ff. 4 ps at tt and 3 ps at ff lost the time
-# step, so a deck that stops is rerun at 2 ps.
+# most 0.08 ps at 3 ps (tt and ss) and 0.17 ps at 2.5 ps (ff) over every seed and N. 4 ps at tt and
+# 3 ps at ff lost the time step, so a deck that stops is rerun at 2 ps.
 RING_STEPS = {"ss": 3e-12, "tt": 3e-12, "ff": 2.5e-12}
 RING_STEP = RING_STEPS.get(os.environ.get("SIGNOFF_PROCESS", "ff"), min(RING_STEPS.values()))
-# the ring is started from en with vctrl preset, and runs steadily after about 0.4 ns
-START = 0.5e-9
+
+# one transient a sample: the ring starts from en at START_CODES, then one window at each of WINDOWS
+START_CODES = {"trim_iq": 63, "trim_i": -64, "trim_q": -64}
+WINDOWS = ({"trim_iq": 0, "trim_i": 0, "trim_q": 0},
+           {"trim_iq": 0, "trim_i": 63, "trim_q": 63},
+           {"trim_iq": -64, "trim_i": 63, "trim_q": 63})
+# the ring runs steadily about 0.4 ns after en
+START = 0.45e-9
 SETTLE = 0.12e-9
-# each code adds one thermometer unit, so no trim element turns off during a run and no
-# floating capacitor plate is left to settle
-CODES = (16, 32, 48)
-CENTRE = 32
-TOP = 63
+# a window of 2.1 periods holds at least one whole period of every phase
+WINDOW_PERIODS = 2.1
+LINE_EDGE = 20e-12
+
 LEVELS = 3
 LEVEL_TIME = 0.8e-9
 LEVEL_SETTLE = 0.3e-9
+DUTY_START = 0.1e-9
 CLOCK_RISE = 0.15e-9
 DECISION_READ = 0.45e-9
 # the time points up to the read are the same as with a later stop
 DECISION_STOP = 0.46e-9
-WAVES = ["v(ck_i)", "v(ck_q)", "v(ck_ib)", "v(ck_qb)", "v(prescaled)", "v(vp)", "v(vn)",
-         "v(xqdet.drive_iq)", "v(xqdet.drive_ibqb)", "v(xqdet.drive_qib)", "v(xqdet.drive_qbi)"]
+OFFSET_BITS = 8
+TRIM_BITS = 7
+TRIM_TOP = (1 << TRIM_BITS) - 1
+# thresholds of the nominal comparator, at offset code 0 and at the highest code, from rows of inputs
+# 0.25 mV and 1 mV apart; the highest code moved the threshold by about 15 mV at tt
+STEP_CODE = 127
+ZERO_ROW = [(k + 0.5) * 0.25e-3 for k in range(-6, 6)]
+STEP_ROW = [(k + 0.5) * 1e-3 for k in range(0, 30)]
+LATCHES = {"i_q": "iq", "q_ib": "qib", "ib_qb": "ibqb", "qb_i": "qbi"}
+WAVES = ["v(ph0)", "v(ck_i)", "v(ck_q)", "v(ck_ib)", "v(ck_qb)", "v(prescaled)",
+         *[f"v(xqdet.drive_{cell})" for cell in LATCHES.values()]]
 
 
 class BenchError(Exception):
@@ -61,72 +80,82 @@ class BenchError(Exception):
 
 def blocks(text):
     """(name, lines) of each subcircuit in a cells file, and (None, lines) between them."""
-    found, lines, name = [], [], None
+    found, block, name = [], [], None
     for line in text.split("\n"):
         words = line.split()
         if words and words[0].lower() == ".subckt":
-            if lines:
-                found.append((name, lines))
-            name, lines = words[1], [line]
+            if block:
+                found.append((name, block))
+            name, block = words[1], [line]
         elif words and words[0].lower() == ".ends":
-            found.append((name, lines + [line]))
-            name, lines = None, []
+            found.append((name, block + [line]))
+            name, block = None, []
         else:
-            lines.append(line)
-    if lines:
-        found.append((name, lines))
+            block.append(line)
+    if block:
+        found.append((name, block))
     return found
-
-
-def offset(draw, line, sigma):
-    fins = re.search(r"\bnfin=(\d+)\b", line)
-    length = re.search(r"\bl=([\d.]+)n\b", line)
-    if not fins or not length:
-        raise BenchError(f"no nfin or l on a transistor: {line.strip()}")
-    return draw.normal(0.0, sigma / math.sqrt(int(fins.group(1)) * float(length.group(1)) / 20))
 
 
 def transistor(line):
     return line[:1] in ("N", "n") and len(line.split()) > 5
 
 
+def parameters(line):
+    return dict(re.findall(r"\b(\w+)=([^\s{}]+)", line))
+
+
+def draw(seed, path, line, sigma):
+    """Threshold offset of one transistor, from a generator keyed on the seed and its instance path, so
+    that no other device's draw depends on it."""
+    fins = re.search(r"\bnfin=(\d+)\b", line)
+    length = re.search(r"\bl=([\d.]+)n\b", line)
+    if not fins or not length:
+        raise BenchError(f"no nfin or l on a transistor: {line.strip()}")
+    generator = np.random.default_rng(zlib.crc32(f"{seed}:{path}".encode()))
+    return generator.normal(0.0, sigma / math.sqrt(int(fins.group(1)) * float(length.group(1)) / 20))
+
+
 def with_mismatch(text, seed, sigma):
-    """The cells with a threshold offset on every transistor of the mismatched blocks. Each band
-    capacitor of the ring gets its own copy of bandcap, so that no two share an offset."""
-    draw = np.random.default_rng(seed)
+    """The cells with a threshold offset on every transistor of the die's mismatched blocks."""
     parsed = blocks(text)
-    bandcap = next((lines for name, lines in parsed if name == "bandcap"), None)
-    written, out = set(), []
-    for name, lines in parsed:
-        if name is not None and name in written:
-            continue
-        written.add(name)
-        if name not in MISMATCHED or name == "bandcap":
-            out += lines
-            continue
-        body = []
-        for line in lines:
+    defined = {name: block for name, block in parsed if name}
+    missing = [name for name in DIE if name not in defined]
+    if missing:
+        raise BenchError(f"the cells do not define {', '.join(missing)}")
+    copies = []
+
+    def specialise(name, path, own, given):
+        block = defined[name]
+        head = block[0].split()
+        values = parameters(" ".join(head[2:])) | given
+        out = [" ".join([head[0], own] + head[2:])]
+        for line in block[1:]:
             words = line.split()
             if transistor(line):
-                line = f"{line} delvtrand={offset(draw, line, sigma):.6e}"
-            elif name == "ring" and words and words[0][:1] in "Xx" and "bandcap" in words:
-                if bandcap is None:
-                    raise BenchError("the ring uses bandcap, which the cells do not define")
-                own = f"bandcap_{words[0][1:].lower()}"
-                # the switch's fins are a parameter of the instance, written out here so that the
-                # offset can scale with them
-                fins = re.search(r"\bfins=(\d+)\b", line) or re.search(r"\bfins=(\d+)\b", bandcap[0])
-                copy = [bandcap[0].replace("bandcap", own, 1)]
-                for part in bandcap[1:]:
-                    if transistor(part):
-                        if fins:
-                            part = part.replace("nfin={fins}", f"nfin={fins.group(1)}")
-                        part = f"{part} delvtrand={offset(draw, part, sigma):.6e}"
-                    copy.append(part)
-                out += copy
-                line = " ".join(own if word == "bandcap" else word for word in words)
-            body.append(line)
-        out += body
+                for key, value in values.items():
+                    line = line.replace(f"nfin={{{key}}}", f"nfin={value}")
+                line = f"{line} delvtrand={draw(seed, f'{path}.{words[0].lower()}', line, sigma):.6e}"
+            elif words and words[0][:1] in "Xx":
+                model = [word for word in words[1:] if "=" not in word][-1]
+                if model in NESTED:
+                    if model not in defined:
+                        raise BenchError(f"{name} uses {model}, which the cells do not define")
+                    child = f"{path}.{words[0].lower()}"
+                    name_of_copy = f"{model}_{child.replace('.', '_')}"
+                    specialise(model, child, name_of_copy, parameters(line))
+                    line = " ".join(name_of_copy if word == model else word for word in words)
+            out.append(line)
+        copies.append(out)
+
+    for name, instance in DIE.items():
+        specialise(name, instance, name, {})
+    out = []
+    for name, block in parsed:
+        if name not in DIE:
+            out += block
+    for block in copies:
+        out += block
     count = sum("delvtrand=" in line for line in out)
     if count == 0:
         raise BenchError("no transistor took a threshold offset")
@@ -143,16 +172,19 @@ def level(bit, code):
     return "{vdd}" if code >> bit & 1 else "0"
 
 
-def trim_sources(schedule, edge=20 * PS):
-    """Trim bits through 1 kohm, stepping through (time, code) pairs."""
-    lines = []
-    for bit in range(6):
-        points = [f"0 {level(bit, schedule[0][1])}"]
-        for (_, before), (at, after) in zip(schedule[:-1], schedule[1:]):
-            points += [f"{at:.6e} {level(bit, before)}", f"{at + edge:.6e} {level(bit, after)}"]
-        lines.append(f"Vtrim{bit} trim{bit}_src 0 PWL({' '.join(points)})\n"
-                     f"Rtrim{bit} trim{bit}_src trim{bit} 1k\nCtrim{bit} trim{bit} 0 {{0.15f*wire}}")
-    return lines
+def trim_sources(schedule):
+    """quadbuf's 33 trim lines through 1 kohm, stepping through (time, codes) pairs."""
+    names = lines.all_trim_lines()
+    levels = [lines.all_trim_levels(codes["trim_iq"], codes["trim_i"], codes["trim_q"]) for _, codes in schedule]
+    text = []
+    for index, name in enumerate(names):
+        values = ["{vdd}" if row[index] else "0" for row in levels]
+        points = [f"0 {values[0]}"]
+        for (at, _), before, after in zip(schedule[1:], values[:-1], values[1:]):
+            points += [f"{at:.6e} {before}", f"{at + LINE_EDGE:.6e} {after}"]
+        text.append(f"V{name} {name}_src 0 PWL({' '.join(points)})\n"
+                    f"R{name} {name}_src {name} 1k\nC{name} {name} 0 {{0.15f*wire}}")
+    return text
 
 
 def run_ring(folder, name, title, header, netlist, body, stop, saves):
@@ -166,50 +198,59 @@ def run_ring(folder, name, title, header, netlist, body, stop, saves):
         return ngspice.run(folder, name, text(STEP), f"{name}.txt")
 
 
-def ring_and_buffers(band, vctrl_line):
-    lines = ["Vvdd vdd 0 {vdd}", vctrl_line, "Rctrl vctrl_src vctrl 1k", "Cctrl vctrl 0 100f",
-             "Ven en_src 0 PWL(0 0 20p 0 40p {vdd})", "Ren en_src en 1k", "Cen en 0 {0.15f*wire}",
-             source("qen", "qen", "{vdd}")]
-    lines += [source(f"band{bit}", f"band{bit}", level(bit, band)) for bit in range(4)]
-    lines += ["xring vctrl en band0 band1 band2 band3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 ring",
-              "xquadbuf ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 trim0 trim1 trim2 trim3 trim4 trim5 qen "
-              "ck_i ck_q ck_ib ck_qb ck_div vdd 0 quadbuf",
-              "Cli ck_i 0 20f", "Clq ck_q 0 20f", "Clib ck_ib 0 20f", "Clqb ck_qb 0 20f",
-              *[f"Cw{net} {net} 0 {{0.15f*wire}}" for net in
-                ("ph0", "ph1", "ph2", "ph3", "ph4", "ph5", "ph6", "ph7")],
-              "Cwck_div ck_div 0 {0.3f*wire}"]
-    return lines
+def ring_and_buffers(band, vctrl_line, trim_ports):
+    body = ["Vvdd vdd 0 {vdd}", vctrl_line, "Rctrl vctrl_src vctrl 1k", "Cctrl vctrl 0 100f",
+            "Ven en_src 0 PWL(0 0 20p 0 40p {vdd})", "Ren en_src en 1k", "Cen en 0 {0.15f*wire}",
+            source("qen", "qen", "{vdd}")]
+    body += [source(f"band{bit}", f"band{bit}", level(bit, band)) for bit in range(4)]
+    body += ["xring vctrl en band0 band1 band2 band3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 ring",
+             f"xquadbuf ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 {trim_ports} qen ck_i ck_q ck_ib ck_qb ck_div vdd 0 quadbuf",
+             "Cli ck_i 0 20f", "Clq ck_q 0 20f", "Clib ck_ib 0 20f", "Clqb ck_qb 0 20f",
+             *[f"Cw{net} {net} 0 {{0.15f*wire}}" for net in
+               ("ph0", "ph1", "ph2", "ph3", "ph4", "ph5", "ph6", "ph7")],
+             "Cwck_div ck_div 0 {0.3f*wire}"]
+    return body
 
 
 # lock point
 
 def frequency_deck(band, voltages):
-    """The nominal ring and buffers at one band, vctrl stepped through the given levels."""
+    """The nominal ring and buffers at one band and code 0, vctrl stepped through the given levels."""
     points = []
     for index, voltage in enumerate(voltages):
         start = index * LEVEL_TIME
         points += [f"{start + (20 * PS if index else 0):.6e} {voltage:.5f}", f"{start + LEVEL_TIME:.6e} {voltage:.5f}"]
-    body = ring_and_buffers(band, f"Vctrl vctrl_src 0 PWL({' '.join(points)})")
-    body += trim_sources([(0, CENTRE)])
+    body = ring_and_buffers(band, f"Vctrl vctrl_src 0 PWL({' '.join(points)})", lines.centre_trims("vdd", "0"))
     body.append(f".ic v(vctrl)={voltages[0]:.5f}")
     return "\n".join(body), len(voltages) * LEVEL_TIME
 
 
 def frequencies(folder, header, netlist, name, band, voltages, vdd):
+    """Frequency and the four duties at each level."""
     body, stop = frequency_deck(band, voltages)
     saves = [f"v(ck_{phase})" for phase in quadrature.PHASES]
     wave = run_ring(folder, name, name, header, netlist, body, stop, saves)
+    rising = {phase: edges.crossings(wave["time"], wave[f"v(ck_{phase})"], vdd / 2) for phase in quadrature.PHASES}
+    falling = {phase: edges.crossings(wave["time"], wave[f"v(ck_{phase})"], vdd / 2, rising=False)
+               for phase in quadrature.PHASES}
     # the four phases' rising edges together, a quarter period apart
-    rising = np.sort(np.concatenate([edges.crossings(wave["time"], wave[save], vdd / 2) for save in saves]))
-    found = []
+    every = np.sort(np.concatenate(list(rising.values())))
+    found, duties = [], []
     for index in range(len(voltages)):
-        inside = rising[(rising > index * LEVEL_TIME + LEVEL_SETTLE) & (rising < (index + 1) * LEVEL_TIME)]
-        found.append(1 / (4 * edges.period(inside)))
-    return found
+        start, stop = index * LEVEL_TIME + LEVEL_SETTLE, (index + 1) * LEVEL_TIME
+        found.append(1 / (4 * edges.period(every[(every > start) & (every < stop)])))
+        # the duty needs a whole period of each phase, which the first level (the start) and a slow level
+        # can lack, so it is read from the second level on, once vctrl has settled (0.1 ns), where it can be
+        try:
+            duties.append(quadrature.duties(rising, falling, index * LEVEL_TIME + DUTY_START, stop) if index else None)
+        except edges.MeasureError:
+            duties.append(None)
+    return found, duties
 
 
 def lock_point(folder, header, netlist, n, vdd):
-    """Band search at the window's middle as the sequencer does it, then vctrl from three levels."""
+    """Band search at the window's middle as the sequencer does it, then vctrl from three levels; the
+    nominal duties at the level nearest the target that holds a whole period of every phase."""
     target = n * FREF
     low, high = WINDOW_LOW, vdd - WINDOW_HEADROOM
     middle = (low + high) / 2
@@ -217,11 +258,11 @@ def lock_point(folder, header, netlist, n, vdd):
     tried = {}
     for bit in (3, 2, 1, 0):
         trial = band | 1 << bit
-        tried[trial] = frequencies(folder, header, netlist, f"n{n}_band{trial}", trial, [middle], vdd)[0]
+        tried[trial] = frequencies(folder, header, netlist, f"n{n}_band{trial}", trial, [middle], vdd)[0][0]
         if tried[trial] <= target:
             band = trial
     if band not in tried:
-        tried[band] = frequencies(folder, header, netlist, f"n{n}_band{band}", band, [middle], vdd)[0]
+        tried[band] = frequencies(folder, header, netlist, f"n{n}_band{band}", band, [middle], vdd)[0][0]
     if band < 15 and band + 1 in tried and abs(tried[band + 1] - target) < abs(tried[band] - target):
         band += 1
 
@@ -231,97 +272,93 @@ def lock_point(folder, header, netlist, n, vdd):
     for attempt in (band, band + 1, band - 1):
         if not 0 <= attempt <= 15:
             continue
-        found = frequencies(folder, header, netlist, f"n{n}_fit{attempt}", attempt, voltages, vdd)
+        found, duties = frequencies(folder, header, netlist, f"n{n}_fit{attempt}", attempt, voltages, vdd)
         seen.append(f"band {attempt} {found[0] / 1e9:.3f} to {found[-1] / 1e9:.3f} GHz")
         fit = np.polyfit(voltages, found, 2)
         grid = np.linspace(low, high, 2001)
         error = np.polyval(fit, grid) - target
         hits = np.nonzero(np.sign(error[:-1]) != np.sign(error[1:]))[0]
         if len(hits):
-            return attempt, float(grid[hits[0]]), found
+            measured = [index for index, duty in enumerate(duties) if duty]
+            if not measured:
+                raise BenchError(f"no level of band {attempt} holds a whole period of every phase")
+            nearest = min(measured, key=lambda index: abs(found[index] - target))
+            return attempt, float(grid[hits[0]]), duties[nearest]
     raise BenchError(f"no band reaches {target / 1e9:.2f} GHz inside the window ({', '.join(seen)})")
 
 
-# edges at three codes
+# one transient: the start and three windows
 
 def edge_deck(n, band, vctrl, period):
-    hold = SETTLE + 2.3 * period
-    schedule = [(0.0, CODES[0])] + [(START + index * hold, code) for index, code in enumerate(CODES[1:], start=1)]
-    windows = [(START + SETTLE if index == 0 else at + SETTLE, START + (index + 1) * hold)
-               for index, (at, _) in enumerate(schedule)]
-    body = ring_and_buffers(band, f"Vctrl vctrl_src 0 {vctrl:.5f}")
+    hold = SETTLE + WINDOW_PERIODS * period
+    starts = [START + index * hold for index in range(len(WINDOWS))]
+    schedule = [(0.0, START_CODES)] + list(zip(starts, WINDOWS))
+    windows = [(at + SETTLE, at + hold) for at in starts]
+    body = ring_and_buffers(band, f"Vctrl vctrl_src 0 {vctrl:.5f}", " ".join(lines.all_trim_lines()))
     body += trim_sources(schedule)
     body += [source(name, name, level(0, value)) for name, value in PROGRAM[n].items()]
     body += ["Vrst rst_src 0 PWL(0 {vdd} 0.3n {vdd} 0.33n 0)", "Rrst rst_src rst 1k", "Crst rst 0 {0.15f*wire}",
              "xprescaler ck_div mc prescaled vdd 0 prescaler",
              "xcounters prescaled p4 s0 s1 rst mc div vdd 0 counters",
-             "xqdet ck_i ck_q ck_ib ck_qb qen vp vn vdd 0 qdet",
-             "Cldiv div 0 1f",
-             *[f"Cw{net} {net} 0 {{0.15f*wire}}" for net in ("mc", "prescaled", "vp", "vn")],
+             "xqdet ck_i ck_q ck_ib ck_qb qen 0 0 vp vn vdd 0 qdet",
+             "Cldiv div 0 1f", "Cvp vp 0 1f", "Cvn vn 0 1f",
+             *[f"Cw{net} {net} 0 {{0.15f*wire}}" for net in ("mc", "prescaled")],
              f".ic v(vctrl)={vctrl:.5f}"]
     return "\n".join(body), windows, windows[-1][1]
 
 
-def measure_edges(wave, windows, vdd):
+def measure_windows(wave, windows, vdd):
+    """Each window's codes, edge delays after the ring's tap p0, period and latch levels, the duties of the
+    first window and the spacings of each."""
+    time = wave["time"]
     rising, falling = {}, {}
     for phase in quadrature.PHASES:
-        rising[phase] = edges.crossings(wave["time"], wave[f"v(ck_{phase})"], vdd / 2)
-        falling[phase] = edges.crossings(wave["time"], wave[f"v(ck_{phase})"], vdd / 2, rising=False)
-    if len(edges.crossings(wave["time"], wave["v(prescaled)"], vdd / 2)) < 2:
+        rising[phase] = edges.crossings(time, wave[f"v(ck_{phase})"], vdd / 2)
+        falling[phase] = edges.crossings(time, wave[f"v(ck_{phase})"], vdd / 2, rising=False)
+    if len(edges.crossings(time, wave["v(prescaled)"], vdd / 2)) < 2:
         raise BenchError("the prescaler did not switch on ck_div")
-    found = {}
-    for code, (start, stop) in zip(CODES, windows):
+    # the tap swings to the header's output, not to vdd, so it is cut at its own middle
+    steady = time >= windows[0][0]
+    tap = wave["v(ph0)"][steady]
+    reference = edges.crossings(time, wave["v(ph0)"], (tap.min() + tap.max()) / 2)
+
+    found = []
+    for codes, (start, stop) in zip(WINDOWS, windows):
+        delays, cycle = quadrature.delays(reference, rising, start, stop)
         inside = rising["i"][(rising["i"] >= start) & (rising["i"] <= stop)]
         if len(inside) < 2:
-            raise BenchError(f"fewer than two rising edges of ck_i at code {code}")
-        means = {cell: edges.time_mean(wave["time"], wave[f"v(xqdet.drive_{cell})"], inside[0], inside[-1])
-                 for cell in ("iq", "ibqb", "qib", "qbi")}
-        # ripple of the filter output over the window's last period, less its drift
-        span = (wave["time"] >= inside[-2]) & (wave["time"] <= inside[-1])
-        difference = wave["v(vp)"][span] - wave["v(vn)"][span]
-        drift = np.polyval(np.polyfit(wave["time"][span], difference, 1), wave["time"][span])
-        found[code] = {
-            "ripple": float(np.ptp(difference - drift)),
-            "spacing": quadrature.spacings(rising, start, stop),
-            "duty": quadrature.duties(rising, falling, start, stop),
-            "vp": (means["iq"] + means["ibqb"]) / 2,
-            "vn": (means["qib"] + means["qbi"]) / 2,
-            "period": float(np.mean(np.diff(inside))),
-        }
-    return found
-
-
-def bracket(code):
-    """The two measured codes that a code is interpolated (or extrapolated) between."""
-    return (CODES[0], CODES[1]) if code <= CODES[1] else (CODES[1], CODES[2])
-
-
-def at_code(found, code, pick):
-    first, second = bracket(code)
-    return quadrature.at_code(first, pick(found[first]), second, pick(found[second]), code)
+            raise BenchError(f"fewer than two rising edges of ck_i in the window at {codes}")
+        levels = {name: edges.time_mean(time, wave[f"v(xqdet.drive_{cell})"], inside[0], inside[-1])
+                  for name, cell in LATCHES.items()}
+        found.append((codes, delays, cycle, levels))
+    # the spacings straight from each window's edges, against which the model is checked
+    direct = [quadrature.spacings(rising, start, stop) for start, stop in windows]
+    return found, quadrature.duties(rising, falling, *windows[0]), direct
 
 
 # comparator decisions
 
 def comparator_deck(cases):
-    """One comparator per (inputs, chop) case, each fed through a copy of the detector's two-pole
-    filter preset by .ic to its level; all decide on one clock edge. Every copy carries the same
-    offsets, because the per-seed netlist fixes them in the subcircuit."""
+    """One comparator per case, each fed through its own copy of the detector's two-pole filters, preset by
+    .ic to their levels; all decide on one clock edge. A case is (vp side levels, vn side levels, chop,
+    offset code). Every copy is the die's comparator, with its offsets."""
     body = ["Vvdd vdd 0 {vdd}"]
     presets = []
-    for index, (vp, vn, chop) in enumerate(cases):
+    for index, (plus, minus, chop, offset) in enumerate(cases):
         # each comparator has its own clock driver, so that its edge does not change with the number of cases
         body += [f"Vclk{index} clk_src{index} 0 PWL(0 0 {CLOCK_RISE:.4e} 0 {CLOCK_RISE + 30 * PS:.4e} {{vdd}})",
                  f"Rclk{index} clk_src{index} clk{index} 100", f"Cclk{index} clk{index} 0 {{0.6f*wire}}"]
-        for side, value in (("p", vp), ("n", vn)):
-            body += [f"V{side}{index} {side}src{index} 0 {value:.6f}",
-                     f"R{side}set{index} {side}src{index} {side}mid{index} {{20k*rscale}}",
-                     f"C{side}mid{index} {side}mid{index} 0 {{160f*cscale}}",
+        for side, values in (("p", plus), ("n", minus)):
+            mean = sum(values) / len(values)
+            for leg, value in enumerate(values):
+                body += [f"V{side}{leg}_{index} {side}src{leg}_{index} 0 {value:.6f}",
+                         f"R{side}set{leg}_{index} {side}src{leg}_{index} {side}mid{index} {{40k*rscale}}"]
+            body += [f"C{side}mid{index} {side}mid{index} 0 {{160f*cscale}}",
                      f"R{side}out{index} {side}mid{index} {side}in{index} {{40k*rscale}}",
-                     f"C{side}out{index} {side}in{index} 0 {{40f*cscale}}"]
-            presets += [f"v({side}mid{index})={value:.6f}", f"v({side}in{index})={value:.6f}"]
-        body += [source(f"chop{index}", f"chop{index}", "{vdd}" if chop else "0"),
-                 f"xcomparator{index} pin{index} nin{index} clk{index} chop{index} q{index} vdd 0 comparator",
+                     f"C{side}out{index} {side}in{index} 0 {{80f*cscale}}"]
+            presets += [f"v({side}mid{index})={mean:.6f}", f"v({side}in{index})={mean:.6f}"]
+        body += [f"xcomparator{index} pin{index} nin{index} clk{index} {'vdd' if chop else '0'} "
+                 f"{lines.tied(lines.offset_levels(offset), 'vdd', '0')} q{index} vdd 0 comparator",
                  f"Cq{index} q{index} 0 1f"]
     body.append(f".ic {' '.join(presets)}")
     return "\n".join(body)
@@ -341,84 +378,178 @@ def decide(folder, header, netlist, name, cases, vdd):
     return decisions
 
 
-def inputs(found, code):
-    return at_code(found, code, lambda entry: entry["vp"]), at_code(found, code, lambda entry: entry["vn"])
+def threshold(row, decisions):
+    """Input at which a row of decisions over rising vp - vn turns from 0 to 1."""
+    last = quadrature.flip(row, [1 - decision for decision in decisions])
+    return last + (row[1] - row[0]) / 2
 
 
-def search(folder, header, netlist, name, found, sign, vdd):
-    """Six-bit successive approximation in both chop states side by side, as the sequencer runs it."""
-    codes = [0, 0]
-    for bit in range(5, -1, -1):
-        trials = [code | 1 << bit for code in codes]
-        cases = [(*inputs(found, trial), chop) for chop, trial in enumerate(trials)]
-        decisions = decide(folder, header, netlist, f"{name}_bit{bit}", cases, vdd)
-        for chop, decision in enumerate(decisions):
-            if decision == sign:
-                codes[chop] = trials[chop]
-    return codes
-
-
-def confirm(folder, header, netlist, name, found, codes, sign, vdd):
-    """Decisions at each chop state's code and one step either side: more, more, less."""
+def comparator_check(folder, header, netlist, vdd):
+    """The nominal comparator's threshold in both chop states at offset code 0, and at STEP_CODE in
+    the straight state: q must turn from 0 to 1 as vp rises past vn, and a positive code must raise the
+    threshold."""
+    common = 0.22 * vdd
     cases, rows = [], []
-    for chop, code in enumerate(codes):
-        row = [value for value in (code - 1, code, code + 1) if 0 <= value <= TOP]
+    for chop, code, row in ((0, 0, ZERO_ROW), (1, 0, ZERO_ROW), (0, STEP_CODE, STEP_ROW)):
         rows.append(row)
-        cases += [(*inputs(found, value), chop) for value in row]
-    decisions = decide(folder, header, netlist, f"{name}_confirm", cases, vdd)
-    wrong = 0
-    for chop, row in enumerate(rows):
-        asks = [int(decision == sign) for decision in decisions[:len(row)]]
-        decisions = decisions[len(row):]
-        expected = [int(value <= codes[chop]) for value in row]
-        wrong += sum(a != b for a, b in zip(asks, expected))
-    return wrong
+        cases += [([common + value / 2] * 2, [common - value / 2] * 2, chop, code) for value in row]
+    decisions = decide(folder, header, netlist, "comparator", cases, vdd)
+    found = []
+    for row in rows:
+        part, decisions = decisions[:len(row)], decisions[len(row):]
+        try:
+            found.append(threshold(row, part))
+        except edges.MeasureError:
+            raise BenchError(f"the nominal comparator does not turn once with vp - vn: {part}") from None
+    step = (found[2] - found[0]) / STEP_CODE
+    if not step > 0:
+        raise BenchError(f"a positive offset code does not raise the threshold ({found[0]:.4f} to {found[2]:.4f} V)")
+    return {"straight": found[0], "swapped": found[1], "step": step}
+
+
+def offset_search(folder, header, netlist, model, vdd):
+    """The offset code at qsel 3 with chop 0: q = 1 asks for a higher code. The search runs over the
+    offset binary code + 128, so the lowest result, -128, is read as -127."""
+    search = quadrature.Search(OFFSET_BITS, keep=1)
+    plus, minus = model.sides(WINDOWS[0], 3)
+    while not search.done:
+        code = min(search.trial - 128, lines.OFFSET_LIMIT)
+        search.update(decide(folder, header, netlist, f"offset_bit{search.bit}", [(plus, minus, 0, code)], vdd)[0])
+    return max(search.code - 128, -lines.OFFSET_LIMIT)
+
+
+def trim_search(folder, header, netlist, model, trim, held, offset, vdd):
+    """One trim's search in both chop states side by side, one deck a bit, the other trims held: q = 1 asks
+    for a lower code. A search that ends at 0 or 127 takes one more decision there. Returns the end codes
+    (offset binary) and whether both chop states asked beyond the same end."""
+    searches = [quadrature.Search(TRIM_BITS, keep=0) for _ in (0, 1)]
+    qsel = quadrature.QSEL[trim]
+    for bit in range(TRIM_BITS - 1, -1, -1):
+        cases = [(*model.sides(held | {trim: search.trial - 64}, qsel), chop, offset)
+                 for chop, search in enumerate(searches)]
+        for search, decision in zip(searches, decide(folder, header, netlist, f"{trim}_bit{bit}", cases, vdd)):
+            search.update(decision)
+    ends = [search.code for search in searches]
+    clipped = [chop for chop, end in enumerate(ends) if end in (0, TRIM_TOP)]
+    beyond = []
+    if clipped:
+        cases = [(*model.sides(held | {trim: ends[chop] - 64}, qsel), chop, offset) for chop in clipped]
+        decisions = decide(folder, header, netlist, f"{trim}_end", cases, vdd)
+        # a 1 at 0 asks for a code below 0, a 0 at 127 for one above 127
+        beyond = [decision == int(ends[chop] == 0) for chop, decision in zip(clipped, decisions)]
+    return ends, len(beyond) == 2 and all(beyond) and ends[0] == ends[1]
+
+
+def confirm(folder, header, netlist, model, offset, ends, kept, vdd):
+    """Decisions at every kept code and one step either side in both chop states, with the other trims at
+    their kept codes. Returns how many disagree with the end codes of the searches."""
+    cases, expected = [], []
+    for trim in TRIMS:
+        for chop, end in enumerate(ends[trim]):
+            for value in sorted({kept[trim] + 64 + step for step in (-1, 0, 1)} & set(range(TRIM_TOP + 1))):
+                cases.append((*model.sides(kept | {trim: value - 64}, quadrature.QSEL[trim]), chop, offset))
+                expected.append(int(value > end))
+    decisions = decide(folder, header, netlist, "confirm", cases, vdd)
+    return sum(decision != wish for decision, wish in zip(decisions, expected))
 
 
 # one seed at one N
 
 def case(task):
-    seed, n, band, vctrl, period, root, header, netlist, sign, vdd = task
+    seed, n, band, vctrl, period, root, header, netlist, vdd = task
     folder = ngspice.prepare(Path(root) / f"seed{seed}_n{n}")
     body, windows, stop = edge_deck(n, band, vctrl, period)
     wave = run_ring(folder, "edges", f"edges seed {seed} n {n}", header, netlist, body, stop, WAVES)
-    found = measure_edges(wave, windows, vdd)
+    measured, duty, direct = measure_windows(wave, windows, vdd)
+    model = quadrature.TrimModel(measured)
 
-    # detector null from two codes, then the search and its confirmation
-    first, second = bracket(CENTRE)
-    difference = {code: found[code]["vp"] - found[code]["vn"] for code in CODES}
-    null = quadrature.null(first, difference[first], second, difference[second])
-    first, second = bracket(null)
-    null = quadrature.null(first, difference[first], second, difference[second])
-    codes = search(folder, header, netlist, "search", found, sign, vdd)
-    wrong = confirm(folder, header, netlist, "search", found, codes, sign, vdd)
-    code = quadrature.chop_mean(*codes)
+    # offset, then the trims in the logic's order with alternating ties
+    offset = offset_search(folder, header, netlist, model, vdd)
+    kept, ends, failed, up, held = dict(WINDOWS[0]), {}, 0, False, {}
+    for trim in ("trim_i", "trim_q", "trim_iq"):
+        held[trim] = dict(kept)
+        ends[trim], beyond = trim_search(folder, header, netlist, model, trim, kept, offset, vdd)
+        failed += beyond
+        code, tie = quadrature.kept_code(*ends[trim], up)
+        up ^= tie
+        kept[trim] = code - 64
+    wrong = confirm(folder, header, netlist, model, offset, ends, kept, vdd)
 
-    trimmed = {pair: at_code(found, code, lambda entry, pair=pair: entry["spacing"][pair])
-               for pair in ("i_q", "ib_qb", "q_ib", "qb_i")}
-    return {"seed": seed, "n": n, "untrimmed": found[CENTRE]["spacing"], "duty": found[CENTRE]["duty"],
-            "trimmed": trimmed, "codes": codes, "ripple": found[CENTRE]["ripple"],
-            "common": (found[CENTRE]["vp"] + found[CENTRE]["vn"]) / 2, "code": code, "null": null, "wrong": wrong,
-            "gain_ps": (found[CODES[2]]["spacing"]["i_q"] - found[CODES[0]]["spacing"]["i_q"])
-            / (CODES[2] - CODES[0]) / PS}
-
-
-def comparator_sign(folder, header, netlist, vdd):
-    """Polarity of q with the nominal cells: 1 when q is high for inputs of a code below the null,
-    from a differential input of 20 mV either way, in both chop states."""
-    common = 0.22 * vdd
-    cases = [(common - 0.01, common + 0.01, 0), (common + 0.01, common - 0.01, 0),
-             (common - 0.01, common + 0.01, 1), (common + 0.01, common - 0.01, 1)]
-    decisions = decide(folder, header, netlist, "sign", cases, vdd)
-    if decisions[0] == decisions[1] or decisions[2] == decisions[3] or decisions[:2] != decisions[2:]:
-        raise BenchError(f"the comparator does not turn with its input in both chop states: {decisions}")
-    # vp below vn is a code below the null, where Q is early
-    return decisions[0]
+    # the model at each window's codes against the edges measured there
+    fit = max(abs(model.intervals(codes)[name] - found[name])
+              for (codes, _, _, _), found in zip(measured, direct) for name in INTERVALS)
+    stray = max(abs(quadrature.wrap(after[1][phase] - before[1][phase], before[2]))
+                for before, after in zip(measured[1:-1], measured[2:]) for phase in ("i", "ib"))
+    # how far a later trim moved an earlier one's null, which the confirmation sees
+    shift = max(abs(model.null(trim, kept) - model.null(trim, held[trim])) for trim in TRIMS)
+    return {"seed": seed, "n": n, "shift": shift, "untrimmed": model.intervals(WINDOWS[0]), "duty": duty, "trimmed": model.intervals(kept),
+            "kept": kept, "ends": ends, "offset": offset, "wrong": wrong, "failed": failed,
+            "null": {trim: model.null(trim, WINDOWS[0]) for trim in TRIMS},
+            "steps": {trim: model.step(trim) for trim in TRIMS}, "gain": model.gain, "fit": fit, "stray": stray}
 
 
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
+def report(results, points, comparator, vdd, count):
+    for n, (band, vctrl, _) in points.items():
+        print(f"n{n}_band = {band}")
+        print(f"n{n}_vctrl_v = {vctrl:.4f}")
+    print(f"comparator_threshold_mv = {1e3 * comparator['straight'] + 0:.3f}")
+    print(f"comparator_threshold_swapped_mv = {1e3 * comparator['swapped'] + 0:.3f}")
+    print(f"offset_step_mv = {1e3 * comparator['step']:.4f}")
+    print(f"mismatched_transistors = {count}")
+
+    for result in results:
+        tag = f"n{result['n']}_seed{result['seed']}"
+        print(f"{tag}_offset_code = {result['offset']}")
+        for trim in TRIMS:
+            print(f"{tag}_{trim}_code = {result['kept'][trim]}")
+            print(f"{tag}_{trim}_null = {result['null'][trim]:.2f}")
+        print(f"{tag}_trimmed_ps = {abs(quadrature.worst(quadrature.interval_values(result['trimmed']))) / PS:.3f}")
+        print(f"{tag}_untrimmed_ps = {abs(quadrature.worst(quadrature.interval_values(result['untrimmed']))) / PS:.3f}")
+
+    # intervals over every seed and N
+    for state in ("untrimmed", "trimmed"):
+        for name in INTERVALS:
+            values = [result[state][name] for result in results]
+            print(f"{name}_{state}_sigma_ps = {quadrature.spread(values) / PS:.3f}")
+            print(f"{name}_{state}_worst_ps = {quadrature.worst(values) / PS:.3f}")
+    for kind in ("iq", "i_pair", "q_pair"):
+        values = [quadrature.skews(result["untrimmed"])[kind] for result in results]
+        print(f"{kind}_skew_untrimmed_mean_ps = {np.mean(values) / PS:.3f}")
+        print(f"{kind}_skew_untrimmed_worst_ps = {quadrature.worst(values) / PS:.3f}")
+    for trim in TRIMS:
+        step = np.mean([result["steps"][trim] for result in results])
+        print(f"{trim}_step_ps = {step / PS:.4f}")
+        print(f"{trim}_reach_ps = {64 * step / PS:.2f}")
+    print(f"detector_gain_mv_per_ps = {1e3 * PS * np.mean([result['gain'] for result in results]):.4f}")
+    print(f"model_fit_ps = {max(result['fit'] for result in results) / PS:.3f}")
+    print(f"stray_move_ps = {max(result['stray'] for result in results) / PS:.3f}")
+
+    offsets = [result["offset"] for result in results]
+    ends = [end for result in results for pair in result["ends"].values() for end in pair]
+    print(f"offset_code_min = {min(offsets)}")
+    print(f"offset_code_max = {max(offsets)}")
+    print(f"offset_code_at_end = {sum(abs(code) == lines.OFFSET_LIMIT for code in offsets)}")
+    print(f"codes_at_end = {sum(end in (0, TRIM_TOP) for end in ends)}")
+    print(f"fail_trim = {sum(result['failed'] for result in results)}")
+    print(f"confirm_wrong = {sum(result['wrong'] for result in results)}")
+    print(f"null_shift_codes = {max(result['shift'] for result in results):.2f}")
+
+    nominal = [value for _, _, duties in points.values() for value in duties.values()]
+    spreads = [quadrature.spread([result["duty"][phase] for result in results if result["n"] == n])
+               for n in points for phase in quadrature.PHASES]
+    print(f"duty_nominal_min_pct = {100 * min(nominal):.2f}")
+    print(f"duty_nominal_max_pct = {100 * max(nominal):.2f}")
+    print(f"duty_sigma_pct = {100 * max(spreads):.3f}")
+    summary = quadrature.figures(results)
+    print(f"spacing_untrimmed_ps = {summary['spacing_untrimmed'] / PS:.3f}")
+    print(f"spacing_trimmed_ps = {summary['spacing_trimmed'] / PS:.3f}")
+    print(f"duty_min_pct = {100 * summary['duty_min']:.2f}")
+    print(f"duty_max_pct = {100 * summary['duty_max']:.2f}")
 
 
 def main():
@@ -428,23 +559,17 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     sigma = float(os.environ["SIGNOFF_MISMATCH_SIGMA"])
+    print(f"seeds = {len(SEEDS)}")
 
-    # lock points and polarity on the nominal cells
-    points = {}
+    # lock points and the comparator on the nominal cells
     with ThreadPoolExecutor(WORKERS) as pool:
         jobs = {n: pool.submit(lock_point, ngspice.prepare(root / f"lock_n{n}"), header, netlist, n, vdd)
                 for n in PROGRAM}
-        polarity = pool.submit(comparator_sign, ngspice.prepare(root / "sign"), header, netlist, vdd)
-        for n, job in jobs.items():
-            points[n] = job.result()
-        sign = polarity.result()
-    for n, (band, vctrl, found) in points.items():
-        print(f"n{n}_band = {band}")
-        print(f"n{n}_vctrl_v = {vctrl:.4f}")
-    print(f"comparator_sign = {1 if sign else -1}")
+        check = pool.submit(comparator_check, ngspice.prepare(root / "comparator"), header, netlist, vdd)
+        points = {n: job.result() for n, job in jobs.items()}
+        comparator = check.result()
     print(f"lock_cpu_s = {cpu_seconds():.0f}")
 
-    # per-seed netlists
     text = Path(netlist).read_text()
     tasks = []
     for seed in SEEDS:
@@ -452,44 +577,11 @@ def main():
         path = root / f"cells_seed{seed}.spice"
         path.write_text(cells)
         for n, (band, vctrl, _) in points.items():
-            tasks.append((seed, n, band, vctrl, 1 / (n * FREF), root, header, str(path), sign, vdd))
-    print(f"mismatched_transistors = {count}")
-
+            tasks.append((seed, n, band, vctrl, 1 / (n * FREF), root, header, str(path), vdd))
     with ThreadPoolExecutor(WORKERS) as pool:
         results = list(pool.map(case, tasks))
 
-    for result in results:
-        tag = f"n{result['n']}_seed{result['seed']}"
-        print(f"{tag}_code_straight = {result['codes'][0]}")
-        print(f"{tag}_code_swapped = {result['codes'][1]}")
-        print(f"{tag}_code = {result['code']}")
-        print(f"{tag}_null = {result['null']:.2f}")
-        print(f"{tag}_confirm_wrong = {result['wrong']}")
-        print(f"{tag}_i_q_ps = {result['trimmed']['i_q'] / PS:.3f}")
-        print(f"{tag}_ib_qb_ps = {result['trimmed']['ib_qb'] / PS:.3f}")
-
-    summary = quadrature.figures(results)
-    every_pair = [value for result in results for value in result["trimmed"].values()]
-    straight = [result["codes"][0] for result in results]
-    swapped = [result["codes"][1] for result in results]
-    means = [result["code"] for result in results]
-    for n in PROGRAM:
-        print(f"n{n}_ripple_uv = {1e6 * max(result['ripple'] for result in results if result['n'] == n):.1f}")
-        print(f"n{n}_common_mode_v = {np.mean([result['common'] for result in results if result['n'] == n]):.4f}")
-    print(f"trim_gain_ps = {np.mean([result['gain_ps'] for result in results]):.3f}")
-    print(f"code_straight_min = {min(straight)}")
-    print(f"code_straight_max = {max(straight)}")
-    print(f"code_swapped_min = {min(swapped)}")
-    print(f"code_swapped_max = {max(swapped)}")
-    print(f"code_min = {min(means)}")
-    print(f"code_max = {max(means)}")
-    print(f"code_at_end = {sum(code in (0, TOP) for code in straight + swapped)}")
-    print(f"confirm_wrong = {sum(result['wrong'] for result in results)}")
-    print(f"spacing_all_pairs_ps = {abs(quadrature.worst(every_pair)) / PS:.3f}")
-    print(f"spacing_untrimmed_ps = {summary['spacing_untrimmed'] / PS:.3f}")
-    print(f"spacing_trimmed_ps = {summary['spacing_trimmed'] / PS:.3f}")
-    print(f"duty_min_pct = {100 * summary['duty_min']:.2f}")
-    print(f"duty_max_pct = {100 * summary['duty_max']:.2f}")
+    report(results, points, comparator, vdd, count)
     print(f"cpu_s = {cpu_seconds():.0f}")
     return 0
 
