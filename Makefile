@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/kunqgen.toml
 LOOP_TT := build/signoff/kunqgen.sim.loop/spec/loop/tt
 
-.PHONY: all main loop test check settled plots clean model logic rtl crossings wire-loads
+.PHONY: all main loop test check settled plots clean model logic rtl crossings wire-loads mismatch
 
 all: main
 
@@ -63,6 +63,13 @@ CROSSING_JOBS ?= 2
 
 crossings:
 	$(PYTHON) scripts/crossings.py -j $(CROSSING_JOBS) $(CROSSING_BENCHES)
+
+# the buffers bench with 64 seeds at each of MISMATCH_CORNERS, outside CI (about four times the row's
+# CPU a corner); figures in build/mismatch/, table in doc/mismatch.rst
+MISMATCH_CORNERS ?= tt slow fast
+
+mismatch:
+	$(PYTHON) scripts/mismatch.py $(MISMATCH_CORNERS)
 
 # verilator builds of the model harness and the logic bench; the logic's lint, synthesis check and
 # Icarus reset test
