@@ -412,3 +412,22 @@ Edges miscounted at fast, N = 12
    and the impulse fit counted edges in the asked period, so after some sixty periods an edge took its
    neighbour's number and the fit missed by 12 ps. Edges are now counted in the ring's own period from the
    edges before the first kick, and the ring may run up to 2 % off the carrier.
+
+Trim searches side by side
+   The three trims' searches first ran side by side, one deck a bit, with the other two trims at code 0. The
+   decisions at the kept codes then disagreed with the searches in 10 of 36 cases on one die at tt, because
+   trim_q moves Q and Qb by different amounts (the output keepers share its move), so its code shifts the I/Q
+   pairing that trim_iq is searched on. The searches now run in the logic's order (trim_i, trim_q, trim_iq),
+   each with the codes already kept, at the same count of decisions.
+
+Offset step a fifth of its target
+   The nominal comparator's threshold moved by 13 mV from offset code 0 to +127 at tt (0.10 mV a step, read
+   on a 1 mV grid), where the comparator was drawn for about 0.5 mV a step and ±63 mV of reach. The cause was
+   not looked into. The buffers bench prints the step it measures and the offset codes it finds.
+
+Spacing read from one period
+   The windows of the buffers bench hold one whole period of each phase. Spacings taken straight from each
+   pair's own period differ from those taken from one set of edges after the ring's tap p0 by up to 1.2 ps
+   at tt, and their four intervals do not add up to a period, so the edges are not the same from one period
+   to the next within a window. The cause was not looked into. Every interval is taken from the edges after
+   p0, where the four add up to the period, and the largest difference is printed as model_fit_ps.

@@ -116,6 +116,7 @@ activity), which brings the IP to about 1.40 mW at tt. The rows still missed sta
 | `make plots` | redraws `doc/plots/lock_tt.png` from the settled run, or else from the loop bench's settling run at tt, `doc/plots/tuning_tt.png` from the ring bench at tt and `doc/plots/phase_noise_tt.png` from the model bench at tt, making the runs that are missing |
 | `make flow` | the logic through the stock OpenROAD flow for asap7 into build/flow, then OpenSTA at the slow and fast corners alone, printing the flow bench's figures |
 | `make wire-loads` | every bench with corners at tt, slow and fast with wire = 2 (`signoff sim ... --at wire=2`), three runs at a time, each in build/wire_loads/BENCH/CORNER, and one table of their rows and figures in build/wire_loads/table.md (about 2 CPU-hours) |
+| `make mismatch` | the buffers bench with 64 seeds at tt, slow and fast (`MISMATCH_CORNERS` picks some), its figures in build/mismatch/ and their table in `doc/mismatch.rst` (about four times the row's CPU a corner) |
 | `make crossings` | the ring, divider, pump, buffers and model benches at the two crossings of the specification's ranges, two at a time, every figure in build/crossings/ (about 60 CPU-minutes) |
 
 The project needs ngspice 45 with the OSDI BSIM-CMG model, the ASAP7 kit under `$PDK_ROOT`, Python 3 with numpy,
@@ -188,7 +189,7 @@ write the edges at the detector and one trace line a reference cycle.
 | ring | deck `benches/ring.sp` | starts from `en` with no initial condition and from a latched common mode (start_ns is the worse); every band from `en` at five vctrl levels over the window, loaded by quadbuf; the bands kept for 3.0 and 4.5 GHz at vdd ±5 % and at -40 and 125 °C (drift reserve); band 15 at 0.15 V through ck_div into the prescaler and counters at N = 18 |
 | divider | command `benches/divider.py` | prescaler and counters at every N from 12 to 18, at least 20 div periods each at a 10 GHz input; the prescaler in each mode clocked through quadbuf from eight tap sources, 20 input periods a point from 5.6 GHz up by steps of 1.2 to a ceiling of 7, 10 and 13 GHz at ss, tt and ff |
 | pump | deck `benches/pump.sp`, post `benches/spur.py` | detector, pump and bias with vctrl held at 0.15 V, the middle and vdd - 0.35 V: up and down currents, mismatch, reset width, the null offset, the gain at 20 ps, lockwin with div early, late and on time, and the hold source, each the worst over the three levels; then at each level a lock run with vctrl on the filter and div at the offset that nulls a cycle's charge, whose ripple over four reference periods the post script `benches/spur.py` turns into the reference spur (`measure/spur.py`) with the ring bench's largest Kvco at the corner as a stated figure |
-| buffers | command `benches/buffers.py` | ring, quadbuf, qdet and comparator with the prescaler and counters switching, at the band and lock voltage found in the run for 3.0 GHz (N = 12) and 4.5 GHz (N = 18), over 8 fixed seeds of threshold mismatch on every transistor; edges at trim codes 16, 32 and 48, the null, then comparator decisions at the code and one step either side in each chop state |
+| buffers | command `benches/buffers.py` | ring, quadbuf with its six trim banks, qdet and comparator with the prescaler and counters switching, at the band and lock voltage found in the run for 3.0 GHz (N = 12) and 4.5 GHz (N = 18), over 16 fixed seeds of threshold mismatch on every transistor, each drawn from the seed and the device's instance path; one transient a sample, started from `en` at (trim_iq, trim_i, trim_q) = (+63, -64, -64), then windows at (0, 0, 0), (0, +63, +63) and (-64, +63, +63), whose edges after the ring's tap p0 and latch levels give every interval and detector level linear in each code; the offset code by successive approximation at qsel 3, then trim_i, trim_q and trim_iq in both chop states as the logic runs them, each decision a comparator behind a copy of the detector's filter preset to its level, then decisions at each kept code and one step either side; all four intervals judged at the kept codes |
 | loop | command `benches/loop.py` | the band search, the ring fit, the settling run, the model's response to the same phase step, the alignment run and the transistor cycles (below) |
 | model | command `benches/model.py` | every block measured in its cell (bias and filter at operating points, the pump as DC sweeps of vctrl, reference buffer and detector over 23 reference cycles and a refinement, divider latency and speed, quadrature buffers at codes 16, 32 and 48, detector over 110 cycles at three spacing errors, comparator by bisection in both chop states, every band at four vctrl levels and a start run), the parameter file, then the logic with the models from reset at every N from 12 to 18; the jitter estimate (below) |
 | flow | command `benches/flow.py`, no corners | the logic through the stock OpenROAD flow for asap7 (`flow/run.sh`, `flow/config.mk`, `flow/constraint.sdc`), then the router's violations and OpenSTA on the routed netlist and its parasitics with each corner's Liberty loaded alone and a 5 % derate; area, cells and the flow's power report |
