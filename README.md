@@ -45,9 +45,9 @@ specification's limits are in `signoff/kunqgen.limits.toml`, and the rows marked
 | lock_typical, lock | 1 | 1 | 1 | 1 | loop: settling run and four transistor cycles |
 | static_phase_error (ps) | at most 50 | 3.42 | 2.36 | 2.66 | loop: four transistor cycles |
 | power (mW) | at most 12 at tt (9 stretch) | 1.194 | | | loop: four transistor cycles, analog blocks only |
-| spacing_trimmed (ps) | at most 2 | 1.80 | **2.52 (unmet)** | 1.07 | buffers, 8 seeds, N = 12 and 18 |
-| spacing_untrimmed (ps, reported) | | 2.38 | 3.52 | 1.92 | buffers |
-| duty_low, duty_high (%) | 47 to 53 | 48.74 to 50.65 | 47.48 to 50.48 | 49.13 to 50.79 | buffers |
+| spacing_trimmed (ps) | at most 2 | **2.113 (unmet)** | **3.739 (unmet)** | 0.829 | buffers, 16 seeds, N = 12 and 18, all four intervals (run of the working tree on the buffers bench alone, schematic, wire = 1) |
+| spacing_untrimmed (ps, reported) | | 4.472 | 8.359 | 3.424 | buffers |
+| duty_low, duty_high (%) | 47 to 53 | 49.53 to 52.71 | **42.98 (unmet)** to 51.95 | 49.47 to 52.31 | buffers |
 | lock_time (µs) | at most 5 | 2.904 | 3.204 | 3.220 | model: logic and models from reset, worst of N = 12 to 18 |
 | model_settles (own) | 0 | 0 | 0 | 0 | model |
 | model_phase_step (%) | at most 20 | 9.42 | 8.79 | 11.94 | loop: settling run against the model |
@@ -81,7 +81,7 @@ Supporting figures from the same run:
 | loop bench CPU (s) | 508 | 490 | 654 | loop |
 | step bench CPU (s) | 282 | 473 | 298 | step |
 | model bench CPU (s), of which the jitter estimate | 454, 97 | 476, 91 | 465, 102 | model |
-| buffers bench CPU (s) | 211 | 200 | 260 | buffers |
+| buffers bench CPU (s) | 709 | 666 | 776 | buffers, 16 seeds, over its 420 s budget |
 | divider bench CPU (s) | 130 | 113 | 212 | divider |
 | logic bench CPU (s) | 42 | | | logic, all three parameter files |
 | flow bench CPU (s) | 395 (388 s wall on 8 cores) | | | flow |
