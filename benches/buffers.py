@@ -44,8 +44,10 @@ START_CODES = {"trim_iq": 63, "trim_i": -64, "trim_q": -64}
 WINDOWS = ({"trim_iq": 0, "trim_i": 0, "trim_q": 0},
            {"trim_iq": 0, "trim_i": 63, "trim_q": 63},
            {"trim_iq": -64, "trim_i": 63, "trim_q": 63})
-# the ring runs steadily about 0.4 ns after en
-START = 0.45e-9
+# the ring runs steadily about 0.4 ns after en at fast and tt, and after about 1 ns at slow, where a
+# window from 0.57 ns read edges up to 8 ps off the later windows' fit
+STARTS = {"ss": 1.0e-9, "tt": 0.6e-9, "ff": 0.45e-9}
+START = STARTS.get(os.environ.get("SIGNOFF_PROCESS", "ss"), max(STARTS.values()))
 SETTLE = 0.12e-9
 # a window of 2.1 periods holds at least one whole period of every phase
 WINDOW_PERIODS = 2.1
@@ -55,18 +57,19 @@ LEVELS = 3
 LEVEL_TIME = 0.8e-9
 LEVEL_SETTLE = 0.3e-9
 DUTY_START = 0.1e-9
-CLOCK_RISE = 0.15e-9
-DECISION_READ = 0.45e-9
+# the nominal comparator decides within 0.11 ns of its clock at slow
+CLOCK_RISE = 0.08e-9
+DECISION_READ = 0.30e-9
 # the time points up to the read are the same as with a later stop
-DECISION_STOP = 0.46e-9
+DECISION_STOP = 0.31e-9
 OFFSET_BITS = 8
 TRIM_BITS = 7
 TRIM_TOP = (1 << TRIM_BITS) - 1
 # thresholds of the nominal comparator, at offset code 0 and at the highest code, from rows of inputs
-# 0.25 mV and 1 mV apart; the highest code moved the threshold by about 15 mV at tt
+# 0.25 mV and 2 mV apart; the highest code moves the threshold by about 40 mV
 STEP_CODE = 127
 ZERO_ROW = [(k + 0.5) * 0.25e-3 for k in range(-6, 6)]
-STEP_ROW = [(k + 0.5) * 1e-3 for k in range(0, 30)]
+STEP_ROW = [(k + 0.5) * 2e-3 for k in range(0, 32)]
 LATCHES = {"i_q": "iq", "q_ib": "qib", "ib_qb": "ibqb", "qb_i": "qbi"}
 WAVES = ["v(ph0)", "v(ck_i)", "v(ck_q)", "v(ck_ib)", "v(ck_qb)", "v(prescaled)",
          *[f"v(xqdet.drive_{cell})" for cell in LATCHES.values()]]
