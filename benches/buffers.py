@@ -40,10 +40,12 @@ RING_STEPS = {"ss": 3e-12, "tt": 3e-12, "ff": 2.5e-12}
 RING_STEP = RING_STEPS.get(os.environ.get("SIGNOFF_PROCESS", "ff"), min(RING_STEPS.values()))
 
 # one transient a sample: the ring starts from en at START_CODES, then one window at each of WINDOWS
-START_CODES = {"trim_iq": 63, "trim_i": -64, "trim_q": -64}
+# Codes only rise through the run, so that no element is switched off and leaves its plate floating. Every line
+# switches on somewhere: units 1 to 4 at the first window, the rest and the binary bits later.
+START_CODES = {"trim_iq": -64, "trim_i": -64, "trim_q": -64}
 WINDOWS = ({"trim_iq": 0, "trim_i": 0, "trim_q": 0},
            {"trim_iq": 0, "trim_i": 63, "trim_q": 63},
-           {"trim_iq": -64, "trim_i": 63, "trim_q": 63})
+           {"trim_iq": 63, "trim_i": 63, "trim_q": 63})
 # the ring runs steadily about 0.4 ns after en at fast and tt, and after about 1 ns at slow, where a
 # window from 0.57 ns read edges up to 8 ps off the later windows' fit
 STARTS = {"ss": 1.0e-9, "tt": 0.6e-9, "ff": 0.45e-9}
