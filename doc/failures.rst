@@ -87,6 +87,25 @@ Output keepers fought the pair trims
    every corner (+4.0 ps at tt, +2.2 ps at fast, about +9.6 ps at slow) and the nominal duty is 50.7 %, 48.3 % and
    51.6 %. Scratch decks of the ring at band 4 and 12 with quadbuf and the detector, one window a code.
 
+   Three more arrangements were tried in the same decks and none is kept. A P-heavy output stage (24 + 6 fins)
+   with 16-fin keepers gave one sign at every corner but a nominal duty of 54 % to 55.7 %. N-heavy keepers with
+   it (16 + 32 fins) turned the sign at tt and fast again. Keepers moved ahead of a final buffer centred the duty
+   within 49.25 % to 49.59 % at the three corners, but the sign turned between tt and slow once more. A switch
+   between the node and its capacitor, as in the band bank, in place of one from the capacitor to ground, lost
+   edges at slow in the buffers bench and cut trim_i's step at tt to -0.02 ps.
+
+Trims on all four intervals at slow
+   The buffers bench (16 seeds, N = 12 and 18) meets spacing_trimmed at tt and fast with the 6-fin keepers
+   (1.49 and 0.97 ps) and misses it at slow. Three sizings were run at every corner and are the recorded
+   attempts on the row with three trims: 16-fin keepers with the banks on Ib and Qb (2.64, 16.7 and 1.75 ps,
+   the pair trims running the wrong way at slow), 16-fin keepers with the banks on I and Q (3.74 ps at tt,
+   18.2 ps at slow) and 6-fin keepers with the banks on Ib and Qb (1.49, 5.43 and 0.97 ps). At slow, with
+   either keeper, the untrimmed pair skews reach 12 to 13 ps, the duty's σ over seeds is 2.2 % to 2.4 %
+   (0.6 % to 0.9 % at tt and fast), and the edges of one window miss the fit through all three windows by 6.7
+   to 17 ps, where tt and fast miss by 1 to 3 ps. So duty_low reads 41.0 % at slow. The cause was not found in
+   this work. The single-trim design with 16-fin keepers kept duty_low at 47.48 % at slow, so the banks'
+   elements that are off, whose plates float, are suspected. Both rows stay listed.
+
 Port list of 100 nodes
    quadbuf with a bank on every chain driven by a code and its complement had 106 ports, and kunqgen 131. ngspice
    reads the 100th and later nodes of an instance line as parameters and wrapped the supply in braces, so every
@@ -455,11 +474,6 @@ Trim searches side by side
    trim_q moves Q and Qb by different amounts (the output keepers share its move), so its code shifts the I/Q
    pairing that trim_iq is searched on. The searches now run in the logic's order (trim_i, trim_q, trim_iq),
    each with the codes already kept, at the same count of decisions.
-
-Offset step a fifth of its target
-   The nominal comparator's threshold moved by 13 mV from offset code 0 to +127 at tt (0.10 mV a step, read
-   on a 1 mV grid), where the comparator was drawn for about 0.5 mV a step and ±63 mV of reach. The cause was
-   not looked into. The buffers bench prints the step it measures and the offset codes it finds.
 
 Spacing read from one period
    The windows of the buffers bench hold one whole period of each phase. Spacings taken straight from each
