@@ -333,9 +333,10 @@ not built yet; ``signoff/pending`` lists them.
      - Each chop state's search ends on the floor of its null and the mean rounded half up, so the kept code sat
        about half a step low. The step was 0.89 ps at N = 12 at slow.
      - margin
-     - Banks of 7 units of 16 steps and 4 binary bits, 0.21 ps a step at slow in a scratch deck. The kept code is
-       (c0 + c1 + 1)/2 with ties going down and up in turn.
-     - Logic bench case with a null half a step above a code; buffers bench prints each trim's step.
+     - Banks of 7 units of 16 steps and 4 binary bits. The kept code is (c0 + c1 + 1)/2 with ties going down and
+       up in turn.
+     - Buffers bench: trim_iq 0.21 ps a step at slow, the pair trims 0.11 and 0.13 ps. A logic bench case with
+       the null half a step above a code is not built and stands in ``signoff/pending`` (rounding-case).
    * - C4
      - With chop alternating in tracking, an error smaller than the comparator's offset was never corrected (up
        to 3.1 ps at slow).
@@ -353,8 +354,10 @@ not built yet; ``signoff/pending`` lists them.
    * - C21
      - duty_low reached 47.06 % at slow on sixteen other seeds.
      - margin
-     - Nominal duty centred within ±0.5 % at every corner, keeping 1 % of margin over the seeds.
-     - Buffers bench prints the nominal duty and its σ at every corner.
+     - Not met. The nominal duty is 50.0 % to 51.1 % at tt, 47.6 % to 49.4 % at slow and 50.5 % to 51.4 % at fast
+       with the 6-fin keepers, and the slow corner's σ over seeds is 2.4 % (failure note *Trims on all four
+       intervals at slow*).
+     - Buffers bench prints the nominal duty and its σ at every corner; duty_low stands in ``signoff/pending``.
 
 Review of the changed plan
 --------------------------
@@ -383,8 +386,8 @@ reviews. Items P3 to P5 are entered with their repairs.
      - An offset trim loaded from the chopped clock codes converts through a gain that moves 2 to 3 times over
        corners and drifts with temperature.
      - loses calibration
-     - The offset is searched directly at qsel 3, and again between tracking rounds. Its step is 0.50 to 0.57 mV
-       at the three corners, 127 steps either way.
+     - The offset is searched directly at qsel 3, and again between tracking rounds, over 127 steps either way.
+       The step is about 0.5 mV near code 0 and 0.28 to 0.35 mV on average to code 127.
      - Logic bench case with the offset drifting 3 mV after calibration; buffers bench offset codes.
 
 Review of the quadrature design
@@ -426,20 +429,21 @@ continue the P series.
      - Floor searches with ties rounded one way leave half a step of bias, 0.3 ps on Qb to I at slow.
      - margin
      - (c0 + c1 + 1)/2 with ties alternating.
-     - Logic bench case with the null half a step above a code.
+     - Not built: a logic bench case with the null half a step above a code (``signoff/pending``,
+       rounding-case).
    * - P10
      - A floor search of the offset leaves up to one step, which at fast, N = 12, is three clock steps of dead
        zone in tracking with a 0.8 mV step.
      - loses calibration
-     - The offset step is 0.50 to 0.57 mV (7 bits a side). The residual is still up to one step, about 0.23 ps at
-       fast, N = 12, which is two clock steps there.
+     - The offset step is about 0.5 mV near code 0 (7 bits a side). The residual is still up to one step, about
+       0.23 ps at fast, N = 12, which is several clock steps of the pair trims there.
      - Buffers bench offset step; the residual stands in ``signoff/pending`` (offset-residual).
    * - P11
      - The offset step set on the nominal latch can shrink over temperature and supply, and sign-magnitude lines
        cannot make code -128.
      - loses calibration
-     - The step is measured at every corner (0.50 to 0.57 mV, about ±63 mV of reach) and the code is limited to
-       ±127.
+     - The step is measured at every corner (0.28 to 0.35 mV on average, 36 to 44 mV of reach in the buffers
+       bench) and the code is limited to ±127.
      - Model bench and buffers bench print the offset step at every corner.
    * - P12
      - The reach at fast is smaller than the first trim's, and the untrimmed figures at fast were guessed.
@@ -475,8 +479,8 @@ continue the P series.
    * - P17
      - Calibration adds about 1.6 µs, which leaves lock_time 0.1 µs under its aim.
      - margin
-     - The offset search takes one or two cycles a bit.
-     - Logic bench prints lock_time at every N and corner.
+     - The offset search takes two cycles a bit. Calibration takes about 1.43 µs.
+     - Logic bench prints lock_time at every N and corner: 3.87 to 4.29 µs from start to qvalid.
    * - P18
      - One percent of duty margin needs a σ of 0.6 % or less, and the extra node capacitance slows the slope.
      - margin
