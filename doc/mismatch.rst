@@ -147,5 +147,7 @@ Failures
 
 * tt: exit 1
 * slow: exit 1
-* tt: spacing_trimmed 2.327 ps is over 2 ps
-* slow: spacing_trimmed 9.544 ps is over 2 ps
+* tt: spacing_trimmed_ps 2.327 is over 2
+* tt: duty_max_pct 53.38 is over 53
+* slow: spacing_trimmed_ps 9.544 is over 2
+* slow: duty_min_pct 41.00 is under 47

@@ -17,6 +17,8 @@ CORNERS = ["tt", "slow", "fast"]
 SEEDS = 64
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^([a-z_]\w*) = ({NUMBER})$")
+# the specification's limits on the bench's figures: name, bound, and whether the figure must stay below it
+LIMITS = [("spacing_trimmed_ps", 2, True), ("duty_min_pct", 47, False), ("duty_max_pct", 53, True)]
 # the rows of the table, with their limits where the specification sets one
 ROWS = [
     ("spacing_trimmed_ps", "worst spacing error after trim (ps)", "at most 2"),
@@ -95,9 +97,14 @@ def table(results, seeds):
     lines += ["", "Failures", "--------", ""]
     failures = [f"* {corner}: exit {result['status']}" + (f", {'; '.join(result['errors'])}" if result["errors"] else "")
                 for corner, result in results.items() if result["status"] or result["errors"]]
-    limit = [f"* {corner}: spacing_trimmed {result['figures']['spacing_trimmed_ps']} ps is over 2 ps"
-             for corner, result in results.items()
-             if float(result["figures"].get("spacing_trimmed_ps", 0)) > 2]
+    limit = []
+    for corner, result in results.items():
+        for name, bound, above in LIMITS:
+            value = result["figures"].get(name)
+            if value is None:
+                limit.append(f"* {corner}: {name} not measured")
+            elif (float(value) > bound) if above else (float(value) < bound):
+                limit.append(f"* {corner}: {name} {value} is {'over' if above else 'under'} {bound:g}")
     lines += failures + limit or ["None at the corners run."]
     DOC.write_text("\n".join(lines) + "\n")
 
