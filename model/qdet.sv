@@ -6,6 +6,8 @@ module qdet (
   input  logic ck_ib,
   input  logic ck_qb,
   input  logic en,
+  input  logic qsel0,
+  input  logic qsel1,
   output real  vp,
   output real  vn
 );
@@ -15,8 +17,12 @@ module qdet (
 
   bit known = 0;
   real gain, offset, tau1, tau2;
-  real i_ps = 0.0, ib_ps = 0.0, period_ps = 0.0;
-  real error_iq = 0.0, error_ibqb = 0.0;
+
+  // last rising edges and the four intervals a (I to Q), b (Q to Ib), c (Ib to Qb), d (Qb to I)
+  real i_ps, q_ps, ib_ps, qb_ps;
+  real a_ps, b_ps, c_ps, d_ps;
+  bit [3:0] fresh = 0;
+
   real target = 0.0, first = 0.0, second = 0.0;
   real last_s = 0.0;
 
@@ -32,9 +38,6 @@ module qdet (
     tau2 = get("qdet_tau2_s");
     // equal poles would divide by zero below
     if (magnitude(tau1 - tau2) < 1e-6 * tau1) tau2 = tau1 * (1.0 + 1e-6);
-    target = offset;
-    first = offset;
-    second = offset;
     known = 1;
   endfunction
 
@@ -52,33 +55,69 @@ module qdet (
     vn = COMMON - second / 2.0;
   endfunction
 
+  // interval sums of the p side less the n side at each pairing
+  function automatic real pairing_ps();
+    case ({qsel1, qsel0})
+      2'd0: return (a_ps + c_ps) - (b_ps + d_ps);
+      2'd1: return (a_ps + b_ps) - (c_ps + d_ps);
+      2'd2: return (b_ps + c_ps) - (d_ps + a_ps);
+      default: return 0.0;
+    endcase
+  endfunction
+
+  // At qsel 3 both sides take the same two latches, so their mismatch cancels with the signal.
+  function automatic real level();
+    if (en !== 1'b1 || fresh != 4'b1111) return 0.0;
+    if ({qsel1, qsel0} == 2'd3) return 0.0;
+    return gain * pairing_ps() * 1e-12 + offset;
+  endfunction
+
   function automatic void update();
-    if (!known) read();
+    if (!known) begin
+      if (en !== 1'b1) return;
+      read();
+    end
     advance();
-    target = en ? gain * (error_iq + error_ibqb) * 1e-12 + offset : offset;
+    target = level();
   endfunction
 
   always @(posedge ck_i) begin
-    if (i_ps > 0.0) period_ps = $realtime - i_ps;
+    d_ps = $realtime - qb_ps;
     i_ps = $realtime;
-  end
-
-  always @(posedge ck_ib) ib_ps = $realtime;
-
-  always @(posedge ck_q) if (en === 1'b1 && period_ps > 0.0) begin
-    error_iq = $realtime - i_ps - period_ps / 4.0;
+    if (en === 1'b1 && fresh[3]) fresh[0] <= 1'b1;
     update();
   end
 
-  always @(posedge ck_qb) if (en === 1'b1 && period_ps > 0.0) begin
-    error_ibqb = $realtime - ib_ps - period_ps / 4.0;
+  always @(posedge ck_q) begin
+    a_ps = $realtime - i_ps;
+    q_ps = $realtime;
+    if (en === 1'b1) fresh[1] <= 1'b1;
     update();
   end
 
-  always @(en) if (known) update();
+  always @(posedge ck_ib) begin
+    b_ps = $realtime - q_ps;
+    ib_ps = $realtime;
+    if (en === 1'b1 && fresh[1]) fresh[2] <= 1'b1;
+    update();
+  end
 
-  function automatic real difference();
-    if (known) advance();
-    return vp - vn;
-  endfunction
+  always @(posedge ck_qb) begin
+    c_ps = $realtime - ib_ps;
+    qb_ps = $realtime;
+    if (en === 1'b1 && fresh[2]) fresh[3] <= 1'b1;
+    update();
+  end
+
+  // the latches are cleared while en is low, and each interval counts again from its first whole span
+  always @(en) begin
+    assert (!$isunknown(en)) else $fatal(1, "qdet: en is unknown");
+    if (en !== 1'b1) fresh <= 4'b0000;
+    update();
+  end
+
+  always @(qsel0 or qsel1) begin
+    assert (!$isunknown({qsel1, qsel0})) else $fatal(1, "qdet: qsel is unknown");
+    update();
+  end
 endmodule
