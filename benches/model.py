@@ -45,6 +45,8 @@ def main():
             values.update(found)
         harness = building.result()
     print(f"blocks_cpu_s = {cpu_seconds():.0f}")
+    for name in characterise_quadrature.NAMES:
+        print(f"{name} = {values[name]:.6e}")
     params = folder / "params.txt"
     model_run.write_params(params, corner, values)
 

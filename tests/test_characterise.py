@@ -515,110 +515,193 @@ def test_line_rejects_garbled_input(inputs, outputs):
 SHIFT = 0.3 * 2 * quadrature.SPAN / 2 ** quadrature.BISECTIONS
 LOW, HIGH = -quadrature.SPAN + SHIFT, quadrature.SPAN + SHIFT
 RESOLUTION = 2 * quadrature.SPAN / 2 ** quadrature.BISECTIONS
+CODE = quadrature.OFFSET_CODE
 
 
 def fixed_thresholds(thresholds, calls):
-    def decide(chops, levels):
-        calls.append((list(chops), list(levels)))
-        return [int(level > thresholds[chop]) for chop, level in zip(chops, levels)]
+    def decide(cases, levels):
+        calls.append((list(cases), list(levels)))
+        return [int(level > thresholds[case]) for case, level in zip(cases, levels)]
     return decide
 
 
-def model_comparator(offset, common):
-    """Decisions of the model's comparator, with a shift of the input common to both chop states."""
-    def decide(chops, levels):
+def model_comparator(offset, step, common=0.0):
+    """Decisions of the model's comparator at (code, chop), with a shift of the input common to both chop
+    states."""
+    def decide(cases, levels):
         decisions = []
-        for chop, difference in zip(chops, levels):
-            vp, vn = (difference - common) / 2, -(difference - common) / 2
-            plus, minus = (vn, vp) if chop else (vp, vn)
-            decisions.append(int(plus - minus - offset > 0) ^ chop)
+        for (code, chop), difference in zip(cases, levels):
+            latch = (-1 if chop else 1) * (difference - common) + offset - code * step
+            decisions.append(int(latch > 0) ^ chop)
         return decisions
     return decide
 
 
-def test_search_finds_each_chop_state_threshold():
+def test_search_finds_each_case_threshold():
     calls = []
-    decide = fixed_thresholds({0: 3.1e-3, 1: -1.7e-3}, calls)
-    straight, swapped = quadrature.search(decide, (0, 1), LOW, HIGH, quadrature.BISECTIONS)
+    decide = fixed_thresholds({(0, 0): 3.1e-3, (0, 1): -1.7e-3}, calls)
+    straight, swapped = quadrature.search(decide, [(0, 0), (0, 1)], LOW, HIGH, quadrature.BISECTIONS)
     assert straight == pytest.approx(3.1e-3, abs=RESOLUTION / 2)
     assert swapped == pytest.approx(-1.7e-3, abs=RESOLUTION / 2)
     assert len(calls) == quadrature.BISECTIONS + 1
-    assert calls[0] == ([0, 1, 0, 1], [LOW, LOW, HIGH, HIGH])
-    assert quadrature.search(decide, (1, 0), LOW, HIGH, quadrature.BISECTIONS) == pytest.approx(
+    assert calls[0] == ([(0, 0), (0, 1), (0, 0), (0, 1)], [LOW, LOW, HIGH, HIGH])
+    assert quadrature.search(decide, [(0, 1), (0, 0)], LOW, HIGH, quadrature.BISECTIONS) == pytest.approx(
         [swapped, straight], abs=1e-12)
 
 
-@pytest.mark.parametrize("thresholds", [{0: 25e-3, 1: 0.0}, {0: 0.0, 1: -25e-3}])
+@pytest.mark.parametrize("thresholds", [{(0, 0): 60e-3, (0, 1): 0.0}, {(0, 0): 0.0, (0, 1): -60e-3}])
 def test_search_needs_the_threshold_inside_the_bracket(thresholds):
     with pytest.raises(quadrature.CharacterisationError, match="do not turn"):
-        quadrature.search(fixed_thresholds(thresholds, []), (0, 1), LOW, HIGH, quadrature.BISECTIONS)
+        quadrature.search(fixed_thresholds(thresholds, []), [(0, 0), (0, 1)], LOW, HIGH, quadrature.BISECTIONS)
 
 
 def test_search_rejects_an_inverted_comparator():
-    def decide(chops, levels):
+    def decide(cases, levels):
         return [int(level < 0) for level in levels]
     with pytest.raises(quadrature.CharacterisationError, match="do not turn"):
-        quadrature.search(decide, (0, 1), LOW, HIGH, quadrature.BISECTIONS)
+        quadrature.search(decide, [(0, 0), (0, 1)], LOW, HIGH, quadrature.BISECTIONS)
 
 
-@pytest.mark.parametrize("offset", [2.5e-3, -2.5e-3, 0.0])
-def test_comparator_offset_of_the_model(offset):
-    decide = model_comparator(offset, common=0.8e-3)
-    straight, swapped = quadrature.search(decide, (0, 1), LOW, HIGH, quadrature.BISECTIONS)
-    assert quadrature.comparator_offset(straight, swapped) == pytest.approx(offset, abs=RESOLUTION)
+@pytest.mark.parametrize("offset, step", [(2.5e-3, 0.5e-3), (-2.5e-3, 0.5e-3), (0.0, 0.12e-3), (4e-3, 0.9e-3)])
+def test_comparator_figures_give_back_the_model(offset, step):
+    decide = model_comparator(offset, step, common=0.8e-3)
+    found = quadrature.search(decide, quadrature.COMPARATOR_CASES, LOW, HIGH, quadrature.BISECTIONS)
+    figures = quadrature.comparator_figures(dict(zip(quadrature.COMPARATOR_CASES, found)))
+    assert figures["comparator_offset_v"] == pytest.approx(offset, abs=RESOLUTION)
+    assert figures["comparator_step_v"] == pytest.approx(step, abs=RESOLUTION / CODE)
 
 
-def test_comparator_offset_leaves_out_the_common_part():
-    assert quadrature.comparator_offset(3.3e-3, -1.7e-3) == pytest.approx(2.5e-3)
-    assert quadrature.comparator_offset(-1.7e-3, 3.3e-3) == pytest.approx(-2.5e-3)
+def test_comparator_figures_of_known_thresholds():
+    # offset +2 mV, step 0.5 mV, 0.3 mV common to both chop states
+    thresholds = {(0, 0): -1.7e-3, (0, 1): 2.3e-3, (CODE, 0): CODE * 0.5e-3 - 1.7e-3,
+                  (CODE, 1): 2.3e-3 - CODE * 0.5e-3}
+    figures = quadrature.comparator_figures(thresholds)
+    assert figures["comparator_offset_v"] == pytest.approx(2e-3, rel=1e-9)
+    assert figures["comparator_step_v"] == pytest.approx(0.5e-3, rel=1e-9)
 
 
-@pytest.mark.parametrize("straight, swapped", [(np.nan, 1e-3), (1e-3, np.inf)])
-def test_comparator_offset_needs_finite_thresholds(straight, swapped):
-    with pytest.raises(quadrature.CharacterisationError, match="finite"):
-        quadrature.comparator_offset(straight, swapped)
+def test_comparator_offset_sign_follows_the_chop_states():
+    thresholds = {(0, 0): 2e-3, (0, 1): -2e-3, (CODE, 0): 18e-3, (CODE, 1): -18e-3}
+    assert quadrature.comparator_figures(thresholds)["comparator_offset_v"] == pytest.approx(-2e-3, rel=1e-9)
+
+
+def test_comparator_step_of_the_wrong_sign_fails():
+    thresholds = {(0, 0): 0.0, (0, 1): 0.0, (CODE, 0): -16e-3, (CODE, 1): 16e-3}
+    with pytest.raises(quadrature.CharacterisationError, match="less likely"):
+        quadrature.comparator_figures(thresholds)
+
+
+@pytest.mark.parametrize("garble", ["missing", "nan", "inf"])
+def test_comparator_figures_reject_garbled_thresholds(garble):
+    thresholds = {(0, 0): -1e-3, (0, 1): 1e-3, (CODE, 0): 15e-3, (CODE, 1): -15e-3}
+    if garble == "missing":
+        del thresholds[(CODE, 1)]
+    else:
+        thresholds[(0, 1)] = np.nan if garble == "nan" else np.inf
+    with pytest.raises(quadrature.CharacterisationError):
+        quadrature.comparator_figures(thresholds)
 
 
 # quadrature: buffers
 
-def buffer_errors(spacing=1.5 * PS, step=0.25 * PS, skew=0.4 * PS):
-    """Spacing errors as the model places them, with the two pairs the detector does not null set far off."""
-    errors = {}
-    for code in quadrature.CODES:
-        mean = spacing + step * (code - quadrature.CENTRE)
-        errors[code] = {"i_q": mean + skew, "ib_qb": mean - skew, "q_ib": 9 * PS, "qb_i": -9 * PS}
-    return errors
+def spacing_errors(q_delay, ib_delay, qb_delay):
+    """Spacing errors of the four pairs for Q, Ib and Qb delayed against their ideal places after I."""
+    return {"i_q": q_delay, "q_ib": ib_delay - q_delay, "ib_qb": qb_delay - ib_delay, "qb_i": -qb_delay}
+
+
+def model_edges(iq, i_pair, q_pair, steps, window):
+    """Delays of Q, Ib and Qb as the model places them from its skews, steps and codes."""
+    code_iq, code_i, code_q = window
+    step_iq, step_i, step_q = steps
+    q_delay = iq + (i_pair - q_pair) / 2 + step_iq * code_iq
+    ib_delay = i_pair + step_i * code_i
+    qb_delay = iq + (i_pair + q_pair) / 2 + step_iq * code_iq + step_q * code_q
+    return q_delay, ib_delay, qb_delay
+
+
+def test_skews_of_known_edges():
+    # Q 1 ps late, Ib 2 ps late, Qb 4 ps late: a, b, c, d = +1, +1, +2, -4 ps
+    found = quadrature.skews(spacing_errors(1 * PS, 2 * PS, 4 * PS))
+    assert found["iq"] == pytest.approx(1.5 * PS, rel=1e-9)
+    assert found["i_pair"] == pytest.approx(2 * PS, rel=1e-9)
+    assert found["q_pair"] == pytest.approx(3 * PS, rel=1e-9)
+
+
+def test_pairings_of_known_intervals():
+    errors = {"i_q": 1 * PS, "q_ib": 2 * PS, "ib_qb": 4 * PS, "qb_i": -7 * PS}
+    assert quadrature.pairing(errors, 0) == pytest.approx(10 * PS, rel=1e-9)
+    assert quadrature.pairing(errors, 1) == pytest.approx(6 * PS, rel=1e-9)
+    assert quadrature.pairing(errors, 2) == pytest.approx(12 * PS, rel=1e-9)
+    assert quadrature.pairing(errors, 3) == 0.0
+    with pytest.raises(quadrature.CharacterisationError, match="qsel 4"):
+        quadrature.pairing(errors, 4)
 
 
 def test_buffer_figures_give_back_the_model():
-    figures = quadrature.buffer_figures(buffer_errors())
-    assert figures["quadbuf_spacing_s"] == pytest.approx(1.5 * PS, rel=1e-9, abs=0)
-    assert figures["quadbuf_step_s"] == pytest.approx(0.25 * PS, rel=1e-9, abs=0)
-    assert figures["quadbuf_pair_skew_s"] == pytest.approx(0.4 * PS, rel=1e-9, abs=0)
+    skews = (0.4 * PS, -0.7 * PS, 1.1 * PS)
+    steps = (0.17 * PS, 0.06 * PS, 0.045 * PS)
+    windows = [spacing_errors(*model_edges(*skews, steps, window)) for window in quadrature.WINDOWS]
+    figures = quadrature.buffer_figures(windows)
+    for name, value in zip(("quadbuf_iq_skew_s", "quadbuf_i_pair_skew_s", "quadbuf_q_pair_skew_s"), skews):
+        assert figures[name] == pytest.approx(value, rel=1e-9)
+    for name, value in zip(("quadbuf_step_iq_s", "quadbuf_step_i_s", "quadbuf_step_q_s"), steps):
+        assert figures[name] == pytest.approx(value, rel=1e-9)
 
 
-def test_buffer_skew_sign():
-    figures = quadrature.buffer_figures(buffer_errors(step=-0.1 * PS, skew=-0.6 * PS))
-    assert figures["quadbuf_step_s"] == pytest.approx(-0.1 * PS, rel=1e-9, abs=0)
-    assert figures["quadbuf_pair_skew_s"] == pytest.approx(-0.6 * PS, rel=1e-9, abs=0)
+def test_each_step_comes_from_its_own_window_pair():
+    # the I pair moving with trim_q's switch must not be read as trim_i's step
+    windows = [spacing_errors(*model_edges(0, 0, 0, (0.17 * PS, 0.06 * PS, 0.045 * PS), window))
+               for window in quadrature.WINDOWS]
+    windows[4] = spacing_errors(*model_edges(0, 5 * PS, 0, (0.17 * PS, 0.06 * PS, 0.045 * PS),
+                                             quadrature.WINDOWS[4]))
+    figures = quadrature.buffer_figures(windows)
+    assert figures["quadbuf_step_i_s"] == pytest.approx(0.06 * PS, rel=1e-9)
 
 
-def test_buffer_figures_need_every_code():
-    errors = buffer_errors()
-    del errors[48]
-    with pytest.raises(quadrature.CharacterisationError, match="code 48"):
-        quadrature.buffer_figures(errors)
+@pytest.mark.parametrize("trim", [0, 1, 2])
+def test_a_trim_that_advances_its_edges_fails(trim):
+    steps = [0.17 * PS, 0.06 * PS, 0.045 * PS]
+    steps[trim] = -steps[trim]
+    windows = [spacing_errors(*model_edges(0, 0, 0, steps, window)) for window in quadrature.WINDOWS]
+    name = quadrature.STEPS[trim][0]
+    with pytest.raises(quadrature.CharacterisationError, match=name):
+        quadrature.buffer_figures(windows)
 
 
-def test_buffer_figures_need_finite_spacings():
-    errors = buffer_errors()
-    errors[16]["ib_qb"] = np.nan
-    with pytest.raises(quadrature.CharacterisationError, match="code 16"):
-        quadrature.buffer_figures(errors)
+def test_buffer_figures_need_every_window():
+    windows = [spacing_errors(0, 0, 0)] * (len(quadrature.WINDOWS) - 1)
+    with pytest.raises(quadrature.CharacterisationError, match="windows"):
+        quadrature.buffer_figures(windows)
 
 
-def test_buffer_figures_need_both_pairs():
-    errors = buffer_errors()
-    del errors[32]["ib_qb"]
-    with pytest.raises(MeasureError, match="ib_qb"):
-        quadrature.buffer_figures(errors)
+@pytest.mark.parametrize("garble", ["missing", "nan"])
+def test_buffer_figures_need_every_pair(garble):
+    windows = [spacing_errors(*model_edges(0, 0, 0, (0.17 * PS, 0.06 * PS, 0.045 * PS), window))
+               for window in quadrature.WINDOWS]
+    if garble == "missing":
+        del windows[2]["ib_qb"]
+    else:
+        windows[2]["qb_i"] = np.nan
+    with pytest.raises(quadrature.CharacterisationError):
+        quadrature.buffer_figures(windows)
+
+
+@pytest.mark.parametrize("trim", [0, 1, 2])
+def test_each_step_switches_every_line_of_its_own_bank_alone(trim):
+    name, before, after, _ = quadrature.STEPS[trim]
+    first, second = quadrature.WINDOWS[before], quadrature.WINDOWS[after]
+    assert (first[trim], second[trim]) == (-64, 63)
+    assert [first[k] for k in range(3) if k != trim] == [second[k] for k in range(3) if k != trim]
+    schedule, spans = quadrature.code_windows()
+    start, stop = spans[after]
+    assert start - schedule[after][0] >= quadrature.PERIOD and stop - start >= quadrature.PERIOD
+    assert len(quadrature.trim_sources(schedule)) == 33
+
+
+# quadrature: detector levels
+
+def test_detector_gain_and_offset_from_levels():
+    sums = np.array([-20, 20]) * PS
+    levels = 1.57e9 * sums - 0.08e-3
+    assert quadrature.line(sums, levels) == pytest.approx((1.57e9, -0.08e-3), rel=1e-9)
+    assert quadrature.line(sums[::-1], levels[::-1]) == pytest.approx((1.57e9, -0.08e-3), rel=1e-9)

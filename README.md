@@ -190,7 +190,7 @@ write the edges at the detector and one trace line a reference cycle.
 | pump | deck `benches/pump.sp`, post `benches/spur.py` | detector, pump and bias with vctrl held at 0.15 V, the middle and vdd - 0.35 V: up and down currents, mismatch, reset width, the null offset, the gain at 20 ps, lockwin with div early, late and on time, and the hold source, each the worst over the three levels; then at each level a lock run with vctrl on the filter and div at the offset that nulls a cycle's charge, whose ripple over four reference periods the post script `benches/spur.py` turns into the reference spur (`measure/spur.py`) with the ring bench's largest Kvco at the corner as a stated figure |
 | buffers | command `benches/buffers.py` | ring, quadbuf, qdet and comparator with the prescaler and counters switching, at the band and lock voltage found in the run for 3.0 GHz (N = 12) and 4.5 GHz (N = 18), over 8 fixed seeds of threshold mismatch on every transistor; edges at trim codes 16, 32 and 48, the null, then comparator decisions at the code and one step either side in each chop state |
 | loop | command `benches/loop.py` | the band search, the ring fit, the settling run, the model's response to the same phase step, the alignment run and the transistor cycles (below) |
-| model | command `benches/model.py` | every block measured in its cell (bias and filter at operating points, the pump as DC sweeps of vctrl, reference buffer and detector over 23 reference cycles and a refinement, divider latency and speed, quadrature buffers at codes 16, 32 and 48, detector over 110 cycles at three spacing errors, comparator by bisection in both chop states, every band at four vctrl levels and a start run), the parameter file, then the logic with the models from reset at every N from 12 to 18; the jitter estimate (below) |
+| model | command `benches/model.py` | every block measured in its cell (bias and filter at operating points, the pump as DC sweeps of vctrl, reference buffer and detector over 23 reference cycles and a refinement, divider latency and speed, quadrature buffers at code 0 and with each trim switched from -64 to +63 alone, the detector's set levels at qsel 0 and 1 over 10 cycles and its settling over 64, the comparator by bisection at offset codes 0 and 32 in both chop states, every band at four vctrl levels and a start run), the parameter file, then the logic with the models from reset at every N from 12 to 18; the jitter estimate (below) |
 | flow | command `benches/flow.py`, no corners | the logic through the stock OpenROAD flow for asap7 (`flow/run.sh`, `flow/config.mk`, `flow/constraint.sdc`), then the router's violations and OpenSTA on the routed netlist and its parasitics with each corner's Liberty loaded alone and a 5 % derate; area, cells and the flow's power report |
 | step | command `benches/step.py` | the band search and ring fit, the settling run started 1 % fast at zero phase error until its error has spanned less than 10 ps for 110 ns, and the model from the same start |
 | logic | command `benches/logic.py`, no corners | the Icarus reset test, then the Verilator testbench `tb/logic_tb.sv` around the models with each corner's file in `model/params/` |
