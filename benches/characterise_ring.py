@@ -50,9 +50,10 @@ FIRST_SHARE = 0.4
 
 # time steps
 # 50 steps a period keep the fastest band within 0.2 % of a 1 ps run, and steps above 5 ps lose the
-# time step at the ring's supply node (6 ps at bands 8 and 15, 8 ps at band 0, trap and gear alike)
+# time step at the ring's supply node (6 ps at bands 8 and 15, 8 ps at band 0, trap and gear alike);
+# with quadbuf's trim banks 4 ps lost it too at fast
 STEPS_PER_PERIOD = 50
-LARGEST_STEP = 4 * PS
+LARGEST_STEP = 3 * PS
 
 WIRE_NETS = ("vctrl", "en", "band0", "band1", "band2", "band3", "qen", "ck_i", "ck_q", "ck_ib", "ck_qb", "ck_div", "p0", "p1", "p2", "p3", "p4", "p5",
              "p6", "p7")
