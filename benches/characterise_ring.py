@@ -38,7 +38,8 @@ ENABLE = 0.1e-9
 # windows
 RAMP = 20 * PS
 PERIODS = 3
-SETTLE = 60 * PS
+# 60 ps left the periods of a slow band 1.2 % apart after a level step once quadbuf carried its banks
+SETTLE = 100 * PS
 START_SETTLE = 250 * PS
 SPREAD = 0.01
 # each band's windows are sized from the band above it, which is faster; the ratio of neighbouring
