@@ -414,7 +414,8 @@ def measure_gain(folder, header, netlist, vdd, rise):
         saves += [f"v(xqdet{index}.set_{side})" for side in ("p1", "p2", "n1", "n2")]
         saves += [f"v({phase}{index})" for phase in quadrature.PHASES]
     text = ngspice.deck("quadrature detector gain on ideal clocks", header, netlist, body,
-                        f".tran 1p {stop + PERIOD / 8:.6e} 0 {DETECTOR_STEP:.1e}", saves, "gain.txt", top=False)
+                        f".tran 1p {stop + PERIOD / 8:.6e} 0 {DETECTOR_STEP:.1e} uic", saves, "gain.txt",
+                        top=False)
     wave = ngspice.run(folder, "gain", text, "gain.txt")
     time = wave["time"]
 
@@ -445,7 +446,8 @@ def measure_poles(folder, header, netlist, vdd, rise, common):
     stop = DELAY + POLE_PERIODS * PERIOD
     saves = ["v(vp0)", "v(vn0)"] + [f"v({phase}0)" for phase in quadrature.PHASES]
     text = ngspice.deck("quadrature detector settling on ideal clocks", header, netlist, body,
-                        f".tran 1p {stop + PERIOD / 8:.6e} 0 {DETECTOR_STEP:.1e}", saves, "poles.txt", top=False)
+                        f".tran 1p {stop + PERIOD / 8:.6e} 0 {DETECTOR_STEP:.1e} uic", saves, "poles.txt",
+                        top=False)
     wave = ngspice.run(folder, "poles", text, "poles.txt")
     time = wave["time"]
     count = POLE_PERIODS - SKIPPED_PERIODS - 1

@@ -39,7 +39,7 @@ ENABLE = 0.1e-9
 RAMP = 20 * PS
 PERIODS = 3
 SETTLE = 60 * PS
-START_SETTLE = 150 * PS
+START_SETTLE = 300 * PS
 SPREAD = 0.01
 # each band's windows are sized from the band above it, which is faster; the ratio of neighbouring
 # bands has stayed near 1.08, so the last ratio seen with 3 % margin covers the next band

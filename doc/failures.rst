@@ -422,3 +422,11 @@ Edges miscounted at fast, N = 12
    and the impulse fit counted edges in the asked period, so after some sixty periods an edge took its
    neighbour's number and the fit missed by 12 ps. Edges are now counted in the ring's own period from the
    edges before the first kick, and the ring may run up to 2 % off the carrier.
+
+Ring start window too short with the trimmed buffers
+   With three trim banks on every chain pair loading the taps, band 13 at tt had not settled in the first
+   control level's window of the ring characterisation: its three periods read 137.9, 140.0 and 140.4 ps, 1.12 %
+   apart, against the 1 % that the window allows (model bench at tt). The first window now starts 300 ps after
+   enable instead of 150 ps, and is lengthened by the same amount. At slow the longer runs of bands 0 to 2 then
+   stopped on 'timestep too small' within a few picoseconds of their end (at 9.9, 10.6 and 11.3 ns), and 250 ps
+   failed the same way; rounding the stop up to a whole step moved the failure by one step. This is not solved.
