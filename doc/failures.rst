@@ -429,4 +429,5 @@ Ring start window too short with the trimmed buffers
    apart, against the 1 % that the window allows (model bench at tt). The first window now starts 300 ps after
    enable instead of 150 ps, and is lengthened by the same amount. At slow the longer runs of bands 0 to 2 then
    stopped on 'timestep too small' within a few picoseconds of their end (at 9.9, 10.6 and 11.3 ns), and 250 ps
-   failed the same way; rounding the stop up to a whole step moved the failure by one step. This is not solved.
+   failed the same way; rounding the stop up to a whole step moved the failure by one step. At fast the start run of
+   the ring characterisation (band 8, vctrl held) stops the same way at 1.97 ns. Neither is solved.
