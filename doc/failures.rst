@@ -483,3 +483,12 @@ Spacing read from one period
    at tt, and their four intervals do not add up to a period, so the edges are not the same from one period
    to the next within a window. The cause was not looked into. Every interval is taken from the edges after
    p0, where the four add up to the period, and the largest difference is printed as model_fit_ps.
+
+Ring start window too short with the trimmed buffers
+   With three trim banks on every chain pair loading the taps, band 13 at tt had not settled in the first
+   control level's window of the ring characterisation: its three periods read 137.9, 140.0 and 140.4 ps, 1.12 %
+   apart, against the 1 % that the window allows (model bench at tt). At slow, bands 0 to 2 then stopped on
+   'timestep too small' within a few picoseconds of their end with a first window of 250 or 300 ps, and at fast
+   the start run stopped the same way at 1.97 ns, all at steps of 4 ps. The first window now starts 250 ps after
+   enable, every window 100 ps after its level step (60 ps left a slow band's periods 1.23 % apart), and the steps
+   are at most 3 ps.
