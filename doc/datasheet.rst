@@ -5,10 +5,10 @@ kunqgen is an integer-N charge-pump PLL that gives four quadrature clocks (I, Q,
 in 250 MHz steps, for the PHY of a wide stacked-memory interface. The reference is 250 MHz and the feedback
 divider is a true-single-phase-clock 4/5 prescaler with program and swallow counts, for N = 4P + S from 12 to 18.
 The oscillator is a four-stage pseudo-differential inverter ring with sixteen switched-capacitor bands, and the
-quadrature spacing is calibrated and tracked through a switched-capacitor trim, an edge-set detector and a
-chopped comparator. The IP is pre-layout on the ASAP7 predictive models at 0.7 V ±5 % from -40 to 125 °C. Every
-analog block is hand-written SPICE, the control logic is synthesisable SystemVerilog, and real-number
-SystemVerilog models of every block are delivered for integration.
+quadrature spacing is calibrated and tracked through three switched-capacitor trims, an edge-set detector with
+four pairings and a chopped comparator with an offset trim of its own. The IP is pre-layout on the ASAP7
+predictive models at 0.7 V ±5 % from -40 to 125 °C. Every analog block is hand-written SPICE, the control logic is
+synthesisable SystemVerilog, and real-number SystemVerilog models of every block are delivered for integration.
 
 Block diagram
 -------------
@@ -19,11 +19,13 @@ Block diagram
                      │   ▲ lockwin                       ├─ bias: beta multiplier, hold divider (vhold_en)
                      │   │                               └─ ring (en, band[3:0]): 4 pseudo-differential stages
                      │   │                                      │ p0 ... p7
-                     │   │                                   quadbuf (trim[5:0], qen) ─ ck_i, ck_q, ck_ib, ck_qb
+                     │   │                                   quadbuf (trim_iq, trim_i, trim_q, qen)
+                     │   │                                      │ ck_i, ck_q, ck_ib, ck_qb
                      │   └── div ─ counters (p4, s[1:0]) ─ prescaler 4/5 ─ ck_div
-                     ├── comparator clock                qdet ─ vp/vn ─ comparator (chop) ─ qerr
+                     ├── comparator clock   qdet (qsel) ─ vp/vn ─ comparator (chop, os_pb, os_nb) ─ qerr
                      └── logic (ref domain): registers, sequencer, band search, lock detection,
-                         quadrature loop, low-power mode; in: div, lockwin, qerr; out: every en, band, p4, s, trim, chop
+                         quadrature loop, low-power mode; in: div, lockwin, qerr; out: every en, band, p4, s,
+                         trim_iq, trim_i, trim_q, qsel, chop, os_pb, os_nb
 
 The analog top level is the subcircuit ``kunqgen`` in ``spice/kunqgen.sp``, and the control logic's top is
 ``kunqgen_logic`` in ``rtl/kunqgen_logic.sv``. The chip connects the two as ``model/kunqgen_top.sv`` does, with
@@ -35,6 +37,15 @@ Phase pk of the ring lies at k × 45°, so I, Q, Ib and Qb follow p0, p2, p4 and
 (a higher vctrl starves the header), and band 15 is the fastest band. The swallow count is decoded from the
 program counter's state (MC low while the count is below S) rather than held in a counter of its own. This
 divides exactly as a separate S counter would, because S never exceeds P.
+
+Each of the four chains in quadbuf carries two trim banks (trimbank, seven thermometer units of 16 steps and four
+binary elements of 1, 2, 4 and 8 steps). trim_i drives the bank on the Ib chain, trim_q the bank on the Qb chain
+and trim_iq one bank on each Q chain. The banks without a code of their own are tied to code 0, so that code 0
+loads all four chains alike. The cross-coupled inverters between the outputs of each pair are 6 fins, weak
+enough that a pair trim moves its own chain's edges with one sign at every corner. The quadrature detector holds
+one edge-set latch for each interval between rising edges, and ``qsel`` switches two latches onto each side of
+its filter. The comparator is a chopped StrongARM latch whose threshold is trimmed by nmos capacitors on its input
+drains.
 
 Loop design
 -----------
@@ -118,18 +129,35 @@ with 30 ps edges and drive ``ref_in`` through 100 Ω with 30 ps edges. Each cloc
      - in
      - ref, static in lock
      - Division ratio N = 4(3 + ``p4``) + ``s``.
-   * - ``trim0`` to ``trim5``
+   * - ``trim_iq_u1`` to ``trim_iq_u7``, ``trim_iq_b0`` to ``trim_iq_b3``
      - in
      - ref
-     - Quadrature trim as offset binary. Code 32 is the centre and a higher code delays Q and Qb.
+     - trim_iq as thermometer units and binary lines (see Trim codes). A higher code delays Q and Qb together.
+   * - ``trim_i_u1`` to ``trim_i_u7``, ``trim_i_b0`` to ``trim_i_b3``
+     - in
+     - ref
+     - trim_i, coded as trim_iq. A higher code delays Ib.
+   * - ``trim_q_u1`` to ``trim_q_u7``, ``trim_q_b0`` to ``trim_q_b3``
+     - in
+     - ref
+     - trim_q, coded as trim_iq. A higher code delays Qb.
    * - ``qen``
      - in
      - ref
      - Low stops ``ck_q`` and ``ck_qb`` and turns the quadrature detector off.
+   * - ``qsel0``, ``qsel1``
+     - in
+     - ref
+     - Quadrature detector pairing (see Quadrature calibration and tracking).
    * - ``chop``
      - in
      - ref, falling edge
      - Comparator chop state. It may change only while ref is low, when the comparator is in reset.
+   * - ``os_pb0`` to ``os_pb6``, ``os_nb0`` to ``os_nb6``
+     - in
+     - ref, falling edge
+     - Comparator offset code in sign-magnitude, active low (see Trim codes). They may change only while ref is
+       low.
    * - ``ck_i``, ``ck_q``, ``ck_ib``, ``ck_qb``
      - out
      - output clock, 3.0 to 4.5 GHz
@@ -145,7 +173,8 @@ with 30 ps edges and drive ``ref_in`` through 100 Ω with 30 ps edges. Each cloc
    * - ``qerr``
      - out
      - ref, falling edge
-     - Comparator decision, high when Q and Qb lag I and Ib.
+     - Comparator decision, high when vp exceeds vn by more than the comparator's offset less its trim. At pairings
+       0 to 2 high asks for a lower clock code, and at pairing 3 for a higher offset code.
    * - ``vctrl``
      - inout
      - analog
@@ -155,6 +184,60 @@ with 30 ps edges and drive ``ref_in`` through 100 Ω with 30 ps edges. Each cloc
      - supply
      -
      - 0.7 V ±5 %. See Supply.
+
+The subcircuit has 74 ports. ngspice reads the 100th and later nodes of an instance line as parameters, so a
+wrapper that adds ports must stay below 100.
+
+Trim codes
+~~~~~~~~~~
+
+The three clock codes are seven-bit two's complement numbers c from -64 to 63, applied at the lines as offset
+binary u = c + 64 = 16·U + L. Line ``uk`` of a code is high when k is at most U, and ``b0`` to ``b3`` carry L with
+weights of 1, 2, 4 and 8 steps. A high line connects its capacitor, so a higher code always delays the trimmed
+edges. Code 0 sets ``u1`` to ``u4`` high and ``b0`` to ``b3`` low.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 16 14 14 28
+
+   * - Code
+     - u
+     - ``u7`` to ``u1``
+     - ``b3`` to ``b0``
+     - Register read
+     - Effect
+   * - -64
+     - 0
+     - 0000000
+     - 0000
+     - 0xC0
+     - least delay
+   * - 0
+     - 64
+     - 0001111
+     - 0000
+     - 0x00
+     - centre
+   * - 1
+     - 65
+     - 0001111
+     - 0001
+     - 0x01
+     - one step more delay
+   * - 63
+     - 127
+     - 1111111
+     - 1111
+     - 0x3F
+     - most delay
+
+The comparator's offset code is eight-bit two's complement limited to -127 to 127. It reaches the comparator in
+sign-magnitude on active-low lines: ``os_pb0`` to ``os_pb6`` carry the magnitude of a positive code and ``os_nb0``
+to ``os_nb6`` that of a negative one, with weights of 1 to 64 fins. A line at 0 V turns its element on, and code 0
+leaves all fourteen lines high, so -128 is never produced. A positive code loads the right input drain and acts
+as if vn were raised, so ``qerr`` high becomes less likely. A step is about 0.5 mV near code 0 (scratch deck of
+the nominal comparator, *Design failures*, section Quadrature detector and comparator) and 0.28 to 0.35 mV on
+average up to code 127 (the offset step of *Quadrature spacing over mismatch*).
 
 Control logic
 ~~~~~~~~~~~~~
@@ -207,22 +290,44 @@ Control logic
      - out
      - ref, falling edge
      - Comparator chop state.
-   * - ``band[3:0]``, ``p4``, ``s[1:0]``, ``trim[5:0]``
+   * - ``os_pb[6:0]``, ``os_nb[6:0]``
+     - out
+     - ref, falling edge
+     - Comparator offset code, sign-magnitude and active low, as at the analog ports.
+   * - ``band[3:0]``, ``p4``, ``s[1:0]``
      - out
      - ref
-     - Band, division ratio and trim, as at the analog ports.
+     - Band and division ratio, as at the analog ports.
+   * - ``trim_iq_u[7:1]``, ``trim_iq_b[3:0]``
+     - out
+     - ref
+     - trim_iq as thermometer units and binary lines, as at the analog ports.
+   * - ``trim_i_u[7:1]``, ``trim_i_b[3:0]``
+     - out
+     - ref
+     - trim_i, as trim_iq.
+   * - ``trim_q_u[7:1]``, ``trim_q_b[3:0]``
+     - out
+     - ref
+     - trim_q, as trim_iq.
+   * - ``qsel[1:0]``
+     - out
+     - ref
+     - Detector pairing.
    * - ``locked``
      - out
      - ref
      - Lock declared and not lost.
 
-The timing exceptions of the logic (the count gate and the div-domain count bus, and the falling-edge captures)
-are given in the control logic's reference manual (*Control logic*, section Timing exceptions).
+Every analog control of the quadrature loop comes from a flip-flop of its own. The trim lines and ``qsel`` change
+on the rising edge of ``clk``, and ``chop`` and the offset lines on the falling edge, while the comparator is in
+reset. The timing exceptions of the logic (the count gate and the div-domain count bus, and the falling-edge
+captures and launches) are given in the control logic's reference manual (*Control logic*, section Timing exceptions).
 
 Registers
 ---------
 
-Registers are written through the one-cycle strobe and read combinationally. Other addresses read as zero.
+Registers are written through the one-cycle strobe and read combinationally. All eight addresses are used.
 
 .. list-table::
    :header-rows: 1
@@ -238,26 +343,40 @@ Registers are written through the one-cycle strobe and read combinationally. Oth
      - 0x01
    * - 1
      - ndiv
-     - n[4:0]. A write outside 12 to 18 (19 included) is rejected, keeps the old value and sets n_err. A legal
-       write clears n_err and restarts the loop.
+     - n[4:0], n_err (bit 7, read only). A write outside 12 to 18 (19 included) is rejected, keeps the old value
+       and sets n_err. A legal write clears n_err and restarts the loop.
      - 18
    * - 2
      - band
      - band[3:0]. Used while band_override is set, otherwise reads the band in use.
      - 0
    * - 3
-     - trim
-     - trim[5:0], two's complement (the analog code is this plus 32). Used while trim_override is set, otherwise
-       reads the trim in use.
+     - trim_iq
+     - Bits 6:0, two's complement (-64 to 63). Used while trim_override is set, otherwise reads the code in use,
+       sign-extended to eight bits.
      - 0
    * - 4
      - status (read only)
-     - locked (bit 0), fail_band (1), fail_lock (2), fail_trim (3), n_err (4), state[2:0] (7:5)
+     - locked (bit 0), fail_band (1), fail_lock (2), fail_trim (3), state[2:0] (6:4), qvalid (7)
+     - 0
+   * - 5
+     - trim_i
+     - As trim_iq.
+     - 0
+   * - 6
+     - trim_q
+     - As trim_iq.
+     - 0
+   * - 7
+     - offset (read only)
+     - Comparator offset code in use, two's complement (-127 to 127).
      - 0
 
 Start resets to 1, so the PLL calibrates itself after reset. Start low holds the sequencer in reset, and a rising
 start restarts it. The state codes are 0 reset, 1 bias, 2 band search, 3 lock, 4 calibration, 5 tracking and
-6 low power.
+6 low power. With trim_override set, the three clock codes follow registers 3, 5 and 6 in every state, while the
+offset search still runs. qvalid is high only in tracking, that is once calibration has ended and while the chip
+is not in low-power mode, and it falls on every relock.
 
 Operation
 ---------
@@ -350,27 +469,86 @@ in the lock state and goes on when lock comes. Both flags clear on a relock or a
 Quadrature calibration and tracking
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Calibration is a six-bit successive approximation on the trim, starting from code 32. After each trim change
-the loop waits six reference cycles for the detector to settle before it takes a decision. The search runs once
-with ``chop`` low and once with ``chop`` high, and the code is the mean of the two results, rounded up. This
-keeps the code centred when the comparator offset is larger than the signal.
+The intervals a, b, c and d run from I to Q, Q to Ib, Ib to Qb and Qb to I between rising edges, and their sum is
+the period T. The quadrature detector forms two sums of intervals, P on the vp side and N on the vn side, chosen
+by ``qsel``, and gives vp - vn = vdd·(P - N)/(2T) after its two poles of about 4 ns and 3.2 ns. Each code has its
+own pairing.
 
-Tracking then takes one decision each reference cycle with ``chop`` alternating, and moves the code by one step
-for every eight agreeing decisions. A disagreement restarts the count, and after a step the loop waits six
-cycles. A trim that reaches 0 or 63 while the detector still asks for more sets fail_trim, which clears at the
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 10 27 27
+
+   * - Code
+     - Delays
+     - ``qsel``
+     - vp side (P)
+     - vn side (N)
+   * - trim_i
+     - Ib
+     - 1
+     - a + b
+     - c + d
+   * - trim_q
+     - Qb
+     - 2
+     - b + c
+     - d + a
+   * - trim_iq
+     - Q and Qb together
+     - 0
+     - a + c
+     - b + d
+   * - offset
+     - the comparator's threshold
+     - 3
+     - a + c
+     - a + c
+
+A clock code that moves up raises vp - vn at its own pairing, so ``qerr`` high asks for a lower clock code. At
+pairing 3 both sides carry the same signal, and ``qerr`` high means that the offset code is too low.
+
+Calibration runs in this order:
+
+#. The offset search, at pairing 3 with ``chop`` low. It is an eight-bit successive approximation from code 0
+   that takes two reference cycles a bit, and it ends on the floor of the comparator's null.
+#. trim_i at pairing 1, then trim_q at pairing 2, then trim_iq at pairing 0, which comes last because its
+   pairing also sees the Ib and Qb edges. Each code is searched by a seven-bit successive approximation from
+   code 0, once with ``chop`` low and once with ``chop`` high. Each search ends on the floor of its null, c0 and
+   c1, and the code kept is (c0 + c1 + 1)/2. When c0 + c1 + 1 is odd, the half is rounded down and up in turn,
+   so that the rounding has no bias.
+
+Every trial of a clock code and every change of ``qsel`` is followed by six reference cycles for the detector to
+settle, so a bit takes eight cycles. A search that ends at u = 0 or 127 takes one more decision at that end.
+fail_trim is set only when both chop states ask beyond the same end, and when only one of them does, the end code
+is kept. Without end decisions calibration takes 358 reference cycles (1.43 µs), and each end decision adds
+eight. A time-out of 640 cycles (2.56 µs) ends calibration with fail_trim set and the codes as they stand.
+
+Tracking serves trim_i, trim_q and trim_iq in turn at their pairings, for 64 decisions each, and then runs the
+offset search again, so a round lasts about 240 reference cycles. It takes one decision each cycle with
+``chop`` alternating and moves the code by one step for every eight agreeing decisions. A disagreement restarts
+the count, and after a step or a change of ``qsel`` the loop waits six cycles. The alternating chop leaves a dead
+band as wide as the comparator's residual offset, which the offset search between rounds keeps below one offset
+step. A code that sits at an end while eight agreeing decisions ask beyond it sets fail_trim, which clears at the
 start of each calibration.
 
-The lock time from the release of reset to the end of calibration is 2.904, 3.204 and 3.220 µs at tt, slow and
-fast, the worst of N = 12 to 18 (model bench, 308a472).
+A step that carries into the next thermometer unit or between binary lines switches several flip-flops on one
+edge. Their skew can pass the bank through intermediate codes, up to 16 steps away, for a fraction of a
+reference cycle, and the change is not timed to the ring, so one clock edge can be displaced by up to 16 steps
+when a carry coincides with it. This stands in ``signoff/pending`` (trim-carry).
+
+The lock_time row (Sign-off and results) was measured with the single trim of the earlier design and does not
+include the three trims' calibration. The review of the quadrature design gives 3.87 to 4.29 µs from start to
+qvalid from the logic bench over every N and corner (*Design review*, section Review of the quadrature design,
+item P17), against the limit of 5 µs.
 
 Low-power mode
 ~~~~~~~~~~~~~~
 
 Setting lp_req takes effect only in tracking, and a request made in any other state waits until tracking. On
-entry the quadrature loop holds its code for one cycle, then ``qen`` falls, which stops ``ck_q`` and ``ck_qb``
+entry the quadrature loop holds its codes for one cycle, then ``qen`` falls, which stops ``ck_q`` and ``ck_qb``
 and turns the detector off. Decisions are ignored and fail_trim is frozen while ``qen`` is low. I, Ib, the loop
 and the lock detector keep running. When lp_req falls, ``qen`` rises, 16 cycles pass and tracking resumes from
-the held code.
+the held codes.
 
 Relock
 ~~~~~~
@@ -389,8 +567,7 @@ three corners and ends with one verdict. Only SIGNOFF PASS is signed off, and wh
 ``signoff/pending`` the run ends SIGNOFF OPEN at best. The version described here is not signed off.
 
 The corners are tt (tt models, 0.7 V, 25 °C), slow (ss, 0.665 V, 125 °C, passives +20 %) and fast (ff, 0.735 V,
--40 °C, passives -20 %). Every figure below comes from the clean-clone run of ``.ci/run`` (``make check``) on commit 308a472, whose
-netlists are those of 36e4d23, unless its row says otherwise. Its source is one of the following.
+-40 °C, passives -20 %). The source of each figure is one of the following.
 
 * Schematic. Transistors before layout, every inner net loaded with 0.15 fF × ``wire`` (``wire`` = 1) and ideal
   resistors and capacitors spread with the corner.
@@ -403,6 +580,10 @@ netlists are those of 36e4d23, unless its row says otherwise. Its source is one 
 
 Rows marked *own* are the project's, and the others are the specification's. A dash marks a corner at which the
 row is not judged.
+
+The figures in this table are from the clean-clone run of ``.ci/run`` (``make check``) on 42dd7b3, before the three
+trims, whose netlists are those of 36e4d23, except the four buffers rows, which are from the 64-seed record of
+``make mismatch`` on the three trims (*Quadrature spacing over mismatch*).
 
 .. list-table::
    :header-rows: 1
@@ -496,7 +677,7 @@ row is not judged.
      - at most -35
      - -89.2
      - -90.6
-     - -83.3
+     - -83.2
      - schematic
      - pump bench, tone of the vctrl ripple in a lock run at each level, with the ring bench's largest Kvco
    * - lock_typical
@@ -550,32 +731,32 @@ row is not judged.
      - step bench, started 1 % fast
    * - spacing_trimmed (ps)
      - at most 2
-     - 1.80
-     - **2.52 (not met)**
-     - 1.07
+     - **2.327 (not met)**
+     - **9.544 (not met)**
+     - 1.381
      - schematic
-     - buffers bench, 8 seeds, N = 12 and 18
+     - ``make mismatch``, 64 seeds, N = 12 and 18, worst of the four intervals at the kept codes
    * - spacing_untrimmed (ps, reported)
      -
-     - 2.38
-     - 3.52
-     - 1.92
+     - 4.706
+     - 12.986
+     - 4.443
      - schematic
-     - buffers bench
+     - ``make mismatch``, as spacing_trimmed, at code 0
    * - duty_low (%)
      - at least 47
-     - 48.74
-     - 47.48
-     - 49.13
+     - 49.34
+     - **41.00 (not met)**
+     - 49.30
      - schematic
-     - buffers bench
+     - ``make mismatch``, at code 0
    * - duty_high (%)
      - at most 53
-     - 50.65
-     - 50.48
-     - 50.79
+     - **53.38 (not met)**
+     - 52.23
+     - 52.78
      - schematic
-     - buffers bench
+     - ``make mismatch``, at code 0
    * - jitter (ps rms)
      - at most 5
      - 3.62
@@ -641,6 +822,11 @@ phase detector, the divider's TSPC stages and the band switches are not in the e
 the power row's 1.194 mW, the figure of merit 10·log10(σ²·P/1 mW) is -229.1 dB at tt. The flow rows stand at one
 corner because the flow times its slow and fast corners itself in one run.
 
+The flow rows above are of the logic before the three trims. A flow bench run on the present logic, made outside
+a clean-clone run, ended with hold slacks of 57.0 ps at SS and 20.5 ps at FF (routed, 5 % derate), 379.8 µm² in
+3,095 cells and 0.320 mW at 250 MHz in the flow's power report. It took 677 CPU-seconds on 2 cores, against the
+480 planned, which stands in ``signoff/pending`` (flow-cpu).
+
 Open rows
 ~~~~~~~~~
 
@@ -648,28 +834,43 @@ These rows stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 60
+   :widths: 16 26 58
 
    * - Row
      - Figure
      - Reason
    * - spacing_trimmed
-     - 2.52 ps at slow on two intervals, 2.45 / 4.33 / 2.49 ps at tt / slow / fast on all four
-     - The buffers bench still judges the row on the I-to-Q and Ib-to-Qb intervals, where the I pair skews
-       against the Q pair by 2.52 ps after trim at slow, which the common trim cannot remove. The limit names all
-       four rising-edge intervals, and over all four the worst after trim is 2.45, 4.33 and 2.49 ps (the bench's
-       ``spacing_all_pairs_ps``), because the single trim is blind to each pair's own skew. Three sizings of
-       quadbuf are recorded in *Design failures* (section Oscillator and buffers).
+     - 2.327, 9.544 and 1.381 ps at tt, slow and fast over 64 seeds. The buffers bench's 16 seeds read 1.49,
+       5.43 and 0.97 ps, and 9.54 ps at slow with the codes only rising through its run.
+     - With trim_i, trim_q and trim_iq searched and all four intervals judged, the row is met at fast and missed
+       at slow, and at tt over 64 seeds. At slow the untrimmed pair skews reach 12 to 13 ps, and the edges of one
+       window miss the fit through all three windows by 6.7 to 17 ps, where tt and fast miss by 1 to 3 ps. The
+       cause has not been found. The arrangements of keepers and banks that were tried are recorded in *Design
+       failures* (section Oscillator and buffers, Trims on all four intervals at slow).
+   * - duty_low
+     - 41.00 % at slow over 64 seeds (41.0 % over the buffers bench's 16 seeds)
+     - The nominal cells read 47.6 % to 49.4 % at slow, but the duty's σ over seeds is 1.9 % to 2.4 % there,
+       against 0.6 % to 0.9 % at tt and fast. The single-trim design with 16-fin keepers read 47.48 % at slow, so
+       the banks' elements that are off, whose plates float, are suspected. The cause has not been found.
 
-The other items in ``signoff/pending`` are not rows. Among those that bear on integration, the loop and step
-benches have not been run at the crossings (see Crossings), the bias phase's settling has been checked in the model alone, the jitter
-estimate leaves out the quadrature buffers, the phase detector, the divider's TSPC stages and the band switches,
-and the model's static phase error differs from the transistors' (see Real-number model).
+duty_high reads 53.38 % at tt over 64 seeds, where the nominal duty is 50.0 % to 51.1 %. It is entered in
+``signoff/pending`` as the duty's centring (duty-centring) and not as a row of its own. In the same record 29, 18
+and 25 dies at tt, slow and fast end with fail_trim, because at every corner a pair trim's reach over 64 steps
+(2.6 to 7.0 ps) is short of the worst untrimmed pair skew (4.1 to 13.4 ps), which stands in ``signoff/pending``
+as pair-trim-reach.
+
+The other items in ``signoff/pending`` are not rows. Among those that bear on integration, the crossings and the
+wire-load report predate the three trims, the loop and step benches have not been run at the crossings (see
+Crossings), the bias phase's settling has been checked in the model alone, the offset search leaves up to one
+offset step of residual, a carry in a trim code can displace one edge by up to 16 steps, the buffers bench takes
+its decisions on copies of the detector's filter preset to its levels rather than on the running detector, the
+jitter estimate leaves out the quadrature buffers, the phase detector, the divider's TSPC stages and the band
+switches, and the model's static phase error differs from the transistors' (see Real-number model).
 
 Operating point
 ~~~~~~~~~~~~~~~
 
-At N = 18 (4.5 GHz), from the loop and step benches of the same run:
+At N = 18 (4.5 GHz), from the loop and step benches of the clean-clone run of 42dd7b3, before the three trims:
 
 .. list-table::
    :header-rows: 1
@@ -718,12 +919,14 @@ vdd 5 % either way at -40 and 125 °C, with 12.3 % or more of reach left (row dr
 Power
 -----
 
-The analog blocks draw 1.194 mW at tt in lock at N = 18 (schematic, loop bench, the mean supply current of the
-whole transistor deck over its four transistor cycles, 36e4d23). This includes the four 20 fF clock loads and
-the quadrature detector and comparator running. The control logic is not in the transistor deck. Its share at
-250 MHz is 0.209 mW from the flow's power report on the routed logic (TT Liberty at 0.70 V and 25 °C, ref and div
-at 250 MHz, OpenSTA's default switching activity, flow bench of 308a472), which brings the IP to about 1.40 mW
-against the limit of 12 mW. The logic's figure is the flow's report, not a simulation of the logic's activity.
+The analog blocks draw 1.194 mW at tt in lock at N = 18 (schematic, loop bench of the clean-clone run of
+42dd7b3, the mean supply current of the whole transistor deck over its four transistor cycles, on the netlists of
+36e4d23). This includes the four 20 fF clock loads and the quadrature detector and comparator running, but
+predates the three trims, so the added banks, pairing switches and offset elements are not in it. The control
+logic is not in the transistor deck. Its share at 250 MHz is 0.320 mW from the flow's power report on the routed
+logic of the three trims (TT Liberty at 0.70 V and 25 °C, ref and div at 250 MHz, OpenSTA's default switching
+activity, the flow bench run named under Sign-off and results), which brings the IP to about 1.51 mW against the
+limit of 12 mW. The logic's figure is the flow's report, not a simulation of the logic's activity.
 
 No split by block has been measured. The architecture plan's budget (*kunqgen architecture*, section Budgets) is
 given below for orientation and is the plan's, not a measurement.
@@ -755,7 +958,7 @@ given below for orientation and is the plan's, not a measurement.
      - 1.194
    * - control logic
      - 0.5
-     - 0.209 (flow's power report)
+     - 0.320 (flow's power report)
 
 Area
 ----
@@ -763,7 +966,7 @@ Area
 The analog area is an estimate from the netlists, made by ``scripts/area_estimate.py``. No layout has been drawn.
 The estimate counts the fins of every transistor through the subcircuit hierarchy of ``spice/kunqgen.sp`` and
 every drawn capacitor, at the nominal corner. The figures below are from the script run on the netlists of
-36e4d23.
+ea9b27e, which carry the three trims.
 
 * Each fin is given one gate pitch (54 nm, GATE.S.1) by one fin pitch (27 nm, FIN.S.1), from the GATE and FIN
   design rules of the ASAP7 design rule manual. The fins are assumed to cover 25 % of the transistors' area, the
@@ -771,7 +974,7 @@ every drawn capacitor, at the nominal corner. The figures below are from the scr
   INVx1 and INVx4 give 20 % and 40 %.
 * The kit has no capacitor device. A MOM stack in the lower metals at 2 fF/µm² is assumed, filling 75 % of its
   area after wiring.
-* Wire loads (75 fF in all) are not drawn capacitors and are left out. The resistors (286 kΩ in all, 240 kΩ of
+* Wire loads (86 fF in all) are not drawn capacitors and are left out. The resistors (286 kΩ in all, 240 kΩ of
   it in the quadrature detector) are left out because the kit has no resistor device.
 
 .. list-table::
@@ -813,11 +1016,11 @@ every drawn capacitor, at the nominal corner. The figures below are from the scr
      - 1,198
      - 0.206
      - 144.1
-   * - quadbuf
-     - 138
-     - 1,231
-     - 0.113
-     - 82.4
+   * - quadbuf (with its eight trim banks)
+     - 182
+     - 1,893
+     - 0.168
+     - 123.1
    * - prescaler
      - 43
      - 99
@@ -829,29 +1032,30 @@ every drawn capacitor, at the nominal corner. The figures below are from the scr
      - 0
      - 0.9
    * - qdet
-     - 66
-     - 312
-     - 0.400
-     - 268.5
+     - 118
+     - 1,280
+     - 0.480
+     - 327.5
    * - comparator
-     - 37
-     - 218
+     - 51
+     - 472
      - 0
-     - 1.3
+     - 2.8
    * - analog total
-     - 747
-     - 3,858
-     - 56.789
-     - 37,882 (0.038 mm²)
+     - 857
+     - 5,742
+     - 56.925
+     - 37,983 (0.038 mm²)
    * - control logic (routed)
      -
      -
      -
-     - 226.8 (1,821 cells)
+     - 379.8 (3,095 cells)
 
-The filter's C1 and C2 take 98 % of the analog area, and the transistors 22.5 µm². With a MIM-like density of
-10 fF/µm² (``--density 10``) the analog total falls to 7,594 µm². The logic's area is the standard-cell area of
-the routed design from the flow bench of 308a472, and is not an estimate.
+The filter's C1 and C2 take 98 % of the analog area, and the transistors 33.5 µm². With a MIM-like density of
+10 fF/µm² (``--density 10``) the analog total falls to 7,623 µm². The logic's area is the standard-cell area of
+the routed logic of the three trims from the flow bench run named under Sign-off and results, and is not an
+estimate.
 
 Wire loads
 ----------
@@ -859,11 +1063,12 @@ Wire loads
 The schematic carries 0.15 fF × ``wire`` on every inner net, and the corners use ``wire`` = 1. The wire-load
 report (*Margins with doubled wire loads*) runs every bench that has corners at tt, slow and fast with ``wire`` = 2
 and tabulates each row beside its figure at ``wire`` = 1. Every row met at ``wire`` = 1 is still met at
-``wire`` = 2. The least margin is duty_low at slow (47.25 % against 47 %), and the jitter estimate at slow comes to
-4.63 ps against 5 ps. The doubled loads lengthen the detector's reset pulse by a fifth to a quarter (76 ps at
-slow), which raises the static phase error by 1.8 to 2.8 ps and the reference spur by up to 5.7 dB.
-spacing_trimmed at slow, already open, goes from 2.52 to 3.14 ps. The logic and flow rows have no wire load of the
-analog schematics and were not run.
+``wire`` = 2. The report was made before the three trims and has not been run again with them. In it the least
+margin is duty_low at slow (47.25 % against 47 %), and the jitter estimate at slow comes to 4.63 ps against 5 ps.
+The doubled loads lengthen the detector's reset pulse by a fifth to a quarter (76 ps at slow), which raises the
+static phase error by 1.8 to 2.8 ps and the reference spur by up to 5.7 dB. spacing_trimmed at slow, with the
+single trim, went from 2.52 to 3.14 ps. The logic and flow rows have no wire load of the analog schematics and
+were not run.
 
 Crossings
 ---------
@@ -871,7 +1076,8 @@ Crossings
 The specification's ranges allow crossings beyond the three corners. The crossings record (*Crossings*) runs the
 shortest bench of each block once, outside CI, at ss with 0.665 V, -40 °C and passives -20 %, and at ff with
 0.665 V, 125 °C and passives +20 %. Every figure is on the schematic, except lock_time and jitter, which come from
-the model bench.
+the model bench. The crossings were run before the three trims and have not been run again with them, so the
+spacing and duty figures below are of the single trim.
 
 .. list-table::
    :header-rows: 1
@@ -923,8 +1129,8 @@ the model bench.
      - 4.03
 
 The pump gives 26.7 to 27.3 µA at the cold slow crossing and 22.3 to 23.0 µA at the hot fast one, with no wrong
-lockwin decision at either. spacing_trimmed misses at the cold slow crossing as at the slow corner. The loop and step benches have not been run
-at the crossings.
+lockwin decision at either. With the single trim, spacing_trimmed missed at the cold slow crossing as at the slow
+corner. The loop and step benches have not been run at the crossings.
 
 Plots
 -----
@@ -944,7 +1150,8 @@ Plots
 .. figure:: plots/lock_from_reset.png
 
    Lock from reset at N = 18 and tt, through bias, band search, lock and calibration (model with the logic,
-   model bench of f0c44a8, on the netlists of 36e4d23).
+   model bench of f0c44a8, on the netlists of 36e4d23). It shows the single trim's calibration, before the three
+   trims.
 
 .. figure:: plots/phase_noise_tt.png
 
@@ -956,21 +1163,29 @@ Real-number model
 
 The real-number models are in ``model/``, one block a file. ``kunqgen_model`` connects them as
 ``spice/kunqgen.sp`` does, and ``kunqgen_top`` adds the logic. They read their parameters from a plain file at
-time zero, and they stop with ``$fatal`` on inputs they cannot handle: an unknown band, a trim out of range, an
-illegal N, vctrl off the rails, or a clock above the divider's limit. These assertions have no test of their own.
+time zero, and they stop with ``$fatal`` on inputs they cannot handle: an unknown band, trim lines that are
+unknown or not a thermometer code, an interval more than a quarter period off, both signs of the offset code at
+once, ``chop`` changing while the comparator's clock is high, an illegal N, vctrl off the rails, or a clock above
+the divider's limit. These assertions have no test of their own.
 
 To integrate the model, instantiate ``kunqgen_top`` (or ``kunqgen_model`` without the logic), compile with
 ``--timescale 1ps/1fs`` and pass ``+params=model/params/<corner>.txt``. ``kunqgen_model`` also has the real input
 ``drift``, which scales the held band's frequency and must be tied to 1.0 outside a testbench, and the output
-``ref_clk``, which clocks the logic. The parameter files in ``model/params/`` were written by
-``scripts/model_params.py`` from the model bench run of f0c44a8, whose netlists are those of 36e4d23, and each
-file names its run.
+``ref_clk``, which clocks the logic. A testbench may add skews and an offset through the real variables
+``extra_iq_skew_s``, ``extra_i_pair_skew_s`` and ``extra_q_pair_skew_s`` of the quadbuf model and
+``extra_offset_v`` of the comparator model (for example ``dut.analog.xcomparator.extra_offset_v``), which are 0
+by default. The parameter files in ``model/params/`` were written by ``scripts/model_params.py`` from the model
+bench run of f0c44a8, whose netlists are those of 36e4d23, and each file names its run. They predate the three
+trims and hold the single trim's parameters (``quadbuf_spacing_s``, ``quadbuf_pair_skew_s`` and
+``quadbuf_step_s``), but not the six quadbuf parameters of the three trims or ``comparator_step_v``, which the
+present models read. They must be written again from a model bench run before the models can be used with them.
 
 The model bench writes the parameter file at each corner from its own block runs: the bias block's hold voltage
 and source resistance, the pump's up and down currents at eight vctrl points, the filter, the reference buffer's
 delay, the detector's delay, reset pulse and lockwin threshold, the divider's latency and speed limit, the
-quadrature buffers' spacing, trim step and pair skew, the quadrature detector's gain, offset and two poles, the
-comparator's offset, and every band of the ring as a quadratic in vctrl with its start delay.
+quadrature buffers' three skews at code 0 and each trim's step, the quadrature detector's gain, offset and two
+poles, the comparator's offset and offset step, and every band of the ring as a quadratic in vctrl with its
+start delay.
 
 ``tb/model_tb.sv`` is the harness that the benches use. ``+mode=reset +n=N`` runs from reset to tracking and
 prints the lock time. ``+mode=phase_step`` and ``+mode=freq_step`` close the loop alone from a preset vctrl with

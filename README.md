@@ -11,23 +11,28 @@ with TSPC program and swallow counts.
                   │   ▲ lockwin                       ├─ bias: beta multiplier, hold divider (vhold_en)
                   │   │                               └─ ring (en, band[3:0]): 4 pseudo-differential stages
                   │   │                                      │ p0 ... p7
-                  │   │                                   quadbuf (trim[5:0], qen) ─ ck_i, ck_q, ck_ib, ck_qb
+                  │   │                                   quadbuf (trim_iq, trim_i, trim_q, qen)
+                  │   │                                      │ ck_i, ck_q, ck_ib, ck_qb
                   │   └── div ─ counters (p4, s[1:0]) ─ prescaler 4/5 ─ ck_div
-                  ├── comparator clock                qdet ─ vp/vn ─ comparator (chop) ─ qerr
+                  ├── comparator clock   qdet (qsel) ─ vp/vn ─ comparator (chop, os_pb, os_nb) ─ qerr
                   └── logic (ref domain): registers, sequencer, band search, lock detection,
-                      quadrature loop, low-power mode; in: div, lockwin, qerr; out: every en, band, p4, s, trim, chop
+                      quadrature loop, low-power mode; in: div, lockwin, qerr; out: every en, band, p4, s,
+                      trim_iq, trim_i, trim_q, qsel, chop, os_pb, os_nb
 ```
 
 ## Results
 
-Every figure below comes from `.ci/run` (`make check`, which ends in `signoff run signoff/kunqgen.toml`) on a
-clean clone of 308a472, unless its row says otherwise. The source of each is the schematic (transistors, pre-layout), except
-the settling run of the loop bench, whose detector, pump, bias and filter are transistors around an oscillator and
-divider that follow the ring fit made in the same run (the step bench's too), and the model bench's and the logic
-bench's rows, whose source is the real-number model with the logic, on parameters measured from the schematic in
-the same bench run (model) or in a model bench run whose files are committed in `model/params/` (logic), and
-the flow bench's, whose source is the routed logic. The
-specification's limits are in `signoff/kunqgen.limits.toml`, and the rows marked *own* are the project's.
+The source of each figure is the schematic (transistors, pre-layout), except the settling run of the loop bench,
+whose detector, pump, bias and filter are transistors around an oscillator and divider that follow the ring fit
+made in the same run (the step bench's too), and the model bench's and the logic bench's rows, whose source is the
+real-number model with the logic, on parameters measured from the schematic in the same bench run (model) or in a
+model bench run whose files are committed in `model/params/` (logic), and the flow bench's, whose source is the
+routed logic. The specification's limits are in `signoff/kunqgen.limits.toml`, and the rows marked *own* are the
+project's.
+
+The figures in this table are from `.ci/run` (`make check`, which ends in `signoff run signoff/kunqgen.toml`) on a
+clean clone of 42dd7b3, before the three trims, except the buffers rows, which are from the 64-seed record of
+`make mismatch` on the three trims (*Quadrature spacing over mismatch*).
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
@@ -41,13 +46,13 @@ specification's limits are in `signoff/kunqgen.limits.toml`, and the rows marked
 | prescaler_div4, prescaler_div5 (GHz) | at least 5.6 | 10 (ceiling tested) | 7 (ceiling tested) | 13 (ceiling tested) | divider |
 | divider_miscounts (own) | 0 | 0 | 0 | 0 | divider |
 | lockwin_early_late (own) | 0 | 0 | 0 | 0 | pump |
-| reference_spur (dBc, stretch) | at most -35 | -89.2 | -90.6 | -83.3 | pump: tone at the reference of the vctrl ripple in a lock run at each level, with the ring bench's largest Kvco as a stated figure |
+| reference_spur (dBc, stretch) | at most -35 | -89.2 | -90.6 | -83.2 | pump: tone at the reference of the vctrl ripple in a lock run at each level, with the ring bench's largest Kvco as a stated figure |
 | lock_typical, lock | 1 | 1 | 1 | 1 | loop: settling run and four transistor cycles |
 | static_phase_error (ps) | at most 50 | 3.42 | 2.36 | 2.66 | loop: four transistor cycles |
 | power (mW) | at most 12 at tt (9 stretch) | 1.194 | | | loop: four transistor cycles, analog blocks only |
-| spacing_trimmed (ps) | at most 2 | **2.113 (unmet)** | **3.739 (unmet)** | 0.829 | buffers, 16 seeds, N = 12 and 18, all four intervals (run of the working tree on the buffers bench alone, schematic, wire = 1) |
-| spacing_untrimmed (ps, reported) | | 4.472 | 8.359 | 3.424 | buffers |
-| duty_low, duty_high (%) | 47 to 53 | 49.53 to 52.71 | **42.98 (unmet)** to 51.95 | 49.47 to 52.31 | buffers |
+| spacing_trimmed (ps) | at most 2 | **2.327 (unmet)** | **9.544 (unmet)** | 1.381 | buffers: `make mismatch`, 64 seeds, N = 12 and 18, worst of the four intervals at the kept codes |
+| spacing_untrimmed (ps, reported) | | 4.706 | 12.986 | 4.443 | buffers: `make mismatch`, at code 0 |
+| duty_low, duty_high (%) | 47 to 53 | 49.34 to **53.38 (unmet)** | **41.00 (unmet)** to 52.23 | 49.30 to 52.78 | buffers: `make mismatch`, at code 0 |
 | lock_time (µs) | at most 5 | 2.904 | 3.204 | 3.220 | model: logic and models from reset, worst of N = 12 to 18 |
 | model_settles (own) | 0 | 0 | 0 | 0 | model |
 | model_phase_step (%) | at most 20 | 9.42 | 8.79 | 11.94 | loop: settling run against the model |
@@ -59,7 +64,9 @@ specification's limits are in `signoff/kunqgen.limits.toml`, and the rows marked
 | flow_slack_slow (ps) | at least 0 | 54.3 (hold; setup 217.7) | | | flow: OpenSTA on the routed netlist and parasitics, SS Liberty alone, 5 % derate |
 | flow_slack_fast (ps) | at least 0 | 19.7 (hold; setup 589.9) | | | flow: FF Liberty alone, 5 % derate |
 
-Supporting figures from the same run:
+The supporting figures below are from the clean-clone runs before the three trims, that of 42dd7b3 for the
+figures and that of 308a472 for the bench CPU, except the buffers bench's CPU, from the 64-seed record of
+`make mismatch`, and the logic's area, power and flow CPU, from a flow bench run on the logic of the three trims.
 
 | figure | tt | slow | fast | run |
 |---|---|---|---|---|
@@ -76,19 +83,19 @@ Supporting figures from the same run:
 | frequency step, model: peak (ps), settling to 10 ps (ns) | 214.3, 304.2 | 223.1, 411.9 | 220.4, 211.7 | step: model run `model_freq_step` |
 | band kept by the logic at N = 12 and N = 18 | 5, 11 | 10, 15 | 0, 5 | model |
 | jitter at N = 18 and N = 12 (ps rms, estimate) | 3.23, 3.62 | 4.46, 4.51 | 2.90, 3.09 | model |
-| logic area (µm²), cells | 226.8, 1,821 | | | flow, routed design |
-| logic power at 250 MHz (mW) | 0.209 | | | flow: power report on the routed netlist and parasitics, TT Liberty at 0.70 V and 25 °C, ref and div at 250 MHz, OpenSTA's default activity |
+| logic area (µm²), cells | 379.8, 3,095 | | | flow, routed logic of the three trims |
+| logic power at 250 MHz (mW) | 0.320 | | | flow: power report on the routed netlist and parasitics of the three trims' logic, TT Liberty at 0.70 V and 25 °C, ref and div at 250 MHz, OpenSTA's default activity |
 | loop bench CPU (s) | 508 | 490 | 654 | loop |
 | step bench CPU (s) | 282 | 473 | 298 | step |
 | model bench CPU (s), of which the jitter estimate | 454, 97 | 476, 91 | 465, 102 | model |
-| buffers bench CPU (s) | 709 | 666 | 776 | buffers, 16 seeds, over its 420 s budget |
+| buffers bench CPU (s), 64 seeds | 2550 | 2728 | 3048 | `make mismatch` (*Quadrature spacing over mismatch*); the row's own run of 16 seeds is over its 420 s budget |
 | divider bench CPU (s) | 130 | 113 | 212 | divider |
 | logic bench CPU (s) | 42 | | | logic, all three parameter files |
-| flow bench CPU (s) | 395 (388 s wall on 8 cores) | | | flow |
+| flow bench CPU (s) | 677 on 2 cores | | | flow, logic of the three trims, over its 480 s budget |
 
 The ring and pump decks print no CPU figure. Run by `make wire-loads` (wire = 2) the ring deck took 342, 395 and
-335 CPU-seconds at tt, slow and fast, and the pump deck with its lock runs 91, 80 and 101. The whole clean-clone
-run of `.ci/run` took 26.7 minutes on 8 cores and 2.53 CPU-hours (9,102 s of user and system time), of which the
+335 CPU-seconds at tt, slow and fast, and the pump deck with its lock runs 91, 80 and 101. The clean-clone run of
+`.ci/run` on 308a472 took 26.7 minutes on 8 cores and 2.53 CPU-hours (9,102 s of user and system time), of which the
 spec check took 1,131 s and the four faults 449 s of wall time. Each fault was caught: an inverted MC by
 divider_miscounts at every corner, the band search stepping with the wrong sign by logic_bench, a starved bias by
 lock_time at every corner, and the reference period written in ns in the flow's constraints by flow_slack_slow
@@ -97,11 +104,11 @@ comes to about 76 minutes by arithmetic, which was not run. The model's phase an
 the transistor run's span. After 1 µs the model alone settles 15.6 ps off zero at slow, where the transistors
 settle 2.8 ps off, which stands in `signoff/pending` as model-static-error.
 
-Power is the mean supply current of the whole transistor deck over the four cycles at N = 18, including the four
-20 fF clock loads and the quadrature detector and comparator running. The control logic is not in the transistor
-deck. The flow's power report gives it 0.209 mW at 250 MHz (TT Liberty at 0.70 V and 25 °C, OpenSTA's default
-activity), which brings the IP to about 1.40 mW at tt. The rows still missed stand in `signoff/pending`, and
-`make check` prints them.
+Power is the mean supply current of the whole transistor deck over the four cycles at N = 18, including the four 20
+fF clock loads and the quadrature detector and comparator running, on the netlists before the three trims. The
+control logic is not in the transistor deck. The flow's power report gives the logic of the three trims 0.320 mW at
+250 MHz (TT Liberty at 0.70 V and 25 °C, OpenSTA's default activity), which brings the IP to about 1.51 mW at tt.
+The rows still missed stand in `signoff/pending`, and `make check` prints them.
 
 ## Commands
 
@@ -140,12 +147,13 @@ Resistors and capacitors are ideal and scale with the corner's `rscale` and `csc
 | filter | 0 | R = 2.2 kΩ in series with C1 = 54 pF, and C2 = 1.8 pF, for about 6 MHz at the measured Kvco of 13 GHz/V |
 | ring | 137 + 120 bandcap | four pseudo-differential stages of 24-fin slvt inverters with 16-fin latches (1.5:1), a strongly starved 32 + 32-fin slvt header from vctrl with a 2-fin floor device, a 4.8 fF fixed load on every tap and 15 decoded capacitor lines of 2.19 down to 0.81 fF; `en` low holds p0 low and p4 high |
 | bandcap | 1 | one capacitor behind its slvt switch, so that an off line loads the tap with the switch alone |
-| quadbuf | 138 | 8 + 24-fin crossing stages for each complementary pair with dummies on the odd taps, larger chains, cross-coupled inverters between ck_i and ck_ib and between ck_q and ck_qb, a trim of three thermometer units and four binary bits on Q and Qb (the I pair carries the same elements fixed at mid-code), and `ck_div` through an isolating buffer with dummies loaded like the prescaler's clock on the other phases |
+| quadbuf | 94 + 8 trimbank | 8 + 24-fin crossing stages for each complementary pair with dummies on the odd taps; four chains of two trim banks each, trim_i's on the Ib chain, trim_q's on the Qb chain and trim_iq's on both Q chains, with the other four banks tied to code 0 so that code 0 loads every chain alike; 6-fin cross-coupled inverters between ck_i and ck_ib and between ck_q and ck_qb, weak enough that a pair trim moves its own chain's edges with one sign at every corner; `ck_div` through an isolating buffer with dummies loaded like the prescaler's clock on the other phases; 49 ports |
+| trimbank | 11 | one trim bank on a chain node: seven thermometer units of 16 steps (u1 to u7) and four binary capacitors of 1, 2, 4 and 8 steps (b0 to b3), a step being 0.145 fF, each behind an nmos switch to ground sized with its capacitor, so that every element has one time constant; a high line connects its capacitor |
 | tspc_dff | 11 | the TSPC flip-flop shared by the divider |
 | prescaler | 32 + 1 tspc_dff | the TSPC 4/5 of the reference design: NAND gates in the 2/3 core, the second NAND merged into DFF2's first stage and gated off by MC1, then the NOR and a TSPC divide-by-2 |
 | counters | 56 + 2 tspc_dff | a TSPC program count (P = 3 + p4) whose state also decodes the swallow count (MC low while the count is below S), which is exact because S never exceeds P |
-| qdet | 66 | four edge-set latches over the rising edges of all four phases, each phase on two equal inputs, 4-fin drivers, then two RC poles on each side |
-| comparator | 37 | StrongARM latch with 24-fin PMOS inputs and an SR latch, clocked by ref; `chop` swaps the inputs through nmos switches and the outputs after the latch |
+| qdet | 118 | four edge-set latches, one for each interval (I to Q, Q to Ib, Ib to Qb, Qb to I), each phase on two equal inputs, 8-fin drivers; transmission gates steered by qsel0 and qsel1 put two latches on each side's pair of 40 kΩ set resistors (a + c against b + d at qsel 0, a + b against c + d at 1, b + c against d + a at 2, a + c on both sides at 3), then two RC poles on each side of about 4 and 3.2 ns |
+| comparator | 51 | StrongARM latch with 24-fin PMOS inputs and an SR latch, clocked by ref; `chop` swaps the inputs through 8-fin nmos switches and the outputs after the latch; an offset trim of nmos capacitors of 1 to 64 fins from each input drain to an active-low line, os_pb0 to os_pb6 on the right drain for a positive code and os_nb0 to os_nb6 on the left for a negative one |
 | kunqgen | | the top level, which connects the blocks; it is included by the loop decks and is not a cell |
 
 ## Logic and model
@@ -153,28 +161,42 @@ Resistors and capacitors are ideal and scale with the corner's `rscale` and `csc
 The control logic is synthesisable SystemVerilog in `rtl/`, one module a file, with `kunqgen_logic` at the top.
 Every register is clocked by ref, except the band-search counter, which counts div in its own domain and is read
 after it has stopped. `doc/logic.rst` is its reference manual. After reset it biases the loop for 192 reference
-cycles with the hold voltage on, searches the bands, closes the loop, calibrates the quadrature trim in both chop
-states and then tracks. `make rtl` checks it with Verilator's lint and yosys (1,368 cells, no latch), and its
-Icarus reset test asserts reset in all seven states and finds no output unknown after any of them.
+cycles with the hold voltage on, searches the bands and closes the loop. It then cancels the comparator's offset
+at qsel 3, calibrates trim_i, trim_q and trim_iq at their own pairings in both chop states, and tracks, with the
+offset searched again between tracking rounds. Calibration takes 358 reference cycles (1.43 µs) without end
+decisions and times out after 640. `make rtl` checks it with Verilator's lint and yosys (no latch), and its Icarus
+reset test asserts reset in all seven states and finds no output unknown after any of them.
 
 | register | address | fields |
 |---|---|---|
 | ctrl | 0 | start (bit 0, reset 1), lp_req (1), band_override (2), trim_override (3) |
-| ndiv | 1 | n[4:0], reset 18; a write outside 12 to 18 (19 included) is rejected, keeps the old value and sets n_err |
+| ndiv | 1 | n[4:0], reset 18, and n_err in bit 7 (read only); a write outside 12 to 18 (19 included) is rejected, keeps the old value and sets n_err |
 | band | 2 | band[3:0], written when overridden, else read back |
-| trim | 3 | trim[5:0] two's complement (the analog code is this plus 32), as band |
-| status | 4 | locked (0), fail_band (1), fail_lock (2), fail_trim (3), n_err (4), state[2:0] (7:5) |
+| trim_iq | 3 | bits 6:0, two's complement (-64 to 63, offset binary u = code + 64 at the lines), written when trim_override is set, else the code in use read back sign-extended |
+| status | 4 | locked (0), fail_band (1), fail_lock (2), fail_trim (3), state[2:0] (6:4), qvalid (7), read only |
+| trim_i | 5 | as trim_iq |
+| trim_q | 6 | as trim_iq |
+| offset | 7 | the comparator's offset code in use, two's complement (-127 to 127), read only |
 
-The real-number models are in `model/`, one block a file, with `kunqgen_model` connecting them as `spice/kunqgen.sp`
-does and `kunqgen_top` adding the logic. They read their parameters from a plain file at time zero and assert on
-inputs they cannot handle (an unknown band, a trim out of range, an illegal N, vctrl off the rails, a clock above
-the divider's limit). The model bench writes that file at each corner from its own block runs: the bias block's
-hold voltage and source resistance, the pump's up and down currents at eight vctrl points, the filter, the
-reference buffer's delay, the detector's delay, reset pulse and lockwin threshold, the divider's latency and
-speed limit, the quadrature buffers' spacing, trim step and pair skew, the quadrature detector's gain, offset and
-two poles, the comparator's offset, and every band of the ring as a quadratic in vctrl with its start delay.
-`model/params/` holds copies of the three files for the logic bench and `make`, generated by
-`scripts/model_params.py` from a model bench run, whose folder each file names.
+qvalid is high in tracking only, once calibration has ended and while the chip is not in low-power mode. With
+trim_override set the three clock codes follow registers 3, 5 and 6 in every state, and the offset search still
+runs.
+
+The real-number models are in `model/`, one block a file, with `kunqgen_model` connecting them as
+`spice/kunqgen.sp` does and `kunqgen_top` adding the logic. They read their parameters from a plain file at time
+zero and assert on inputs they cannot handle (an unknown band, trim lines unknown or not a thermometer code, an
+interval more than a quarter period off, both signs of the offset code at once, chop changing while the
+comparator's clock is high, an illegal N, vctrl off the rails, a clock above the divider's limit). The model bench
+writes that file at each corner from its own block runs: the bias block's hold voltage and source resistance, the
+pump's up and down currents at eight vctrl points, the filter, the reference buffer's delay, the detector's delay,
+reset pulse and lockwin threshold, the divider's latency and speed limit, the quadrature buffers' three skews at
+code 0 and each trim's step, the quadrature detector's gain, offset and two poles, the comparator's offset and
+offset step, and every band of the ring as a quadratic in vctrl with its start delay. `model/params/` holds copies
+of the three files for the logic bench and `make`, generated by `scripts/model_params.py` from a model bench run,
+whose folder each file names. The copies committed now are from the model bench run of f0c44a8, before the three
+trims, and lack the parameters of the three trims (`quadbuf_iq_skew_s`, `quadbuf_i_pair_skew_s`,
+`quadbuf_q_pair_skew_s`, the three `quadbuf_step_*_s`) and `comparator_step_v`, so the models stop on them until
+they are written again.
 
 To integrate the model, instantiate `kunqgen_top` (or `kunqgen_model` without the logic), compile with
 `--timescale 1ps/1fs`, and pass `+params=model/params/<corner>.txt`. `tb/model_tb.sv` is the harness the benches use:
@@ -189,7 +211,7 @@ write the edges at the detector and one trace line a reference cycle.
 | ring | deck `benches/ring.sp` | starts from `en` with no initial condition and from a latched common mode (start_ns is the worse); every band from `en` at five vctrl levels over the window, loaded by quadbuf; the bands kept for 3.0 and 4.5 GHz at vdd ±5 % and at -40 and 125 °C (drift reserve); band 15 at 0.15 V through ck_div into the prescaler and counters at N = 18 |
 | divider | command `benches/divider.py` | prescaler and counters at every N from 12 to 18, at least 20 div periods each at a 10 GHz input; the prescaler in each mode clocked through quadbuf from eight tap sources, 20 input periods a point from 5.6 GHz up by steps of 1.2 to a ceiling of 7, 10 and 13 GHz at ss, tt and ff |
 | pump | deck `benches/pump.sp`, post `benches/spur.py` | detector, pump and bias with vctrl held at 0.15 V, the middle and vdd - 0.35 V: up and down currents, mismatch, reset width, the null offset, the gain at 20 ps, lockwin with div early, late and on time, and the hold source, each the worst over the three levels; then at each level a lock run with vctrl on the filter and div at the offset that nulls a cycle's charge, whose ripple over four reference periods the post script `benches/spur.py` turns into the reference spur (`measure/spur.py`) with the ring bench's largest Kvco at the corner as a stated figure |
-| buffers | command `benches/buffers.py` | ring, quadbuf with its six trim banks, qdet and comparator with the prescaler and counters switching, at the band and lock voltage found in the run for 3.0 GHz (N = 12) and 4.5 GHz (N = 18), over 16 fixed seeds of threshold mismatch on every transistor, each drawn from the seed and the device's instance path; one transient a sample, started from `en` at (trim_iq, trim_i, trim_q) = (+63, -64, -64), then windows at (0, 0, 0), (0, +63, +63) and (-64, +63, +63), whose edges after the ring's tap p0 and latch levels give every interval and detector level linear in each code; the offset code by successive approximation at qsel 3, then trim_i, trim_q and trim_iq in both chop states as the logic runs them, each decision a comparator behind a copy of the detector's filter preset to its level, then decisions at each kept code and one step either side; all four intervals judged at the kept codes |
+| buffers | command `benches/buffers.py` | ring, quadbuf with its eight trim banks, qdet and comparator with the prescaler and counters switching, at the band and lock voltage found in the run for 3.0 GHz (N = 12) and 4.5 GHz (N = 18), over 16 fixed seeds of threshold mismatch on every transistor, each drawn from the seed and the device's instance path; one transient a sample, started from `en` at (trim_iq, trim_i, trim_q) = (+63, -64, -64), then windows at (0, 0, 0), (0, +63, +63) and (-64, +63, +63), whose edges after the ring's tap p0 and latch levels give every interval and detector level linear in each code; the offset code by successive approximation at qsel 3, then trim_i, trim_q and trim_iq in both chop states as the logic runs them, each decision a comparator behind a copy of the detector's filter preset to its level, then decisions at each kept code and one step either side; all four intervals judged at the kept codes |
 | loop | command `benches/loop.py` | the band search, the ring fit, the settling run, the model's response to the same phase step, the alignment run and the transistor cycles (below) |
 | model | command `benches/model.py` | every block measured in its cell (bias and filter at operating points, the pump as DC sweeps of vctrl, reference buffer and detector over 23 reference cycles and a refinement, divider latency and speed, quadrature buffers at code 0 and with each trim switched from -64 to +63 alone, the detector's set levels at qsel 0 and 1 over 10 cycles and its settling over 64, the comparator by bisection at offset codes 0 and 32 in both chop states, every band at four vctrl levels and a start run), the parameter file, then the logic with the models from reset at every N from 12 to 18; the jitter estimate (below) |
 | flow | command `benches/flow.py`, no corners | the logic through the stock OpenROAD flow for asap7 (`flow/run.sh`, `flow/config.mk`, `flow/constraint.sdc`), then the router's violations and OpenSTA on the routed netlist and its parasitics with each corner's Liberty loaded alone and a 5 % derate; area, cells and the flow's power report |
@@ -218,18 +240,22 @@ transistor run, over the transistor run's span (`measure/step.py`, `benches/comp
 alone around a ring band with the transistor run's fitted quadratic and a divider with no latency, as the
 settling run has, and the loop blocks measured in the same bench run.
 
-The logic testbench runs 18 cases at each corner: lock from reset at every N, an ndiv write of 19 and of 11
-rejected, a low-power request during calibration that waits for tracking, a spacing past the trim's reach each way
-(fail_trim), loss of lock with div 10 % early and late from tracking and from low-power mode, relock after an ndiv
-write from tracking and from low-power mode, and a target that no band reaches (fail_band and fail_lock). Each
-case checks the sequencer's enables against the state table on every cycle and the band kept against the
-nearest band at the search's vctrl. A case that fails stays in and is printed as a miss.
+The logic testbench runs 38 cases at each corner: lock from reset at every N, an ndiv write of 19 and of 11
+rejected, a low-power request during calibration that waits for tracking, a skew of the Q pair against the I pair
+past trim_iq's reach each way (fail_trim), loss of lock with div 10 % early and late from tracking and from
+low-power mode, relock after an ndiv write from tracking and from low-power mode, a target that no band reaches
+(fail_band and fail_lock), a comparator offset of +8 and -6 mV, a skew of each pair that only its own trim removes,
+each code's null one step inside and four steps beyond each end, a drift in tracking smaller than the comparator's
+offset, the offset moving after calibration, qvalid through low-power mode, and the calibration time-out. Each case
+checks the sequencer's enables against the state table on every cycle and the band kept against the nearest band at
+the search's vctrl. A case that fails stays in and is printed as a miss.
 
 ## Notes
 
 `doc/datasheet.rst` is the datasheet for integrating the IP. It gives the analog area as an estimate from the
 netlists' fins and capacitors (`scripts/area_estimate.py`, 0.038 mm², 98 % of it the filter's capacitors at an
-assumed 2 fF/µm²) and the logic's from the routed design (226.8 µm²).
+assumed 2 fF/µm², from the script run on the netlists of the three trims) and the logic's from the routed design of
+the three trims (379.8 µm²).
 
 ### Loop design
 
@@ -279,32 +305,35 @@ at fast is about 1 GHz), the two clocks asynchronous, and the register port and 
 parasitics in OpenSTA, each corner's Liberty loaded alone, with a 5 % derate. The kit's Liberty corners are
 SS at 0.63 V and 100 °C and FF at 0.77 V and 0 °C, not the specification's supply and temperature range.
 
-| figure | value |
-|---|---|
-| router violations | 0 |
-| slack at SS, 5 % derate (ps) | setup 217.7, hold 54.3 |
-| slack at FF, 5 % derate (ps) | setup 589.9, hold 19.7 |
-| area (µm²), standard cells | 226.8, 1,821 |
-| power at 250 MHz (mW, flow's power report, TT) | 0.209 |
-| CPU (s), wall time on 8 cores (s) | 395, 388 |
+| figure | logic of the three trims | single-trim logic |
+|---|---|---|
+| router violations | not recorded | 0 |
+| slack at SS, 5 % derate (ps) | hold 57.0 (the worse of setup and hold) | setup 217.7, hold 54.3 |
+| slack at FF, 5 % derate (ps) | hold 20.5 (the worse of setup and hold) | setup 589.9, hold 19.7 |
+| area (µm²), standard cells | 379.8, 3,095 | 226.8, 1,821 |
+| power at 250 MHz (mW, flow's power report, TT) | 0.320 | 0.209 |
+| CPU (s) | 677 on 2 cores | 395 (388 s wall on 8 cores) |
 
-These are from the clean-clone run's flow bench. The fault for the flow writes the reference period in ns (4.0)
-in constraints whose unit is ps. The faulted flow ends with -2,657.6 ps of slack at SS and is caught by
-flow_slack_slow.
+The first column is from a flow bench run on the logic of the three trims, outside a clean-clone run, and the
+second from the flow bench of the clean-clone run of 308a472. The logic of the three trims takes 677 CPU-seconds
+against the 480 planned, which stands in `signoff/pending` (flow-cpu). The fault for the flow writes the reference
+period in ns (4.0) in constraints whose unit is ps. The faulted flow ends with -2,657.6 ps of slack at SS and is
+caught by flow_slack_slow.
 
 ### Wire loads
 
 `doc/wire_loads.rst` gives every row with its figure and margin at wire = 1 and wire = 2 side by side at every
-corner (`make wire-loads`). Every row met at wire = 1 is still met at wire = 2. spacing_trimmed at slow goes from
-2.52 to 3.14 ps, and the margins that shrink most are the drift reserve at slow (12.3 to 9.8 %), the reference
+corner (`make wire-loads`). It was made before the three trims and has not been run again with them. Every row
+met at wire = 1 was still met at wire = 2. spacing_trimmed at slow, with the single trim, went from 2.52 to
+3.14 ps, and the margins that shrink most are the drift reserve at slow (12.3 to 9.8 %), the reference
 spur (by up to 5.7 dB), the static phase error (up by 1.8 to 2.8 ps) and the jitter at slow (4.51 to 4.63 ps).
 
 ### Crossings
 
 The shortest bench of each block (ring, divider, pump, buffers and model) was run once, outside CI, at ss
-0.665 V -40 °C with passives -20 % and at ff 0.665 V 125 °C with passives +20 % (`make crossings`).
-`doc/crossings.rst` gives every figure with its commit. Every row held at ff. At ss, spacing_trimmed read
-2.435 ps. The pump bench found no DC operating point at its middle vctrl level there until the deck started
+0.665 V -40 °C with passives -20 % and at ff 0.665 V 125 °C with passives +20 % (`make crossings`), before the
+three trims, and has not been run again with them. `doc/crossings.rst` gives every figure with its commit. Every
+row held at ff. At ss, spacing_trimmed read 2.435 ps with the single trim. The pump bench found no DC operating point at its middle vctrl level there until the deck started
 the filter's integral node at the level, and then held its rows (spur -77.2 dBc). The jitter estimate is 3.51 ps at ss and 4.03 ps at ff, and lock_time
 2.912 and 2.920 µs. The loop and step benches were not run at the crossings. These gaps stand in
 `signoff/pending`.
@@ -312,8 +341,8 @@ the filter's integral node at the level, and then held its rows (spur -77.2 dBc)
 ### Settled whole transistor deck
 
 `make settled` runs the whole transistor deck for 0.5 µs from a 250 ps phase error at tt, on one thread, after
-the same search, fit and alignment as the loop bench. It was last run on 08e47c5, whose circuits are those of this
-version, and took 3,000 CPU-seconds. Every one of its 125 div periods counted 18 ring cycles, the mean div period
+the same search, fit and alignment as the loop bench. It was last run on 08e47c5, whose circuits are those before the
+three trims, and took 3,000 CPU-seconds. Every one of its 125 div periods counted 18 ring cycles, the mean div period
 was 0.049 % short over the whole run (the settling included), and the whole deck drew 1.195 mW. It settled to
 +2.30 ps with no cycle more than 0.57 ps from that over the last 200 ns. `scripts/compare_settled.py` measures
 its lock transient beside the loop bench's settling run and the model's phase step from the same bench run at tt
