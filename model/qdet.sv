@@ -73,8 +73,10 @@ module qdet (
   endfunction
 
   function automatic void update();
+    // parameters are read at the first whole set of intervals, so that a bench that never clocks the detector
+    // needs none
     if (!known) begin
-      if (en !== 1'b1) return;
+      if (en !== 1'b1 || fresh != 4'b1111) return;
       read();
     end
     advance();
