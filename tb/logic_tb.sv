@@ -635,9 +635,14 @@ module logic_tb;
     logic [7:0] status;
     codes_t codes;
     string name, side, where;
-    real null_code = high ? (beyond ? 67.0 : 62.0) : (beyond ? -68.0 : -63.0);
     real step_iq = get("quadbuf_step_iq_s"), step_i = get("quadbuf_step_i_s"), step_q = get("quadbuf_step_q_s");
     real skew_i = get("quadbuf_i_pair_skew_s"), skew_q = get("quadbuf_q_pair_skew_s");
+    // The detector's own offset moves each null by up to this many steps, because the offset search at qsel 3
+    // sees only the comparator's.
+    real shift = magnitude(get("qdet_offset_v")) / ((which == 0 ? 4.0 : 2.0) * get("qdet_gain_v_per_s")
+                 * (which == 0 ? step_iq : (which == 1 ? step_i : step_q)));
+    real beyond_steps = 4.0 + $ceil(shift);
+    real null_code = high ? (beyond ? 63.0 + beyond_steps : 62.0) : (beyond ? -64.0 - beyond_steps : -63.0);
     int code, end_code = high ? 63 : -64;
     name = which == 0 ? "iq" : (which == 1 ? "i" : "q");
     side = high ? "high" : "low";
@@ -657,8 +662,9 @@ module logic_tb;
       check(code == end_code, $sformatf("%s with the null at %.1f", show(codes), null_code));
     end else begin
       check(status[3] == 1'b0, $sformatf("fail_trim set with the null at %.1f, %s", null_code, flags(status)));
-      check(code >= null_code - 1.0 && code <= null_code + 1.0,
-            $sformatf("%s with the null at %.1f", show(codes), null_code));
+      check(code >= null_code - 1.0 - shift && code <= null_code + 1.0 + shift,
+            $sformatf("%s with the null at %.1f and the detector's offset worth %.1f steps", show(codes), null_code,
+                      shift));
       check_skews("inside the end");
     end
     end_case();
@@ -671,19 +677,22 @@ module logic_tb;
     codes_t start_codes, end_codes;
     real step = get("quadbuf_step_i_s");
     int steps = $rtoi(0.7 * OLD_OFFSET_V / (2.0 * get("qdet_gain_v_per_s") * step));
+    int wait_cycles;
     begin_case("tracking_drift");
     start_at(15, 1.0);
     dut.analog.xcomparator.extra_offset_v = OLD_OFFSET_V;
     calibrated("calibration", start_codes, status);
     check(steps >= 1, "drift of less than one step");
     dut.analog.xquadbuf.extra_i_pair_skew_s = steps * step;
-    cycles(DRIFT_CYCLES);
+    // trim_i is served for a third of each round and steps once for eight agreeing decisions
+    wait_cycles = DRIFT_CYCLES + 64 * steps;
+    cycles(wait_cycles);
     read_register(STATUS, status);
     read_codes(end_codes);
     check(status[3:0] == 4'b0001, $sformatf("fail flag or no lock, %s", flags(status)));
     check(distance(end_codes.i - start_codes.i, -steps) <= 1,
           $sformatf("trim_i moved by %0d in %0d cycles for a drift of %0d steps (%.2f mV against %.1f mV)",
-                    end_codes.i - start_codes.i, DRIFT_CYCLES, steps,
+                    end_codes.i - start_codes.i, wait_cycles, steps,
                     2e3 * get("qdet_gain_v_per_s") * step * steps, 1e3 * OLD_OFFSET_V));
     check_skews("after the drift");
     end_case();
