@@ -95,13 +95,13 @@ Output keepers fought the pair trims
    edges at slow in the buffers bench and cut trim_i's step at tt to -0.02 ps.
 
 Trims on all four intervals at slow
-   The buffers bench (16 seeds, N = 12 and 18) meets spacing_trimmed at tt and fast with the 6-fin keepers and
-   misses it at slow. These runs at all three corners are the recorded attempts on the row with three trims:
+   The buffers bench (16 seeds, N = 12 and 18) meets spacing_trimmed at fast with the 6-fin keepers, met it at tt
+   in one version of the bench, and misses it at slow. These runs at all three corners are the recorded attempts on the row with three trims:
    6-fin keepers with the banks on Ib and Qb, first with the ring started 0.45 ns ahead of the windows at every
    corner (2.11, 3.74 and 0.83 ps at tt, slow and fast), then with 1.0 ns at slow and 0.6 ns at tt (1.49, 5.43
    and 0.97 ps); and 16-fin keepers with the banks on I and Q (2.64, 16.7 and 1.75 ps, the pair trims running
-   the wrong way at slow). With the codes only rising through the run, slow read 9.54 ps with 6-fin keepers and
-   18.2 ps with 16-fin keepers. At slow, with either keeper, the untrimmed pair skews reach 12 to 13 ps, the
+   the wrong way at slow). With the codes only rising through the run, 6-fin keepers read 2.33, 9.54 and 0.98 ps
+   (clean-clone run of 574687b), and 16-fin keepers 18.2 ps at slow. At slow, with either keeper, the untrimmed pair skews reach 12 to 13 ps, the
    duty's σ over seeds is 2.2 % to 2.4 % (0.6 % to 0.9 % at tt and fast), and the edges of one window miss the
    fit through all three windows by 6.7 to 17 ps, where tt and fast miss by 1 to 3 ps. So duty_low reads
    41.0 % at slow. The cause was not found in this work. The single-trim design with 16-fin keepers kept
