@@ -179,17 +179,8 @@ def level(bit, code):
 
 def trim_sources(schedule):
     """quadbuf's 33 trim lines through 1 kohm, stepping through (time, codes) pairs."""
-    names = lines.all_trim_lines()
-    levels = [lines.all_trim_levels(codes["trim_iq"], codes["trim_i"], codes["trim_q"]) for _, codes in schedule]
-    text = []
-    for index, name in enumerate(names):
-        values = ["{vdd}" if row[index] else "0" for row in levels]
-        points = [f"0 {values[0]}"]
-        for (at, _), before, after in zip(schedule[1:], values[:-1], values[1:]):
-            points += [f"{at:.6e} {before}", f"{at + LINE_EDGE:.6e} {after}"]
-        text.append(f"V{name} {name}_src 0 PWL({' '.join(points)})\n"
-                    f"R{name} {name}_src {name} 1k\nC{name} {name} 0 {{0.15f*wire}}")
-    return text
+    windows = [(at, (codes["trim_iq"], codes["trim_i"], codes["trim_q"])) for at, codes in schedule]
+    return [source(name, name, pwl) for name, pwl in lines.trim_pwl(windows, LINE_EDGE)]
 
 
 def run_ring(folder, name, title, header, netlist, body, stop, saves):

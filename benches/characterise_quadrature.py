@@ -282,15 +282,7 @@ def clock(name, node, high, delay, ramp, resistance, inverted=False):
 
 def trim_sources(schedule):
     """One PWL source a quadbuf trim line, stepping at each (time, codes) of the schedule."""
-    lines = []
-    levels = [codes.all_trim_levels(*window) for _, window in schedule]
-    for index, name in enumerate(codes.all_trim_lines()):
-        points = [f"0 {'{vdd}' if levels[0][index] else '0'}"]
-        for (at, _), before, after in zip(schedule[1:], levels[:-1], levels[1:]):
-            points += [f"{at:.6e} {'{vdd}' if before[index] else '0'}",
-                       f"{at + LINE_EDGE:.6e} {'{vdd}' if after[index] else '0'}"]
-        lines.append(source(name, name, f"PWL({' '.join(points)})"))
-    return lines
+    return [source(name, name, pwl) for name, pwl in codes.trim_pwl(schedule, LINE_EDGE)]
 
 
 def code_windows():

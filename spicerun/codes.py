@@ -63,3 +63,17 @@ def centre_trims(high="vdd", low="0"):
 def zero_offset(high="vdd", low="0"):
     """The comparator's 14 offset ports tied at code 0."""
     return tied(offset_levels(0), high, low)
+
+
+def trim_pwl(schedule, edge):
+    """Each trim line's PWL text, stepping at each (time, (trim_iq, trim_i, trim_q)) of the schedule, the
+    first at time zero; a step takes the given edge time. Returns (line, PWL(...)) pairs."""
+    levels = [all_trim_levels(*window) for _, window in schedule]
+    found = []
+    for index, name in enumerate(all_trim_lines()):
+        values = ["{vdd}" if row[index] else "0" for row in levels]
+        points = [f"0 {values[0]}"]
+        for (at, _), before, after in zip(schedule[1:], values[:-1], values[1:]):
+            points += [f"{at:.6e} {before}", f"{at + edge:.6e} {after}"]
+        found.append((name, f"PWL({' '.join(points)})"))
+    return found
