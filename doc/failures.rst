@@ -133,6 +133,12 @@ Frequency settles slowly after power-up
    so the fit's edges were too early. The fit now runs 8 ns and measures after 6 ns, which agrees with the whole
    deck within 0.03 %.
 
+Divider run of the ring deck stopped at 5 ps
+   With quadbuf's trim banks in place, the ring deck's divider run (band 15 at the window's low end through
+   ck_div, prescaler and counters) stopped on 'timestep too small' at the ring's supply node at 29 ns at tt,
+   where its step was capped at 5 ps. It is capped at 3 ps, as the band runs, and the deck passed at tt
+   (333 CPU-seconds).
+
 Divider
 -------
 
@@ -410,6 +416,21 @@ Offset search in tracking ran with chop high
    a positive offset and the offset-drift case of the logic testbench failed at every corner (stand-in quadrature
    models, before the model bench had measured the new parameters). The loop now sets ``chop`` low on entering the
    offset search.
+
+Detector model read its parameters in loop-only runs
+   The loop bench's model step comparisons run the loop alone, whose parameter file holds no quadrature
+   figures, and the detector model read them as soon as its enable was high, so the run stopped on a missing
+   qdet_gain_v_per_s (loop bench at tt). The model now reads its parameters at its first whole set of
+   intervals, which a run with no quadrature clocks never reaches.
+
+Testbench cases written against stand-in parameters
+   With the parameters measured by the model bench, four cases failed at tt and fast. The cases for a null one
+   step inside the low end found codes 2 to 4 steps up, and the one four steps beyond it set no fail_trim,
+   because the detector latches' own offset (-0.36 mV at tt) moves the nulls of qsel 1 and 2 by up to four pair
+   steps, and the offset search at qsel 3 cannot see it. The cases now allow for that shift, and the case
+   beyond the end moves its null out by as many steps. The drift case waited 750 cycles for up to 32 steps of
+   trim_i, which tracking serves a third of the time, so it now waits 64 cycles a step more. At fast it still
+   stops three steps short, where tracking's dead zone is wider than a step; that case stays a listed miss.
 
 Logic flow
 ----------
