@@ -29,9 +29,11 @@ logic_bench 11 failed checks), but the band-search fault could not show itself b
 without it. It took 39.8 minutes on 8 cores and 3.38 CPU-hours. Its other figures: duty 49.51 % to 52.72 % at tt
 and 49.47 % to 52.31 % at fast, lock_time 4.004, 4.30 and 4.32 µs, jitter 3.65, 4.52 and 3.06 ps, static phase
 error 3.38, 2.39 and 2.64 ps, power 1.262 mW, flow slack 57.0 and 20.5 ps; bench CPU-seconds at tt, slow and fast:
-buffers 625, 655, 683, model 537, 560, 527, loop 722, 540, 813, step 299, 301, 295, divider 156, 135, 295. Later
-commits change the logic testbench's trim-end and drift cases (checked by the logic bench alone: one case, at fast,
-still fails) and the pending list. The tables below are from the earlier runs that they name.
+buffers 625, 655, 683, model 537, 560, 527, loop 722, 540, 813, step 299, 301, 295, divider 156, 135, 295. A second
+clean-clone run, of cede145 (the logic testbench's trim-end and drift cases corrected, the band-search fault listed),
+ended SIGNOFF OPEN with exit 0: the same three rows open (logic_bench now 2 failed checks, tracking_drift at fast),
+three of four faults caught and the band-search fault listed, in 48.3 minutes on 8 cores and 4.15 CPU-hours, over
+the 3 CPU-hours aimed at. The tables below are from the earlier runs that they name.
 
 The source of each figure is the schematic (transistors, pre-layout), except the settling run of the loop bench,
 whose detector, pump, bias and filter are transistors around an oscillator and divider that follow the ring fit
