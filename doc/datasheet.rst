@@ -525,11 +525,13 @@ eight. A time-out of 640 cycles (2.56 µs) ends calibration with fail_trim set a
 
 Tracking serves trim_i, trim_q and trim_iq in turn at their pairings, for 64 decisions each, and then runs the
 offset search again, so a round lasts about 240 reference cycles. It takes one decision each cycle with
-``chop`` alternating and moves the code by one step for every eight agreeing decisions. A disagreement restarts
-the count, and after a step or a change of ``qsel`` the loop waits six cycles. The alternating chop leaves a dead
-band as wide as the comparator's residual offset, which the offset search between rounds keeps below one offset
-step. A code that sits at an end while eight agreeing decisions ask beyond it sets fail_trim, which clears at the
-start of each calibration.
+``chop`` alternating every cycle and the offset code alternating every second cycle between the search's result
+and one code above it, and it moves the code by one step when the decisions up less those down reach eight.
+After a step or a change of ``qsel`` the loop waits six cycles. Over four cycles the comparator's residual offset,
+up to one offset step after the search, cancels to at most half an offset step, so tracking has no dead band
+wider than that; it is a bang-bang loop, so a code whose null lies between two codes moves between them. A code
+that sits at an end while eight decisions in a row ask beyond it sets fail_trim, which clears at the start of
+each calibration.
 
 A step that carries into the next thermometer unit or between binary lines switches several flip-flops on one
 edge. Their skew can pass the bank through intermediate codes, up to 16 steps away, for a fraction of a

@@ -513,3 +513,15 @@ Ring start window too short with the trimmed buffers
    the start run stopped the same way at 1.97 ns, all at steps of 4 ps. The first window now starts 250 ps after
    enable, every window 100 ps after its level step (60 ps left a slow band's periods 1.23 % apart), and the steps
    are at most 3 ps.
+
+Tracking's dead band at fast
+   Tracking stepped a code for eight agreeing decisions with chop alternating, so the comparator's residual offset
+   after its search (up to one offset step, 0.43 mV at fast) left a dead band as wide as that residual. At fast one
+   offset step is worth 3.3 steps of trim_i at N = 12, and the logic bench's drift case stopped 3 steps short of
+   its null (0.272 ps against 0.217 ps). The offset code now alternates every second cycle between the search's
+   result and one above it, and a code steps when the decisions up less those down reach eight, which leaves at
+   most half an offset step; fail_trim needs eight decisions in a row beyond an end, so the inside-the-end cases
+   raise no flag. With no wider dead band a code whose null lies between two codes moves between them, and the
+   pair-skew case, which compared trim_iq's codes read once in two runs, read a move of -3 against an expected
+   -1.35 at tt; it now compares trim_iq's mean over ten reads a hundred cycles apart in each run, against the
+   same tolerance of one step. Every case of the logic bench then passes at all three corners' parameters.

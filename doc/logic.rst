@@ -302,11 +302,16 @@ cycles (1.43 µs) in all, and each end decision adds eight. A time-out of 640 cy
 with fail_trim set and the codes as they stand.
 
 Tracking serves trim_i, trim_q and trim_iq in turn at their pairings, each for 64 decisions, and then runs the
-offset search again, so a round lasts about 240 reference cycles, a little more when codes step. The loop takes one decision each cycle with
-``chop`` alternating and moves the code one step for every eight agreeing decisions. A disagreement starts the
-count again, and after a step or a change of ``qsel`` the loop waits six cycles. Alternating the chop leaves a dead
-band as wide as the comparator's residual offset, which the offset search between rounds keeps below one offset
-step (about 0.5 mV). A code that sits at an end while eight agreeing decisions ask beyond it sets fail_trim.
+offset search again, so a round lasts about 240 reference cycles, a little more when codes step. The loop takes one
+decision each cycle with ``chop`` alternating every cycle and the offset code alternating every second cycle
+between the search's result t and t + 1, and moves the code one step when the decisions up less those down reach
+eight. After a step or a change of ``qsel`` the loop waits six cycles. The search leaves a residual offset r
+between 0 and one offset step s (about 0.35 to 0.43 mV); the four states of chop and offset code put the
+comparator's thresholds at -r, r, s - r and r - s, so the net count moves whenever the signal lies outside
+plus or minus min(r, s - r), at most half an offset step. With no wider dead band the loop is bang-bang: a code
+whose null lies between two codes moves between them. A code that sits at an end while eight decisions in a
+row ask beyond it (every chop and offset state) sets fail_trim, so a null within the comparator's resolution of
+an end raises no flag.
 
 While ``qen`` is low the detector's decisions are ignored and fail_trim is frozen. fail_trim clears at the start of
 each calibration. qvalid in the status register is high only in tracking, that is once calibration has ended and

@@ -32,7 +32,7 @@ module kunqgen_quadloop (
   // six reference cycles after its lines have moved
   localparam logic [2:0] TrimSettle   = 3'd7;
   localparam logic [2:0] OffsetSettle = 3'd1;
-  localparam logic [2:0] Agree        = 3'd7;
+  localparam logic signed [4:0] Votes = 5'sd8;
   localparam logic [5:0] Serve        = 6'd63;
   localparam logic [9:0] Timeout      = 10'd639;
 
@@ -56,8 +56,9 @@ module kunqgen_quadloop (
   logic [7:0] offset_trial;
   logic [2:0] offset_bit;
   logic       in_tracking;
-  logic       direction;
-  logic [2:0] agreed;
+  logic signed [4:0] votes;
+  logic [2:0] beyond_run;
+  logic       dither_request;
   logic [5:0] served;
   logic [9:0] elapsed;
   logic       qsel_request;
@@ -66,6 +67,7 @@ module kunqgen_quadloop (
   logic       qerr_fall;
   logic       decide;
   logic       down;
+  logic       at_end;
   logic [6:0] trim_kept;
   logic [7:0] offset_kept;
   logic [6:0] applied [3];
@@ -81,6 +83,8 @@ module kunqgen_quadloop (
 
   assign decide = (settle == 3'd0) && qen;
   assign down   = qerr_fall;
+  // a decision that asks beyond an end of the code's range
+  assign at_end = down ? (code[select] == 7'd0) : (code[select] == 7'd127);
 
   // successive approximation: q high asks for a lower trim code and a higher offset code
   assign trim_kept   = down ? (trial & ~(7'd1 << bit_index)) : trial;
@@ -100,7 +104,12 @@ module kunqgen_quadloop (
       else
         applied[k] = code[k];
     end
-    offset_applied = (mode == OffsetSearch) ? (offset_trial ^ 8'h80) : offset_code;
+    if (mode == OffsetSearch)
+      offset_applied = offset_trial ^ 8'h80;
+    else if (mode == Tracking && dither_request && offset_code != 8'd127)
+      offset_applied = offset_code + 8'd1;
+    else
+      offset_applied = offset_code;
   end
 
   assign code_i  = applied[SelectI] ^ 7'h40;
@@ -147,8 +156,9 @@ module kunqgen_quadloop (
       offset_bit   <= 3'd7;
       offset_code  <= 8'd0;
       in_tracking  <= 1'b0;
-      direction    <= 1'b0;
-      agreed       <= 3'd0;
+      votes        <= 5'sd0;
+      beyond_run   <= 3'd0;
+      dither_request <= 1'b0;
       served       <= 6'd0;
       elapsed      <= 10'd0;
       qsel_request <= 1'b0;
@@ -198,7 +208,8 @@ module kunqgen_quadloop (
               qsel_next    <= qsel_of(SelectI);
               qsel_request <= 1'b1;
               settle       <= TrimSettle;
-              agreed       <= 3'd0;
+              votes        <= 5'sd0;
+              beyond_run   <= 3'd0;
               served       <= 6'd0;
             end
           end
@@ -216,7 +227,8 @@ module kunqgen_quadloop (
                 qsel_next    <= qsel_of(SelectI);
                 qsel_request <= 1'b1;
                 settle       <= TrimSettle;
-                agreed       <= 3'd0;
+                votes        <= 5'sd0;
+                beyond_run   <= 3'd0;
                 served       <= 6'd0;
                 trial        <= 7'd64;
                 bit_index    <= 3'd6;
@@ -255,35 +267,42 @@ module kunqgen_quadloop (
             if (decide) end_pass(trial, (trial == 7'd0) ? down : !down);
           end
 
-          // one step for eight agreeing decisions, chop alternating every cycle
+          // One step for a net count of eight decisions one way. Chop alternates every cycle and the
+          // offset code every second cycle between the search's floor and one above, so that over four
+          // cycles the comparator's residual offset (up to one offset step) cancels to half a step. At an
+          // end of the range, fail_trim needs eight decisions in a row beyond it, in every chop and offset
+          // state, so a null within the comparator's resolution of the end raises no flag.
           Tracking: begin
             chop_request <= ~chop_request;
+            if (chop_request) dither_request <= ~dither_request;
             if (override) begin
-              agreed <= 3'd0;
-              served <= 6'd0;
+              votes      <= 5'sd0;
+              beyond_run <= 3'd0;
+              served     <= 6'd0;
               next_round();
             end else if (decide) begin
-              served <= served + 6'd1;
-              if (agreed != 3'd0 && down != direction) begin
-                direction <= down;
-                agreed    <= 3'd1;
-              end else if (agreed == Agree) begin
-                agreed <= 3'd0;
-                settle <= TrimSettle;
-                if (down) begin
-                  if (code[select] == 7'd0) fail_trim <= 1'b1;
-                  else                      code[select] <= code[select] - 7'd1;
-                end else begin
-                  if (code[select] == 7'd127) fail_trim <= 1'b1;
-                  else                        code[select] <= code[select] + 7'd1;
+              served     <= served + 6'd1;
+              beyond_run <= at_end ? beyond_run + 3'd1 : 3'd0;
+              if (at_end && beyond_run == 3'd7) fail_trim <= 1'b1;
+              if (down && votes == -(Votes - 5'sd1)) begin
+                votes <= 5'sd0;
+                if (!at_end) begin
+                  settle       <= TrimSettle;
+                  code[select] <= code[select] - 7'd1;
+                end
+              end else if (!down && votes == Votes - 5'sd1) begin
+                votes <= 5'sd0;
+                if (!at_end) begin
+                  settle       <= TrimSettle;
+                  code[select] <= code[select] + 7'd1;
                 end
               end else begin
-                direction <= down;
-                agreed    <= agreed + 3'd1;
+                votes <= down ? votes - 5'sd1 : votes + 5'sd1;
               end
               if (served == Serve) begin
-                agreed <= 3'd0;
-                served <= 6'd0;
+                votes      <= 5'sd0;
+                beyond_run <= 3'd0;
+                served     <= 6'd0;
                 next_round();
               end
             end
@@ -368,6 +387,7 @@ module kunqgen_quadloop (
         qsel_next    <= 2'd3;
         mode         <= OffsetSearch;
         chop_request <= 1'b0;
+        dither_request <= 1'b0;
         offset_trial <= 8'h80;
         offset_bit   <= 3'd7;
       end

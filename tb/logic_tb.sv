@@ -202,6 +202,19 @@ module logic_tb;
     codes.offset = int'($signed(value));
   endtask
 
+  // Tracking is a bang-bang loop with no dead zone, so a code whose null lies between two codes moves
+  // between them; its mean over ten reads a hundred cycles apart (about four tracking rounds) says where
+  // the null lies.
+  task automatic mean_iq(output real mean);
+    codes_t codes;
+    mean = 0.0;
+    for (int k = 0; k < 10; k++) begin
+      read_codes(codes);
+      mean += codes.iq / 10.0;
+      cycles(100);
+    end
+  endtask
+
   function automatic string show(codes_t codes);
     return $sformatf("trim_iq %0d trim_i %0d trim_q %0d offset %0d", codes.iq, codes.i, codes.q, codes.offset);
   endfunction
@@ -607,25 +620,28 @@ module logic_tb;
   task automatic pair_skew(string name, bit q_pair, real steps);
     logic [7:0] status;
     codes_t base, codes;
-    int moved, iq_moved, iq_expected;
+    int moved;
+    real base_iq, iq_mean, iq_moved, iq_expected;
     real step = get(q_pair ? "quadbuf_step_q_s" : "quadbuf_step_i_s");
     begin_case(name);
     start_at(15, 1.0);
     calibrated("without the skew", base, status);
+    mean_iq(base_iq);
     start_at(15, 1.0);
     if (q_pair) dut.analog.xquadbuf.extra_q_pair_skew_s = steps * step;
     else        dut.analog.xquadbuf.extra_i_pair_skew_s = steps * step;
     calibrated("with the skew", codes, status);
+    mean_iq(iq_mean);
     check(status[3:0] == 4'b0001, $sformatf("fail flag or no lock, %s", flags(status)));
     moved = q_pair ? codes.q - base.q : codes.i - base.i;
-    iq_moved = codes.iq - base.iq;
-    iq_expected = $rtoi((q_pair ? 1.0 : -1.0) * steps * step / (2.0 * get("quadbuf_step_iq_s")));
+    iq_moved = iq_mean - base_iq;
+    iq_expected = (q_pair ? 1.0 : -1.0) * steps * step / (2.0 * get("quadbuf_step_iq_s"));
     check(distance(moved, -$rtoi(steps)) <= 1, $sformatf("%s moved by %0d for a skew of %.0f steps",
                                                          q_pair ? "trim_q" : "trim_i", moved, steps));
     check(distance(q_pair ? codes.i : codes.q, q_pair ? base.i : base.q) <= 1
-          && distance(iq_moved, iq_expected) <= 1,
-          $sformatf("%s, %s without the skew, trim_iq expected to move by %0d", show(codes), show(base),
-                    iq_expected));
+          && magnitude(iq_moved - iq_expected) <= 1.0,
+          $sformatf("%s, %s without the skew, trim_iq's mean moved by %.1f, expected %.2f", show(codes),
+                    show(base), iq_moved, iq_expected));
     check_skews("with the skew");
     end_case();
   endtask
@@ -684,7 +700,7 @@ module logic_tb;
     calibrated("calibration", start_codes, status);
     check(steps >= 1, "drift of less than one step");
     dut.analog.xquadbuf.extra_i_pair_skew_s = steps * step;
-    // trim_i is served for a third of each round and steps once for eight agreeing decisions
+    // trim_i is served for a third of each round and steps once for a net count of eight decisions
     wait_cycles = DRIFT_CYCLES + 64 * steps;
     cycles(wait_cycles);
     read_register(STATUS, status);
