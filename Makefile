@@ -57,7 +57,7 @@ plots: $(RING_TT)/run.log $(MODEL_TT)/noise/phase_noise_n18.txt
 	$(PYTHON) scripts/plot_phase_noise.py
 
 # the shortest bench of each block at the two crossings of the specification's ranges, outside CI
-# (about 50 CPU-minutes); CROSSING_BENCHES picks some of ring, divider, pump, buffers and model
+# (about 50 CPU-minutes); CROSSING_BENCHES picks some of ring, divider, count, pump, buffers and model
 CROSSING_BENCHES ?=
 CROSSING_JOBS ?= 2
 

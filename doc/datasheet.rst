@@ -667,7 +667,7 @@ trims, whose netlists are those of 36e4d23, except the four buffers rows, which 
      - 0
      - 0
      - schematic
-     - divider bench, N = 12 to 18
+     - count bench, N = 12 to 18
    * - lockwin_early_late (own)
      - 0
      - 0

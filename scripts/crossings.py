@@ -30,7 +30,7 @@ LABELS = {
 }
 
 # shortest bench of each block
-BENCHES = ["ring", "divider", "pump", "buffers", "model"]
+BENCHES = ["ring", "divider", "count", "pump", "buffers", "model"]
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:\s|$)")

@@ -57,7 +57,7 @@ clean clone of 42dd7b3, before the three trims, except the buffers rows, which a
 | drift_reserve (%, own) | at least 0 | 13.6 | 12.3 | 12.9 | ring |
 | kvco_ratio (own) | at most 2 | 1.43 | 1.35 | 1.63 | ring |
 | prescaler_div4, prescaler_div5 (GHz) | at least 5.6 | 10 (ceiling tested) | 7 (ceiling tested) | 13 (ceiling tested) | divider |
-| divider_miscounts (own) | 0 | 0 | 0 | 0 | divider |
+| divider_miscounts (own) | 0 | 0 | 0 | 0 | count (in the run quoted, the divider bench, with the same deck) |
 | lockwin_early_late (own) | 0 | 0 | 0 | 0 | pump |
 | reference_spur (dBc, stretch) | at most -35 | -89.2 | -90.6 | -83.2 | pump: tone at the reference of the vctrl ripple in a lock run at each level, with the ring bench's largest Kvco as a stated figure |
 | lock_typical, lock | 1 | 1 | 1 | 1 | loop: settling run and four transistor cycles |
@@ -222,7 +222,8 @@ write the edges at the detector and one trace line a reference cycle.
 | bench | kind | what it runs |
 |---|---|---|
 | ring | deck `benches/ring.sp` | starts from `en` with no initial condition and from a latched common mode (start_ns is the worse); every band from `en` at five vctrl levels over the window, loaded by quadbuf; the bands kept for 3.0 and 4.5 GHz at vdd ±5 % and at -40 and 125 °C (drift reserve); band 15 at 0.15 V through ck_div into the prescaler and counters at N = 18 |
-| divider | command `benches/divider.py` | prescaler and counters at every N from 12 to 18, at least 20 div periods each at a 10 GHz input; the prescaler in each mode clocked through quadbuf from eight tap sources, 20 input periods a point from 5.6 GHz up by steps of 1.2 to a ceiling of 7, 10 and 13 GHz at ss, tt and ff |
+| divider | command `benches/divider.py` | the prescaler in each mode clocked through quadbuf from eight tap sources, 20 input periods a point from 5.6 GHz up by steps of 1.2 to a ceiling of 7, 10 and 13 GHz at ss, tt and ff |
+| count | command `benches/count.py` | prescaler and counters at every N from 12 to 18, at least 20 div periods each at a 10 GHz input; a bench of its own, so that the fault in the modulus control reruns the count and not the sweep |
 | pump | deck `benches/pump.sp`, post `benches/spur.py` | detector, pump and bias with vctrl held at 0.15 V, the middle and vdd - 0.35 V: up and down currents, mismatch, reset width, the null offset, the gain at 20 ps, lockwin with div early, late and on time, and the hold source, each the worst over the three levels; then at each level a lock run with vctrl on the filter and div at the offset that nulls a cycle's charge, whose ripple over four reference periods the post script `benches/spur.py` turns into the reference spur (`measure/spur.py`) with the ring bench's largest Kvco at the corner as a stated figure |
 | buffers | command `benches/buffers.py` | ring, quadbuf with its eight trim banks, qdet and comparator with the prescaler and counters switching, at the band and lock voltage found in the run for 3.0 GHz (N = 12) and 4.5 GHz (N = 18), over 16 fixed seeds of threshold mismatch on every transistor, each drawn from the seed and the device's instance path; one transient a sample, started from `en` at (trim_iq, trim_i, trim_q) = (+63, -64, -64), then windows at (0, 0, 0), (0, +63, +63) and (-64, +63, +63), whose edges after the ring's tap p0 and latch levels give every interval and detector level linear in each code; the offset code by successive approximation at qsel 3, then trim_i, trim_q and trim_iq in both chop states as the logic runs them, each decision a comparator behind a copy of the detector's filter preset to its level, then decisions at each kept code and one step either side; all four intervals judged at the kept codes |
 | loop | command `benches/loop.py` | the band search, the ring fit, the settling run, the model's response to the same phase step, the alignment run and the transistor cycles (below) |
