@@ -87,7 +87,7 @@ def run(folder, name, body, stop, step, saves):
         time, wave = read_wave(folder / f"{name}.txt")
         if "timestep too small" not in text.lower() and time and time[-1] >= stop * 0.999:
             return time, wave
-        print(f"divider: {name} stopped at {time[-1] * 1e9 if time else 0:.3f} ns of "
+        print(f"{name} stopped at {time[-1] * 1e9 if time else 0:.3f} ns of "
               f"{stop * 1e9:.3f} ns with a {limit / PS:.1f} ps step, repeated with shorter steps")
     raise SimulationError(f"{name}: ngspice stopped early even with a {limit / PS:.1f} ps step")
 
