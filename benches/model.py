@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from benches import (characterise_blocks, characterise_noise, characterise_quadrature,  # noqa: E402
+from spicerun import (characterise_blocks, characterise_noise, characterise_quadrature,  # noqa: E402
                      characterise_ring, model_run)
 from measure.edges import MeasureError  # noqa: E402
 from spicerun import ngspice  # noqa: E402

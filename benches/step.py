@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from benches import compare, loop  # noqa: E402
+from spicerun import compare, loop  # noqa: E402
 from measure.edges import MeasureError, read_wrdata  # noqa: E402
 from spicerun import ngspice  # noqa: E402
 

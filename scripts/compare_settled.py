@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import compare, model_run  # noqa: E402
+from spicerun import compare, model_run  # noqa: E402
 from measure import edges, lock  # noqa: E402
 from measure.edges import MeasureError  # noqa: E402
 

@@ -1,9 +1,9 @@
 import numpy as np
 import pytest
 
-from benches import characterise_blocks as blocks
-from benches import characterise_quadrature as quadrature
-from benches import characterise_ring as ring
+from spicerun import characterise_blocks as blocks
+from spicerun import characterise_quadrature as quadrature
+from spicerun import characterise_ring as ring
 from measure.edges import MeasureError
 
 PS = 1e-12

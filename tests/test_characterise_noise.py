@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import characterise_noise as noise
+from spicerun import characterise_noise as noise
 
 ROOT = Path(__file__).resolve().parents[1]
 PS = 1e-12

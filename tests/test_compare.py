@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches import compare
+from spicerun import compare
 
 PS = 1e-12
 PERIOD = 4e-9

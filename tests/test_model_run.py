@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches import model_run
+from spicerun import model_run
 from measure.edges import MeasureError
 
 PS = 1e-12

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from benches.loop import FREF, N, PROGRAM, WINDOW_HEADROOM, WINDOW_LOW, ramp, source, stepped  # noqa: E402
+from spicerun.loop import FREF, N, PROGRAM, WINDOW_HEADROOM, WINDOW_LOW, ramp, source, stepped  # noqa: E402
 from measure import edges  # noqa: E402
 from spicerun import codes, ngspice  # noqa: E402
 

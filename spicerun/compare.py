@@ -33,7 +33,7 @@ def loop_values(measured, band, coefficients):
 # runs its transistor part
 
 def model_values(folder, header, netlist, vdd, corner, band, coefficients):
-    from benches import characterise_blocks
+    from spicerun import characterise_blocks
 
     ngspice.prepare(folder)
     measured = characterise_blocks.measure_loop(folder, header, netlist, vdd, corner)
@@ -42,7 +42,7 @@ def model_values(folder, header, netlist, vdd, corner, band, coefficients):
 
 def model_step(folder, values, corner, kind, band, vctrl, start_error, stop_us, ratio):
     """Run the harness from vctrl with its first div edge start_error after ref; the phase errors of its run."""
-    from benches import model_run
+    from spicerun import model_run
 
     name = MODEL_RUNS[kind]
     params = folder / f"{name}.params"

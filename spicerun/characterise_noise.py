@@ -11,8 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.characterise_ring import loaded_ring
-from benches.loop import FREF
+from spicerun.characterise_ring import loaded_ring
+from spicerun.loop import FREF
 from measure import edges, noise_budget
 from measure.jitter import BAND
 from spicerun import ngspice

@@ -250,7 +250,7 @@ The lock time is taken from the release of reset to the end of quadrature calibr
 a real band search (the ring model's bands as measured) and lock, and the model bench counts as unsettled every N
 that does not get there inside the control window with no fail flag in 20 µs. The phase and frequency steps are
 compared on the peak error and the settling time to within 10 ps of the final value, the model against the
-transistor run, over the transistor run's span (`measure/step.py`, `benches/compare.py`). The model runs the loop
+transistor run, over the transistor run's span (`measure/step.py`, `spicerun/compare.py`). The model runs the loop
 alone around a ring band with the transistor run's fitted quadratic and a divider with no latency, as the
 settling run has, and the loop blocks measured in the same bench run.
 
