@@ -64,6 +64,11 @@ CLOCK_RISE = 0.08e-9
 DECISION_READ = 0.30e-9
 # the time points up to the read are the same as with a later stop
 DECISION_STOP = 0.31e-9
+# decks first stop soon after the last decision seen at each process, and a deck with a comparator still
+# between 0.2 and 0.8 vdd there is rerun to DECISION_STOP. Over 16 seeds the last decision had settled by
+# 0.20 ns at ss, 0.175 ns at tt and 0.153 ns at ff, and every figure at tt read as with the 0.30 ns read.
+EARLY_READS = {"ss": 0.26e-9, "tt": 0.20e-9, "ff": 0.18e-9}
+EARLY_READ = EARLY_READS.get(os.environ.get("SIGNOFF_PROCESS", "ss"), max(EARLY_READS.values()))
 OFFSET_BITS = 8
 TRIM_BITS = 7
 TRIM_TOP = (1 << TRIM_BITS) - 1
@@ -184,8 +189,9 @@ def trim_sources(schedule):
 
 
 def run_ring(folder, name, title, header, netlist, body, stop, saves):
+    # on one edge deck KLU gave the same time points as the default solver, levels within 1 uV and 9 % less time
     def text(step):
-        return ngspice.deck(title, header, netlist, body, f".tran 1p {stop:.4e} 0 {step:.1e} uic",
+        return ngspice.deck(title, header, netlist, ".options klu\n" + body, f".tran 1p {stop:.4e} 0 {step:.1e} uic",
                             saves, f"{name}.txt", top=False)
     try:
         return ngspice.run(folder, name, text(RING_STEP), f"{name}.txt")
@@ -361,13 +367,19 @@ def comparator_deck(cases):
 
 
 def decide(folder, header, netlist, name, cases, vdd):
-    text = ngspice.deck(name, header, netlist, comparator_deck(cases),
-                        f".tran 1p {DECISION_STOP:.4e} 0 {STEP:.1e} uic",
-                        [f"v(q{index})" for index in range(len(cases))], f"{name}.txt", top=False)
-    wave = ngspice.run(folder, name, text, f"{name}.txt")
+    def levels(read):
+        text = ngspice.deck(name, header, netlist, comparator_deck(cases),
+                            f".tran 1p {read + DECISION_STOP - DECISION_READ:.4e} 0 {STEP:.1e} uic",
+                            [f"v(q{index})" for index in range(len(cases))], f"{name}.txt", top=False)
+        wave = ngspice.run(folder, name, text, f"{name}.txt")
+        return [float(np.interp(read, wave["time"], wave[f"v(q{index})"])) for index in range(len(cases))]
+
+    values = levels(EARLY_READ)
+    if any(vdd * 0.2 < value < vdd * 0.8 for value in values):
+        print(f"buffers: {name} undecided at {EARLY_READ / 1e-9:g} ns, repeated to {DECISION_READ / 1e-9:g} ns")
+        values = levels(DECISION_READ)
     decisions = []
-    for index in range(len(cases)):
-        value = float(np.interp(DECISION_READ, wave["time"], wave[f"v(q{index})"]))
+    for index, value in enumerate(values):
         if vdd * 0.2 < value < vdd * 0.8:
             raise BenchError(f"{name}: comparator {index} reads {value:.3f} V, no decision")
         decisions.append(int(value > vdd / 2))
