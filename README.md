@@ -319,19 +319,27 @@ at fast is about 1 GHz), the two clocks asynchronous, and the register port and 
 parasitics in OpenSTA, each corner's Liberty loaded alone, with a 5 % derate. The kit's Liberty corners are
 SS at 0.63 V and 100 °C and FF at 0.77 V and 0 °C, not the specification's supply and temperature range.
 
-| figure | logic of the three trims | single-trim logic |
-|---|---|---|
-| router violations | not recorded | 0 |
-| slack at SS, 5 % derate (ps) | hold 57.0 (the worse of setup and hold) | setup 217.7, hold 54.3 |
-| slack at FF, 5 % derate (ps) | hold 20.5 (the worse of setup and hold) | setup 589.9, hold 19.7 |
-| area (µm²), standard cells | 379.8, 3,095 | 226.8, 1,821 |
-| power at 250 MHz (mW, flow's power report, TT) | 0.320 | 0.209 |
-| CPU (s) | 677 on 2 cores | 395 (388 s wall on 8 cores) |
+The flow pads every cell in placement (two sites either side in global placement, one in detailed
+placement), so the router's pin access costs about 12 CPU-seconds in place of 50. The repairs stop at 5 % of the
+failing endpoints and skip the last-gasp pass, which changes nothing on this block because it closes with slack to
+spare, and bounds the work when timing fails. The flow's per-stage metric reports are not written, because the
+bench times the routed netlist itself.
 
-The first column is from a flow bench run on the logic of the three trims, outside a clean-clone run, and the
-second from the flow bench of the clean-clone run of 308a472. The logic of the three trims takes 677 CPU-seconds
-against the 480 planned, which stands in `signoff/pending` (flow-cpu). The fault for the flow writes the reference
-period in ns (4.0) in constraints whose unit is ps. The faulted flow ends with -2,657.6 ps of slack at SS and is
+| figure | padded placement (d72772b) | logic of the three trims, before padding | single-trim logic |
+|---|---|---|---|
+| router violations | 0 | 0 | 0 |
+| slack at SS, 5 % derate (ps) | hold 55.2, setup 203.8 | hold 62.6, setup 206.7 | setup 217.7, hold 54.3 |
+| slack at FF, 5 % derate (ps) | hold 19.7, setup 585.9 | hold 23.8, setup 585.1 | setup 589.9, hold 19.7 |
+| area (µm²), standard cells | 384.2, 3,170 | 383.0, 3,159 | 226.8, 1,821 |
+| power at 250 MHz (mW, flow's power report, TT) | 0.344 | 0.339 | 0.209 |
+| CPU (s) | 573 on 2 cores | 702 on 2 cores | 395 (388 s wall on 8 cores) |
+
+The first two columns are from flow bench runs on two cores outside a clean-clone run, of d72772b and of the
+commit before it, and the third from the flow bench of the clean-clone run of 308a472. About three quarters of
+the 573 CPU-seconds go to the detailed router's first two passes, each of which reroutes every net; with every
+density, utilisation and layer range tried they cost 150 to 170 CPU-seconds each, so the bench stays over the 480
+planned, which stands in `signoff/pending` (flow-cpu). The fault for the flow writes the reference period in ns
+(4.0) in constraints whose unit is ps. The faulted flow of d72772b ends with -2,718.4 ps of slack at SS and is
 caught by flow_slack_slow.
 
 ### Wire loads
