@@ -50,7 +50,10 @@ WINDOWS = ({"trim_iq": 0, "trim_i": 0, "trim_q": 0},
 # window from 0.57 ns read edges up to 8 ps off the later windows' fit
 STARTS = {"ss": 1.0e-9, "tt": 0.6e-9, "ff": 0.45e-9}
 START = STARTS.get(os.environ.get("SIGNOFF_PROCESS", "ss"), max(STARTS.values()))
-SETTLE = 0.12e-9
+# a code step upsets the chains and the ring for about three periods at slow and N = 18, where a window
+# 0.12 ns after the step read the duty up to 3 % low and its edges several ps off the settled ones
+SETTLES = {"ss": 0.5e-9, "tt": 0.12e-9, "ff": 0.12e-9}
+SETTLE = SETTLES.get(os.environ.get("SIGNOFF_PROCESS", "ss"), max(SETTLES.values()))
 # a window of 2.1 periods holds at least one whole period of every phase
 WINDOW_PERIODS = 2.1
 LINE_EDGE = 20e-12
@@ -73,7 +76,7 @@ STEP_CODE = 127
 ZERO_ROW = [(k + 0.5) * 0.25e-3 for k in range(-6, 6)]
 STEP_ROW = [(k + 0.5) * 2e-3 for k in range(0, 32)]
 LATCHES = {"i_q": "iq", "q_ib": "qib", "ib_qb": "ibqb", "qb_i": "qbi"}
-WAVES = ["v(ph0)", "v(ck_i)", "v(ck_q)", "v(ck_ib)", "v(ck_qb)", "v(prescaled)",
+WAVES = ["v(ph0)", "v(ph1)", "v(ck_i)", "v(ck_q)", "v(ck_ib)", "v(ck_qb)", "v(prescaled)",
          *[f"v(xqdet.drive_{cell})" for cell in LATCHES.values()]]
 
 
@@ -303,8 +306,20 @@ def edge_deck(n, band, vctrl, period):
     return "\n".join(body), windows, windows[-1][1]
 
 
+def clearance(reference, rising, start, stop):
+    """Least distance, as a share of the period, from a clock's rising edge to the nearest reference edge."""
+    inside = reference[(reference >= start) & (reference <= stop)]
+    cycle = float(np.mean(np.diff(inside)))
+    least = 0.5
+    for phase in quadrature.PHASES:
+        late = rising[phase][(rising[phase] >= start) & (rising[phase] <= stop)]
+        nearest = np.abs(late[:, None] - inside[None, :]).min(axis=1) if len(late) else np.array([0.0])
+        least = min(least, float(nearest.min()) / cycle)
+    return least
+
+
 def measure_windows(wave, windows, vdd):
-    """Each window's codes, edge delays after the ring's tap p0, period and latch levels, the duties of the
+    """Each window's codes, edge delays after the ring's tap p0 or p1, period and latch levels, the duties of the
     first window and the spacings of each."""
     time = wave["time"]
     rising, falling = {}, {}
@@ -315,8 +330,14 @@ def measure_windows(wave, windows, vdd):
         raise BenchError("the prescaler did not switch on ck_div")
     # the tap swings to the header's output, not to vdd, so it is cut at its own middle
     steady = time >= windows[0][0]
-    tap = wave["v(ph0)"][steady]
-    reference = edges.crossings(time, wave["v(ph0)"], (tap.min() + tap.max()) / 2)
+    taps = []
+    for name in ("v(ph0)", "v(ph1)"):
+        tap = wave[name][steady]
+        taps.append(edges.crossings(time, wave[name], (tap.min() + tap.max()) / 2))
+    # A clock edge within a few ps of a reference edge can fall in either period, so the tap whose edges
+    # lie further from every clock's rising edges is taken. ph1 sits an odd number of eighths of a period
+    # from ph0, so both cannot be close at once.
+    reference = max(taps, key=lambda tap: clearance(tap, rising, *windows[0]))
 
     found = []
     for codes, (start, stop) in zip(WINDOWS, windows):

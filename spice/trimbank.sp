@@ -2,31 +2,32 @@
 
 * binary bits
 * Each capacitor is enlarged for the share that its plate's wire keeps when the switch is off, so that the
-* elements step by 1, 2, 4, 8 and 16 times 0.145 fF.
-Nswb0 plateb0 b0 vss vss nmos_lvt l=20n nfin=1 $ fins in proportion to the step, so every element has one time constant
-Cb0 node plateb0 {0.237f*cscale}
-Nswb1 plateb1 b1 vss vss nmos_lvt l=20n nfin=2
-Cb1 node plateb1 {0.399f*cscale}
-Nswb2 plateb2 b2 vss vss nmos_lvt l=20n nfin=4
-Cb2 node plateb2 {0.704f*cscale}
-Nswb3 plateb3 b3 vss vss nmos_lvt l=20n nfin=8
-Cb3 node plateb3 {1.294f*cscale}
+* elements step by 1, 2, 4, 8 and 16 times 0.0725 fF. Twice these steps loaded the chain so heavily that
+* its first node no longer swung fully at 4.5 GHz at slow, and the duty spread with mismatch.
+Nswb0 plateb0 b0 vss vss nmos_lvt l=20n nfin=1 $ fins in proportion to the step down to one fin, so the elements share one time constant
+Cb0 node plateb0 {0.147f*cscale}
+Nswb1 plateb1 b1 vss vss nmos_lvt l=20n nfin=1
+Cb1 node plateb1 {0.237f*cscale}
+Nswb2 plateb2 b2 vss vss nmos_lvt l=20n nfin=2
+Cb2 node plateb2 {0.399f*cscale}
+Nswb3 plateb3 b3 vss vss nmos_lvt l=20n nfin=4
+Cb3 node plateb3 {0.704f*cscale}
 
 * thermometer units
-Nswu1 plateu1 u1 vss vss nmos_lvt l=20n nfin=16
-Cu1 node plateu1 {2.461f*cscale}
-Nswu2 plateu2 u2 vss vss nmos_lvt l=20n nfin=16
-Cu2 node plateu2 {2.461f*cscale}
-Nswu3 plateu3 u3 vss vss nmos_lvt l=20n nfin=16
-Cu3 node plateu3 {2.461f*cscale}
-Nswu4 plateu4 u4 vss vss nmos_lvt l=20n nfin=16
-Cu4 node plateu4 {2.461f*cscale}
-Nswu5 plateu5 u5 vss vss nmos_lvt l=20n nfin=16
-Cu5 node plateu5 {2.461f*cscale}
-Nswu6 plateu6 u6 vss vss nmos_lvt l=20n nfin=16
-Cu6 node plateu6 {2.461f*cscale}
-Nswu7 plateu7 u7 vss vss nmos_lvt l=20n nfin=16
-Cu7 node plateu7 {2.461f*cscale}
+Nswu1 plateu1 u1 vss vss nmos_lvt l=20n nfin=8
+Cu1 node plateu1 {1.294f*cscale}
+Nswu2 plateu2 u2 vss vss nmos_lvt l=20n nfin=8
+Cu2 node plateu2 {1.294f*cscale}
+Nswu3 plateu3 u3 vss vss nmos_lvt l=20n nfin=8
+Cu3 node plateu3 {1.294f*cscale}
+Nswu4 plateu4 u4 vss vss nmos_lvt l=20n nfin=8
+Cu4 node plateu4 {1.294f*cscale}
+Nswu5 plateu5 u5 vss vss nmos_lvt l=20n nfin=8
+Cu5 node plateu5 {1.294f*cscale}
+Nswu6 plateu6 u6 vss vss nmos_lvt l=20n nfin=8
+Cu6 node plateu6 {1.294f*cscale}
+Nswu7 plateu7 u7 vss vss nmos_lvt l=20n nfin=8
+Cu7 node plateu7 {1.294f*cscale}
 
 * wire loads
 Cwb0 plateb0 vss {0.15f*wire}
