@@ -50,9 +50,11 @@ WINDOWS = ({"trim_iq": 0, "trim_i": 0, "trim_q": 0},
 # window from 0.57 ns read edges up to 8 ps off the later windows' fit
 STARTS = {"ss": 1.0e-9, "tt": 0.6e-9, "ff": 0.45e-9}
 START = STARTS.get(os.environ.get("SIGNOFF_PROCESS", "ss"), max(STARTS.values()))
-# a code step upsets the chains and the ring for about three periods at slow and N = 18, where a window
-# 0.12 ns after the step read the duty up to 3 % low and its edges several ps off the settled ones
-SETTLES = {"ss": 0.5e-9, "tt": 0.12e-9, "ff": 0.12e-9}
+# A code step upsets the chains and the ring for about three periods at slow and N = 18, where a window
+# 0.12 ns after the step read the duty up to 3 % low and its edges several ps off the settled ones. At tt,
+# with the banks of twice the present step, qb's edge was still 2.2 ps from its settled place 0.14 ns after
+# a step and 0.36 ps at 0.36 ns.
+SETTLES = {"ss": 0.5e-9, "tt": 0.35e-9, "ff": 0.35e-9}
 SETTLE = SETTLES.get(os.environ.get("SIGNOFF_PROCESS", "ss"), max(SETTLES.values()))
 # a window of 2.1 periods holds at least one whole period of every phase
 WINDOW_PERIODS = 2.1
