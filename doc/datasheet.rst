@@ -733,32 +733,33 @@ trims, whose netlists are those of 36e4d23, except the four buffers rows, which 
      - step bench, started 1 % fast
    * - spacing_trimmed (ps)
      - at most 2
-     - **2.327 (not met)**
-     - **9.544 (not met)**
-     - 1.381
+     - 1.006
+     - 1.871
+     - **2.111 (not met)**
      - schematic
-     - ``make mismatch``, 64 seeds, N = 12 and 18, worst of the four intervals at the kept codes
+     - buffers bench of the clean-clone run of fb19351, 16 seeds, N = 12 and 18, worst of the four intervals at
+       the kept codes
    * - spacing_untrimmed (ps, reported)
      -
-     - 4.706
-     - 12.986
-     - 4.443
+     - 3.480
+     - 5.012
+     - 3.456
      - schematic
-     - ``make mismatch``, as spacing_trimmed, at code 0
+     - as spacing_trimmed, at code 0
    * - duty_low (%)
      - at least 47
-     - 49.34
-     - **41.00 (not met)**
-     - 49.30
+     - 49.23
+     - 47.13
+     - 49.18
      - schematic
-     - ``make mismatch``, at code 0
+     - as spacing_trimmed, at code 0
    * - duty_high (%)
      - at most 53
-     - **53.38 (not met)**
-     - 52.23
-     - 52.78
+     - 51.79
+     - 51.52
+     - 51.67
      - schematic
-     - ``make mismatch``, at code 0
+     - as spacing_trimmed, at code 0
    * - jitter (ps rms)
      - at most 5
      - 3.62
@@ -842,24 +843,19 @@ These rows stand in ``signoff/pending``.
      - Figure
      - Reason
    * - spacing_trimmed
-     - 2.327, 9.544 and 1.381 ps at tt, slow and fast over 64 seeds. The buffers bench's 16 seeds read 1.49,
-       5.43 and 0.97 ps, and 9.54 ps at slow with the codes only rising through its run.
-     - With trim_i, trim_q and trim_iq searched and all four intervals judged, the row is met at fast and missed
-       at slow, and at tt over 64 seeds. At slow the untrimmed pair skews reach 12 to 13 ps, and the edges of one
-       window miss the fit through all three windows by 6.7 to 17 ps, where tt and fast miss by 1 to 3 ps. The
-       cause has not been found. The arrangements of keepers and banks that were tried are recorded in *Design
-       failures* (section Oscillator and buffers, Trims on all four intervals at slow).
-   * - duty_low
-     - 41.00 % at slow over 64 seeds (41.0 % over the buffers bench's 16 seeds)
-     - The nominal cells read 47.6 % to 49.4 % at slow, but the duty's σ over seeds is 1.9 % to 2.4 % there,
-       against 0.6 % to 0.9 % at tt and fast. The single-trim design with 16-fin keepers read 47.48 % at slow, so
-       the banks' elements that are off, whose plates float, are suspected. The cause has not been found.
+     - 1.006, 1.871 and 2.111 ps at tt, slow and fast (buffers bench, 16 seeds, clean-clone run of fb19351)
+     - Met at tt and slow and missed at fast, where trim_i reaches 1.40 ps over 64 steps against an untrimmed
+       I-pair skew of 3.74 ps, so 20 of 32 samples end a code at its range. The banks were halved so that each
+       chain's first node swings fully at slow, which cost each trim's reach (*Design failures*, section
+       Oscillator and buffers, Chains slew-limited at slow by the trim banks).
 
-duty_high reads 53.38 % at tt over 64 seeds, where the nominal duty is 50.0 % to 51.1 %. It is entered in
-``signoff/pending`` as the duty's centring (duty-centring) and not as a row of its own. In the same record 29, 18
-and 25 dies at tt, slow and fast end with fail_trim, because at every corner a pair trim's reach over 64 steps
-(2.6 to 7.0 ps) is short of the worst untrimmed pair skew (4.1 to 13.4 ps), which stands in ``signoff/pending``
-as pair-trim-reach.
+duty_low and duty_high are met at every corner, 47.13 % to 51.79 % over the buffers bench's 16 seeds, but duty_low
+keeps only 0.13 % of margin at slow, and the nominal duty is 49.59 % to 50.58 % at tt, 48.83 % to 49.60 % at slow
+and 50.06 % to 50.73 % at fast. Both stand in ``signoff/pending`` as the duty's centring (duty-centring). In the
+same run 9, 6 and 20 of 32 samples at tt, slow and fast end with fail_trim, because a pair trim's reach (1.37 to
+4.09 ps) is short of the worst untrimmed pair skew (3.46 to 5.00 ps), which stands in ``signoff/pending`` as
+pair-trim-reach. The 64-seed record of ``make mismatch`` (*Quadrature spacing over mismatch*) was made with the
+banks of twice the present step and has not been run again.
 
 The other items in ``signoff/pending`` are not rows. Among those that bear on integration, the crossings and the
 wire-load report predate the three trims, the loop and step benches have not been run at the crossings (see

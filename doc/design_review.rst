@@ -354,10 +354,12 @@ not built yet; ``signoff/pending`` lists them.
    * - C21
      - duty_low reached 47.06 % at slow on sixteen other seeds.
      - margin
-     - Not met. The nominal duty is 50.0 % to 51.1 % at tt, 47.6 % to 49.4 % at slow and 50.5 % to 51.4 % at fast
-       with the 6-fin keepers, and the slow corner's σ over seeds is 2.4 % (failure note *Trims on all four
-       intervals at slow*).
-     - Buffers bench prints the nominal duty and its σ at every corner; duty_low stands in ``signoff/pending``.
+     - The trim banks loaded each chain's first node so that it swung only 0.08 to 0.52 V at slow and 4.5 GHz,
+       where threshold offsets moved the duty by about 0.45 % a ps, and the bench's windows read before the
+       edges settled after a code step. The banks step by half the earlier step, and the windows start 0.5 ns
+       after a step at slow and 0.35 ns at tt and fast (failure notes *Chains slew-limited at slow by the trim
+       banks* and *Buffers bench windows read before the edges settled*).
+     - Buffers bench rows duty_low and duty_high at every corner, with the nominal duty and its σ printed.
 
 Review of the changed plan
 --------------------------

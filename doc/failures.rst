@@ -104,9 +104,32 @@ Trims on all four intervals at slow
    (clean-clone run of 574687b), and 16-fin keepers 18.2 ps at slow. At slow, with either keeper, the untrimmed pair skews reach 12 to 13 ps, the
    duty's σ over seeds is 2.2 % to 2.4 % (0.6 % to 0.9 % at tt and fast), and the edges of one window miss the
    fit through all three windows by 6.7 to 17 ps, where tt and fast miss by 1 to 3 ps. So duty_low reads
-   41.0 % at slow. The cause was not found in this work. The single-trim design with 16-fin keepers kept
-   duty_low at 47.48 % at slow, so the banks' elements that are off, whose plates float, are suspected. Both
-   rows stay listed.
+   41.0 % at slow. The cause was not found in these attempts. The single-trim design with 16-fin keepers kept
+   duty_low at 47.48 % at slow, so the banks' elements that are off, whose plates float, were suspected. The
+   cause was found later and is in the next two notes.
+
+Chains slew-limited at slow by the trim banks
+   At code 0 every chain carried eight 2.95 fF units, so at slow and 4.5 GHz its first node swung only 0.08 to
+   0.52 V of 0.665 V. At that slope a threshold offset in the ring, the crossing stages or the chain's stages
+   moved the duty by about 0.45 % a ps, and the steady duty over 16 seeds read 43.3 % at worst with a σ of 2.5 %.
+   The node also kept its last few edges, so the chains took three periods to recover from a code step. Self-heating
+   is off in the model cards (``shmod = 0``), and the off elements' plates drifted by about 8 mV/ns without moving
+   the duty by more than 0.03 % over 12 ns, so neither was the cause. The banks now step by 0.0725 fF, half the
+   earlier step. With that, the buffers bench of cb14c03 (windows 0.5 ns after a step at slow) at slow read duty 47.13 % to 51.52 % and spacing_trimmed 1.871 ps,
+   and at tt 1.242 ps, but each trim's reach fell by about 40 % at slow and tt and by about half at fast, where
+   spacing_trimmed read 2.065 ps with trim_i ending at its range on 20 of 32 samples.
+
+Buffers bench windows read before the edges settled
+   The bench's windows started 0.12 ns after each code step, but the edges settle over about three periods. At
+   slow, N = 18, a window read the duty up to 3.4 % below the steady value and edges up to 17 ps off the fit
+   through the three windows, which the previous note's figures at slow contain. At tt, with the wider banks, qb's
+   edge was 2.2 ps from its settled place 0.14 ns after a step and 0.36 ps at 0.36 ns. The windows now start
+   0.5 ns after a step at slow and 0.35 ns at tt and fast.
+
+Edge reference at a clock's edge
+   With the smaller banks, a clock's rising edge fell within 1 ps of ph0's rising edge at tt (N = 12) and at slow
+   (N = 18), so a reference period held no edge or two of that clock, and the bench stopped. The bench now takes
+   ph0 or ph1 as the reference, whichever lies further from every clock's rising edges.
 
 Port list of 100 nodes
    quadbuf with a bank on every chain driven by a code and its complement had 106 ports, and kunqgen 131. ngspice

@@ -63,9 +63,9 @@ clean clone of 42dd7b3, before the three trims, except the buffers rows, which a
 | lock_typical, lock | 1 | 1 | 1 | 1 | loop: settling run and four transistor cycles |
 | static_phase_error (ps) | at most 50 | 3.42 | 2.36 | 2.66 | loop: four transistor cycles |
 | power (mW) | at most 12 at tt (9 stretch) | 1.194 | | | loop: four transistor cycles, analog blocks only |
-| spacing_trimmed (ps) | at most 2 | **2.327 (unmet)** | **9.544 (unmet)** | 1.381 | buffers: `make mismatch`, 64 seeds, N = 12 and 18, worst of the four intervals at the kept codes |
-| spacing_untrimmed (ps, reported) | | 4.706 | 12.986 | 4.443 | buffers: `make mismatch`, at code 0 |
-| duty_low, duty_high (%) | 47 to 53 | 49.34 to **53.38 (unmet)** | **41.00 (unmet)** to 52.23 | 49.30 to 52.78 | buffers: `make mismatch`, at code 0 |
+| spacing_trimmed (ps) | at most 2 | 1.006 | 1.871 | **2.111 (unmet)** | buffers, clean-clone run of fb19351: 16 seeds, N = 12 and 18, worst of the four intervals at the kept codes |
+| spacing_untrimmed (ps, reported) | | 3.480 | 5.012 | 3.456 | buffers, clean-clone run of fb19351, at code 0 |
+| duty_low, duty_high (%) | 47 to 53 | 49.23 to 51.79 | 47.13 to 51.52 | 49.18 to 51.67 | buffers, clean-clone run of fb19351, at code 0 |
 | lock_time (µs) | at most 5 | 2.904 | 3.204 | 3.220 | model: logic and models from reset, worst of N = 12 to 18 |
 | model_settles (own) | 0 | 0 | 0 | 0 | model |
 | model_phase_step (%) | at most 20 | 9.42 | 8.79 | 11.94 | loop: settling run against the model |
@@ -161,7 +161,7 @@ Resistors and capacitors are ideal and scale with the corner's `rscale` and `csc
 | ring | 137 + 120 bandcap | four pseudo-differential stages of 24-fin slvt inverters with 16-fin latches (1.5:1), a strongly starved 32 + 32-fin slvt header from vctrl with a 2-fin floor device, a 4.8 fF fixed load on every tap and 15 decoded capacitor lines of 2.19 down to 0.81 fF; `en` low holds p0 low and p4 high |
 | bandcap | 1 | one capacitor behind its slvt switch, so that an off line loads the tap with the switch alone |
 | quadbuf | 94 + 8 trimbank | 8 + 24-fin crossing stages for each complementary pair with dummies on the odd taps; four chains of two trim banks each, trim_i's on the Ib chain, trim_q's on the Qb chain and trim_iq's on both Q chains, with the other four banks tied to code 0 so that code 0 loads every chain alike; 6-fin cross-coupled inverters between ck_i and ck_ib and between ck_q and ck_qb, weak enough that a pair trim moves its own chain's edges with one sign at every corner; `ck_div` through an isolating buffer with dummies loaded like the prescaler's clock on the other phases; 49 ports |
-| trimbank | 11 | one trim bank on a chain node: seven thermometer units of 16 steps (u1 to u7) and four binary capacitors of 1, 2, 4 and 8 steps (b0 to b3), a step being 0.145 fF, each behind an nmos switch to ground sized with its capacitor, so that every element has one time constant; a high line connects its capacitor |
+| trimbank | 11 | one trim bank on a chain node: seven thermometer units of 16 steps (u1 to u7) and four binary capacitors of 1, 2, 4 and 8 steps (b0 to b3), a step being 0.0725 fF, each behind an nmos switch to ground sized with its capacitor, so that every element has one time constant; a high line connects its capacitor |
 | tspc_dff | 11 | the TSPC flip-flop shared by the divider |
 | prescaler | 32 + 1 tspc_dff | the TSPC 4/5 of the reference design: NAND gates in the 2/3 core, the second NAND merged into DFF2's first stage and gated off by MC1, then the NOR and a TSPC divide-by-2 |
 | counters | 56 + 2 tspc_dff | a TSPC program count (P = 3 + p4) whose state also decodes the swallow count (MC low while the count is below S), which is exact because S never exceeds P |
