@@ -39,7 +39,7 @@ program counter's state (MC low while the count is below S) rather than held in 
 divides exactly as a separate S counter would, because S never exceeds P.
 
 Each of the four chains in quadbuf carries two trim banks (trimbank, seven thermometer units of 16 steps and four
-binary elements of 1, 2, 4 and 8 steps). trim_i drives the bank on the Ib chain, trim_q the bank on the Qb chain
+binary elements of 1, 2, 4 and 8 steps, a step being 0.0725 fF). trim_i drives the bank on the Ib chain, trim_q the bank on the Qb chain
 and trim_iq one bank on each Q chain. The banks without a code of their own are tied to code 0, so that code 0
 loads all four chains alike. The cross-coupled inverters between the outputs of each pair are 6 fins, weak
 enough that a pair trim moves its own chain's edges with one sign at every corner. The quadrature detector holds
@@ -538,10 +538,8 @@ edge. Their skew can pass the bank through intermediate codes, up to 16 steps aw
 reference cycle, and the change is not timed to the ring, so one clock edge can be displaced by up to 16 steps
 when a carry coincides with it. This stands in ``signoff/pending`` (trim-carry).
 
-The lock_time row (Sign-off and results) was measured with the single trim of the earlier design and does not
-include the three trims' calibration. The review of the quadrature design gives 3.87 to 4.29 µs from start to
-qvalid from the logic bench over every N and corner (*Design review*, section Review of the quadrature design,
-item P17), against the limit of 5 µs.
+The lock_time row (Sign-off and results) runs the logic with the models from reset to the end of the three
+trims' calibration, and reads 4.004 to 4.320 µs over every N and corner against the limit of 5 µs.
 
 Low-power mode
 ~~~~~~~~~~~~~~
@@ -583,9 +581,8 @@ The corners are tt (tt models, 0.7 V, 25 °C), slow (ss, 0.665 V, 125 °C, passi
 Rows marked *own* are the project's, and the others are the specification's. A dash marks a corner at which the
 row is not judged.
 
-The figures in this table are from the clean-clone run of ``.ci/run`` (``make check``) on 42dd7b3, before the three
-trims, whose netlists are those of 36e4d23, except the four buffers rows, which are from the 64-seed record of
-``make mismatch`` on the three trims (*Quadrature spacing over mismatch*).
+The figures in this table are from the clean-clone run of ``.ci/run`` (``make check``) on fb19351, with the three
+trims at half the earlier step.
 
 .. list-table::
    :header-rows: 1
@@ -699,36 +696,36 @@ trims, whose netlists are those of 36e4d23, except the four buffers rows, which 
    * - static_phase_error (ps)
      - at most 50
      - 3.42
-     - 2.36
-     - 2.66
+     - 2.35
+     - 2.64
      - schematic
      - loop bench, four transistor cycles
    * - power (mW)
      - at most 12
-     - 1.194
+     - 1.179
      - \-
      - \-
      - schematic
      - loop bench, four transistor cycles, analog blocks only
    * - power_stretch (mW, stretch)
      - at most 9
-     - 1.194
+     - 1.179
      - \-
      - \-
      - schematic
      - as power
    * - model_phase_step (%)
      - at most 20
-     - 9.42
-     - 8.79
-     - 11.94
+     - 9.47
+     - 8.80
+     - 12.13
      - settling run against model
      - loop bench
    * - model_frequency_step (%)
      - at most 20
-     - 4.17
-     - 7.85
-     - 4.14
+     - 4.28
+     - 7.71
+     - 4.16
      - settling run against model
      - step bench, started 1 % fast
    * - spacing_trimmed (ps)
@@ -762,16 +759,16 @@ trims, whose netlists are those of 36e4d23, except the four buffers rows, which 
      - as spacing_trimmed, at code 0
    * - jitter (ps rms)
      - at most 5
-     - 3.62
-     - 4.51
-     - 3.09
+     - 3.60
+     - 4.52
+     - 3.07
      - model (estimate)
      - model bench, .noise and impulse sensitivities, the worse of N = 12 and 18 (N = 12 at every corner)
    * - lock_time (µs)
      - at most 5
-     - 2.904
-     - 3.204
-     - 3.220
+     - 4.004
+     - 4.304
+     - 4.320
      - model
      - model bench, worst of N = 12 to 18
    * - model_settles (own)
@@ -787,7 +784,7 @@ trims, whose netlists are those of 36e4d23, except the four buffers rows, which 
      - \-
      - \-
      - model
-     - logic bench, 18 cases with the parameter files of every corner
+     - logic bench, 38 cases with the parameter files of every corner
    * - logic_reset (unknown outputs)
      - 0
      - 0
@@ -804,31 +801,30 @@ trims, whose netlists are those of 36e4d23, except the four buffers rows, which 
      - flow bench, stock OpenROAD flow for asap7
    * - flow_slack_slow (ps)
      - at least 0
-     - 54.3
+     - 55.2
      - \-
      - \-
      - routed logic
-     - flow bench, SS Liberty alone with a 5 % derate (hold; setup 217.7)
+     - flow bench, SS Liberty alone with a 5 % derate (hold; setup 203.8)
    * - flow_slack_fast (ps)
      - at least 0
      - 19.7
      - \-
      - \-
      - routed logic
-     - flow bench, FF Liberty alone with a 5 % derate (hold; setup 589.9)
+     - flow bench, FF Liberty alone with a 5 % derate (hold; setup 585.9)
 
 The jitter row is an estimate from .noise and impulse-sensitivity runs, because ngspice has no periodic noise
 analysis and its devices are silent in transient. The kit's model cards carry no noise parameters, so the
 device noise is BSIM-CMG's default flicker. The ring's inverters dominate at every corner (4.04 of 4.51 ps at
 slow), followed by the filter resistor (about 1.4 ps) and the header (1.1 to 1.3 ps). The quadrature buffers, the
-phase detector, the divider's TSPC stages and the band switches are not in the estimate. With 3.23 ps at N = 18 and
-the power row's 1.194 mW, the figure of merit 10·log10(σ²·P/1 mW) is -229.1 dB at tt. The flow rows stand at one
+phase detector, the divider's TSPC stages and the band switches are not in the estimate. With 3.54 ps at N = 18 and
+the power row's 1.179 mW, the figure of merit 10·log10(σ²·P/1 mW) is -228.3 dB at tt. The flow rows stand at one
 corner because the flow times its slow and fast corners itself in one run.
 
-The flow rows above are of the logic before the three trims. A flow bench run on the present logic, made outside
-a clean-clone run, ended with hold slacks of 57.0 ps at SS and 20.5 ps at FF (routed, 5 % derate), 379.8 µm² in
-3,095 cells and 0.320 mW at 250 MHz in the flow's power report. It took 677 CPU-seconds on 2 cores, against the
-480 planned, which stands in ``signoff/pending`` (flow-cpu).
+The flow rows above are of the present logic, 384.2 µm² in 3,170 cells with 0.344 mW at 250 MHz in the flow's
+power report. The flow bench took 574 CPU-seconds in that run, against the 480 planned, which stands in
+``signoff/pending`` (flow-cpu).
 
 Open rows
 ~~~~~~~~~

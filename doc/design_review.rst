@@ -335,7 +335,7 @@ not built yet; ``signoff/pending`` lists them.
      - margin
      - Banks of 7 units of 16 steps and 4 binary bits. The kept code is (c0 + c1 + 1)/2 with ties going down and
        up in turn.
-     - Buffers bench: trim_iq 0.21 ps a step at slow, the pair trims 0.11 and 0.13 ps. A logic bench case with
+     - Buffers bench (clean-clone run of fb19351, banks at half the first step): trim_iq 0.120 ps a step at slow, the pair trims 0.064 and 0.063 ps. A logic bench case with
        the null half a step above a code is not built and stands in ``signoff/pending`` (rounding-case).
    * - C4
      - With chop alternating in tracking, an error smaller than the comparator's offset was never corrected (up

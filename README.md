@@ -44,8 +44,7 @@ routed logic. The specification's limits are in `signoff/kunqgen.limits.toml`, a
 project's.
 
 The figures in this table are from `.ci/run` (`make check`, which ends in `signoff run signoff/kunqgen.toml`) on a
-clean clone of 42dd7b3, before the three trims, except the buffers rows, which are from the 64-seed record of
-`make mismatch` on the three trims (*Quadrature spacing over mismatch*).
+clean clone of fb19351, with the three trims at half the earlier step.
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
@@ -57,54 +56,59 @@ clean clone of 42dd7b3, before the three trims, except the buffers rows, which a
 | drift_reserve (%, own) | at least 0 | 13.6 | 12.3 | 12.9 | ring |
 | kvco_ratio (own) | at most 2 | 1.43 | 1.35 | 1.63 | ring |
 | prescaler_div4, prescaler_div5 (GHz) | at least 5.6 | 10 (ceiling tested) | 7 (ceiling tested) | 13 (ceiling tested) | divider |
-| divider_miscounts (own) | 0 | 0 | 0 | 0 | count (in the run quoted, the divider bench, with the same deck) |
+| divider_miscounts (own) | 0 | 0 | 0 | 0 | count |
 | lockwin_early_late (own) | 0 | 0 | 0 | 0 | pump |
 | reference_spur (dBc, stretch) | at most -35 | -89.2 | -90.6 | -83.2 | pump: tone at the reference of the vctrl ripple in a lock run at each level, with the ring bench's largest Kvco as a stated figure |
 | lock_typical, lock | 1 | 1 | 1 | 1 | loop: settling run and four transistor cycles |
-| static_phase_error (ps) | at most 50 | 3.42 | 2.36 | 2.66 | loop: four transistor cycles |
-| power (mW) | at most 12 at tt (9 stretch) | 1.194 | | | loop: four transistor cycles, analog blocks only |
-| spacing_trimmed (ps) | at most 2 | 1.006 | 1.871 | **2.111 (unmet)** | buffers, clean-clone run of fb19351: 16 seeds, N = 12 and 18, worst of the four intervals at the kept codes |
-| spacing_untrimmed (ps, reported) | | 3.480 | 5.012 | 3.456 | buffers, clean-clone run of fb19351, at code 0 |
-| duty_low, duty_high (%) | 47 to 53 | 49.23 to 51.79 | 47.13 to 51.52 | 49.18 to 51.67 | buffers, clean-clone run of fb19351, at code 0 |
-| lock_time (µs) | at most 5 | 2.904 | 3.204 | 3.220 | model: logic and models from reset, worst of N = 12 to 18 |
+| static_phase_error (ps) | at most 50 | 3.42 | 2.35 | 2.64 | loop: four transistor cycles |
+| power (mW) | at most 12 at tt (9 stretch) | 1.179 | | | loop: four transistor cycles, analog blocks only |
+| spacing_trimmed (ps) | at most 2 | 1.006 | 1.871 | **2.111 (unmet)** | buffers: 16 seeds, N = 12 and 18, worst of the four intervals at the kept codes |
+| spacing_untrimmed (ps, reported) | | 3.480 | 5.012 | 3.456 | buffers, at code 0 |
+| duty_low, duty_high (%) | 47 to 53 | 49.23 to 51.79 | 47.13 to 51.52 | 49.18 to 51.67 | buffers, at code 0 |
+| lock_time (µs) | at most 5 | 4.004 | 4.304 | 4.320 | model: logic and models from reset, worst of N = 12 to 18 |
 | model_settles (own) | 0 | 0 | 0 | 0 | model |
-| model_phase_step (%) | at most 20 | 9.42 | 8.79 | 11.94 | loop: settling run against the model |
-| model_frequency_step (%) | at most 20 | 4.17 | 7.85 | 4.14 | step: settling run started 1 % fast against the model |
-| jitter (ps rms, 10 kHz to 100 MHz) | at most 5 | 3.62 | 4.51 | 3.09 | model: estimate from .noise and ISF sensitivities with BSIM-CMG's default flicker, worse of N = 12 and 18 |
-| logic_bench (failed checks) | 0 | 0 (18 cases at the parameters of every corner) | | | logic |
+| model_phase_step (%) | at most 20 | 9.47 | 8.80 | 12.13 | loop: settling run against the model |
+| model_frequency_step (%) | at most 20 | 4.28 | 7.71 | 4.16 | step: settling run started 1 % fast against the model |
+| jitter (ps rms, 10 kHz to 100 MHz) | at most 5 | 3.60 | 4.52 | 3.07 | model: estimate from .noise and ISF sensitivities with BSIM-CMG's default flicker, worse of N = 12 and 18 |
+| logic_bench (failed checks) | 0 | 0 (38 cases at the parameters of every corner) | | | logic |
 | logic_reset (unknown outputs) | 0 | 0 (reset in all 7 states) | | | logic |
 | flow_route (violations) | 0 | 0 | | | flow: stock OpenROAD flow, detailed router |
-| flow_slack_slow (ps) | at least 0 | 54.3 (hold; setup 217.7) | | | flow: OpenSTA on the routed netlist and parasitics, SS Liberty alone, 5 % derate |
-| flow_slack_fast (ps) | at least 0 | 19.7 (hold; setup 589.9) | | | flow: FF Liberty alone, 5 % derate |
+| flow_slack_slow (ps) | at least 0 | 55.2 (hold; setup 203.8) | | | flow: OpenSTA on the routed netlist and parasitics, SS Liberty alone, 5 % derate |
+| flow_slack_fast (ps) | at least 0 | 19.7 (hold; setup 585.9) | | | flow: FF Liberty alone, 5 % derate |
 
-The supporting figures below are from the clean-clone runs before the three trims, that of 42dd7b3 for the
-figures and that of 308a472 for the bench CPU, except the buffers bench's CPU, from the 64-seed record of
-`make mismatch`, and the logic's area, power and flow CPU, from a flow bench run on the logic of the three trims.
+The supporting figures below are from the same clean-clone run of fb19351. Its bench CPU was taken with every bench
+of the run side by side on 8 cores; the same benches run alone take about a quarter less (the model bench 586 and
+the logic bench 42 CPU-seconds at tt).
 
 | figure | tt | slow | fast | run |
 |---|---|---|---|---|
 | band kept for 4.5 GHz (search at the hold voltage) | 11 | 15 | 5 | loop |
 | fitted lock voltage (V) | 0.289 | 0.256 | 0.299 | loop: ring fit |
 | Kvco at the lock voltage (GHz/V) | -13.4 | -10.1 | -13.9 | loop: ring fit |
-| settling run: final phase error (ps) | -2.10 | -2.79 | 0.79 | loop: settling run |
-| settling run: largest departure over the last 200 ns (ps) | 0.78 | 1.14 | 0.30 | loop: settling run |
-| mean div period error of the four cycles (%) | 0.0087 | 0.0025 | 0.0082 | loop: four transistor cycles |
-| pump gain from charge against phase error (µA) | 23.2 | 25.0 | 23.7 | loop: four transistor cycles |
-| phase step, transistors: overshoot (ps), settling to 10 ps (ns) | 37.5, 240.9 | 28.7, 263.6 | 59.2, 222.0 | loop: settling run |
-| phase step, model: overshoot (ps), settling to 10 ps (ns) | 33.9, 234.2 | 26.2, 258.6 | 52.2, 213.3 | loop: model run `model_phase_step` |
-| frequency step, transistors: peak (ps), settling to 10 ps (ns) | 223.6, 316.9 | 242.4, 427.0 | 228.6, 220.8 | step: settling run |
-| frequency step, model: peak (ps), settling to 10 ps (ns) | 214.3, 304.2 | 223.1, 411.9 | 220.4, 211.7 | step: model run `model_freq_step` |
-| band kept by the logic at N = 12 and N = 18 | 5, 11 | 10, 15 | 0, 5 | model |
-| jitter at N = 18 and N = 12 (ps rms, estimate) | 3.23, 3.62 | 4.46, 4.51 | 2.90, 3.09 | model |
-| logic area (µm²), cells | 379.8, 3,095 | | | flow, routed logic of the three trims |
-| logic power at 250 MHz (mW) | 0.320 | | | flow: power report on the routed netlist and parasitics of the three trims' logic, TT Liberty at 0.70 V and 25 °C, ref and div at 250 MHz, OpenSTA's default activity |
-| loop bench CPU (s) | 508 | 490 | 654 | loop |
-| step bench CPU (s) | 282 | 473 | 298 | step |
-| model bench CPU (s), of which the jitter estimate | 454, 97 | 476, 91 | 465, 102 | model |
-| buffers bench CPU (s), 64 seeds | 2550 | 2728 | 3048 | `make mismatch` (*Quadrature spacing over mismatch*); the row's own run of 16 seeds is over its 420 s budget |
-| divider bench CPU (s) | 130 | 113 | 212 | divider |
-| logic bench CPU (s) | 42 | | | logic, all three parameter files |
-| flow bench CPU (s) | 677 on 2 cores | | | flow, logic of the three trims, over its 480 s budget |
+| settling run: final phase error (ps) | -2.09 | -2.79 | 0.79 | loop: settling run |
+| settling run: largest departure over the last 200 ns (ps) | 0.75 | 1.14 | 0.30 | loop: settling run |
+| mean div period error of the four cycles (%) | 0.0086 | 0.0012 | 0.0061 | loop: four transistor cycles |
+| pump gain from charge against phase error (µA) | 23.2 | 25.0 | 23.8 | loop: four transistor cycles |
+| phase step, transistors: overshoot (ps), settling to 10 ps (ns) | 37.0, 240.1 | 29.0, 264.4 | 53.6, 221.7 | loop: settling run |
+| phase step, model: overshoot (ps), settling to 10 ps (ns) | 33.5, 233.4 | 26.4, 259.5 | 47.1, 212.3 | loop: model run `model_phase_step` |
+| frequency step, transistors: peak (ps), settling to 10 ps (ns) | 221.5, 308.2 | 242.6, 433.8 | 228.8, 221.0 | step: settling run |
+| frequency step, model: peak (ps), settling to 10 ps (ns) | 213.7, 295.1 | 223.9, 416.3 | 220.5, 211.8 | step: model run `model_freq_step` |
+| band kept by the logic at N = 12 and N = 18 | 5, 10 | 10, 15 | 0, 5 | model |
+| jitter at N = 18 and N = 12 (ps rms, estimate) | 3.54, 3.60 | 4.46, 4.52 | 2.89, 3.07 | model |
+| each trim's reach over 64 steps, trim_iq, trim_i, trim_q (ps) | 5.91, 2.35, 2.28 | 7.69, 4.09, 4.02 | 3.30, 1.40, 1.37 | buffers |
+| worst untrimmed I/Q, I-pair and Q-pair skew (ps) | 1.94, 3.46, 2.14 | 2.84, 5.00, 3.20 | 1.66, 3.74, 1.97 | buffers |
+| samples ending a code at its range (fail_trim), of 32 | 9 | 6 | 20 | buffers |
+| nominal duty (%) | 49.59 to 50.58 | 48.83 to 49.60 | 50.06 to 50.73 | buffers, nominal cells |
+| logic area (µm²), cells | 384.2, 3,170 | | | flow, routed logic |
+| logic power at 250 MHz (mW) | 0.344 | | | flow: power report on the routed netlist and parasitics, TT Liberty at 0.70 V and 25 °C, ref and div at 250 MHz, OpenSTA's default activity |
+| loop bench CPU (s) | 700 | 672 | 910 | loop |
+| step bench CPU (s) | 521 | 349 | 381 | step |
+| model bench CPU (s), of which the jitter estimate | 754, 150 | 748, 106 | 707, 133 | model |
+| buffers bench CPU (s), 16 seeds | 923 | 1,053 | 1,014 | buffers, over its 420 s budget |
+| divider bench CPU (s), prescaler sweep | 59 | 26 | 155 | divider |
+| count bench CPU (s) | 145 | 136 | 163 | count |
+| logic bench CPU (s) | 99 | | | logic, all three parameter files |
+| flow bench CPU (s) | 574 | | | flow, over its 480 s budget |
 
 The ring and pump decks print no CPU figure. Run by `make wire-loads` (wire = 2) the ring deck took 342, 395 and
 335 CPU-seconds at tt, slow and fast, and the pump deck with its lock runs 91, 80 and 101. The clean-clone run of
