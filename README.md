@@ -22,18 +22,12 @@ with TSPC program and swallow counts.
 
 ## Results
 
-The latest clean-clone run of `.ci/run` (commit 574687b, with the three trims, an empty HOME and a copy of the
-shared folder) ended SIGNOFF FAIL: 25 of 28 spec rows passed and the three that failed are listed in
-`signoff/pending` (spacing_trimmed 2.327, 9.544 and 0.977 ps at tt, slow and fast; duty_low 41.0 % at slow;
-logic_bench 11 failed checks), but the band-search fault could not show itself because logic_bench already failed
-without it. It took 39.8 minutes on 8 cores and 3.38 CPU-hours. Its other figures: duty 49.51 % to 52.72 % at tt
-and 49.47 % to 52.31 % at fast, lock_time 4.004, 4.30 and 4.32 µs, jitter 3.65, 4.52 and 3.06 ps, static phase
-error 3.38, 2.39 and 2.64 ps, power 1.262 mW, flow slack 57.0 and 20.5 ps; bench CPU-seconds at tt, slow and fast:
-buffers 625, 655, 683, model 537, 560, 527, loop 722, 540, 813, step 299, 301, 295, divider 156, 135, 295. A second
-clean-clone run, of cede145 (the logic testbench's trim-end and drift cases corrected, the band-search fault listed),
-ended SIGNOFF OPEN with exit 0: the same three rows open (logic_bench now 2 failed checks, tracking_drift at fast),
-three of four faults caught and the band-search fault listed, in 48.3 minutes on 8 cores and 4.15 CPU-hours, over
-the 3 CPU-hours aimed at. The tables below are from the earlier runs that they name.
+The latest clean-clone run of `.ci/run` (commit dd390c5, an empty HOME and a copy of the shared folder) ended
+SIGNOFF OPEN with exit 0: 27 of 28 spec items passed, and the one that failed, spacing_trimmed at fast (2.111 ps
+against 2), is listed in `signoff/pending`; all four faults were caught. It took 39.3 minutes on 8 cores and 3.62
+CPU-hours (13,033 s of user and system time), over the 3 CPU-hours aimed at (ci-cpu in `signoff/pending`). A run of
+fb19351 just before it gave the same figure for every row and took 42.9 minutes and 4.14 CPU-hours, and ended
+SIGNOFF FAIL because its pending list still held duty_low, which it met. The tables below give that run's figures.
 
 The source of each figure is the schematic (transistors, pre-layout), except the settling run of the loop bench,
 whose detector, pump, bias and filter are transistors around an oscillator and divider that follow the ring fit
