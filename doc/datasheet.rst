@@ -850,8 +850,9 @@ keeps only 0.13 % of margin at slow, and the nominal duty is 49.59 % to 50.58 % 
 and 50.06 % to 50.73 % at fast. Both stand in ``signoff/pending`` as the duty's centring (duty-centring). In the
 same run 9, 6 and 20 of 32 samples at tt, slow and fast end with fail_trim, because a pair trim's reach (1.37 to
 4.09 ps) is short of the worst untrimmed pair skew (3.46 to 5.00 ps), which stands in ``signoff/pending`` as
-pair-trim-reach. The 64-seed record of ``make mismatch`` (*Quadrature spacing over mismatch*) was made with the
-banks of twice the present step and has not been run again.
+pair-trim-reach. The 64-seed record of ``make mismatch`` on 3449d0c (*Quadrature spacing over mismatch*), whose
+circuits are those of the run above, reads spacing_trimmed 1.235, 1.871 and 2.111 ps and duty_low 48.95, 46.80 and
+48.98 % at tt, slow and fast, so over 64 dies duty_low is missed at slow by 0.2 %.
 
 The other items in ``signoff/pending`` are not rows. Among those that bear on integration, the crossings and the
 wire-load report predate the three trims, the loop and step benches have not been run at the crossings (see

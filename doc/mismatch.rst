@@ -13,99 +13,99 @@ The buffers bench was run with 64 seeds of threshold mismatch at N = 12 and N = 
      - fast
    * - worst spacing error after trim (ps)
      - at most 2
-     - 2.327
-     - 9.544
-     - 1.381
+     - 1.235
+     - 1.871
+     - 2.111
    * - worst spacing error at code 0 (ps)
      - 
-     - 4.706
-     - 12.986
-     - 4.443
+     - 4.338
+     - 5.908
+     - 4.222
    * - σ of I to Q after trim (ps)
      - 
-     - 0.357
-     - 1.185
-     - 0.326
+     - 0.371
+     - 0.482
+     - 0.472
    * - σ of Q to Ib after trim (ps)
      - 
-     - 0.442
-     - 1.889
-     - 0.328
+     - 0.395
+     - 0.549
+     - 0.527
    * - σ of Ib to Qb after trim (ps)
      - 
-     - 0.598
-     - 0.976
-     - 0.338
+     - 0.379
+     - 0.518
+     - 0.459
    * - σ of Qb to I after trim (ps)
      - 
-     - 0.660
-     - 3.138
-     - 0.373
+     - 0.449
+     - 0.636
+     - 0.594
    * - σ of I to Q at code 0 (ps)
      - 
-     - 1.289
-     - 2.473
-     - 1.139
+     - 1.151
+     - 1.690
+     - 1.103
    * - σ of Q to Ib at code 0 (ps)
      - 
-     - 1.503
-     - 3.682
-     - 1.329
+     - 1.336
+     - 1.989
+     - 1.276
    * - σ of Ib to Qb at code 0 (ps)
      - 
-     - 1.574
-     - 2.559
-     - 1.370
+     - 1.400
+     - 2.008
+     - 1.334
    * - σ of Qb to I at code 0 (ps)
      - 
-     - 1.627
-     - 4.423
-     - 1.413
+     - 1.403
+     - 2.057
+     - 1.375
    * - worst I/Q skew at code 0 (ps)
      - 
-     - -2.734
-     - 3.880
-     - -2.654
+     - -2.851
+     - -3.668
+     - -2.607
    * - worst I-pair skew at code 0 (ps)
      - 
-     - -4.981
-     - 13.362
-     - -4.668
+     - -4.447
+     - -6.180
+     - -4.412
    * - worst Q-pair skew at code 0 (ps)
      - 
-     - 4.514
-     - 12.232
-     - -4.055
+     - 3.784
+     - 4.783
+     - -4.039
    * - trim_iq reach, 64 steps (ps)
      - 
-     - 8.00
-     - 8.56
-     - 5.84
+     - 5.90
+     - 7.69
+     - 3.30
    * - trim_i reach, 64 steps (ps)
      - 
-     - 3.54
-     - 7.01
-     - 2.57
+     - 2.32
+     - 4.02
+     - 1.39
    * - trim_q reach, 64 steps (ps)
      - 
-     - 3.05
-     - 6.84
-     - 2.70
+     - 2.30
+     - 4.06
+     - 1.39
    * - lowest duty at code 0 (%)
      - at least 47
-     - 49.34
-     - 41.00
-     - 49.30
+     - 48.95
+     - 46.80
+     - 48.98
    * - highest duty at code 0 (%)
      - at most 53
-     - 53.38
-     - 52.23
-     - 52.78
+     - 52.21
+     - 52.01
+     - 52.01
    * - largest σ of a duty (%)
      - 
-     - 0.805
-     - 1.935
-     - 0.589
+     - 0.616
+     - 1.100
+     - 0.569
    * - lowest offset code
      - 
      - -46
@@ -123,31 +123,29 @@ The buffers bench was run with 64 seeds of threshold mismatch at N = 12 and N = 
      - 0.3465
    * - searches ended at 0 or 127
      - 
-     - 64
-     - 39
-     - 60
+     - 90
+     - 70
+     - 204
    * - dies with fail_trim
      - none
-     - 29
-     - 18
-     - 25
+     - 41
+     - 33
+     - 94
    * - confirmation decisions that disagree
      - 
-     - 207
-     - 235
-     - 162
+     - 165
+     - 179
+     - 123
    * - bench CPU (s)
      - 
-     - 2550
-     - 2728
-     - 3048
+     - 2851
+     - 3052
+     - 2764
 
 Failures
 --------
 
-* tt: exit 1
 * slow: exit 1
-* tt: spacing_trimmed_ps 2.327 is over 2
-* tt: duty_max_pct 53.38 is over 53
-* slow: spacing_trimmed_ps 9.544 is over 2
-* slow: duty_min_pct 41.00 is under 47
+* fast: exit 1
+* slow: duty_min_pct 46.80 is under 47
+* fast: spacing_trimmed_ps 2.111 is over 2

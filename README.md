@@ -27,7 +27,10 @@ SIGNOFF OPEN with exit 0: 27 of 28 spec items passed, and the one that failed, s
 against 2), is listed in `signoff/pending`; all four faults were caught. It took 39.3 minutes on 8 cores and 3.62
 CPU-hours (13,033 s of user and system time), over the 3 CPU-hours aimed at (ci-cpu in `signoff/pending`). A run of
 fb19351 just before it gave the same figure for every row and took 42.9 minutes and 4.14 CPU-hours, and ended
-SIGNOFF FAIL because its pending list still held duty_low, which it met. The tables below give that run's figures.
+SIGNOFF FAIL because its pending list still held duty_low, which it met. `make mismatch` on 3449d0c (64 seeds, same circuits) reads
+spacing_trimmed 1.235, 1.871 and 2.111 ps and duty 48.95 % to 52.21 %, 46.80 % to 52.01 % and 48.98 % to 52.01 % at
+tt, slow and fast (`doc/mismatch.rst`), so over 64 dies duty_low is missed at slow as well as spacing_trimmed at
+fast; both stand in `signoff/pending`. The tables below give that run's figures.
 
 The source of each figure is the schematic (transistors, pre-layout), except the settling run of the loop bench,
 whose detector, pump, bias and filter are transistors around an oscillator and divider that follow the ring fit
