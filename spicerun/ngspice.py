@@ -40,12 +40,14 @@ def bench_environment():
             float(os.environ["SIGNOFF_VDD"]))
 
 
-def deck(title, header, netlist, body, tran, saves, output, top=True, control=()):
-    """A deck that includes the corner's header and cells, and the top level when asked."""
+def deck(title, header, netlist, body, tran, saves, output, top=True, control=(), klu=False):
+    """A deck that includes the corner's header and cells, and the top level when asked.
+
+    klu selects the KLU solver, which suits transients only: it breaks .noise."""
     lines = [title, f".include {header}", f".include {netlist}"]
     if top:
         lines.append(f".include {ROOT / 'spice' / 'kunqgen.sp'}")
-    lines += [".options method=trap", body, tran, ".control", "run",
+    lines += [".options method=trap" + (" klu" if klu else ""), body, tran, ".control", "run",
               "set wr_singlescale", "set wr_vecnames", f"wrdata {output} {' '.join(saves)}", *control,
               "echo run_complete", ".endc", ".end", ""]
     return "\n".join(lines)
