@@ -10,6 +10,11 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from spicerun import harness  # noqa: E402
+
 CORNERS = ("tt", "slow", "fast")
 STATES = 7
 CASE = re.compile(r"^case (\S+): (pass|FAIL)(?: \((.*)\))?$")
@@ -84,6 +89,10 @@ def main():
     sys.stdout.reconfigure(line_buffering=True)
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    try:
+        binary = harness.prebuilt("logic")
+    except harness.HarnessError as error:
+        raise BenchError(f"logic testbench: {error}") from None
 
     # reset test
     status, text = make(folder, "rtl", ["reset"], folder / "rtl", "reset.log")
@@ -96,11 +105,6 @@ def main():
     print(f"states_reset = {reset['states_reset']}")
 
     # testbench around the models
-    status, _ = make(folder, "tb", [], folder / "logic", "build.log")
-    binary = folder / "logic" / "logic_tb"
-    if status != 0 or not binary.is_file():
-        raise BenchError(f"the logic testbench did not build (exit {status}); see {folder / 'build.log'}")
-    print(f"build_cpu_s = {cpu_seconds():.0f}")
     total = 0
     for corner in CORNERS:
         failures, cases, failing = corner_run(folder, binary, corner)

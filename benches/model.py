@@ -30,12 +30,13 @@ def main():
     sys.stdout.reconfigure(line_buffering=True)
     folder, header, netlist, corner, vdd = ngspice.bench_environment()
 
-    # blocks in their cells and the harness build, each in a folder of its own; they share nothing, so they
-    # run side by side, which shortens the bench's wall time and leaves its CPU time as it was
+    harness = model_run.checked_harness()
+
+    # blocks in their cells, each in a folder of its own; they share nothing, so they run side by side, which
+    # shortens the bench's wall time and leaves its CPU time as it was
     parts = (("blocks", characterise_blocks), ("quadrature", characterise_quadrature), ("ring", characterise_ring))
-    with ThreadPoolExecutor(len(parts) + 1) as pool:
+    with ThreadPoolExecutor(len(parts)) as pool:
         jobs = {name: pool.submit(part.measure, folder / name, header, netlist, vdd, corner) for name, part in parts}
-        building = pool.submit(model_run.build, folder)
         values = {}
         for name, job in jobs.items():
             found = job.result()
@@ -43,7 +44,6 @@ def main():
             if overlap:
                 raise RuntimeError(f"{name} measured {sorted(overlap)} again")
             values.update(found)
-        harness = building.result()
     print(f"blocks_cpu_s = {cpu_seconds():.0f}")
     for name in characterise_quadrature.NAMES:
         print(f"{name} = {values[name]:.6e}")

@@ -8,7 +8,11 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-HARNESS = ROOT / "build/model/model_tb"
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from spicerun import harness  # noqa: E402
+
 PARAMETERS = ROOT / "model/params/tt.txt"
 TABLE = ROOT / "build/signoff/kunqgen.sim.loop/spec/table.md"
 
@@ -30,12 +34,17 @@ def step(title, command):
 def main():
     statuses = []
 
-    # the harness is built by make before this script runs
-    if not HARNESS.is_file() or not PARAMETERS.is_file():
-        print(f"missing {HARNESS if not HARNESS.is_file() else PARAMETERS}", file=sys.stderr)
+    # make builds the harness before this script runs
+    try:
+        binary = harness.prebuilt("model")
+    except harness.HarnessError as error:
+        print(f"model harness: {error}", file=sys.stderr)
+        return 1
+    if not PARAMETERS.is_file():
+        print(f"missing {PARAMETERS}", file=sys.stderr)
         return 1
     statuses.append(step("model lock from reset at tt, N = 18 (committed parameters of the tt model bench)",
-                         [str(HARNESS), f"+params={PARAMETERS}", "+mode=reset", "+n=18"]))
+                         [str(binary), f"+params={PARAMETERS}", "+mode=reset", "+n=18"]))
 
     # signoff sim returns 1 while a row of the bench stands in pending, so the table is printed whatever
     # the outcome and the status is returned at the end

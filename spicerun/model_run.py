@@ -1,4 +1,4 @@
-"""The real-number model's harness: its parameter file, its build and one run with its printed figures."""
+"""The real-number model's harness: its parameter file and one run of it with its printed figures."""
 
 import math
 import re
@@ -9,8 +9,8 @@ import numpy as np
 
 from measure import lock
 from measure.edges import MeasureError
+from spicerun.harness import HarnessError, prebuilt
 
-ROOT = Path(__file__).resolve().parents[1]
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 
 
@@ -31,18 +31,12 @@ def write_params(path, corner, values):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def build(folder):
-    """The harness, built from this tree into folder/harness; its log is folder/build.log."""
-    folder = Path(folder)
-    target = (folder / "harness").resolve()
-    log = folder / "build.log"
-    with log.open("w") as out:
-        status = subprocess.run(["make", "-C", str(ROOT / "model"), f"BUILD={target}"],
-                                stdout=out, stderr=subprocess.STDOUT).returncode
-    binary = target / "model_tb"
-    if status != 0 or not binary.is_file():
-        raise ModelError(f"the model harness did not build (exit {status}); see {log}")
-    return binary
+def checked_harness():
+    """The model harness that make built in build/model, once its stamp matches the tree's sources."""
+    try:
+        return prebuilt("model")
+    except HarnessError as error:
+        raise ModelError(f"model harness: {error}") from None
 
 
 def figures_of(text):
@@ -65,7 +59,7 @@ def run(folder, params, plusargs, name, harness=None):
     """One run of the harness with folder/name.log; its output and its figures. Any failure raises."""
     folder = Path(folder)
     if harness is None:
-        harness = build(folder)
+        harness = checked_harness()
     log = folder / f"{name}.log"
     result = subprocess.run([str(harness), f"+params={Path(params).resolve()}", *plusargs], cwd=folder,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)

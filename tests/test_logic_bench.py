@@ -139,3 +139,19 @@ def test_garbled_lock_time_not_relayed(project, capsys):
     lines = ["lock_time_us_n12 = soon", "case lock_n12: FAIL (qvalid never rose)", "cases = 1", "failures = 1"]
     assert logic.corner_run(folder, stand_in(folder, lines), "tt") == (1, 1, [("lock_n12", "qvalid never rose")])
     assert capsys.readouterr().out == ""
+
+
+# the prebuilt testbench
+
+def test_stale_testbench_fails_before_any_run(tmp_path, monkeypatch):
+    def stale(name):
+        assert name == "logic"
+        raise logic.harness.HarnessError("build/logic/logic_tb has no stamp logic_tb.sources")
+
+    ran = []
+    monkeypatch.setattr(logic.harness, "prebuilt", stale)
+    monkeypatch.setattr(logic, "make", lambda *arguments: ran.append(arguments))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    with pytest.raises(logic.BenchError, match="logic testbench: .*no stamp"):
+        logic.main()
+    assert ran == []

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from spicerun import model_run
+from spicerun.harness import HarnessError
 from measure.edges import MeasureError
 
 PS = 1e-12
@@ -159,3 +160,23 @@ def test_run_that_reports_an_error_fails(tmp_path, word):
     binary = harness(tmp_path, [word, "lock_time_us = 2.9500"], 0)
     with pytest.raises(model_run.ModelError, match="reported"):
         model_run.run(tmp_path, tmp_path / "params.txt", [], "reset_n18", harness=binary)
+
+
+# the prebuilt harness
+
+def test_run_without_a_harness_uses_the_checked_build(tmp_path, monkeypatch):
+    binary = harness(tmp_path, ["band = 7"], 0)
+    asked = []
+    monkeypatch.setattr(model_run, "prebuilt", lambda name: asked.append(name) or binary)
+    _, figures = model_run.run(tmp_path, tmp_path / "params.txt", [], "reset_n12")
+    assert asked == ["model"] and figures == {"band": 7.0}
+
+
+def test_stale_harness_fails_before_a_run(tmp_path, monkeypatch):
+    def stale(name):
+        raise HarnessError("build/model/model_tb was built from other sources (differ: rtl/kunqgen_logic.sv)")
+
+    monkeypatch.setattr(model_run, "prebuilt", stale)
+    with pytest.raises(model_run.ModelError, match="model harness: .*kunqgen_logic"):
+        model_run.run(tmp_path, tmp_path / "params.txt", [], "reset_n12")
+    assert not (tmp_path / "reset_n12.log").exists()
