@@ -5,12 +5,13 @@ PYTHON := $(VENV)/bin/python3
 PACKAGES := numpy scipy matplotlib pytest
 
 # every recipe runs in the project's environment, and signoff's benches, which are started as python3, find it
-# first on PATH; the caches go under build/, so that nothing is read from or written to HOME
+# first on PATH; the caches and yosys's history go under build/, so that the tools leave nothing in HOME
 export VIRTUAL_ENV := $(CURDIR)/$(VENV)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_CACHE_DIR := $(CURDIR)/build/cache/pip
 export MPLCONFIGDIR := $(CURDIR)/build/cache/matplotlib
 export XDG_CACHE_HOME := $(CURDIR)/build/cache
+export XDG_STATE_HOME := $(CURDIR)/build/cache/state
 
 ON_PATH = [ "$$(command -v python3)" = "$(CURDIR)/$(PYTHON)" ] || \
 	{ echo "make: python3 on PATH is $$(command -v python3), not $(CURDIR)/$(PYTHON)" >&2; exit 1; }
