@@ -30,7 +30,11 @@ def main():
     sys.stdout.reconfigure(line_buffering=True)
     folder, header, netlist, corner, vdd = ngspice.bench_environment()
 
-    harness = model_run.checked_harness()
+    try:
+        harness = model_run.checked_harness()
+    except model_run.ModelError as error:
+        print(error, file=sys.stderr)
+        return 1
 
     # blocks in their cells, each in a folder of its own; they share nothing, so they run side by side, which
     # shortens the bench's wall time and leaves its CPU time as it was
