@@ -10,7 +10,7 @@ STAMP := $(BINARY).sources
 
 # the stamp holds the tool, the flags and a digest of each source, with paths from the project's root so that a
 # copy of the project elsewhere reads the same; spicerun/harness.py compares it with the tree's before a run
-MANIFEST = printf 'tool %s\nflags %s\n' "$$(verilator --version)" "$(VERILATOR_FLAGS)" && \
+MANIFEST = version="$$(verilator --version)" && printf 'tool %s\nflags %s\n' "$$version" "$(VERILATOR_FLAGS)" && \
 	cd $(ROOT) && sha256sum $(sort $(patsubst $(ROOT)/%,%,$(abspath $(SOURCES))))
 
 .PHONY: all manifest clean
