@@ -43,8 +43,9 @@ module kunqgen_model #(
   logic decision;
 
   // reference and detector
+  // The loop alone has no lock detection either, so its detector neither samples nor reads the lock window.
   refbuf xrefbuf (.ref_in, .ref_clk);
-  pfd xpfd (.ref_clk, .div, .en(pfd_en), .up, .upb, .dn, .dnb, .lockwin);
+  pfd #(.LOCK_WINDOW(QUADRATURE)) xpfd (.ref_clk, .div, .en(pfd_en), .up, .upb, .dn, .dnb, .lockwin);
   pump xpump (.up, .dn, .biased, .vctrl, .current);
   bias xbias (.en(bias_en), .vhold_en, .biased, .hold_v, .hold_g);
   filter xfilter (.current, .hold_v, .hold_g, .ring_tap(ph0), .ref_clock(ref_clk), .vctrl);

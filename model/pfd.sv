@@ -1,6 +1,8 @@
 `timescale 1ps/1fs
 
-module pfd (
+module pfd #(
+  parameter bit LOCK_WINDOW = 1
+) (
   input  logic ref_clk,
   input  logic div,
   input  logic en,
@@ -12,20 +14,17 @@ module pfd (
 );
   import kunqgen_params::*;
 
-  real delay_ps, reset_ps, window_ps;
-  logic up_late = 0, dn_late = 0;
+  real delay_ps, reset_ps;
 
   initial begin
     up = 0;
     dn = 0;
     delay_ps = get("pfd_delay_s") * 1e12;
     reset_ps = get("pfd_reset_s") * 1e12;
-    window_ps = get("pfd_lockwin_s") * 1e12;
   end
 
   assign upb = ~up;
   assign dnb = ~dn;
-  assign lockwin = up_late | dn_late;
 
   always @(posedge ref_clk) begin
     #(delay_ps);
@@ -52,14 +51,35 @@ module pfd (
   end
 
   // lock window samples
-  always @(posedge ref_clk) begin
-    #(window_ps);
-    up_late = up;
-  end
+  // The window is read at the first sample, because a harness in a step mode never clocks the chip's
+  // detector, and it is left out with LOCK_WINDOW low, so that neither needs pfd_lockwin_s. Where it is
+  // sampled, a missing value stops the model as any other does.
+  if (LOCK_WINDOW) begin : window
+    bit known = 0;
+    real window_ps;
+    logic up_late = 0, dn_late = 0;
 
-  always @(posedge div) begin
-    #(window_ps);
-    dn_late = dn;
+    function automatic real delay();
+      if (!known) begin
+        window_ps = get("pfd_lockwin_s") * 1e12;
+        known = 1;
+      end
+      return window_ps;
+    endfunction
+
+    assign lockwin = up_late | dn_late;
+
+    always @(posedge ref_clk) begin
+      #(delay());
+      up_late = up;
+    end
+
+    always @(posedge div) begin
+      #(delay());
+      dn_late = dn;
+    end
+  end else begin : no_window
+    assign lockwin = 0;
   end
 
   always @(en) assert (!$isunknown(en)) else $fatal(1, "pfd: en is unknown");
