@@ -34,6 +34,8 @@ COARSE_OFFSETS = np.arange(100, 601, 50) * PS
 # one refinement of nine points places each lockwin threshold within 5 ps, a few per cent of the window
 FINE_POINTS = 9
 REFINE_RUNS = 1
+# without the lock window, one on-time cycle between two others gives every delay
+SHORT_CYCLES = 3
 # 2 ps steps and 2 ns cycles read every delay within 0.1 ps of 1 ps steps and 2.5 ns cycles at tt, at
 # 0.37 of the cost
 DETECTOR_STEPS = (2e-12, 1e-12)
@@ -229,6 +231,8 @@ def static_deck(header, netlist, corner, vdd):
                         f"echo pump_{side}_at_{k} = $&pump_{side}_at_{k}"]
     # ngspice.run reads a waveform, so the hold's open level comes from a short transient at its
     # operating point, and the loads and pump points follow as operating points
+    # The default solver is kept: with KLU these operating points needed gmin stepping at tt (singular
+    # matrix in xbias and xpump), for the same figures.
     return ngspice.deck(f"loop blocks, static points at {corner}", header, netlist, body,
                         ".tran 1p 20p", ["v(vctrl)"], "static.txt", top=False, control=control)
 
@@ -296,7 +300,7 @@ def detector_run(folder, header, netlist, corner, vdd, name, offsets):
         text = ngspice.deck(f"loop blocks, detector at {corner}", header, netlist, body,
                             f".tran 0.5p {stop:.4e} 0 {step:.1e} uic",
                             ["v(ref_in)", "v(ref)", "v(div)", "v(up)", "v(dn)", "v(lockwin)"], f"{name}.txt",
-                            top=False)
+                            top=False, klu=True)
         return ngspice.run(folder, name, text, f"{name}.txt")
 
     wave, _ = stepped(run, DETECTOR_STEPS)
@@ -313,18 +317,31 @@ def detector_run(folder, header, netlist, corner, vdd, name, offsets):
     return wave, ref, div, flags
 
 
-def detector_figures(folder, header, netlist, vdd, corner):
+def timing_figures(wave, ref, div, level):
+    """Buffer delay over every cycle, and the detector's delays and reset pulse in the second, where div is
+    on time."""
+    time = wave["time"]
+    buffer = delays(rising(time, wave["v(ref_in)"], level, FIRST_EDGE / 2, "ref_in"), ref, "ref")
+    # the third cycle's edges bound the second's, so that a missing output is not read a cycle late
+    up_delay = delays(ref[1:3], rising(time, wave["v(up)"], level, ref[1] - CYCLE / 4, "up"), "up")[0]
+    dn_delay = delays(div[1:3], rising(time, wave["v(dn)"], level, div[1] - CYCLE / 4, "dn"), "dn")[0]
+    reset = reset_pulse(time, wave["v(up)"], wave["v(dn)"], level, min(ref[1], div[1]) - CYCLE / 4)
+    values = {"refbuf_delay_s": float(np.mean(buffer)), "pfd_delay_s": (up_delay + dn_delay) / 2,
+              "pfd_reset_s": reset}
+    return values, {"pfd_up_delay_s": up_delay, "pfd_dn_delay_s": dn_delay}
+
+
+def detector_figures(folder, header, netlist, vdd, corner, lock_window=True):
+    """Delays of the buffer and detector, and where asked the lock window's sample delay."""
     level = vdd / 2
+    if not lock_window:
+        wave, ref, div, _ = detector_run(folder, header, netlist, corner, vdd, "detector_short",
+                                         np.zeros(SHORT_CYCLES))
+        return timing_figures(wave, ref, div, level)
+
     offsets = np.concatenate([[0.0, 0.0], COARSE_OFFSETS, -COARSE_OFFSETS])
     wave, ref, div, flags = detector_run(folder, header, netlist, corner, vdd, "detector", offsets)
-    time = wave["time"]
-
-    # buffer, detector delay and reset pulse from the second cycle, where div is on time
-    buffer = delays(rising(time, wave["v(ref_in)"], level, FIRST_EDGE / 2, "ref_in"), ref, "ref")
-    up_delay = delays(ref[1:2], rising(time, wave["v(up)"], level, ref[1] - CYCLE / 4, "up"), "up")[0]
-    dn_delay = delays(div[1:2], rising(time, wave["v(dn)"], level, div[1] - CYCLE / 4, "dn"), "dn")[0]
-    reset = reset_pulse(time, wave["v(up)"], wave["v(dn)"], level, min(ref[1], div[1]) - CYCLE / 4)
-    delay = (up_delay + dn_delay) / 2
+    values, details = timing_figures(wave, ref, div, level)
     skew = div[1] - ref[1]
 
     # lockwin thresholds, div late and early, refined about the coarse step
@@ -349,10 +366,8 @@ def detector_figures(folder, header, netlist, vdd, corner):
     late, _ = threshold(*seen["late"], "lockwin with div late")
     early, _ = threshold(*seen["early"], "lockwin with div early")
 
-    values = {"refbuf_delay_s": float(np.mean(buffer)), "pfd_delay_s": delay, "pfd_reset_s": reset,
-              "pfd_lockwin_s": lockwin_delay((late + early) / 2, delay, reset)}
-    details = {"pfd_up_delay_s": up_delay, "pfd_dn_delay_s": dn_delay, "lockwin_late_s": late,
-               "lockwin_early_s": early}
+    values["pfd_lockwin_s"] = lockwin_delay((late + early) / 2, values["pfd_delay_s"], values["pfd_reset_s"])
+    details.update({"lockwin_late_s": late, "lockwin_early_s": early})
     return values, details
 
 
@@ -380,7 +395,7 @@ def divider_run(folder, header, netlist, corner, vdd, name, frequency, periods):
     def run(step):
         text = ngspice.deck(f"divider at {frequency / 1e9:g} GHz, {corner}", header, netlist, body,
                             f".tran 0.5p {stop:.4e} 0 {step:.1e} uic",
-                            ["v(ck_div)", "v(prescaled)", "v(div)"], f"{name}.txt", top=False)
+                            ["v(ck_div)", "v(prescaled)", "v(div)"], f"{name}.txt", top=False, klu=True)
         return ngspice.run(folder, name, text, f"{name}.txt")
 
     wave, _ = stepped(run, DIVIDER_STEPS)
@@ -415,11 +430,12 @@ def divider_figures(folder, header, netlist, vdd, corner):
 
 # entry points
 
-def measure_loop(folder, header, netlist, vdd, corner):
+def measure_loop(folder, header, netlist, vdd, corner, lock_window=True):
+    """The loop's blocks; without lock_window, the short detector run that the loop alone needs."""
     folder = ngspice.prepare(folder)
     values = {"vdd_v": vdd}
     values.update(static_figures(folder, header, netlist, vdd, corner))
-    detector, details = detector_figures(folder, header, netlist, vdd, corner)
+    detector, details = detector_figures(folder, header, netlist, vdd, corner, lock_window)
     values.update(detector)
     write_figures(folder / "details.txt", details)
     return values

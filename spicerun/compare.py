@@ -35,8 +35,9 @@ def loop_values(measured, band, coefficients):
 def model_values(folder, header, netlist, vdd, corner, band, coefficients):
     from spicerun import characterise_blocks
 
+    # the step modes leave the lock window out, so the short detector run serves
     ngspice.prepare(folder)
-    measured = characterise_blocks.measure_loop(folder, header, netlist, vdd, corner)
+    measured = characterise_blocks.measure_loop(folder, header, netlist, vdd, corner, lock_window=False)
     return loop_values(measured, band, coefficients)
 
 

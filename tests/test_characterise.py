@@ -207,13 +207,13 @@ def test_start_settles_to_the_mean_of_the_last_four_periods():
 TIME = np.arange(0, 4e-9, 0.5 * PS)
 
 
-def pulses(spans, high=VDD, edge=10 * PS):
+def pulses(spans, high=VDD, edge=10 * PS, time=TIME):
     """Trapezoid pulses that cross half the swing at each (rise, fall) pair."""
-    corners, values = [TIME[0]], [0.0]
+    corners, values = [time[0]], [0.0]
     for rise, fall in spans:
         corners += [rise - edge / 2, rise + edge / 2, fall - edge / 2, fall + edge / 2]
         values += [0.0, high, high, 0.0]
-    return np.interp(TIME, corners + [TIME[-1]], values + [0.0])
+    return np.interp(time, corners + [time[-1]], values + [0.0])
 
 
 def test_rising_and_falling_edges():
@@ -277,6 +277,51 @@ def test_reset_pulse_needs_both_outputs():
     stuck = pulses([(1.03e-9, 5e-9)])
     with pytest.raises(blocks.CharacteriseError, match="dn has no falling"):
         blocks.reset_pulse(TIME, up, stuck, VDD / 2)
+
+
+# blocks: detector timing
+
+def detector_wave(buffer, up_delay, dn_delay, reset, skip_dn=None):
+    """The short detector run's waveforms: three cycles with div on time, the buffer delays given by cycle."""
+    time = np.arange(0, 7e-9, 0.5 * PS)
+    ref_in = blocks.FIRST_EDGE + np.arange(3) * blocks.CYCLE
+    ref = ref_in + np.asarray(buffer)
+    up_rise, dn_rise = ref + up_delay, ref + dn_delay
+    fall = np.maximum(up_rise, dn_rise) + reset
+    dn_spans = [(rise, end) for k, (rise, end) in enumerate(zip(dn_rise, fall)) if k != skip_dn]
+    wave = {"time": time,
+            "v(ref_in)": pulses(zip(ref_in, ref_in + blocks.CYCLE / 2), time=time),
+            "v(ref)": pulses(zip(ref, ref + blocks.CYCLE / 2), time=time),
+            "v(up)": pulses(zip(up_rise, fall), time=time),
+            "v(dn)": pulses(dn_spans, time=time)}
+    return wave, ref, ref.copy()
+
+
+def test_detector_timing_of_known_edges():
+    wave, ref, div = detector_wave([14 * PS, 15 * PS, 19 * PS], 30 * PS, 50 * PS, 45 * PS)
+    values, details = blocks.timing_figures(wave, ref, div, VDD / 2)
+    assert values == pytest.approx({"refbuf_delay_s": 16 * PS, "pfd_delay_s": 40 * PS, "pfd_reset_s": 45 * PS},
+                                   abs=1e-3 * PS)
+    assert details == pytest.approx({"pfd_up_delay_s": 30 * PS, "pfd_dn_delay_s": 50 * PS}, abs=1e-3 * PS)
+
+
+def test_detector_timing_reads_the_second_cycle():
+    wave, ref, div = detector_wave([15 * PS] * 3, 30 * PS, 50 * PS, 45 * PS)
+    wave["v(up)"] = np.where(wave["time"] < 2e-9, 0.0, wave["v(up)"])
+    assert blocks.timing_figures(wave, ref, div, VDD / 2)[1]["pfd_up_delay_s"] == pytest.approx(30 * PS, abs=1e-3 * PS)
+
+
+def test_detector_timing_needs_dn_in_the_second_cycle():
+    wave, ref, div = detector_wave([15 * PS] * 3, 30 * PS, 50 * PS, 45 * PS, skip_dn=1)
+    with pytest.raises(blocks.CharacteriseError, match="dn"):
+        blocks.timing_figures(wave, ref, div, VDD / 2)
+
+
+def test_detector_timing_needs_every_buffer_edge():
+    wave, ref, div = detector_wave([15 * PS] * 3, 30 * PS, 50 * PS, 45 * PS)
+    wave["v(ref)"] = np.where(wave["time"] > 4.5e-9, 0.0, wave["v(ref)"])
+    with pytest.raises(blocks.CharacteriseError, match="ref edge follows"):
+        blocks.timing_figures(wave, ref[:2], div, VDD / 2)
 
 
 # blocks: lockwin threshold
