@@ -17,8 +17,9 @@ PS = 1e-12
 # ring runs: search and fit
 WINDOW_LOW = 0.15
 WINDOW_HEADROOM = 0.35
-RING_STOP = 5e-9
-RING_SETTLE = 3e-9
+# periods from 1.5 to 3.5 ns agree within 0.1 % with those from 3 to 5 ns at tt, slow and fast
+RING_STOP = 3.5e-9
+RING_SETTLE = 1.5e-9
 # 4 ps steps read the ring's period 0.3 % long against 1 ps, which moves only the fit's lock voltage,
 # and the whole deck finds its own
 RING_STEPS = (4e-12, 2e-12)
@@ -87,7 +88,7 @@ def ring_frequency(folder, header, netlist, name, band, vctrl, vdd):
 
     def run(step):
         text = ngspice.deck(name, header, netlist, body, f".tran 1p {RING_STOP:.3e} 0 {step:.1e} uic",
-                            ["v(ck_i)", "v(vctrl)"], f"{name}.txt", top=False)
+                            ["v(ck_i)", "v(vctrl)"], f"{name}.txt", top=False, klu=True)
         return ngspice.run(folder, name, text, f"{name}.txt")
 
     wave, _ = stepped(run, RING_STEPS)
@@ -174,7 +175,7 @@ def settling_run(folder, header, netlist, coefficients, vctrl, vdd, corner, step
         "Cvctrl vctrl 0 {0.6f*wire}",
         f".ic v(vctrl)={vctrl:.5f} v(xfilter.{FILTER_NODE})={vctrl:.5f} v(tau)={-start_error / PS:.3f}"])
     text = ngspice.deck("settling run", header, netlist, body, f".tran 2p {stop:.4e} 0 {step:.1e} uic",
-                        ["v(ref)", "v(div)", "v(vctrl)", "v(tau)"], "settle.txt", top=False)
+                        ["v(ref)", "v(div)", "v(vctrl)", "v(tau)"], "settle.txt", top=False, klu=True)
     return run(folder, "settle", text, "settle.txt")
 
 
