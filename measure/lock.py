@@ -71,6 +71,37 @@ def settling(stamps, errors, start_error, span=LOCK_SPAN, period=REFERENCE_PERIO
     return Settling(mean, float(np.max(np.abs(late - mean))), float(start_error), len(late))
 
 
+@dataclass(frozen=True)
+class Alignment:
+    period: float
+    vctrl_step: float
+    next_edge: float
+
+
+def alignment(div_edge, ring_edges, ratio, target, kvco, kick, lead):
+    """The free-running deck's div period from the ring's edges after div_edge, the vctrl step that brings the
+    ring to target, and the first div edge at least lead after a kick that makes the step at once.
+
+    The ring keeps its phase through the kick and runs at target after it."""
+    (ring_edges,) = _finite("alignment", ring_edges)
+    div_edge, target, kvco, kick, lead = (float(value) for value in (div_edge, target, kvco, kick, lead))
+    if not np.all(np.isfinite([div_edge, target, kvco, kick, lead])):
+        raise MeasureError("alignment: a value that is not finite")
+    if len(ring_edges) < 2 or np.any(np.diff(ring_edges) <= 0):
+        raise MeasureError("alignment: needs at least two rising ring edges")
+    if ring_edges[0] <= div_edge or kick <= ring_edges[-1]:
+        raise MeasureError("alignment: the ring edges must lie between the div edge and the kick")
+    if target <= 0 or kvco == 0:
+        raise MeasureError("alignment: target and gain must be non-zero")
+    period = ratio * float(np.mean(np.diff(ring_edges)))
+    step = (target - ratio / period) / kvco
+    phase = (kick - div_edge) / period
+    left = 1 - (phase - np.floor(phase))
+    after = ratio / target
+    later = max(0.0, float(np.ceil(lead / after - left)))
+    return Alignment(period, float(step), float(kick + (left + later) * after))
+
+
 def cycle_counts(clock_edges, div_edges):
     """Clock edges counted in each div period."""
     clock_edges, div_edges = _finite("count", clock_edges, div_edges)

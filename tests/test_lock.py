@@ -161,6 +161,51 @@ def test_period_needs_rising_edges():
         lock.period_error([5e-9, 1e-9])
 
 
+# alignment
+
+def ring_edges(start, frequency, count=9):
+    return start + np.arange(count) / frequency
+
+
+@pytest.mark.parametrize("frequency, kvco, sign", [(4.4e9, -13e9, -1), (4.6e9, -13e9, 1), (4.4e9, 13e9, 1)])
+def test_alignment_steps_vctrl_towards_the_target(frequency, kvco, sign):
+    align = lock.alignment(11.25e-9, ring_edges(11.3e-9, frequency), 18, 4.5e9, kvco, 13.57e-9, 1.65e-9)
+    assert align.period == pytest.approx(18 / frequency, rel=1e-9)
+    assert align.vctrl_step == pytest.approx((4.5e9 - frequency) / kvco, rel=1e-9)
+    assert np.sign(align.vctrl_step) == sign
+
+
+def test_next_edge_keeps_the_ring_phase_through_the_kick():
+    # 2.32 ns into a period of 18 / 4.4 GHz leaves 0.4329 of it, which takes 1.7316 ns at 4 ns a period
+    align = lock.alignment(11.25e-9, ring_edges(11.3e-9, 4.4e9), 18, 4.5e9, -13e9, 13.57e-9, 1.65e-9)
+    assert align.next_edge == pytest.approx(15.3016e-9, abs=0.1 * PS)
+
+
+def test_next_edge_too_close_to_the_kick_waits_a_period():
+    align = lock.alignment(11.25e-9, ring_edges(11.3e-9, 4.4e9), 18, 4.5e9, -13e9, 13.57e-9, 1.8e-9)
+    assert align.next_edge == pytest.approx(19.3016e-9, abs=0.1 * PS)
+    # two whole periods after the div edge: the next edge is one period on, not zero
+    align = lock.alignment(11e-9, ring_edges(11.1e-9, 4.5e9), 18, 4.5e9, -13e9, 19e-9, 1.65e-9)
+    assert align.next_edge == pytest.approx(23e-9, abs=0.1 * PS)
+
+
+@pytest.mark.parametrize("edges, kick", [
+    (ring_edges(11.3e-9, 4.4e9)[::-1], 13.57e-9),
+    (ring_edges(11.3e-9, 4.4e9)[:1], 13.57e-9),
+    (ring_edges(11.2e-9, 4.4e9), 13.57e-9),
+    (ring_edges(11.3e-9, 4.4e9), 12e-9),
+    (np.where(np.arange(9) == 4, np.nan, ring_edges(11.3e-9, 4.4e9)), 13.57e-9),
+])
+def test_alignment_rejects_garbled_edges(edges, kick):
+    with pytest.raises(MeasureError, match="alignment"):
+        lock.alignment(11.25e-9, edges, 18, 4.5e9, -13e9, kick, 1.65e-9)
+
+
+def test_alignment_needs_a_gain():
+    with pytest.raises(MeasureError, match="non-zero"):
+        lock.alignment(11.25e-9, ring_edges(11.3e-9, 4.4e9), 18, 4.5e9, 0, 13.57e-9, 1.65e-9)
+
+
 # charge line
 
 def pump(errors, gain=23e-6, static=3 * PS):
