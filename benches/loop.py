@@ -164,7 +164,7 @@ WHOLE_SAVES = ["v(xk.ref)", "v(div)", "v(ck_i)", "v(vctrl)", f"v(xk.xfilter.{FIL
 WHOLE_CONTROL = [f"let {name} = @c.xk.xfilter.{name}[capacitance]\necho {name} = $&{name}"
                  for name in FILTER_CAPACITORS]
 # the pause at the alignment's end and the one that ends the run each print these
-PAUSE_WORDS = ("condition met: stop", "pause requested", "simulation interrupted")
+PAUSE_WORDS = ("condition met: stop", "doanalyses: pause requested", "simulation interrupted")
 HAZARDS = ("timestep too small", "simulation interrupted", "doanalyses: ", "error:")
 ANALYSIS_TIME = "Total analysis time (seconds) ="
 
@@ -184,30 +184,25 @@ def session_deck(name, header, netlist, vctrl, band, vdd, kvco, start, offsets, 
 def run_session(folder, name, text, output, pauses=2):
     """Run a deck that pauses, and return its waveforms and ngspice's analysis CPU at each pause and at the end.
 
-    The pauses' own messages are counted and left out; any other sign of an unfinished run fails."""
+    The pauses' own messages are counted and taken out; any other sign of an unfinished run fails."""
     (folder / f"{name}.sp").write_text(text)
     log = folder / f"{name}.log"
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log.open("w"),
                             stderr=subprocess.STDOUT)
-    lines = log.read_text(errors="replace").split("\n")
-    rest = []
-    counts = dict.fromkeys(PAUSE_WORDS, 0)
-    for line in lines:
-        found = [words for words in PAUSE_WORDS if words in line.lower()]
-        for words in found:
-            counts[words] += 1
-        if not found:
-            rest.append(line)
-    words = "\n".join(rest)
+    text = log.read_text(errors="replace")
+    words = text.lower()
+    counts = {pause: words.count(pause) for pause in PAUSE_WORDS}
+    for pause in PAUSE_WORDS:
+        words = words.replace(pause, "")
     for hazard in HAZARDS:
-        if hazard in words.lower():
+        if hazard in words:
             raise ngspice.SimulationError(f"{name}: ngspice reported '{hazard.strip()}'; see {log}")
     if any(count != pauses for count in counts.values()):
         raise ngspice.SimulationError(f"{name}: {counts} pause messages where {pauses} of each were expected; "
                                       f"see {log}")
     if result.returncode != 0 or "run_complete" not in words:
         raise ngspice.SimulationError(f"{name}: ngspice did not finish (exit {result.returncode}); see {log}")
-    analysis = [float(line.split("=")[1]) for line in rest if line.startswith(ANALYSIS_TIME)]
+    analysis = [float(line.split("=")[1]) for line in text.split("\n") if line.startswith(ANALYSIS_TIME)]
     if len(analysis) != 2:
         raise ngspice.SimulationError(f"{name}: {len(analysis)} analysis times in the log where 2 were expected")
     try:
