@@ -120,6 +120,19 @@ def parameters(line):
     return dict(re.findall(r"\b(\w+)=([^\s{}]+)", line))
 
 
+# ngspice's end-of-line comments: ';', '//', and '$' after a blank or a comma
+COMMENT = re.compile(r";|//|(?<=[\s,])\$")
+
+
+def split_comment(line):
+    """A line's statement and its end-of-line comment, with the blanks between them kept on the comment."""
+    found = COMMENT.search(line)
+    if not found:
+        return line, ""
+    statement = line[:found.start()].rstrip()
+    return statement, line[len(statement):]
+
+
 def draw(seed, path, line, sigma):
     """Threshold offset of one transistor, from a generator keyed on the seed and its instance path, so
     that no other device's draw depends on it."""
@@ -142,15 +155,18 @@ def with_mismatch(text, seed, sigma):
 
     def specialise(name, path, own, given):
         block = defined[name]
-        head = block[0].split()
+        head = split_comment(block[0])[0].split()
         values = parameters(" ".join(head[2:])) | given
         out = [" ".join([head[0], own] + head[2:])]
         for line in block[1:]:
-            words = line.split()
-            if transistor(line):
+            # the offset goes ahead of any comment, where ngspice still reads it
+            statement, comment = split_comment(line)
+            words = statement.split()
+            if transistor(statement):
                 for key, value in values.items():
-                    line = line.replace(f"nfin={{{key}}}", f"nfin={value}")
-                line = f"{line} delvtrand={draw(seed, f'{path}.{words[0].lower()}', line, sigma):.6e}"
+                    statement = statement.replace(f"nfin={{{key}}}", f"nfin={value}")
+                offset = draw(seed, f"{path}.{words[0].lower()}", statement, sigma)
+                line = f"{statement} delvtrand={offset:.6e}{comment}"
             elif words and words[0][:1] in "Xx":
                 model = [word for word in words[1:] if "=" not in word][-1]
                 if model in NESTED:
@@ -158,8 +174,8 @@ def with_mismatch(text, seed, sigma):
                         raise BenchError(f"{name} uses {model}, which the cells do not define")
                     child = f"{path}.{words[0].lower()}"
                     name_of_copy = f"{model}_{child.replace('.', '_')}"
-                    specialise(model, child, name_of_copy, parameters(line))
-                    line = " ".join(name_of_copy if word == model else word for word in words)
+                    specialise(model, child, name_of_copy, parameters(statement))
+                    line = " ".join(name_of_copy if word == model else word for word in words) + comment
             out.append(line)
         copies.append(out)
 
@@ -171,7 +187,7 @@ def with_mismatch(text, seed, sigma):
             out += block
     for block in copies:
         out += block
-    count = sum("delvtrand=" in line for line in out)
+    count = sum("delvtrand=" in split_comment(line)[0] for line in out)
     if count == 0:
         raise BenchError("no transistor took a threshold offset")
     return "\n".join(out) + "\n", count
