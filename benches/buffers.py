@@ -7,6 +7,7 @@ import os
 import re
 import resource
 import sys
+import threading
 import zlib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -271,21 +272,37 @@ def frequencies(folder, header, netlist, name, band, voltages, vdd):
     return found, duties
 
 
-def lock_point(folder, header, netlist, n, vdd):
+class Bands:
+    """Frequency of each band at the window's middle, run once for both N and shared by their searches."""
+
+    def __init__(self, folder, header, netlist, vdd):
+        self.folder, self.header, self.netlist, self.vdd = folder, header, netlist, vdd
+        self.middle = (WINDOW_LOW + (vdd - WINDOW_HEADROOM)) / 2
+        self.found = {}
+        self.locks = {band: threading.Lock() for band in range(16)}
+
+    def frequency(self, band):
+        with self.locks[band]:
+            if band not in self.found:
+                self.found[band] = frequencies(self.folder, self.header, self.netlist, f"band{band}", band,
+                                               [self.middle], self.vdd)[0][0]
+            return self.found[band]
+
+
+def lock_point(folder, header, netlist, n, vdd, bands):
     """Band search at the window's middle as the sequencer does it, then vctrl from three levels; the
     nominal duties at the level nearest the target that holds a whole period of every phase."""
     target = n * FREF
     low, high = WINDOW_LOW, vdd - WINDOW_HEADROOM
-    middle = (low + high) / 2
     band = 0
     tried = {}
     for bit in (3, 2, 1, 0):
         trial = band | 1 << bit
-        tried[trial] = frequencies(folder, header, netlist, f"n{n}_band{trial}", trial, [middle], vdd)[0][0]
+        tried[trial] = bands.frequency(trial)
         if tried[trial] <= target:
             band = trial
     if band not in tried:
-        tried[band] = frequencies(folder, header, netlist, f"n{n}_band{band}", band, [middle], vdd)[0][0]
+        tried[band] = bands.frequency(band)
     if band < 15 and band + 1 in tried and abs(tried[band + 1] - target) < abs(tried[band] - target):
         band += 1
 
@@ -467,8 +484,8 @@ def offset_search(folder, header, netlist, model, vdd):
 
 def trim_search(folder, header, netlist, model, trim, held, offset, vdd):
     """One trim's search in both chop states side by side, one deck a bit, the other trims held: q = 1 asks
-    for a lower code. A search that ends at 0 or 127 takes one more decision there. Returns the end codes
-    (offset binary) and whether both chop states asked beyond the same end."""
+    for a lower code. Returns the end codes (offset binary) and whether both chop states asked beyond the
+    same end."""
     searches = [quadrature.Search(TRIM_BITS, keep=0) for _ in (0, 1)]
     qsel = quadrature.QSEL[trim]
     for bit in range(TRIM_BITS - 1, -1, -1):
@@ -477,14 +494,12 @@ def trim_search(folder, header, netlist, model, trim, held, offset, vdd):
         for search, decision in zip(searches, decide(folder, header, netlist, f"{trim}_bit{bit}", cases, vdd)):
             search.update(decision)
     ends = [search.code for search in searches]
-    clipped = [chop for chop, end in enumerate(ends) if end in (0, TRIM_TOP)]
-    beyond = []
-    if clipped:
-        cases = [(*model.sides(held | {trim: ends[chop] - 64}, qsel), chop, offset) for chop in clipped]
-        decisions = decide(folder, header, netlist, f"{trim}_end", cases, vdd)
-        # a 1 at 0 asks for a code below 0, a 0 at 127 for one above 127
-        beyond = [decision == int(ends[chop] == 0) for chop, decision in zip(clipped, decisions)]
-    return ends, len(beyond) == 2 and all(beyond) and ends[0] == ends[1]
+    # A search that ends at 127 has already decided 0 there, which asks for a code above 127. Code 0 is
+    # never tried, so two searches that end there take one more decision, where a 1 asks for a code below 0.
+    if ends != [0, 0]:
+        return ends, ends == [TRIM_TOP, TRIM_TOP]
+    cases = [(*model.sides(held | {trim: -64}, qsel), chop, offset) for chop in (0, 1)]
+    return ends, all(decide(folder, header, netlist, f"{trim}_end", cases, vdd))
 
 
 def confirm(folder, header, netlist, model, offset, ends, kept, vdd):
@@ -502,12 +517,16 @@ def confirm(folder, header, netlist, model, offset, ends, kept, vdd):
 
 # one seed at one N
 
-def case(task):
+def transient(task):
     seed, n, band, vctrl, period, root, header, netlist, vdd = task
     folder = ngspice.prepare(Path(root) / f"seed{seed}_n{n}")
     body, windows, stop = edge_deck(n, band, vctrl, period)
     wave = run_ring(folder, "edges", f"edges seed {seed} n {n}", header, netlist, body, stop, WAVES)
-    measured, duty, direct = measure_windows(wave, windows, vdd)
+    return task, folder, *measure_windows(wave, windows, vdd)
+
+
+def case(sample):
+    (seed, n, _, _, _, _, header, netlist, vdd), folder, measured, duty, direct = sample
     model = quadrature.TrimModel(measured)
 
     # offset, then the trims in the logic's order with alternating ties
@@ -610,12 +629,14 @@ def main():
 
     # lock points and the comparator on the nominal cells
     with ThreadPoolExecutor(WORKERS) as pool:
-        jobs = {n: pool.submit(lock_point, ngspice.prepare(root / f"lock_n{n}"), header, netlist, n, vdd)
+        bands = Bands(ngspice.prepare(root / "bands"), header, netlist, vdd)
+        jobs = {n: pool.submit(lock_point, ngspice.prepare(root / f"lock_n{n}"), header, netlist, n, vdd, bands)
                 for n in PROGRAM}
         check = pool.submit(comparator_check, ngspice.prepare(root / "comparator"), header, netlist, vdd)
         points = {n: job.result() for n, job in jobs.items()}
         comparator = check.result()
-    print(f"lock_cpu_s = {cpu_seconds():.0f}")
+    locked = cpu_seconds()
+    print(f"lock_cpu_s = {locked:.0f}")
 
     text = Path(netlist).read_text()
     tasks = []
@@ -625,8 +646,14 @@ def main():
         path.write_text(cells)
         for n, (band, vctrl, _) in points.items():
             tasks.append((seed, n, band, vctrl, 1 / (n * FREF), root, header, str(path), vdd))
+    # every transient first and then every sample's decisions, so that each part's CPU can be told apart
     with ThreadPoolExecutor(WORKERS) as pool:
-        results = list(pool.map(case, tasks))
+        samples = list(pool.map(transient, tasks))
+    print(f"edges_cpu_s = {cpu_seconds() - locked:.0f}")
+    transients = cpu_seconds()
+    with ThreadPoolExecutor(WORKERS) as pool:
+        results = list(pool.map(case, samples))
+    print(f"decisions_cpu_s = {cpu_seconds() - transients:.0f}")
 
     report(results, points, comparator, vdd, count)
     print(f"cpu_s = {cpu_seconds():.0f}")

@@ -112,3 +112,55 @@ def test_garbled_cells_fail():
         buffers.with_mismatch(CELLS.replace(".subckt qdet", ".subckt qdet2"), 1, SIGMA)
     with pytest.raises(buffers.BenchError):
         buffers.with_mismatch(CELLS.replace("nfin=1\n", "\n", 1), 1, SIGMA)
+
+
+class Straight:
+    """A trim model whose vp side carries the trial code of trim_i, so that a stand-in comparator can see it."""
+
+    def sides(self, codes, qsel):
+        return [codes["trim_i"]], [0]
+
+
+def comparator(null, decks):
+    """A stand-in for decide whose comparator asks for a lower code above the null."""
+    def decide(folder, header, netlist, name, cases, vdd):
+        decks.append(name)
+        return [int(plus[0] > null) for plus, _, _, _ in cases]
+    return decide
+
+
+@pytest.mark.parametrize("null, ends, failed, end_decks", [
+    (10.5, [74, 74], False, 0),
+    (100, [127, 127], True, 0),
+    (-100, [0, 0], True, 1),
+])
+def test_trim_search_ends(monkeypatch, null, ends, failed, end_decks):
+    decks = []
+    monkeypatch.setattr(buffers, "decide", comparator(null, decks))
+    held = {"trim_iq": 0, "trim_i": 0, "trim_q": 0}
+    assert buffers.trim_search(None, "", "", Straight(), "trim_i", held, 0, 0.7) == (ends, failed)
+    assert len(decks) == buffers.TRIM_BITS + end_decks
+
+
+def test_trim_search_end_at_zero_needs_both_chop_states(monkeypatch):
+    def decide(folder, header, netlist, name, cases, vdd):
+        # every trial asks for less, and at code 0 only the straight state asks for a code below it
+        return [1, 0] if name.endswith("_end") else [1] * len(cases)
+
+    monkeypatch.setattr(buffers, "decide", decide)
+    held = {"trim_iq": 0, "trim_i": 0, "trim_q": 0}
+    assert buffers.trim_search(None, "", "", Straight(), "trim_i", held, 0, 0.7) == ([0, 0], False)
+
+
+def test_band_runs_once_for_both_searches(monkeypatch, tmp_path):
+    runs = []
+
+    def frequencies(folder, header, netlist, name, band, voltages, vdd):
+        runs.append(band)
+        return [(band + 1) * 0.5e9], [None]
+
+    monkeypatch.setattr(buffers, "frequencies", frequencies)
+    bands = buffers.Bands(tmp_path, "", "", 0.7)
+    assert [bands.frequency(band) for band in (8, 8, 4, 8)] == [4.5e9, 4.5e9, 2.5e9, 4.5e9]
+    assert runs == [8, 4]
+    assert bands.middle == pytest.approx((0.15 + 0.35) / 2)
