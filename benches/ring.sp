@@ -14,7 +14,7 @@ ring oscillator with quadrature buffers: start, band sweep, drift reserve and di
 .param settle=0.35n step=0.15n w0=0.5n w1=0.5n w2=0.5n w3=0.5n w4=0.5n
 .param tstart=0.1n
 .param t1={tstart+settle+w0} t2={t1+step+w1} t3={t2+step+w2} t4={t3+step+w3}
-.options method=trap
+.options method=trap klu
 
 * supply and control voltage
 * vctrl steps through five levels, one measurement window each.
@@ -66,6 +66,9 @@ Cw_divload divload 0 {0.15f*wire}
 .else
 Cload_div ck_div 0 0.7f
 .endif
+
+* vectors read by the control block, v(div) in the divider run alone
+.save v(p0) v(p4) v(en) v(vdd) v(ck_div) v(div) i(vtherm) v(settling)
 
 * thermometer and settling scale, read back at the first time point
 Vtherm therm 0 1
@@ -633,5 +636,8 @@ while b < 16
   echo "kvco_b{$tag}_hi_ghz_per_v = $&khi"
   let b = b + 1
 end
+
+* own cpu time for the post script
+shell cat /proc/$$/stat
 .endc
 .end
