@@ -1,15 +1,28 @@
-kunqgen pump bench: pfd, pump and bias with vctrl held across the window, then in lock on the filter
+kunqgen pump bench: pfd, pump and bias with vctrl held across the window, then in lock on the filter, and the ring's gain
 
 .include ../spice/refbuf.sp
 .include ../spice/pfd.sp
 .include ../spice/pump.sp
 .include ../spice/bias.sp
 .include ../spice/filter.sp
+.include ../spice/ring.sp
+.include ../spice/bandcap.sp
+.include ../spice/quadbuf.sp
+.include ../spice/trimbank.sp
 
 .param vsel=1
 .param vlevel={0.15 + vsel*(vdd - 0.35 - 0.15)/2}
 .param holdon=0
 .param lockrun=0 lockdelay=0
+
+* ring run settings: five vctrl levels over the window, one measurement window each
+.param ringrun=0 ringwin=0.45n
+.param ringlo=0.15 ringhi={vdd - 0.35}
+.param rv1={ringlo + (ringhi - ringlo)/4} rv2={ringlo + (ringhi - ringlo)/2} rv3={ringlo + 3*(ringhi - ringlo)/4}
+.param rt1={0.45n + ringwin} rt2={rt1 + 0.15n + ringwin} rt3={rt2 + 0.15n + ringwin} rt4={rt3 + 0.15n + ringwin}
+
+* the pump circuit and the ring are never in one run
+.if (ringrun == 0)
 
 * supplies, split to read each block's power
 Vbuf vdd_buf 0 {vdd}
@@ -89,12 +102,58 @@ Rhold hold vctrl {lockrun > 0.5 ? 1e12 : 10}
 xfilterz zfilter vdd_pump 0 filter
 Izfilter 0 zfilter DC 0 AC 1
 
+.else
+
+* ring at band 15 loaded by quadbuf, as in the ring bench
+Vring vdd_ring 0 {vdd}
+Vrctrl vctrl 0 pwl(0 {ringlo} {rt1} {ringlo} {rt1+2e-11} {rv1} {rt2} {rv1} {rt2+2e-11} {rv2}
++ {rt3} {rv2} {rt3+2e-11} {rv3} {rt4} {rv3} {rt4+2e-11} {ringhi})
+Vren en 0 pulse(0 {vdd} 0.1n 25p 25p 1u 2u)
+Vband0 band0 0 {vdd}
+Vband1 band1 0 {vdd}
+Vband2 band2 0 {vdd}
+Vband3 band3 0 {vdd}
+Vqen qen 0 {vdd}
+Xring vctrl en band0 band1 band2 band3 p0 p1 p2 p3 p4 p5 p6 p7 vdd_ring 0 ring
+Xbuf p0 p1 p2 p3 p4 p5 p6 p7
++ vdd_ring vdd_ring vdd_ring vdd_ring 0 0 0 0 0 0 0
++ vdd_ring vdd_ring vdd_ring vdd_ring 0 0 0 0 0 0 0
++ vdd_ring vdd_ring vdd_ring vdd_ring 0 0 0 0 0 0 0
++ qen ck_i ck_q ck_ib ck_qb ck_div vdd_ring 0 quadbuf
+Cload_ck_i ck_i 0 20f
+Cload_ck_q ck_q 0 20f
+Cload_ck_ib ck_ib 0 20f
+Cload_ck_qb ck_qb 0 20f
+Cload_div ck_div 0 0.7f
+Cw_vctrl vctrl 0 {0.15f*wire}
+Cw_en en 0 {0.15f*wire}
+Cw_band0 band0 0 {0.15f*wire}
+Cw_band1 band1 0 {0.15f*wire}
+Cw_band2 band2 0 {0.15f*wire}
+Cw_band3 band3 0 {0.15f*wire}
+Cw_qen qen 0 {0.15f*wire}
+Cw_ck_i ck_i 0 {0.15f*wire}
+Cw_ck_q ck_q 0 {0.15f*wire}
+Cw_ck_ib ck_ib 0 {0.15f*wire}
+Cw_ck_qb ck_qb 0 {0.15f*wire}
+Cw_ck_div ck_div 0 {0.15f*wire}
+Cw_p0 p0 0 {0.15f*wire}
+Cw_p1 p1 0 {0.15f*wire}
+Cw_p2 p2 0 {0.15f*wire}
+Cw_p3 p3 0 {0.15f*wire}
+Cw_p4 p4 0 {0.15f*wire}
+Cw_p5 p5 0 {0.15f*wire}
+Cw_p6 p6 0 {0.15f*wire}
+Cw_p7 p7 0 {0.15f*wire}
+
+.endif
+
 * A shunt of 1 Gohm on every node lets the models find an operating point at -40 C, where the inner
 * nodes of the pfd's stacks have no other path; 1e11 already fails there. The shunts on vctrl, the hold
 * node, the filter and the device nodes tied to vctrl add about 7 nA/V to leak_na.
 * Gear with steps up to 10 ps: trap at that step stops with a too-small step after the sampler edges
 * at fast, and the default chgtol is far above the charges measured here.
-.options method=gear rshunt=1e9 chgtol=1e-18
+.options method=gear rshunt=1e9 chgtol=1e-18 klu
 .tran 10p 24.5n
 
 .control
@@ -353,6 +412,85 @@ foreach sel 0 1 2
   end
 end
 
+* ring gain for the spur, from band 15 over the whole control window
+* The spur takes the largest gain of the fastest band, because in the ring bench that band holds the
+* largest Kvco of all bands at every corner, so it bounds the gain at any lock point without a band search.
+* Each window must hold one full period; a run where one does not is repeated with windows twice as long.
+* Its results live in the const plot, where every tran plot can see them.
+setplot const
+let ring_freq = vector(5)
+let ring_kvco = 0
+let ring_window = 0.45e-9
+let ring_tries = 0
+let ring_done = 0
+let ring_supply = 0
+while ring_done = 0
+  alterparam ringrun = 1
+  alterparam ringwin = $&ring_window
+  reset
+
+  * trap and the default chgtol, as in the ring bench
+  option method=trap chgtol=1e-14
+  save v(p0) v(p4) v(vdd_ring)
+  let tstop = 0.45e-9 + 5*ring_window + 0.6e-9
+  tran 1.6p $&tstop uic
+  let tend = time[length(time)-1]
+  if tend < tstop*0.999
+    echo "Error: the ring run stopped early"
+    quit 1
+  end
+  let ring_vdd = v(vdd_ring)[0]
+  set text_supply = "$&ring_vdd"
+  let vdiff = v(p0) - v(p4)
+  let ta = 0.45e-9
+  let overflow = 0
+  let j = 0
+  while j < 5
+    let ring_period = -1
+    let ring_last = -1
+    meas tran ring_period trig vdiff val=0 cross=1 td=$&ta targ vdiff val=0 cross=3 td=$&ta
+    meas tran ring_last when vdiff=0 cross=3 td=$&ta
+    if ring_period <= 0 or ring_last < 0 or ring_last > ta + ring_window
+      let overflow = 1
+      break
+    end
+    set text_period_$&j = "$&ring_period"
+    let ta = ta + ring_window + 0.15e-9
+    let j = j + 1
+  end
+  set text_overflow = "$&overflow"
+  setplot const
+  if $text_overflow = 1
+    let ring_tries = ring_tries + 1
+    if ring_tries > 2
+      echo "Error: no ring period fits the window"
+      quit 1
+    end
+    let ring_window = 2*ring_window
+  else
+    let ring_freq[0] = 1/$text_period_0
+    let ring_freq[1] = 1/$text_period_1
+    let ring_freq[2] = 1/$text_period_2
+    let ring_freq[3] = 1/$text_period_3
+    let ring_freq[4] = 1/$text_period_4
+    let ring_supply = $text_supply
+    let ring_done = 1
+  end
+end
+
+* largest gain over the four steps; a band that is not monotonic fails
+let ring_dv = (ring_supply - 0.35 - 0.15)/4
+let j = 0
+while j < 4
+  let step_kvco = (ring_freq[j] - ring_freq[j+1])/ring_dv
+  if step_kvco <= 0
+    echo "Error: band 15 is not monotonic over the window"
+    quit 1
+  end
+  let ring_kvco = max(ring_kvco, step_kvco)
+  let j = j + 1
+end
+
 * no summary unless all three levels ran to the end and the filter and hold were measured
 if levels_done < 3 or zfilter_ohm <= 0 or hold_ohm <= 0
   echo bench_failed = 1
@@ -381,6 +519,17 @@ echo pump_uw = $&pump_max
 echo pfd_uw = $&pfd_max
 echo zfilter_ohm = $&zfilter_ohm
 echo lockwin_errors = $&lockwin_errors
+let j = 0
+while j < 5
+  let ring_ghz = ring_freq[j]*1e-9
+  echo "ring_f_v{$&j}_ghz = $&ring_ghz"
+  let j = j + 1
+end
+let ring_kvco = ring_kvco*1e-9
+echo kvco_ghz_v = $&ring_kvco
+
+* own cpu time for the post script
+shell cat /proc/$$/stat
 .endc
 
 .end

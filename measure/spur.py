@@ -1,6 +1,7 @@
 """Reference spur from the control-voltage ripple in lock, as narrowband FM of the oscillator."""
 
 import math
+from pathlib import Path
 
 import numpy as np
 
@@ -8,6 +9,7 @@ from measure.edges import MeasureError, read_wrdata
 
 REFERENCE = 250e6
 COLUMN = "v(vctrl)"
+KVCO = "kvco_ghz_v"
 
 
 def _integral(time, value):
@@ -81,3 +83,25 @@ def read_ripple(path):
     if COLUMN not in data:
         raise MeasureError(f"{path}: no column {COLUMN}")
     return data["time"], data[COLUMN]
+
+
+def read_kvco(path, name=KVCO):
+    """The ring's gain in Hz/V that the pump deck printed in its log as 'name = GHz/V', exactly once."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such log")
+    found = []
+    for line in path.read_text(errors="replace").split("\n"):
+        words = line.split()
+        if len(words) >= 2 and words[0] == name and words[1] == "=":
+            if len(words) != 3:
+                raise MeasureError(f"{path}: garbled line: {line.strip()[:60]}")
+            try:
+                found.append(float(words[2]) * 1e9)
+            except ValueError:
+                raise MeasureError(f"{path}: {name} is not a number: {words[2][:30]}") from None
+    if len(found) != 1:
+        raise MeasureError(f"{path}: {len(found)} lines of {name}, where the deck prints one")
+    if not (math.isfinite(found[0]) and found[0] > 0):
+        raise MeasureError(f"{path}: {name} = {found[0] / 1e9} is not a positive number")
+    return found[0]

@@ -33,7 +33,7 @@ class SimulationError(Exception):
 
 def header_lines(title):
     return [title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
-            ".options method=trap"]
+            ".options method=trap klu"]
 
 
 def wires(nets):
@@ -74,7 +74,7 @@ def run(folder, name, body, stop, step, saves):
     """Run a deck, repeating it with shorter steps if ngspice stops early; return time and wave."""
     for share in STEP_FALLBACK:
         limit = step * share
-        control = [".control", f"tran {limit / 5:.3e} {stop:.6e} 0 {limit:.3e} uic",
+        control = [".control", f"save {' '.join(saves)}", f"tran {limit / 5:.3e} {stop:.6e} 0 {limit:.3e} uic",
                    "set wr_singlescale", f"wrdata {name}.txt {' '.join(saves)}", "echo run_complete",
                    "quit", ".endc", ".end", ""]
         (folder / f"{name}.sp").write_text(body + "\n" + "\n".join(control))

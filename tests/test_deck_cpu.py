@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "spicerun"))
 
 import deck_cpu  # noqa: E402
 
@@ -36,7 +36,7 @@ def test_missing_twice_or_garbled_line_fails(text, message):
 
 def post(folder):
     environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
-    return subprocess.run([sys.executable, str(ROOT / "benches/deck_cpu.py")], capture_output=True, text=True,
+    return subprocess.run([sys.executable, str(ROOT / "spicerun/deck_cpu.py")], capture_output=True, text=True,
                           env=environment | {"SIGNOFF_DIR": str(folder)})
 
 

@@ -16,8 +16,10 @@ FREF = 250e6
 PERIOD = 1 / FREF
 KVCO = 18.4e9
 UV = 1e-6
-TT = {"SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "0.7", "SIGNOFF_TEMP": "25", "SIGNOFF_RSCALE": "1.0",
-      "SIGNOFF_CSCALE": "1.0"}
+LOG = """ring_f_v4_ghz = 5.01369
+kvco_ghz_v = 18.4
+spur_dbc_low = -3.0
+"""
 
 
 def ripple(amplitude, stop=4.3 * PERIOD, level=0.3, drift=0.0, seed=5):
@@ -119,42 +121,77 @@ def test_ripple_without_vctrl_fails():
         spur.read_ripple(CASES / "wrdata_ramp.txt")
 
 
+# gain from the deck's log
+def test_reads_kvco(tmp_path):
+    (tmp_path / "run.log").write_text(LOG)
+    assert spur.read_kvco(tmp_path / "run.log") == pytest.approx(18.4e9)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("ring_f_v4_ghz = 5.01369\n", "0 lines of kvco_ghz_v"),
+    (LOG + "kvco_ghz_v = 10.9\n", "2 lines of kvco_ghz_v"),
+    ("kvco_ghz_v = 1.84e+01x\n", "not a number"),
+    ("kvco_ghz_v = 18.4 GHz/V\n", "garbled"),
+    ("kvco_ghz_v = -18.4\n", "not a positive number"),
+    ("kvco_ghz_v = nan\n", "not a positive number"),
+])
+def test_kvco_missing_twice_or_garbled_fails(tmp_path, text, message):
+    (tmp_path / "run.log").write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        spur.read_kvco(tmp_path / "run.log")
+
+
+def test_kvco_without_a_log_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such log"):
+        spur.read_kvco(tmp_path / "run.log")
+
+
 # post script
-def post(folder, environment=TT):
+def post(folder):
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
     return subprocess.run([sys.executable, str(ROOT / "benches/spur.py")], capture_output=True, text=True,
-                          env=os.environ | environment | {"SIGNOFF_DIR": str(folder)})
+                          env=environment | {"SIGNOFF_DIR": str(folder)})
 
 
 def figures(text):
     return {name.strip(): float(value) for name, value in (line.split("=") for line in text.strip().split("\n"))}
 
 
+def write_levels(folder, amplitudes=(3, 3, 3), log=LOG):
+    for level, amplitude in zip(("low", "mid", "high"), amplitudes):
+        write_ripple(folder / f"ripple_{level}.txt", *ripple(amplitude * UV))
+    (folder / "run.log").write_text(log)
+
+
 @pytest.mark.parametrize("amplitudes", [(2, 8, 4), (8, 4, 2)])
 def test_post_prints_each_level_and_the_worst(tmp_path, amplitudes):
-    for level, amplitude in zip(("low", "mid", "high"), amplitudes):
-        write_ripple(tmp_path / f"ripple_{level}.txt", *ripple(amplitude * UV))
+    write_levels(tmp_path, amplitudes)
     done = post(tmp_path)
     assert done.returncode == 0, done.stderr
     found = figures(done.stdout)
     expected = [spur.spur_dbc(KVCO, amplitude * UV, FREF) for amplitude in amplitudes]
     assert [found[f"spur_dbc_{level}"] for level in ("low", "mid", "high")] == pytest.approx(expected, abs=0.01)
     assert found["spur_dbc"] == pytest.approx(max(expected), abs=0.01)
-    assert found["kvco_ghz_v"] == pytest.approx(18.4)
+    assert "kvco_ghz_v" not in found
 
 
-def test_post_takes_the_largest_gain_off_the_corners(tmp_path):
-    for level in ("low", "mid", "high"):
-        write_ripple(tmp_path / f"ripple_{level}.txt", *ripple(3 * UV))
-    slow = {"SIGNOFF_PROCESS": "ss", "SIGNOFF_VDD": "0.665", "SIGNOFF_TEMP": "125", "SIGNOFF_RSCALE": "1.2",
-            "SIGNOFF_CSCALE": "1.2"}
-    assert figures(post(tmp_path, slow).stdout)["kvco_ghz_v"] == pytest.approx(10.9)
-    crossing = slow | {"SIGNOFF_PROCESS": "ff"}
-    assert figures(post(tmp_path, crossing).stdout)["kvco_ghz_v"] == pytest.approx(28.4)
+def test_post_takes_the_gain_of_its_own_run(tmp_path):
+    write_levels(tmp_path, log="kvco_ghz_v = 36.8\n")
+    found = figures(post(tmp_path).stdout)
+    assert found["spur_dbc"] == pytest.approx(-79.14 + 6.02, abs=0.01)
+
+
+def test_post_fails_without_the_gain(tmp_path):
+    write_levels(tmp_path, log="ring_f_v4_ghz = 5.01369\n")
+    done = post(tmp_path)
+    assert done.returncode != 0
+    assert "kvco_ghz_v" in done.stderr
+    assert "spur_dbc" not in done.stdout
 
 
 def test_post_fails_on_a_missing_level(tmp_path):
-    for level in ("low", "high"):
-        write_ripple(tmp_path / f"ripple_{level}.txt", *ripple(3 * UV))
+    write_levels(tmp_path)
+    (tmp_path / "ripple_mid.txt").unlink()
     done = post(tmp_path)
     assert done.returncode != 0
     assert "ripple_mid.txt" in done.stderr
@@ -162,19 +199,8 @@ def test_post_fails_on_a_missing_level(tmp_path):
 
 
 def test_post_fails_on_a_garbled_level(tmp_path):
-    for level in ("low", "mid", "high"):
-        write_ripple(tmp_path / f"ripple_{level}.txt", *ripple(3 * UV))
+    write_levels(tmp_path)
     (tmp_path / "ripple_mid.txt").write_text((CASES / "wrdata_garbled.txt").read_text())
     done = post(tmp_path)
     assert done.returncode != 0
     assert "not a number" in done.stderr
-
-
-def test_post_fails_without_the_corner(tmp_path):
-    for level in ("low", "mid", "high"):
-        write_ripple(tmp_path / f"ripple_{level}.txt", *ripple(3 * UV))
-    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
-    done = subprocess.run([sys.executable, str(ROOT / "benches/spur.py")], capture_output=True, text=True,
-                          env=environment | {"SIGNOFF_DIR": str(tmp_path)})
-    assert done.returncode != 0
-    assert "SIGNOFF_PROCESS is not set" in done.stderr
