@@ -44,13 +44,15 @@ def main():
                 raise RuntimeError(f"{name} measured {sorted(overlap)} again")
             values.update(found)
         harness = building.result()
-    print(f"blocks_cpu_s = {cpu_seconds():.0f}")
+    for name, _ in parts:
+        print(f"{name}_cpu_s = {ngspice.cpu_seconds(folder / name):.0f}")
     for name in characterise_quadrature.NAMES:
         print(f"{name} = {values[name]:.6e}")
     params = folder / "params.txt"
     model_run.write_params(params, corner, values)
 
-    # from reset, every N
+    # from reset, every N; nothing else runs meanwhile, so the children's time is theirs
+    before = cpu_seconds()
     worst = None
     misses = []
     locks = {}
@@ -75,10 +77,10 @@ def main():
         worst = time_us if worst is None else max(worst, time_us)
     print(f"unsettled = {len(misses)}")
     print(f"lock_time_us = {worst:.4f}")
+    print(f"reset_cpu_s = {cpu_seconds() - before:.0f}")
 
     # jitter at the bands and lock voltages the logic kept; a failure here leaves the jitter figures out,
     # so that their row fails and the lock rows are still judged
-    before = cpu_seconds()
     try:
         noise = characterise_noise.measure(folder / "noise", header, netlist, vdd, corner, values,
                                            {n: locks[n] for n in characterise_noise.DIVIDES})
@@ -87,7 +89,7 @@ def main():
         noise = {}
     for name, value in noise.items():
         print(f"{name} = {value:.6g}")
-    print(f"noise_cpu_s = {cpu_seconds() - before:.0f}")
+    print(f"noise_cpu_s = {ngspice.cpu_seconds(folder / 'noise'):.0f}")
     print(f"cpu_s = {cpu_seconds():.0f}")
     return 0
 

@@ -33,8 +33,8 @@ KICK_WIDTH = 3 * PS
 HALVED = 4
 # halving the kicks must halve their shifts within this share
 LINEARITY = 0.1
-# the ring settles within a period of a kick, so three periods between kicks leave two of clean edges
-KICK_SPACING = 3
+# the ring settles within a period of a kick, so two periods between kicks leave one of clean edges
+KICK_SPACING = 2
 SETTLE_PERIODS = 1.0
 ENABLE = 0.1e-9
 # kicks from 0.8 ns, less than three periods after the start at 3 GHz, left the edge fit 45 fs off
@@ -168,7 +168,8 @@ def isf_deck(header, netlist, band, level, period, halved):
     saves = [f"v({tap})" for tap in TAP_NAMES] + ["v(ck_i)", "v(xring.vring)"]
     name = "isf_halved" if halved else "isf"
     text = ngspice.deck(f"ring impulse sensitivity, band {band}", header, netlist, body,
-                        f".tran {step:.4e} {stop:.4e} 0 {step:.4e} uic", saves, f"{name}.txt", top=False)
+                        f".tran {step:.4e} {stop:.4e} 0 {step:.4e} uic", saves, f"{name}.txt", top=False,
+                        klu=True)
     return name, text
 
 

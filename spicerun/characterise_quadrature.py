@@ -37,10 +37,10 @@ BUFFER_STEP = 2 * PS
 LINE_EDGE = 20 * PS
 
 # detector
-# (qsel, (Q, Ib, Qb) delays against ideal) of each gain case
+# (qsel, (Q, Ib, Qb) delays against ideal) of each gain case; the model applies the gain and offset of
+# qsel 0 at every pairing, so only qsel 0 is run
 ERROR = 5 * PS
-GAIN_CASES = ((0, (-ERROR, 0.0, -ERROR)), (0, (ERROR, 0.0, ERROR)),
-              (1, (0.0, -ERROR, 0.0)), (1, (0.0, ERROR, 0.0)))
+GAIN_CASES = ((0, (-ERROR, 0.0, -ERROR)), (0, (ERROR, 0.0, ERROR)))
 GAIN_PERIODS = 10
 AVERAGED_PERIODS = 4
 POLE_CASE = (0, (2 * ERROR, 0.0, 2 * ERROR))
@@ -370,7 +370,8 @@ def measure_buffers(folder, header, netlist, vdd):
     body, spans, stop = buffer_deck()
     saves = [f"v(ck_{phase})" for phase in quadrature.PHASES]
     text = ngspice.deck("quadrature buffers on ideal taps", header, netlist, body,
-                        f".tran 1p {stop:.4e} 0 {BUFFER_STEP:.1e}", saves, "buffers.txt", top=False)
+                        f".tran 1p {stop:.4e} 0 {BUFFER_STEP:.1e}", saves, "buffers.txt", top=False,
+                        klu=True)
     wave = ngspice.run(folder, "buffers", text, "buffers.txt")
     rising = {phase: edges.crossings(wave["time"], wave[f"v(ck_{phase})"], vdd / 2) for phase in quadrature.PHASES}
     windows = [quadrature.spacings(rising, start, stop) for start, stop in spans]
@@ -385,7 +386,7 @@ def pin_errors(wave, index, vdd, start, stop):
 
 
 def measure_gain(folder, header, netlist, vdd, rise):
-    """Gain and offset at qsel 0, gain at qsel 1, and the detector's output common level.
+    """Gain and offset at qsel 0, and the detector's output common level.
 
     Once the filter has settled, the mean currents into each middle node cancel, so vp - vn settles to the
     difference of the set nodes' means. The filters start preset near that level, which leaves the set
@@ -407,28 +408,23 @@ def measure_gain(folder, header, netlist, vdd, rise):
         saves += [f"v({phase}{index})" for phase in quadrature.PHASES]
     text = ngspice.deck("quadrature detector gain on ideal clocks", header, netlist, body,
                         f".tran 1p {stop + PERIOD / 8:.6e} 0 {DETECTOR_STEP:.1e} uic", saves, "gain.txt",
-                        top=False)
+                        top=False, klu=True)
     wave = ngspice.run(folder, "gain", text, "gain.txt")
     time = wave["time"]
 
     start = stop - AVERAGED_PERIODS * PERIOD
-    sums = {0: [], 1: []}
-    levels = {0: [], 1: []}
-    commons = []
+    sums, levels, commons = [], [], []
     for index, (qsel, _) in enumerate(GAIN_CASES):
-        sums[qsel].append(pairing(pin_errors(wave, index, vdd, start - PERIOD, stop), qsel))
+        sums.append(pairing(pin_errors(wave, index, vdd, start - PERIOD, stop), qsel))
         means = {side: window_means(time, wave[f"v(xqdet{index}.set_{side})"], start, PERIOD,
                                     AVERAGED_PERIODS)[1].mean() for side in ("p1", "p2", "n1", "n2")}
-        levels[qsel].append((means["p1"] + means["p2"] - means["n1"] - means["n2"]) / 2)
+        levels.append((means["p1"] + means["p2"] - means["n1"] - means["n2"]) / 2)
         commons.append(sum(means.values()) / 4)
-    gain, offset = line(sums[0], levels[0])
-    gain_qsel1, offset_qsel1 = line(sums[1], levels[1])
-    if not gain > 0 or not gain_qsel1 > 0:
-        raise CharacterisationError(f"detector gain {gain:.4g} V/s at qsel 0 and {gain_qsel1:.4g} V/s at qsel 1: "
-                                    "vp - vn must rise with P - N")
+    gain, offset = line(sums, levels)
+    if not gain > 0:
+        raise CharacterisationError(f"detector gain {gain:.4g} V/s at qsel 0: vp - vn must rise with P - N")
     figures = {"qdet_gain_v_per_s": gain, "qdet_offset_v": offset}
-    details = {"sums": sums, "levels": levels, "gain_qsel1": gain_qsel1, "offset_qsel1": offset_qsel1,
-               "common": float(np.mean(commons))}
+    details = {"sums": sums, "levels": levels, "common": float(np.mean(commons))}
     return figures, details
 
 
@@ -439,7 +435,7 @@ def measure_poles(folder, header, netlist, vdd, rise, common):
     saves = ["v(vp0)", "v(vn0)"] + [f"v({phase}0)" for phase in quadrature.PHASES]
     text = ngspice.deck("quadrature detector settling on ideal clocks", header, netlist, body,
                         f".tran 1p {stop + PERIOD / 8:.6e} 0 {DETECTOR_STEP:.1e} uic", saves, "poles.txt",
-                        top=False)
+                        top=False, klu=True)
     wave = ngspice.run(folder, "poles", text, "poles.txt")
     time = wave["time"]
     count = POLE_PERIODS - SKIPPED_PERIODS - 1
@@ -462,6 +458,7 @@ def measure_comparator(folder, header, netlist, vdd, common):
         name = f"comparator{len(runs)}"
         runs.append(name)
         deck = comparator_deck([(level, code, chop) for level, (code, chop) in zip(levels, cases)], common)
+        # the default solver: with KLU a trial near balance was decided the other way at tt
         text = ngspice.deck(f"comparator decisions {len(runs)}", header, netlist, deck,
                             f".tran 1p {DECISION_STOP:.4e} 0 {DECISION_STEP:.1e}",
                             [f"v(q{index})" for index in range(len(cases))], f"{name}.txt", top=False)
@@ -493,13 +490,9 @@ def measure_all(folder, header, netlist, vdd):
 
     gain, found = measure_gain(folder, header, netlist, vdd, rise)
     values.update(gain)
-    for qsel in (0, 1):
-        for index, (total, level) in enumerate(zip(found["sums"][qsel], found["levels"][qsel])):
-            lines += [(f"detector_qsel{qsel}_sum{index}_ps", total / PS),
-                      (f"detector_qsel{qsel}_level{index}_mv", 1e3 * level)]
-    lines += [("detector_gain_qsel1_v_per_s", found["gain_qsel1"]),
-              ("detector_offset_qsel1_mv", 1e3 * found["offset_qsel1"]),
-              ("detector_common_v", found["common"])]
+    for index, (total, level) in enumerate(zip(found["sums"], found["levels"])):
+        lines += [(f"detector_qsel0_sum{index}_ps", total / PS), (f"detector_qsel0_level{index}_mv", 1e3 * level)]
+    lines.append(("detector_common_v", found["common"]))
 
     poles, settling = measure_poles(folder, header, netlist, vdd, rise, found["common"])
     values.update(poles)

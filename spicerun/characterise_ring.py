@@ -29,17 +29,22 @@ LEVELS = 4
 START_BAND = 8
 START_SHARE = 0.39
 START_TOLERANCE = 0.01
-# 8 ns hold the twelve steady periods that the start delay needs at slow, where band 8 runs at 2.5 GHz
-START_STOP = 8e-9
+# 6 ns hold fourteen periods at slow, where band 8 runs at 2.5 GHz; the start delay needs twelve
+START_STOP = 6e-9
 # the settled period is the mean of the last few, and the run must hold twice as many steady ones
 SETTLED_PERIODS = 4
 ENABLE = 0.1e-9
 
 # windows
+# each window holds PERIODS periods after it has settled; the rising and the falling edges of the four
+# outputs, an eighth of a period apart, then give at least INTERVALS whole periods between like edges
+OUTPUTS = ("ck_i", "ck_q", "ck_ib", "ck_qb")
 RAMP = 20 * PS
-PERIODS = 3
-# 60 ps left the periods of a slow band 1.2 % apart after a level step once quadbuf carried its banks
-SETTLE = 100 * PS
+PERIODS = 1.5
+INTERVALS = 4
+# the period that began 60 ps after a level step ran 1.4 % long at tt (band 14), and every period that
+# began 150 ps or more after it was within 0.05 % of the settled one
+SETTLE = 150 * PS
 START_SETTLE = 250 * PS
 SPREAD = 0.01
 # each band's windows are sized from the band above it, which is faster; the ratio of neighbouring
@@ -83,15 +88,17 @@ def level_spans(time, control, levels, tolerance=1e-4):
     return spans
 
 
-def window_frequency(rising, start, stop, periods=PERIODS, spread=SPREAD):
-    """Frequency from the last whole periods between the rising edges inside [start, stop]."""
-    rising = np.asarray(rising, float)
-    inside = rising[(rising >= start) & (rising <= stop)]
-    if len(inside) < periods + 1:
-        raise CharacterisationError(f"{len(inside)} rising edges between {start * 1e9:.4f} and {stop * 1e9:.4f} ns, "
-                                    f"where {periods} whole periods need {periods + 1}")
-    # a window sized from a slower guess holds more periods than asked for, and the last are the most settled
-    cycles = np.diff(inside[-(periods + 1):])
+def window_frequency(trains, start, stop, intervals=INTERVALS, spread=SPREAD):
+    """Frequency from every whole period inside [start, stop] between successive edges of one train, over
+    all trains."""
+    cycles = []
+    for train in trains:
+        train = np.asarray(train, float)
+        cycles.append(np.diff(train[(train >= start) & (train <= stop)]))
+    cycles = np.concatenate(cycles) if cycles else np.array([])
+    if len(cycles) < intervals:
+        raise CharacterisationError(f"{len(cycles)} whole periods between {start * 1e9:.4f} and {stop * 1e9:.4f} ns, "
+                                    f"where the window needs {intervals}")
     mean = float(np.mean(cycles))
     worst = float(np.max(np.abs(cycles / mean - 1)))
     if not np.isfinite(mean) or mean <= 0 or worst > spread:
@@ -150,7 +157,7 @@ def body(count=LEVELS):
              f"Ven en 0 PWL(0 0 {ENABLE:.3e} 0 {ENABLE + 25 * PS:.3e} {{vdd}})",
              *[f"Vband{bit} band{bit} 0 {{b{bit}*vdd}}" for bit in range(4)],
              *loaded_ring(),
-             ".save v(ck_i) v(en) v(vctrl) v(vdd)"]
+             f".save {' '.join(f'v({name})' for name in OUTPUTS)} v(en) v(vctrl) v(vdd)"]
     return "\n".join(lines)
 
 
@@ -172,7 +179,7 @@ def control(vdd, levels, periods=PERIODS, settle=SETTLE, start_settle=START_SETT
     count = len(levels)
     half = vdd / 2
     start_level = START_SHARE * vdd
-    span = (periods + 1) * MARGIN
+    span = periods * MARGIN
     lines = [f"let half = {half:.6f}",
              "",
              "* start run, band 8 with vctrl held",
@@ -229,13 +236,12 @@ def control(vdd, levels, periods=PERIODS, settle=SETTLE, start_settle=START_SETT
              "  else",
              "    set tag = \"$&b\"",
              "  end",
-             "  wrdata band{$tag}.txt v(ck_i) v(en) v(vctrl)",
+             f"  wrdata band{{$tag}}.txt {' '.join(f'v({name})' for name in OUTPUTS)} v(en) v(vctrl)",
              f"  let ta = {ENABLE + start_settle:.4e}",
              "  let j = 0",
              f"  while j < {count}",
              "    let cycle = -1",
-             f"    meas tran cycle trig v(ck_i) val=$&half rise=1 td=$&ta targ v(ck_i) val=$&half rise={periods + 1} "
-             "td=$&ta",
+             "    meas tran cycle trig v(ck_i) val=$&half cross=1 td=$&ta targ v(ck_i) val=$&half cross=3 td=$&ta",
              "    if cycle <= 0",
              "      echo \"Error: band $&b has no period in window $&j\"",
              "      quit 1",
@@ -249,7 +255,7 @@ def control(vdd, levels, periods=PERIODS, settle=SETTLE, start_settle=START_SETT
              "  end",
              "  setplot const",
              "  destroy all",
-             *[f"  let found[{j}] = $text_cycle_{j}/{periods}" for j in range(count)],
+             *[f"  let found[{j}] = $text_cycle_{j}" for j in range(count)],
              "  if b eq 15",
              f"    let ratio = 0*ratio + {FIRST_RATIO}",
              "  else",
@@ -266,7 +272,7 @@ def control(vdd, levels, periods=PERIODS, settle=SETTLE, start_settle=START_SETT
 def deck(header, netlist, vdd, levels):
     """The start run and the band sweep in one deck, each band in its own transient."""
     return "\n".join(["ring characterisation", f".include {header}", f".include {netlist}",
-                      ".options method=trap", body(len(levels)), ".control", "set wr_singlescale",
+                      ".options method=trap klu", body(len(levels)), ".control", "set wr_singlescale",
                       "set wr_vecnames", control(vdd, levels), ".endc", ".end", ""])
 
 
@@ -280,12 +286,13 @@ class Band:
 def band_figures(path, vdd, levels):
     """Frequency at each level of one band's run, and its quadratic."""
     wave = edges.read_wrdata(path)
-    rising = edges.crossings(wave["time"], wave["v(ck_i)"], vdd / 2)
+    trains = [edges.crossings(wave["time"], wave[f"v({name})"], vdd / 2, rising) for name in OUTPUTS
+              for rising in (True, False)]
     spans = level_spans(wave["time"], wave["v(vctrl)"], levels)
     frequencies = []
     for index, (start, stop) in enumerate(spans):
         settle = START_SETTLE + ENABLE if index == 0 else SETTLE
-        frequencies.append(window_frequency(rising, start + settle, stop))
+        frequencies.append(window_frequency(trains, start + settle, stop))
     return Band(tuple(levels), tuple(frequencies), fit(levels, frequencies))
 
 

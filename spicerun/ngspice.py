@@ -2,6 +2,7 @@
 
 import os
 import subprocess
+import threading
 from pathlib import Path
 
 from measure.edges import MeasureError, read_wrdata
@@ -14,6 +15,11 @@ set numdgt=12
 osdi {model}
 """
 OSDI = "asap7/models/osdi/bsimcmg.osdi"
+
+
+# CPU of each finished run by folder, kept per child because benches run decks from several threads
+_spent = {}
+_spent_lock = threading.Lock()
 
 
 class SimulationError(Exception):
@@ -67,15 +73,27 @@ def run(folder, name, text, output):
     folder = Path(folder)
     (folder / f"{name}.sp").write_text(text)
     log = folder / f"{name}.log"
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                            stdout=log.open("w"), stderr=subprocess.STDOUT)
+    with log.open("w") as out:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    with _spent_lock:
+        where = folder.resolve()
+        _spent[where] = _spent.get(where, 0.0) + usage.ru_utime + usage.ru_stime
     words = log.read_text(errors="replace")
     for hazard in ("timestep too small", "simulation interrupted", "doanalyses: ", "error:"):
         if hazard in words.lower():
             raise SimulationError(f"{name}: ngspice reported '{hazard.strip()}'; see {log}")
-    if result.returncode != 0 or "run_complete" not in words:
-        raise SimulationError(f"{name}: ngspice did not finish (exit {result.returncode}); see {log}")
+    if process.returncode != 0 or "run_complete" not in words:
+        raise SimulationError(f"{name}: ngspice did not finish (exit {process.returncode}); see {log}")
     try:
         return read_wrdata(folder / output)
     except MeasureError as error:
         raise SimulationError(f"{name}: {error}") from None
+
+
+def cpu_seconds(folder):
+    """User and system time of the runs in folder and below it that this process has finished."""
+    folder = Path(folder).resolve()
+    with _spent_lock:
+        return sum(seconds for where, seconds in _spent.items() if where == folder or folder in where.parents)

@@ -80,35 +80,95 @@ def edges_from(periods, first=1e-9):
     return first + np.concatenate([[0.0], np.cumsum(periods)])
 
 
-def test_window_frequency_takes_the_last_periods():
-    rising = edges_from(np.array([1.08, 1.04, 1.02, 1.0, 1.0, 1.0]) * 250 * PS)
-    assert ring.window_frequency(rising, rising[0], rising[-1]) == pytest.approx(4e9, rel=1e-9)
+def quadrature_trains(period, first=1e-9, count=6):
+    """Rising edges of the four outputs, a quarter period apart."""
+    return [first + phase * period / 4 + period * np.arange(count) for phase in range(4)]
+
+
+def test_window_frequency_of_four_outputs():
+    trains = quadrature_trains(250 * PS)
+    assert ring.window_frequency(trains, 1e-9, 1e-9 + 2 * 250 * PS) == pytest.approx(4e9, rel=1e-9)
+
+
+def test_window_frequency_averages_every_output():
+    trains = [edges_from(np.full(3, 250 * PS)), edges_from(np.full(3, 252 * PS), first=1.1e-9)]
+    assert ring.window_frequency(trains, 0, 1) == pytest.approx(1 / (251 * PS), rel=1e-9)
+
+
+def test_window_frequency_counts_periods_of_one_output_only():
+    # 1.7 periods from the first edge hold one whole period of every output but the last
+    trains = quadrature_trains(250 * PS)
+    with pytest.raises(ring.CharacterisationError, match="3 whole periods"):
+        ring.window_frequency(trains, 1e-9, 1e-9 + 1.7 * 250 * PS)
+    assert ring.window_frequency(trains, 1e-9, 1e-9 + 1.8 * 250 * PS) == pytest.approx(4e9, rel=1e-9)
 
 
 def test_window_bounds_are_inclusive():
-    rising = edges_from(np.array([1.0, 1.0, 1.0, 1.3]) * 250 * PS)
-    assert ring.window_frequency(rising, rising[0], rising[3]) == pytest.approx(4e9, rel=1e-9)
-    with pytest.raises(ring.CharacterisationError, match="3 rising edges"):
-        ring.window_frequency(rising, rising[0], rising[3] - 1 * PS)
-    with pytest.raises(ring.CharacterisationError, match="3 rising edges"):
-        ring.window_frequency(rising, rising[0] + 1 * PS, rising[3])
+    rising = edges_from(np.array([1.0, 1.0, 1.0, 1.0, 1.3]) * 250 * PS)
+    assert ring.window_frequency([rising], rising[0], rising[4]) == pytest.approx(4e9, rel=1e-9)
+    with pytest.raises(ring.CharacterisationError, match="3 whole periods"):
+        ring.window_frequency([rising], rising[0], rising[4] - 1 * PS)
+    with pytest.raises(ring.CharacterisationError, match="3 whole periods"):
+        ring.window_frequency([rising], rising[0] + 1 * PS, rising[4])
 
 
 @pytest.mark.parametrize("last, within", [(252 * PS, True), (254 * PS, False), (247 * PS, True), (244 * PS, False)])
 def test_window_frequency_spread(last, within):
-    periods = np.array([250 * PS, 250 * PS, last])
+    periods = np.array([250 * PS, 250 * PS, 250 * PS, last])
     rising = edges_from(periods)
     if within:
-        assert ring.window_frequency(rising, 0, 1) == pytest.approx(1 / np.mean(periods), rel=1e-9)
+        assert ring.window_frequency([rising], 0, 1) == pytest.approx(1 / np.mean(periods), rel=1e-9)
     else:
         with pytest.raises(ring.CharacterisationError, match="differ"):
-            ring.window_frequency(rising, 0, 1)
+            ring.window_frequency([rising], 0, 1)
 
 
 def test_window_frequency_rejects_edges_out_of_order():
-    rising = edges_from(np.full(3, 250 * PS))[::-1]
+    trains = [train[::-1] for train in quadrature_trains(250 * PS)]
     with pytest.raises(ring.CharacterisationError):
-        ring.window_frequency(rising, 0, 1)
+        ring.window_frequency(trains, 0, 1)
+
+
+def test_window_frequency_needs_a_train():
+    with pytest.raises(ring.CharacterisationError, match="0 whole periods"):
+        ring.window_frequency([], 0, 1)
+
+
+def band_wave(path, levels, periods, hold=1.2e-9, step=1 * PS):
+    """A band run on a 1 ps grid: vctrl held at each level in turn, and four outputs whose period follows it."""
+    time = np.arange(0, len(levels) * (hold + ring.RAMP) - ring.RAMP, step)
+    corners, values = [], []
+    for index, level in enumerate(levels):
+        start = index * (hold + ring.RAMP)
+        corners += [start, start + hold]
+        values += [level, level]
+    control = np.interp(time, corners, values)
+    period = np.interp(time, corners, [periods[index // 2] for index in range(len(corners))])
+    phase = np.concatenate([[0.0], np.cumsum(np.diff(time) / period[1:])])
+    columns = [time] + [VDD / 2 + VDD / 2 * np.sin(2 * np.pi * (phase - quarter / 4)) for quarter in range(4)]
+    columns += [np.zeros_like(time), control]
+    names = ["time"] + [f"v({name})" for name in ring.OUTPUTS] + ["v(en)", "v(vctrl)"]
+    rows = "\n".join(" ".join(f"{value:.12e}" for value in row) for row in np.column_stack(columns))
+    path.write_text(" ".join(names) + "\n" + rows + "\n")
+
+
+def test_band_figures_of_a_known_band(tmp_path):
+    levels = ring.levels_for(VDD)
+    periods = np.array([200, 230, 270, 320]) * PS
+    band_wave(tmp_path / "band.txt", levels, periods)
+    found = ring.band_figures(tmp_path / "band.txt", VDD, levels)
+    assert found.frequencies == pytest.approx(1 / periods, rel=1e-4)
+    assert found.coefficients == pytest.approx(ring.fit(levels, 1 / periods), rel=1e-3)
+
+
+def test_band_figures_need_every_output(tmp_path):
+    levels = ring.levels_for(VDD)
+    band_wave(tmp_path / "band.txt", levels, np.array([200, 230, 270, 320]) * PS)
+    lines = (tmp_path / "band.txt").read_text().split("\n")
+    lines[0] = lines[0].replace("v(ck_qb)", "v(ck_qx)")
+    (tmp_path / "band.txt").write_text("\n".join(lines))
+    with pytest.raises(KeyError):
+        ring.band_figures(tmp_path / "band.txt", VDD, levels)
 
 
 # ring: quadratic
