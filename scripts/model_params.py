@@ -49,9 +49,10 @@ def tree_commit():
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", default=DEFAULT_RUNS,
-                        help="folder that holds the model bench's run folders, one a corner")
+                        help="folder that holds the model bench's run folders, one a corner; a path with {corner} "
+                        "in it names each corner's run folder instead")
     arguments = parser.parse_args()
-    runs = ROOT / arguments.runs
+    runs = arguments.runs
     try:
         commit = tree_commit()
     except ValueError as error:
@@ -59,7 +60,8 @@ def main():
         return 1
 
     for corner in CORNERS:
-        source = runs / corner / "params.txt"
+        folder = ROOT / runs.format(corner=corner) if "{corner}" in runs else ROOT / runs / corner
+        source = folder / "params.txt"
         if not source.is_file():
             print(f"missing {source}", file=sys.stderr)
             return 1

@@ -33,8 +33,8 @@ KICK_WIDTH = 3 * PS
 HALVED = 4
 # halving the kicks must halve their shifts within this share
 LINEARITY = 0.1
-# the ring settles within a period of a kick, so two periods between kicks leave one of clean edges
-KICK_SPACING = 2
+# the ring settles within a period of a kick, so three periods between kicks leave two of clean edges
+KICK_SPACING = 3
 SETTLE_PERIODS = 1.0
 ENABLE = 0.1e-9
 # kicks from 0.8 ns, less than three periods after the start at 3 GHz, left the edge fit 45 fs off

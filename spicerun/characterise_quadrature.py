@@ -37,10 +37,10 @@ BUFFER_STEP = 2 * PS
 LINE_EDGE = 20 * PS
 
 # detector
-# (qsel, (Q, Ib, Qb) delays against ideal) of each gain case; the model applies the gain and offset of
-# qsel 0 at every pairing, so only qsel 0 is run
+# (qsel, (Q, Ib, Qb) delays against ideal) of each gain case
 ERROR = 5 * PS
-GAIN_CASES = ((0, (-ERROR, 0.0, -ERROR)), (0, (ERROR, 0.0, ERROR)))
+GAIN_CASES = ((0, (-ERROR, 0.0, -ERROR)), (0, (ERROR, 0.0, ERROR)),
+              (1, (0.0, -ERROR, 0.0)), (1, (0.0, ERROR, 0.0)))
 GAIN_PERIODS = 10
 AVERAGED_PERIODS = 4
 POLE_CASE = (0, (2 * ERROR, 0.0, 2 * ERROR))
@@ -386,7 +386,7 @@ def pin_errors(wave, index, vdd, start, stop):
 
 
 def measure_gain(folder, header, netlist, vdd, rise):
-    """Gain and offset at qsel 0, and the detector's output common level.
+    """Gain and offset at qsel 0, gain at qsel 1, and the detector's output common level.
 
     Once the filter has settled, the mean currents into each middle node cancel, so vp - vn settles to the
     difference of the set nodes' means. The filters start preset near that level, which leaves the set
@@ -408,23 +408,28 @@ def measure_gain(folder, header, netlist, vdd, rise):
         saves += [f"v({phase}{index})" for phase in quadrature.PHASES]
     text = ngspice.deck("quadrature detector gain on ideal clocks", header, netlist, body,
                         f".tran 1p {stop + PERIOD / 8:.6e} 0 {DETECTOR_STEP:.1e} uic", saves, "gain.txt",
-                        top=False, klu=True)
+                        top=False)
     wave = ngspice.run(folder, "gain", text, "gain.txt")
     time = wave["time"]
 
     start = stop - AVERAGED_PERIODS * PERIOD
-    sums, levels, commons = [], [], []
+    sums = {0: [], 1: []}
+    levels = {0: [], 1: []}
+    commons = []
     for index, (qsel, _) in enumerate(GAIN_CASES):
-        sums.append(pairing(pin_errors(wave, index, vdd, start - PERIOD, stop), qsel))
+        sums[qsel].append(pairing(pin_errors(wave, index, vdd, start - PERIOD, stop), qsel))
         means = {side: window_means(time, wave[f"v(xqdet{index}.set_{side})"], start, PERIOD,
                                     AVERAGED_PERIODS)[1].mean() for side in ("p1", "p2", "n1", "n2")}
-        levels.append((means["p1"] + means["p2"] - means["n1"] - means["n2"]) / 2)
+        levels[qsel].append((means["p1"] + means["p2"] - means["n1"] - means["n2"]) / 2)
         commons.append(sum(means.values()) / 4)
-    gain, offset = line(sums, levels)
-    if not gain > 0:
-        raise CharacterisationError(f"detector gain {gain:.4g} V/s at qsel 0: vp - vn must rise with P - N")
+    gain, offset = line(sums[0], levels[0])
+    gain_qsel1, offset_qsel1 = line(sums[1], levels[1])
+    if not gain > 0 or not gain_qsel1 > 0:
+        raise CharacterisationError(f"detector gain {gain:.4g} V/s at qsel 0 and {gain_qsel1:.4g} V/s at qsel 1: "
+                                    "vp - vn must rise with P - N")
     figures = {"qdet_gain_v_per_s": gain, "qdet_offset_v": offset}
-    details = {"sums": sums, "levels": levels, "common": float(np.mean(commons))}
+    details = {"sums": sums, "levels": levels, "gain_qsel1": gain_qsel1, "offset_qsel1": offset_qsel1,
+               "common": float(np.mean(commons))}
     return figures, details
 
 
@@ -458,7 +463,9 @@ def measure_comparator(folder, header, netlist, vdd, common):
         name = f"comparator{len(runs)}"
         runs.append(name)
         deck = comparator_deck([(level, code, chop) for level, (code, chop) in zip(levels, cases)], common)
-        # the default solver: with KLU a trial near balance was decided the other way at tt
+        # the default solver: with KLU a trial near balance was decided the other way at tt. The gain deck,
+        # whose common level presets these decks, keeps it too: with that deck on KLU and its qsel 1 cases
+        # left out, a decision deck at fast found no operating point at its first time point
         text = ngspice.deck(f"comparator decisions {len(runs)}", header, netlist, deck,
                             f".tran 1p {DECISION_STOP:.4e} 0 {DECISION_STEP:.1e}",
                             [f"v(q{index})" for index in range(len(cases))], f"{name}.txt", top=False)
@@ -490,9 +497,13 @@ def measure_all(folder, header, netlist, vdd):
 
     gain, found = measure_gain(folder, header, netlist, vdd, rise)
     values.update(gain)
-    for index, (total, level) in enumerate(zip(found["sums"], found["levels"])):
-        lines += [(f"detector_qsel0_sum{index}_ps", total / PS), (f"detector_qsel0_level{index}_mv", 1e3 * level)]
-    lines.append(("detector_common_v", found["common"]))
+    for qsel in (0, 1):
+        for index, (total, level) in enumerate(zip(found["sums"][qsel], found["levels"][qsel])):
+            lines += [(f"detector_qsel{qsel}_sum{index}_ps", total / PS),
+                      (f"detector_qsel{qsel}_level{index}_mv", 1e3 * level)]
+    lines += [("detector_gain_qsel1_v_per_s", found["gain_qsel1"]),
+              ("detector_offset_qsel1_mv", 1e3 * found["offset_qsel1"]),
+              ("detector_common_v", found["common"])]
 
     poles, settling = measure_poles(folder, header, netlist, vdd, rise, found["common"])
     values.update(poles)

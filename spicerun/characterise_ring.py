@@ -269,11 +269,11 @@ def control(vdd, levels, periods=PERIODS, settle=SETTLE, start_settle=START_SETT
     return "\n".join(lines)
 
 
-def deck(header, netlist, vdd, levels):
+def deck(header, netlist, vdd, levels, periods=PERIODS, settle=SETTLE):
     """The start run and the band sweep in one deck, each band in its own transient."""
     return "\n".join(["ring characterisation", f".include {header}", f".include {netlist}",
                       ".options method=trap klu", body(len(levels)), ".control", "set wr_singlescale",
-                      "set wr_vecnames", control(vdd, levels), ".endc", ".end", ""])
+                      "set wr_vecnames", control(vdd, levels, periods, settle), ".endc", ".end", ""])
 
 
 @dataclass(frozen=True)
@@ -283,7 +283,7 @@ class Band:
     coefficients: tuple
 
 
-def band_figures(path, vdd, levels):
+def band_figures(path, vdd, levels, settle=SETTLE):
     """Frequency at each level of one band's run, and its quadratic."""
     wave = edges.read_wrdata(path)
     trains = [edges.crossings(wave["time"], wave[f"v({name})"], vdd / 2, rising) for name in OUTPUTS
@@ -291,23 +291,24 @@ def band_figures(path, vdd, levels):
     spans = level_spans(wave["time"], wave["v(vctrl)"], levels)
     frequencies = []
     for index, (start, stop) in enumerate(spans):
-        settle = START_SETTLE + ENABLE if index == 0 else SETTLE
-        frequencies.append(window_frequency(trains, start + settle, stop))
+        wait = START_SETTLE + ENABLE if index == 0 else settle
+        frequencies.append(window_frequency(trains, start + wait, stop))
     return Band(tuple(levels), tuple(frequencies), fit(levels, frequencies))
 
 
-def measure(folder, header, netlist, vdd, corner):
-    """Every band's quadratic, the start delay and the control window, as the model's parameters."""
+def measure(folder, header, netlist, vdd, corner, periods=PERIODS, settle=SETTLE):
+    """Every band's quadratic, the start delay and the control window, as the model's parameters; periods and
+    settle size the windows (the bench's, unless a convergence run asks for longer ones)."""
     folder = ngspice.prepare(folder)
     levels = levels_for(vdd)
-    start = ngspice.run(folder, "ring", deck(str(Path(header).resolve()), str(Path(netlist).resolve()), vdd, levels),
-                        "start.txt")
+    start = ngspice.run(folder, "ring", deck(str(Path(header).resolve()), str(Path(netlist).resolve()), vdd, levels,
+                                             periods, settle), "start.txt")
     enable = float(edges.crossings(start["time"], start["v(en)"], vdd / 2)[0])
     rising = edges.crossings(start["time"], start["v(ck_i)"], vdd / 2)
     values = {"ring_start_s": start_delay(enable, rising),
               "ring_window_low_v": float(levels[0]), "ring_window_high_v": float(levels[-1])}
     for band in range(BANDS):
-        found = band_figures(folder / f"band{band:02d}.txt", vdd, levels)
+        found = band_figures(folder / f"band{band:02d}.txt", vdd, levels, settle)
         for name, value in zip(("c0", "c1", "c2"), found.coefficients):
             values[f"ring_{name}_b{band:02d}"] = value
         for level, frequency in zip(levels, found.frequencies):
