@@ -168,7 +168,8 @@ def isf_deck(header, netlist, band, level, period, halved):
     saves = [f"v({tap})" for tap in TAP_NAMES] + ["v(ck_i)", "v(xring.vring)"]
     name = "isf_halved" if halved else "isf"
     text = ngspice.deck(f"ring impulse sensitivity, band {band}", header, netlist, body,
-                        f".tran {step:.4e} {stop:.4e} 0 {step:.4e} uic", saves, f"{name}.txt", top=False)
+                        f".tran {step:.4e} {stop:.4e} 0 {step:.4e} uic", saves, f"{name}.txt", top=False,
+                        klu=True)
     return name, text
 
 

@@ -370,7 +370,8 @@ def measure_buffers(folder, header, netlist, vdd):
     body, spans, stop = buffer_deck()
     saves = [f"v(ck_{phase})" for phase in quadrature.PHASES]
     text = ngspice.deck("quadrature buffers on ideal taps", header, netlist, body,
-                        f".tran 1p {stop:.4e} 0 {BUFFER_STEP:.1e}", saves, "buffers.txt", top=False)
+                        f".tran 1p {stop:.4e} 0 {BUFFER_STEP:.1e}", saves, "buffers.txt", top=False,
+                        klu=True)
     wave = ngspice.run(folder, "buffers", text, "buffers.txt")
     rising = {phase: edges.crossings(wave["time"], wave[f"v(ck_{phase})"], vdd / 2) for phase in quadrature.PHASES}
     windows = [quadrature.spacings(rising, start, stop) for start, stop in spans]
@@ -439,7 +440,7 @@ def measure_poles(folder, header, netlist, vdd, rise, common):
     saves = ["v(vp0)", "v(vn0)"] + [f"v({phase}0)" for phase in quadrature.PHASES]
     text = ngspice.deck("quadrature detector settling on ideal clocks", header, netlist, body,
                         f".tran 1p {stop + PERIOD / 8:.6e} 0 {DETECTOR_STEP:.1e} uic", saves, "poles.txt",
-                        top=False)
+                        top=False, klu=True)
     wave = ngspice.run(folder, "poles", text, "poles.txt")
     time = wave["time"]
     count = POLE_PERIODS - SKIPPED_PERIODS - 1
@@ -462,6 +463,9 @@ def measure_comparator(folder, header, netlist, vdd, common):
         name = f"comparator{len(runs)}"
         runs.append(name)
         deck = comparator_deck([(level, code, chop) for level, (code, chop) in zip(levels, cases)], common)
+        # the default solver: with KLU a trial near balance was decided the other way at tt. The gain deck,
+        # whose common level presets these decks, keeps it too: with that deck on KLU and its qsel 1 cases
+        # left out, a decision deck at fast found no operating point at its first time point
         text = ngspice.deck(f"comparator decisions {len(runs)}", header, netlist, deck,
                             f".tran 1p {DECISION_STOP:.4e} 0 {DECISION_STEP:.1e}",
                             [f"v(q{index})" for index in range(len(cases))], f"{name}.txt", top=False)
