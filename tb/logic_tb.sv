@@ -646,7 +646,8 @@ module logic_tb;
     end_case();
   endtask
 
-  // one code's null one step inside an end (no flag) or four steps beyond it (fail_trim, code at the end)
+  // one code's null one step inside an end (no flag) or four steps beyond it and beyond what the offsets move it
+  // (fail_trim, code at the end)
   task automatic trim_end(int which, bit high, bit beyond);
     logic [7:0] status;
     codes_t codes;
@@ -655,9 +656,13 @@ module logic_tb;
     real skew_i = get("quadbuf_i_pair_skew_s"), skew_q = get("quadbuf_q_pair_skew_s");
     // The detector's own offset moves each null by up to this many steps, because the offset search at qsel 3
     // sees only the comparator's.
-    real shift = magnitude(get("qdet_offset_v")) / ((which == 0 ? 4.0 : 2.0) * get("qdet_gain_v_per_s")
-                 * (which == 0 ? step_iq : (which == 1 ? step_i : step_q)));
-    real beyond_steps = 4.0 + $ceil(shift);
+    real volts_a_step = (which == 0 ? 4.0 : 2.0) * get("qdet_gain_v_per_s")
+                        * (which == 0 ? step_iq : (which == 1 ? step_i : step_q));
+    real shift = magnitude(get("qdet_offset_v")) / volts_a_step;
+    // The offset search leaves up to half a comparator step, which one chop state adds to the detector's
+    // offset, so a null is beyond an end in both chop states only past both.
+    real residual = get("comparator_step_v") / 2.0 / volts_a_step;
+    real beyond_steps = 4.0 + $ceil(shift + residual);
     real null_code = high ? (beyond ? 63.0 + beyond_steps : 62.0) : (beyond ? -64.0 - beyond_steps : -63.0);
     int code, end_code = high ? 63 : -64;
     name = which == 0 ? "iq" : (which == 1 ? "i" : "q");
