@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Convergence of the ring characterisation's windows. The ring deck of a finished model bench run is run
-again with long windows (REFERENCE_PERIODS periods, read from REFERENCE_SETTLE after each level step), and
+again with long windows (REFERENCE_PERIODS periods, read from REFERENCE_SETTLE and REFERENCE_SETTLE_PERIODS
+periods after each level step), and
 every period that the bench measured at a band and level is compared with the long run's. The check passes
 when every one is within LIMIT of the long run's."""
 
@@ -19,6 +20,7 @@ from spicerun.ngspice import SimulationError  # noqa: E402
 PS = 1e-12
 REFERENCE_PERIODS = 6
 REFERENCE_SETTLE = 400 * PS
+REFERENCE_SETTLE_PERIODS = 2
 LIMIT = 1e-3
 
 LINE = re.compile(r"band +(\d+) vctrl ([\d.]+) V ([\d.]+) GHz")
@@ -74,15 +76,17 @@ def main():
     out = args.out or ROOT / "build" / "ring_settle" / corner
     try:
         bench = read_bands(args.run / "ring" / "bands.txt")
-        characterise_ring.measure(out, header, netlist, supply(header), corner, REFERENCE_PERIODS, REFERENCE_SETTLE)
+        characterise_ring.measure(out, header, netlist, supply(header), corner, REFERENCE_PERIODS, REFERENCE_SETTLE,
+                                  REFERENCE_SETTLE_PERIODS)
         reference = read_bands(out / "bands.txt")
         rows, worst, passed = compare(bench, reference)
     except (OSError, MeasureError, SimulationError, characterise_ring.CharacterisationError) as error:
         print(f"ring_settle: {error}", file=sys.stderr)
         return 1
     print(f"corner {corner}: bench windows {characterise_ring.PERIODS} periods from "
-          f"{characterise_ring.SETTLE / PS:.0f} ps, reference {REFERENCE_PERIODS} periods from "
-          f"{REFERENCE_SETTLE / PS:.0f} ps")
+          f"{characterise_ring.SETTLE / PS:.0f} ps and {characterise_ring.SETTLE_PERIODS} periods after each step, "
+          f"reference {REFERENCE_PERIODS} periods from {REFERENCE_SETTLE / PS:.0f} ps and "
+          f"{REFERENCE_SETTLE_PERIODS} periods")
     for band, level, ours, theirs, difference in rows:
         print(f"band {band:2d} vctrl {level:.4f} V period {ours / PS:9.3f} ps reference {theirs / PS:9.3f} ps "
               f"difference {100 * difference:+.4f} %")

@@ -42,9 +42,12 @@ OUTPUTS = ("ck_i", "ck_q", "ck_ib", "ck_qb")
 RAMP = 20 * PS
 PERIODS = 1.5
 INTERVALS = 4
-# the period that began 60 ps after a level step ran 1.4 % long at tt (band 14), and every period that
-# began 150 ps or more after it was within 0.05 % of the settled one
+# a window is read from SETTLE and SETTLE_PERIODS periods after its level step. The period that began 60 ps
+# after a step ran 1.4 % long at tt (band 14). At slow, periods read from 150 ps ran up to 0.34 % long at the
+# top of the window, where the first period after the step was 0.2 to 0.5 % long and the second within
+# 0.01 % (scripts/ring_settle.py against windows of six periods)
 SETTLE = 150 * PS
+SETTLE_PERIODS = 1
 START_SETTLE = 250 * PS
 SPREAD = 0.01
 # each band's windows are sized from the band above it, which is faster; the ratio of neighbouring
@@ -174,12 +177,12 @@ def loaded_ring():
 
 
 def control(vdd, levels, periods=PERIODS, settle=SETTLE, start_settle=START_SETTLE,
-            steps_per_period=STEPS_PER_PERIOD, largest_step=LARGEST_STEP):
+            steps_per_period=STEPS_PER_PERIOD, largest_step=LARGEST_STEP, settle_periods=SETTLE_PERIODS):
     """The start run, then every band from 15 down, each in its own transient from en."""
     count = len(levels)
     half = vdd / 2
     start_level = START_SHARE * vdd
-    span = periods * MARGIN
+    span = (periods + settle_periods) * MARGIN
     lines = [f"let half = {half:.6f}",
              "",
              "* start run, band 8 with vctrl held",
@@ -269,11 +272,11 @@ def control(vdd, levels, periods=PERIODS, settle=SETTLE, start_settle=START_SETT
     return "\n".join(lines)
 
 
-def deck(header, netlist, vdd, levels, periods=PERIODS, settle=SETTLE):
+def deck(header, netlist, vdd, levels, periods=PERIODS, settle=SETTLE, settle_periods=SETTLE_PERIODS):
     """The start run and the band sweep in one deck, each band in its own transient."""
     return "\n".join(["ring characterisation", f".include {header}", f".include {netlist}",
                       ".options method=trap klu", body(len(levels)), ".control", "set wr_singlescale",
-                      "set wr_vecnames", control(vdd, levels, periods, settle), ".endc", ".end", ""])
+                      "set wr_vecnames", control(vdd, levels, periods, settle, settle_periods=settle_periods), ".endc", ".end", ""])
 
 
 @dataclass(frozen=True)
@@ -283,7 +286,23 @@ class Band:
     coefficients: tuple
 
 
-def band_figures(path, vdd, levels, settle=SETTLE):
+def settled_start(trains, start, stop, settle_periods=SETTLE_PERIODS):
+    """The time settle_periods periods after start, with the period taken as the median interval between
+    successive edges of each train inside [start, stop]."""
+    if settle_periods == 0:
+        return start
+    cycles = []
+    for train in trains:
+        train = np.asarray(train, float)
+        cycles.append(np.diff(train[(train >= start) & (train <= stop)]))
+    cycles = np.concatenate(cycles) if cycles else np.array([])
+    if len(cycles) == 0:
+        raise CharacterisationError(f"no whole period between {start * 1e9:.4f} and {stop * 1e9:.4f} ns to time "
+                                    "the settling wait by")
+    return start + settle_periods * float(np.median(cycles))
+
+
+def band_figures(path, vdd, levels, settle=SETTLE, settle_periods=SETTLE_PERIODS):
     """Frequency at each level of one band's run, and its quadratic."""
     wave = edges.read_wrdata(path)
     trains = [edges.crossings(wave["time"], wave[f"v({name})"], vdd / 2, rising) for name in OUTPUTS
@@ -292,23 +311,24 @@ def band_figures(path, vdd, levels, settle=SETTLE):
     frequencies = []
     for index, (start, stop) in enumerate(spans):
         wait = START_SETTLE + ENABLE if index == 0 else settle
-        frequencies.append(window_frequency(trains, start + wait, stop))
+        begin = settled_start(trains, start + wait, stop, settle_periods)
+        frequencies.append(window_frequency(trains, begin, stop))
     return Band(tuple(levels), tuple(frequencies), fit(levels, frequencies))
 
 
-def measure(folder, header, netlist, vdd, corner, periods=PERIODS, settle=SETTLE):
-    """Every band's quadratic, the start delay and the control window, as the model's parameters; periods and
-    settle size the windows (the bench's, unless a convergence run asks for longer ones)."""
+def measure(folder, header, netlist, vdd, corner, periods=PERIODS, settle=SETTLE, settle_periods=SETTLE_PERIODS):
+    """Every band's quadratic, the start delay and the control window, as the model's parameters; periods,
+    settle and settle_periods size the windows (the bench's, unless a convergence run asks for longer ones)."""
     folder = ngspice.prepare(folder)
     levels = levels_for(vdd)
     start = ngspice.run(folder, "ring", deck(str(Path(header).resolve()), str(Path(netlist).resolve()), vdd, levels,
-                                             periods, settle), "start.txt")
+                                             periods, settle, settle_periods), "start.txt")
     enable = float(edges.crossings(start["time"], start["v(en)"], vdd / 2)[0])
     rising = edges.crossings(start["time"], start["v(ck_i)"], vdd / 2)
     values = {"ring_start_s": start_delay(enable, rising),
               "ring_window_low_v": float(levels[0]), "ring_window_high_v": float(levels[-1])}
     for band in range(BANDS):
-        found = band_figures(folder / f"band{band:02d}.txt", vdd, levels, settle)
+        found = band_figures(folder / f"band{band:02d}.txt", vdd, levels, settle, settle_periods)
         for name, value in zip(("c0", "c1", "c2"), found.coefficients):
             values[f"ring_{name}_b{band:02d}"] = value
         for level, frequency in zip(levels, found.frequencies):

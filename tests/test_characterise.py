@@ -810,3 +810,14 @@ def test_detector_gain_and_offset_from_levels():
     levels = 1.57e9 * sums - 0.08e-3
     assert quadrature.line(sums, levels) == pytest.approx((1.57e9, -0.08e-3), rel=1e-9)
     assert quadrature.line(sums[::-1], levels[::-1]) == pytest.approx((1.57e9, -0.08e-3), rel=1e-9)
+
+
+def test_settled_start_waits_whole_periods():
+    trains = quadrature_trains(250 * PS, count=12)
+    assert ring.settled_start(trains, 1e-9, 2e-9, 1) == pytest.approx(1e-9 + 250 * PS, rel=1e-9)
+    assert ring.settled_start(trains, 1e-9, 2e-9, 0) == 1e-9
+
+
+def test_settled_start_needs_a_period():
+    with pytest.raises(ring.CharacterisationError, match="no whole period"):
+        ring.settled_start([np.array([1.0e-9])], 0.9e-9, 1.1e-9, 1)
