@@ -238,9 +238,12 @@ def aligned_cycles(folder, header, netlist, vdd, band, vctrl, kvco, settle, sett
     wave, analysis = run_session(folder, "cycles", text, "cycles.txt")
     wave["capacitance"] = {part: ngspice.echoed(folder, "cycles", part) for part in FILTER_CAPACITORS}
     held = {name: ngspice.echoed(folder, "cycles", name) for name in SESSION_VALUES}
+    # the session's CPU, split between the alignment and the cycles in the ratio of ngspice's analysis times at
+    # the pause and at the end, which count elapsed time and so run long on a loaded machine
     total = cpu_seconds() - before
-    print(f"align_cpu_s = {total - (analysis[1] - analysis[0]):.0f}")
-    print(f"cycles_cpu_s = {analysis[1] - analysis[0]:.0f}")
+    share = analysis[0] / analysis[1] if analysis[1] > 0 else float("nan")
+    print(f"align_cpu_s = {total * share:.0f}")
+    print(f"cycles_cpu_s = {total * (1 - share):.0f}")
 
     # alignment, again from the waveform: the session's arithmetic must agree
     level = vdd / 2
