@@ -170,6 +170,7 @@ def main():
     print(f"logic_power_mw = {found['power_w'] * 1e3:.4f}")
 
     print(f"flow_cpu_s = {cpu_seconds():.0f}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
     return 0
 
 
