@@ -45,8 +45,9 @@ INTERVALS = 4
 # a window is read from SETTLE and SETTLE_PERIODS periods after its level step. The period that began 60 ps
 # after a step ran 1.4 % long at tt (band 14). At slow, periods read from 150 ps ran up to 0.34 % long at the
 # top of the window, where the first period after the step was 0.2 to 0.5 % long and the second within
-# 0.01 % (scripts/ring_settle.py against windows of six periods)
-SETTLE = 150 * PS
+# 0.01 %; read from 150 ps and one period, the fast bands at slow still ran up to 0.107 % long, where about
+# 0.4 ns had passed (scripts/ring_settle.py against windows of six periods)
+SETTLE = 400 * PS
 SETTLE_PERIODS = 1
 START_SETTLE = 250 * PS
 SPREAD = 0.01
