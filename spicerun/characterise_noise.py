@@ -6,6 +6,7 @@ BSIM-CMG's default."""
 import datetime
 import math
 import os
+import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -83,6 +84,12 @@ def subckt_devices(netlist, name):
         if inside and words[0][0] in "Nn" and len(words) >= 6:
             devices.append((words[0], *words[1:5], " ".join(words[5:])))
     raise NoiseError(f"{netlist}: no complete subcircuit {name}")
+
+
+def selects_klu(text):
+    """Whether a deck's options lines (.options or option in its control section) name KLU."""
+    return any(re.match(r"\s*\.?options?\b", line, re.I) and re.search(r"\bklu\b", line, re.I)
+               for line in text.split("\n"))
 
 
 def driving(devices, node):
@@ -337,8 +344,9 @@ def held_noise(folder, name, header, netlist, lines, cases, input_source="vdummy
                     f"wrdata {name}_{index}.txt onoise_spectrum inoise_spectrum"]
     text = ngspice.deck(name, header, netlist, body, ".tran 1p 5p", ["v(sense)"], f"{name}_op.txt", top=False,
                         control=control)
-    # the default sparse solver: KLU breaks .noise
-    if "klu" in text.lower():
+    # the default sparse solver: KLU breaks .noise. Only an options line selects it; a folder's name in an
+    # include line may hold the letters
+    if selects_klu(text):
         raise NoiseError(f"{name}: the noise deck must not select KLU")
     ngspice.run(folder, name, text, f"{name}_op.txt")
     found = []

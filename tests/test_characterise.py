@@ -821,3 +821,12 @@ def test_settled_start_waits_whole_periods():
 def test_settled_start_needs_a_period():
     with pytest.raises(ring.CharacterisationError, match="no whole period"):
         ring.settled_start([np.array([1.0e-9])], 0.9e-9, 1.1e-9, 1)
+
+
+def test_klu_is_found_only_in_options_lines():
+    from spicerun.characterise_noise import selects_klu
+    assert selects_klu(".options method=trap klu")
+    assert selects_klu(".OPTIONS KLU")
+    assert selects_klu("option klu")
+    assert not selects_klu(".include /runs/model_noklu/header.spice\n.options method=trap")
+    assert not selects_klu("* KLU breaks .noise\n.options method=trap")
