@@ -488,3 +488,101 @@ continue the P series.
      - margin
      - Nominal duty and its σ are printed at every corner.
      - Buffers bench.
+
+Review of the trimmed path: budget and set-up
+---------------------------------------------
+
+The trimmed quadrature path and its plan were reviewed by reading, a clean-clone run of cc272a0 on 8 cores and one
+pinned to two cores, altered copies of the logic and scratch decks. Items T6 to T11 and U3 concern the sign-off's
+cost, the model's parameters and the README, and are entered here with their repairs, together with C9 from the
+review of the calibrated loop, which sets the loop bench's cost. Items T1 to T5, T12 to T15, U1, U2, U4 and U5
+concern the quadrature path's design and stand with its repairs, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 30 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T6
+     - The buffers bench appended each device's ``delvtrand`` after the line's ``$`` comment, so the draws
+       counted only because signoff strips comments from the cells; on the raw cells seeds 1 to 3 read nominal.
+     - blocks rows
+     - The draw goes in ahead of the comment.
+     - ``tests/test_buffers_bench.py``: a line with a comment gets its draw ahead of it, comments change no
+       draw, and the project's cells draw the same with and without their comments.
+   * - T7
+     - Clean-clone runs took 3.62 (dd390c5), 3.78 (cc272a0) and 4.14 (fb19351) CPU-hours; pinned to two cores
+       cc272a0 took 120.9 minutes, past a 2-core CI's 120. The ring and pump decks printed no CPU and the faults'
+       CPU was recorded as wall time only.
+     - blocks CI
+     - The savings of T8; every bench prints its CPU-seconds, the ring and pump decks from their own /proc stat
+       line (``spicerun/deck_cpu.py``); the README gives each bench's and each fault's CPU and the two-core run.
+     - The clean-clone run pinned to two cores recorded in the README (@TWOCORE@).
+   * - T8
+     - The loop blocks were characterised three times a corner, the band search and ring fit twice, the
+       Verilator harness built twelve times, and the loop and step benches ran 43 detector cycles of which 41
+       only placed ``pfd_lockwin_s``.
+     - blocks CI
+     - ``model/pfd.sv`` reads lockwin lazily and the step modes leave it out, so the loop benches' blocks come
+       from a three-cycle detector run; the harness and the logic testbench are built once by ``make check``
+       before ``signoff run``, with a stamp of the tool, flags and sources that every bench checks (a missing
+       or stale build fails the bench), and the band-search fault remakes both in its copy (``build`` key);
+       band-search runs of 3.5 ns with the period read from 1.5 ns; the buffers bench runs each band once for
+       both N; the ring characterisation reads shorter windows over all four outputs, whose convergence run
+       is below; ``.options klu`` in the transient decks whose figures it leaves unchanged, never in a .noise
+       deck nor in the comparator decision decks and the detector gain deck that presets them. The frequency
+       step stays a bench of its own: the locked row model_frequency_step reads the figure
+       ``step.frequency_step_error_pct``, which only a bench named step can give, and benches share no
+       results. The buffers bench's windows are not shortened: the settling study (``scripts/buffers_settle.py``)
+       was built but not run to a record.
+     - Tests of the stamps (``tests/test_harness.py``), of the step modes without ``pfd_lockwin_s`` and the reset mode that still needs it (``tests/test_compare.py``)
+       and of the ring windows (``tests/test_characterise.py``); the ring windows' convergence run (``scripts/ring_settle.py`` on the model bench runs of c13ed96: every fitted period within 0.020, 0.082 and 0.050 % of windows of six periods read 400 ps and two periods after each step, at tt, slow and fast, against the 0.1 % asked); each
+       bench's CPU in the two-core run (README).
+   * - T9
+     - ``model/params/*.txt`` predated the halved trim banks (tt: quadbuf_step_iq_s 0.162 ps against the
+       bench's 0.092 ps), so the logic bench ran on parameters of other circuits.
+     - margin
+     - ``scripts/model_params.py`` copies each corner's file from a named model bench run, with the commit and
+       run folder in its header. The regenerated fast file (pair steps of 0.022 ps) showed the logic bench's
+       beyond-the-end cases placing their null inside the comparator's residual offset (failure note *Trim
+       end cases sized on stale steps*).
+     - ``model/params/*.txt`` (model bench runs of c13ed96); the logic bench on them in the two-core run.
+   * - T10
+     - ``make test`` and ``make check`` stopped with "No module named pytest" outside ``.ci/run``'s
+       environment.
+     - blocks CI
+     - ``make``, ``make check`` and every recipe build ``build/venv`` when it is missing and run in it, with
+       the tools' caches under ``build/``; ``.ci/run`` calls ``make check``. The two set-up commands head the
+       README.
+     - ``make`` and ``make check`` from a fresh clone with an empty HOME (README).
+   * - T11
+     - The README's results named dd390c5 and its table fb19351, the jitter totals no run, the figure of merit
+       used 1.194 mW and 3.23 ps against the rows' 1.179 mW and 3.54 ps, and ``benches/spur.py`` typed in Kvco
+       figures from an old ring run.
+     - margin
+     - One run named for each README table, the figure of merit from that run's rows, and the pump deck
+       measures band 15's Kvco over the control window in its own run for the spur.
+     - README; ``tests/test_spur.py`` (the gain read from the deck's log, once, as a positive number).
+   * - U3
+     - The budget's first per-bench figures were not honest: ten transistor cycles cost about 40 ns at 5.9 CPU-s
+       a nanosecond, not 100 CPU-s a corner, and comparator decisions on a detector left to settle would cost
+       about 1,900 CPU-s a sample.
+     - blocks CI
+     - Each bench prints its CPU-seconds and its parts' (blocks, quadrature, ring, reset and noise in the model
+       bench; search, fit, settling, comparison, alignment and cycles in the loop bench), so that the budget is
+       checked against measured figures. The decision decks of the coarse and fine searches belong to the
+       quadrature path's repairs and are not built.
+     - Each bench's CPU-seconds in the two-core run (README).
+   * - C9
+     - The loop bench ran four reference cycles of the whole transistor deck, where the specification asks for
+       ten, and started each from the ring's own start.
+     - blocks rows
+     - Ten reference cycles in one ngspice session with the alignment run: the session pauses at the aligned
+       state, kicks vctrl to the deck's own lock voltage and starts the cycles 12 ps off lock (the bench fails
+       a start outside 10 to 20 ps), so the ring's start is simulated once. The static phase error is printed
+       signed beside its magnitude.
+     - Loop bench rows lock, static_phase_error and power at every corner in the two-core run (README).

@@ -430,6 +430,24 @@ CI over its 30 minutes
    the divider bench 47 s in place of about 140, with the same figures. Verilator builds at -O1. The next
    clean-clone run took 22.8 minutes and 2.33 CPU-hours (spec check 922 s, faults 432 s).
 
+Ring windows read before the period settled at slow
+   To save CPU the ring characterisation's windows were cut from four periods (of which the last three were read)
+   to one and a half periods over all four outputs' rising and falling edges, read 150 ps after each level step.
+   At tt every period was within 0.053 % of a run with windows of six periods read 400 ps after each step, but at
+   slow 28 of 64 read more than 0.1 % long, up to 0.34 % at the top of the control window (band 5 at 0.315 V),
+   where the first period after a step ran 0.2 to 0.5 % long and the second within 0.01 % (scripts/ring_settle.py
+   on model bench runs of 5402a56). Read one period after the 150 ps as well, the fast bands at slow still ran up
+   to 0.107 % long, where only about 0.4 ns had passed since the step (runs of b1aa7fa). Each window is now read
+   400 ps and one period after its step, and the convergence run's long windows 400 ps and two periods after
+   theirs: every period is within 0.020, 0.082 and 0.050 % of the long run at tt, slow and fast (runs of
+   c13ed96).
+
+Comparator decisions with no operating point at fast
+   With the detector gain deck on KLU and its two qsel 1 cases left out, the common level that presets the
+   comparator's decision decks moved, and at fast one decision deck found no operating point at its first time
+   point ('timestep too small', model bench at fast). The gain deck and the decision decks keep cc272a0's cases and
+   the default solver; KLU stays on the buffer and pole decks only.
+
 Quadrature logic
 ----------------
 
@@ -454,6 +472,16 @@ Testbench cases written against stand-in parameters
    beyond the end moves its null out by as many steps. The drift case waited 750 cycles for up to 32 steps of
    trim_i, which tracking serves a third of the time, so it now waits 64 cycles a step more. At fast it still
    stops three steps short, where tracking's dead zone is wider than a step; that case stays a listed miss.
+
+Trim end cases sized on stale steps
+   The cases with a null beyond a trim's end placed it four steps plus the detector's offset beyond the end. With
+   the parameter files regenerated from the model bench (the pair steps at fast 0.022 ps, from 0.040 ps in the
+   stale files), trim_i_low_beyond and trim_q_low_beyond set no fail_trim at fast: half a comparator offset step
+   (0.21 mV) is about three pair steps there, and one chop state adds it to the detector's offset, so the null was
+   not beyond the end in both. The cases now place the null beyond both offsets; every case passes at all three
+   corners' parameters. With the stale detector offset (-0.51 mV) beside the new steps, the cases one step inside
+   the high end raise fail_trim, because their null is not moved in by the detector's offset; that mix of files
+   is not a corner's, and the cases stay as they are.
 
 Logic flow
 ----------

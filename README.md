@@ -1,5 +1,12 @@
 # kunqgen
 
+From a fresh clone, with the tools listed under [Commands](#commands) on PATH and nothing in HOME:
+
+```
+make          # builds build/venv if it is missing, then the main job: the model's lock and the closed loop at tt
+make check    # builds build/venv if it is missing, then the tests and the whole sign-off, as CI runs it
+```
+
 kunqgen is a quadrature clock PLL for the PHY of a wide stacked-memory interface. From a 250 MHz reference it
 gives four phases (I, Q, Ib and Qb) from 3.0 to 4.5 GHz in 250 MHz steps, with N = 4P + S from 12 to 18. It is
 an integer-N charge-pump loop on the ASAP7 predictive models at 0.7 V ±5 % from -40 to 125 °C, with every analog
