@@ -365,6 +365,22 @@ Version checks in .ci/run
    ``iverilog -V | head -1`` under ``pipefail`` failed when ``head`` closed the pipe, so the check reported an old
    Icarus on a machine with version 13. The versions are now read into a variable first.
 
+Loop and step figures moved from cc272a0's
+   With the same circuits, the loop and step rows of the clean-clone runs after cc272a0 differ from its run in
+   three ways. The ten transistor cycles start 12 ps off lock and are judged on one line through ten charges,
+   where four cycles started alternately 15 ps early and late: static_phase_error reads 3.39, 2.54 and 3.13 ps at
+   tt, slow and fast against 3.42, 2.35 and 2.64, and the mean div period error, now signed, reads about -0.03 %,
+   which is the loop taking up the 12 ps start over the ten 4 ns cycles (12 ps / 40 ns), against below 0.01 %
+   for the dithered start. The fit now comes from band-search runs of 3.5 ns with the period read from 1.5 ns:
+   at fast the fitted Kvco moved from -13.909 to -13.916 GHz/V and the settling run's start from 236.87 to
+   236.55 ps, and its final phase error from +0.79 to -0.62 ps (cc272a0's loop bench at fast run again here,
+   against the clean-clone run of 22e2cce); that is within one 2 ps time step of the settling run, on which
+   the detector's edges are resolved. The comparisons take settling to within 10 ps of the final value, so
+   model_phase_step moved from 12.13 to 7.43 % at fast (9.47 to 9.90 at tt and 8.80 to 9.75 at slow), and
+   model_frequency_step from 7.71 to 7.91 % at slow and 4.16 to 4.23 % at fast; both stay under their 20 %.
+   The settling run's solver is not the cause: run again at fast without KLU it gives the same final error
+   to the femtosecond.
+
 Model bench
 -----------
 
@@ -507,6 +523,15 @@ Period fault over its CPU share
 
 Jitter estimate
 ---------------
+
+Jitter moved with the ring's new windows
+   The jitter row reads 3.63, 4.51 and 3.07 ps at tt, slow and fast against cc272a0's 3.60, 4.52 and 3.07
+   (model bench runs of c13ed96 and cc272a0 at tt here). At tt only the ring's share moved, from 3.061 to
+   3.098 ps, every other source within 0.01 %, the lock points and the fitted Kvco within 0.02 %. The lock
+   voltage from the fit of the shorter windows moved by 21 µV, which moves the node voltages at which the ring
+   stage's .noise is sampled at each kick phase (p2 from 0.3362 to 0.3367 V, where the edges are steep). The
+   impulse-sensitivity decks' solver is not the cause: with the default solver the row reads 3.63364 ps
+   against 3.63365 with KLU (model bench at tt on c13ed96).
 
 Impulse kicks during the ring's start
    The first impulse runs kicked the ring from 0.8 ns. At N = 12 (3.0 GHz) that left fewer than two periods

@@ -174,8 +174,10 @@ def settling_run(folder, header, netlist, coefficients, vctrl, vdd, corner, step
         *[f"C{net} {net} 0 {{0.15f*wire}}" for net in ("ref", "div", "up", "upb", "dn", "dnb", "nbias", "pbias")],
         "Cvctrl vctrl 0 {0.6f*wire}",
         f".ic v(vctrl)={vctrl:.5f} v(xfilter.{FILTER_NODE})={vctrl:.5f} v(tau)={-start_error / PS:.3f}"])
+    # the default solver: with KLU the first step limit lost its time step at fast (loop) and at tt (step), and
+    # the rerun at 2 ps cost more than KLU saved
     text = ngspice.deck("settling run", header, netlist, body, f".tran 2p {stop:.4e} 0 {step:.1e} uic",
-                        ["v(ref)", "v(div)", "v(vctrl)", "v(tau)"], "settle.txt", top=False, klu=True)
+                        ["v(ref)", "v(div)", "v(vctrl)", "v(tau)"], "settle.txt", top=False)
     return run(folder, "settle", text, "settle.txt")
 
 
