@@ -521,7 +521,7 @@ concern the quadrature path's design and stand with its repairs, which are not b
      - blocks CI
      - The savings of T8; every bench prints its CPU-seconds, the ring and pump decks from their own /proc stat
        line (``spicerun/deck_cpu.py``); the README gives each bench's and each fault's CPU and the two-core run.
-     - The clean-clone run pinned to two cores recorded in the README (@TWOCORE@).
+     - The clean-clone run of b1c0242 pinned to two cores (README): 106.7 minutes and 3.41 CPU-hours, past the 100 minutes and 3 CPU-hours aimed at, so T7 stays open as ci-cpu in ``signoff/pending``.
    * - T8
      - The loop blocks were characterised three times a corner, the band search and ring fit twice, the
        Verilator harness built twelve times, and the loop and step benches ran 43 detector cycles of which 41
@@ -534,7 +534,9 @@ concern the quadrature path's design and stand with its repairs, which are not b
        band-search runs of 3.5 ns with the period read from 1.5 ns; the buffers bench runs each band once for
        both N; the ring characterisation reads shorter windows over all four outputs, whose convergence run
        is below; ``.options klu`` in the transient decks whose figures it leaves unchanged, never in a .noise
-       deck nor in the comparator decision decks and the detector gain deck that presets them. The frequency
+       deck, the comparator decision decks, the detector gain deck that presets them, or the settling runs,
+       where it lost the time step at the first step limit (loop bench at fast, step bench at tt) and the
+       reruns at 2 ps cost more than it saved. The frequency
        step stays a bench of its own: the locked row model_frequency_step reads the figure
        ``step.frequency_step_error_pct``, which only a bench named step can give, and benches share no
        results. The buffers bench's windows are not shortened: the settling study (``scripts/buffers_settle.py``)

@@ -366,20 +366,25 @@ Version checks in .ci/run
    Icarus on a machine with version 13. The versions are now read into a variable first.
 
 Loop and step figures moved from cc272a0's
-   With the same circuits, the loop and step rows of the clean-clone runs after cc272a0 differ from its run in
-   three ways. The ten transistor cycles start 12 ps off lock and are judged on one line through ten charges,
-   where four cycles started alternately 15 ps early and late: static_phase_error reads 3.39, 2.54 and 3.13 ps at
-   tt, slow and fast against 3.42, 2.35 and 2.64, and the mean div period error, now signed, reads about -0.03 %,
-   which is the loop taking up the 12 ps start over the ten 4 ns cycles (12 ps / 40 ns), against below 0.01 %
-   for the dithered start. The fit now comes from band-search runs of 3.5 ns with the period read from 1.5 ns:
-   at fast the fitted Kvco moved from -13.909 to -13.916 GHz/V and the settling run's start from 236.87 to
-   236.55 ps, and its final phase error from +0.79 to -0.62 ps (cc272a0's loop bench at fast run again here,
-   against the clean-clone run of 22e2cce); that is within one 2 ps time step of the settling run, on which
-   the detector's edges are resolved. The comparisons take settling to within 10 ps of the final value, so
-   model_phase_step moved from 12.13 to 7.43 % at fast (9.47 to 9.90 at tt and 8.80 to 9.75 at slow), and
-   model_frequency_step from 7.71 to 7.91 % at slow and 4.16 to 4.23 % at fast; both stay under their 20 %.
-   The settling run's solver is not the cause: run again at fast without KLU it gives the same final error
-   to the femtosecond.
+   With the same circuits, the loop and step rows of the clean-clone run of b1c0242 differ from cc272a0's in two
+   ways. The ten transistor cycles start 12 ps off lock and are judged on one line through ten charges, where
+   four cycles started alternately 15 ps early and late: static_phase_error reads 3.39, 2.54 and 3.13 ps at tt,
+   slow and fast against 3.42, 2.35 and 2.64, and the mean div period error, now signed, reads about -0.03 %,
+   which is the loop taking up the 12 ps start over the ten 4 ns cycles (12 ps in 40 ns), against below 0.01 %
+   for the dithered start. The ring fit now comes from band-search runs of 3.5 ns with the period read from
+   1.5 ns, and the blocks from a three-cycle detector run: at fast the fitted Kvco moved from -13.909 to
+   -13.916 GHz/V and the settling run's start from 236.87 to 236.63 ps (cc272a0's loop bench at fast run again
+   here), and its final error from +0.789 to +0.788 ps. The comparisons take settling to within 10 ps of the
+   final value, so model_phase_step reads 9.90, 9.75 and 12.01 % against 9.47, 8.80 and 12.13, and
+   model_frequency_step 4.21, 7.91 and 4.23 % against 4.28, 7.71 and 4.16; every one stays under its 20 %.
+
+KLU lost the settling runs' time step
+   On KLU the settling run lost its time step at the first step limit in the loop bench at fast (3 ps) and the
+   step bench at tt (4 ps), and both were run again at 2 ps (clean-clone run of 22e2cce). At fast the final error
+   then read -0.62 ps and model_phase_step 7.43 %, and the two reruns cost more CPU than KLU saved elsewhere. The
+   settling runs are back on the default solver, which holds the first step limit at every corner as in
+   cc272a0. KLU was not the cause of the figure itself: the same 2 ps deck at fast reads the same final error
+   to the femtosecond on either solver.
 
 Model bench
 -----------
@@ -601,3 +606,18 @@ Tracking's dead band at fast
    pair-skew case, which compared trim_iq's codes read once in two runs, read a move of -3 against an expected
    -1.35 at tt; it now compares trim_iq's mean over ten reads a hundred cycles apart in each run, against the
    same tolerance of one step. Every case of the logic bench then passes at all three corners' parameters.
+
+Sign-off cost
+-------------
+
+Sign-off past two hours on two cores
+   A clean-clone run of cc272a0 pinned to two cores took 120.9 minutes and 3.89 CPU-hours, past a 2-core CI's
+   120. The harness built once before ``signoff run``, the lazy lockwin, the three-cycle detector run, the
+   shorter band-search runs, each band of the buffers bench run once for both N, and KLU in the transient decks
+   whose figures it leaves unchanged brought the clean-clone run of b1c0242 to 106.7 minutes and 3.41 CPU-hours
+   on two cores, with ten transistor cycles in place of four, still past the 100 minutes and 3 CPU-hours aimed
+   at. The model bench (596 to 630 CPU-s a corner, run six times with the starved-bias fault), the buffers bench
+   (743 to 884) and the loop bench (533 to 735) take most of it; the ring characterisation's longer windows,
+   which its convergence at slow asked for, added about 70 CPU-s a model bench run. The CPU of each bench was
+   higher pinned to two cores than with the same benches on eight (the model bench at tt 596 against 441 on
+   22e2cce), where several benches and their own workers share two cores.

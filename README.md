@@ -29,26 +29,24 @@ with TSPC program and swallow counts.
 
 ## Results
 
-The latest clean-clone run of `.ci/run` (commit dd390c5, an empty HOME and a copy of the shared folder) ended
-SIGNOFF OPEN with exit 0: 27 of 28 spec items passed, and the one that failed, spacing_trimmed at fast (2.111 ps
-against 2), is listed in `signoff/pending`; all four faults were caught. It took 39.3 minutes on 8 cores and 3.62
-CPU-hours (13,033 s of user and system time), over the 3 CPU-hours aimed at (ci-cpu in `signoff/pending`). A run of
-fb19351 just before it gave the same figure for every row and took 42.9 minutes and 4.14 CPU-hours, and ended
-SIGNOFF FAIL because its pending list still held duty_low, which it met. `make mismatch` on 3449d0c (64 seeds, same circuits) reads
-spacing_trimmed 1.235, 1.871 and 2.111 ps and duty 48.95 % to 52.21 %, 46.80 % to 52.01 % and 48.98 % to 52.01 % at
-tt, slow and fast (`doc/mismatch.rst`), so over 64 dies duty_low is missed at slow as well as spacing_trimmed at
-fast; both stand in `signoff/pending`. The tables below give that run's figures.
+The figures below are from one clean-clone run of `.ci/run` on b1c0242, with an empty HOME, a copy of the shared
+folder beside the clone, and the whole run pinned to two cores (`taskset -c 0,1`). It ended SIGNOFF OPEN with exit
+0: 27 of 28 spec items passed, and the one that failed, spacing_trimmed at fast (2.111 ps against 2), is listed in
+`signoff/pending`; all four faults were caught. It took 106.7 minutes and 3.41 CPU-hours (12,282 s of user
+and system time), against the 100 minutes and 3 CPU-hours aimed at, so it missed both (ci-cpu in `signoff/pending`). For its first 14 minutes the loop bench at fast and
+the step bench at tt ran beside it on other cores, which shared the machine's memory with the ring, divider and
+loop benches of the run. `make mismatch` on 3449d0c (64 seeds, the same circuits) reads spacing_trimmed 1.235,
+1.871 and 2.111 ps and duty 48.95 % to 52.21 %, 46.80 % to 52.01 % and 48.98 % to 52.01 % at tt, slow and fast
+(`doc/mismatch.rst`), so over 64 dies duty_low is missed at slow as well as spacing_trimmed at fast; both stand in
+`signoff/pending`.
 
 The source of each figure is the schematic (transistors, pre-layout), except the settling run of the loop bench,
 whose detector, pump, bias and filter are transistors around an oscillator and divider that follow the ring fit
 made in the same run (the step bench's too), and the model bench's and the logic bench's rows, whose source is the
-real-number model with the logic, on parameters measured from the schematic in the same bench run (model) or in a
-model bench run whose files are committed in `model/params/` (logic), and the flow bench's, whose source is the
-routed logic. The specification's limits are in `signoff/kunqgen.limits.toml`, and the rows marked *own* are the
-project's.
-
-The figures in this table are from `.ci/run` (`make check`, which ends in `signoff run signoff/kunqgen.toml`) on a
-clean clone of fb19351, with the three trims at half the earlier step.
+real-number model with the logic, on parameters measured from the schematic in the same bench run (model) or in the
+model bench runs of c13ed96 whose files are committed in `model/params/` (logic), and the flow bench's, whose
+source is the routed logic. The specification's limits are in `signoff/kunqgen.limits.toml`, and the rows marked
+*own* are the project's.
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
@@ -59,77 +57,94 @@ clean clone of fb19351, with the three trims at half the earlier step.
 | ring_divider (errors) | 0 | 0 | 0 | 0 | ring |
 | drift_reserve (%, own) | at least 0 | 13.6 | 12.3 | 12.9 | ring |
 | kvco_ratio (own) | at most 2 | 1.43 | 1.35 | 1.63 | ring |
-| prescaler_div4, prescaler_div5 (GHz) | at least 5.6 | 10 (ceiling tested) | 7 (ceiling tested) | 13 (ceiling tested) | divider |
+| prescaler_div4, prescaler_div5 (GHz) | at least 5.6 | 10, 10 (ceiling tested) | 7, 7 (ceiling tested) | 13, 13 (ceiling tested) | divider |
 | divider_miscounts (own) | 0 | 0 | 0 | 0 | count |
 | lockwin_early_late (own) | 0 | 0 | 0 | 0 | pump |
-| reference_spur (dBc, stretch) | at most -35 | -89.2 | -90.6 | -83.2 | pump: tone at the reference of the vctrl ripple in a lock run at each level, with the ring bench's largest Kvco as a stated figure |
-| lock_typical, lock | 1 | 1 | 1 | 1 | loop: settling run and four transistor cycles |
-| static_phase_error (ps) | at most 50 | 3.42 | 2.35 | 2.64 | loop: four transistor cycles |
-| power (mW) | at most 12 at tt (9 stretch) | 1.179 | | | loop: four transistor cycles, analog blocks only |
+| reference_spur (dBc, stretch) | at most -35 | -89.2 | -90.6 | -83.2 | pump: tone at the reference of the vctrl ripple in a lock run at each level, with band 15's largest Kvco over the window measured in the same deck |
+| lock_typical, lock | 1 | 1 | 1 | 1 | loop: settling run and ten transistor cycles |
+| static_phase_error (ps) | at most 50 | 3.39 | 2.54 | 3.13 | loop: ten transistor cycles |
+| power (mW) | at most 12 at tt (9 stretch) | 1.179 |  |  | loop: ten transistor cycles, analog blocks only |
 | spacing_trimmed (ps) | at most 2 | 1.006 | 1.871 | **2.111 (unmet)** | buffers: 16 seeds, N = 12 and 18, worst of the four intervals at the kept codes |
-| spacing_untrimmed (ps, reported) | | 3.480 | 5.012 | 3.456 | buffers, at code 0 |
+| spacing_untrimmed (ps, reported) |  | 3.480 | 5.012 | 3.456 | buffers, at code 0 |
 | duty_low, duty_high (%) | 47 to 53 | 49.23 to 51.79 | 47.13 to 51.52 | 49.18 to 51.67 | buffers, at code 0 |
 | lock_time (µs) | at most 5 | 4.004 | 4.304 | 4.320 | model: logic and models from reset, worst of N = 12 to 18 |
 | model_settles (own) | 0 | 0 | 0 | 0 | model |
-| model_phase_step (%) | at most 20 | 9.47 | 8.80 | 12.13 | loop: settling run against the model |
-| model_frequency_step (%) | at most 20 | 4.28 | 7.71 | 4.16 | step: settling run started 1 % fast against the model |
-| jitter (ps rms, 10 kHz to 100 MHz) | at most 5 | 3.60 | 4.52 | 3.07 | model: estimate from .noise and ISF sensitivities with BSIM-CMG's default flicker, worse of N = 12 and 18 |
-| logic_bench (failed checks) | 0 | 0 (38 cases at the parameters of every corner) | | | logic |
-| logic_reset (unknown outputs) | 0 | 0 (reset in all 7 states) | | | logic |
-| flow_route (violations) | 0 | 0 | | | flow: stock OpenROAD flow, detailed router |
-| flow_slack_slow (ps) | at least 0 | 55.2 (hold; setup 203.8) | | | flow: OpenSTA on the routed netlist and parasitics, SS Liberty alone, 5 % derate |
-| flow_slack_fast (ps) | at least 0 | 19.7 (hold; setup 585.9) | | | flow: FF Liberty alone, 5 % derate |
+| model_phase_step (%) | at most 20 | 9.90 | 9.75 | 12.01 | loop: settling run against the model |
+| model_frequency_step (%) | at most 20 | 4.21 | 7.91 | 4.23 | step: settling run started 1 % fast against the model |
+| jitter (ps rms, 10 kHz to 100 MHz) | at most 5 | 3.63 | 4.51 | 3.07 | model: estimate from .noise and ISF sensitivities with BSIM-CMG's default flicker, worse of N = 12 and 18 |
+| logic_bench (failed checks) | 0 | 0 (38 cases at the parameters of every corner) |  |  | logic |
+| logic_reset (unknown outputs) | 0 | 0 (reset in all 7 states) |  |  | logic |
+| flow_route (violations) | 0 | 0 |  |  | flow: stock OpenROAD flow, detailed router |
+| flow_slack_slow (ps) | at least 0 | 55.2 (hold; setup 203.8) |  |  | flow: OpenSTA on the routed netlist and parasitics, SS Liberty alone, 5 % derate |
+| flow_slack_fast (ps) | at least 0 | 19.7 (hold; setup 585.9) |  |  | flow: FF Liberty alone, 5 % derate |
 
-The supporting figures below are from the same clean-clone run of fb19351. Its bench CPU was taken with every bench
-of the run side by side on 8 cores; the same benches run alone take about a quarter less (the model bench 586 and
-the logic bench 42 CPU-seconds at tt).
+The supporting figures below are from the same run.
 
-| figure | tt | slow | fast | run |
+| figure | tt | slow | fast | bench |
 |---|---|---|---|---|
 | band kept for 4.5 GHz (search at the hold voltage) | 11 | 15 | 5 | loop |
 | fitted lock voltage (V) | 0.289 | 0.256 | 0.299 | loop: ring fit |
 | Kvco at the lock voltage (GHz/V) | -13.4 | -10.1 | -13.9 | loop: ring fit |
-| settling run: final phase error (ps) | -2.09 | -2.79 | 0.79 | loop: settling run |
-| settling run: largest departure over the last 200 ns (ps) | 0.75 | 1.14 | 0.30 | loop: settling run |
-| mean div period error of the four cycles (%) | 0.0086 | 0.0012 | 0.0061 | loop: four transistor cycles |
-| pump gain from charge against phase error (µA) | 23.2 | 25.0 | 23.8 | loop: four transistor cycles |
-| phase step, transistors: overshoot (ps), settling to 10 ps (ns) | 37.0, 240.1 | 29.0, 264.4 | 53.6, 221.7 | loop: settling run |
-| phase step, model: overshoot (ps), settling to 10 ps (ns) | 33.5, 233.4 | 26.4, 259.5 | 47.1, 212.3 | loop: model run `model_phase_step` |
-| frequency step, transistors: peak (ps), settling to 10 ps (ns) | 221.5, 308.2 | 242.6, 433.8 | 228.8, 221.0 | step: settling run |
-| frequency step, model: peak (ps), settling to 10 ps (ns) | 213.7, 295.1 | 223.9, 416.3 | 220.5, 211.8 | step: model run `model_freq_step` |
+| settling run: final phase error (ps) | -2.08 | -2.73 | 0.79 | loop: settling run |
+| settling run: largest departure over the last 200 ns (ps) | 0.66 | 1.12 | 0.30 | loop: settling run |
+| start of the ten cycles off lock (ps) | 12.0 | 11.8 | 12.2 | loop: ten transistor cycles |
+| mean div period error of the ten cycles (%) | -0.0289 | -0.0334 | -0.0214 | loop: ten transistor cycles |
+| pump gain from charge against phase error (µA) | 23.5 | 25.1 | 24.0 | loop: ten transistor cycles |
+| static phase error, signed (ps) | +3.39 | +2.54 | +3.13 | loop: ten transistor cycles |
+| power at the corner (mW) | 1.179 | 1.016 | 1.460 | loop: ten transistor cycles |
+| phase step, transistors: overshoot (ps), settling to 10 ps (ns) | 35.7, 237.5 | 27.5, 259.0 | 54.5, 221.7 | loop: settling run |
+| phase step, model: overshoot (ps), settling to 10 ps (ns) | 32.1, 230.7 | 24.8, 252.8 | 47.9, 212.5 | loop: model run `model_phase_step` |
+| frequency step, transistors: peak (ps), settling to 10 ps (ns) | 221.3, 312.7 | 240.4, 433.1 | 230.0, 221.1 | step: settling run |
+| frequency step, model: peak (ps), settling to 10 ps (ns) | 212.0, 300.2 | 221.3, 415.9 | 222.3, 211.7 | step: model run `model_freq_step` |
 | band kept by the logic at N = 12 and N = 18 | 5, 10 | 10, 15 | 0, 5 | model |
-| jitter at N = 18 and N = 12 (ps rms, estimate) | 3.54, 3.60 | 4.46, 4.52 | 2.89, 3.07 | model |
+| jitter at N = 18 and N = 12 (ps rms, estimate) | 3.54, 3.63 | 4.47, 4.51 | 2.92, 3.07 | model |
 | each trim's reach over 64 steps, trim_iq, trim_i, trim_q (ps) | 5.91, 2.35, 2.28 | 7.69, 4.09, 4.02 | 3.30, 1.40, 1.37 | buffers |
 | worst untrimmed I/Q, I-pair and Q-pair skew (ps) | 1.94, 3.46, 2.14 | 2.84, 5.00, 3.20 | 1.66, 3.74, 1.97 | buffers |
 | samples ending a code at its range (fail_trim), of 32 | 9 | 6 | 20 | buffers |
 | nominal duty (%) | 49.59 to 50.58 | 48.83 to 49.60 | 50.06 to 50.73 | buffers, nominal cells |
-| logic area (µm²), cells | 384.2, 3,170 | | | flow, routed logic |
-| logic power at 250 MHz (mW) | 0.344 | | | flow: power report on the routed netlist and parasitics, TT Liberty at 0.70 V and 25 °C, ref and div at 250 MHz, OpenSTA's default activity |
-| loop bench CPU (s) | 700 | 672 | 910 | loop |
-| step bench CPU (s) | 521 | 349 | 381 | step |
-| model bench CPU (s), of which the jitter estimate | 754, 150 | 748, 106 | 707, 133 | model |
-| buffers bench CPU (s), 16 seeds | 923 | 1,053 | 1,014 | buffers, over its 420 s budget |
-| divider bench CPU (s), prescaler sweep | 59 | 26 | 155 | divider |
-| count bench CPU (s) | 145 | 136 | 163 | count |
-| logic bench CPU (s) | 99 | | | logic, all three parameter files |
-| flow bench CPU (s) | 574 | | | flow, over its 480 s budget |
+| logic area (µm²), cells | 384.2, 3,170 |  |  | flow, routed logic |
+| logic power at 250 MHz (mW) | 0.344 |  |  | flow: power report on the routed netlist and parasitics, TT Liberty at 0.70 V and 25 °C, ref and div at 250 MHz, OpenSTA's default activity |
 
-The ring and pump decks print no CPU figure. Run by `make wire-loads` (wire = 2) the ring deck took 342, 395 and
-335 CPU-seconds at tt, slow and fast, and the pump deck with its lock runs 91, 80 and 101. The clean-clone run of
-`.ci/run` on 308a472 took 26.7 minutes on 8 cores and 2.53 CPU-hours (9,102 s of user and system time), of which the
-spec check took 1,131 s and the four faults 449 s of wall time. Each fault was caught: an inverted MC by
-divider_miscounts at every corner, the band search stepping with the wrong sign by logic_bench, a starved bias by
-lock_time at every corner, and the reference period written in ns in the flow's constraints by flow_slack_slow
-(-2,657.6 ps). A second clean-clone run, of 905a0af (which shares one loaded-ring fixture between the ring characterisation and the impulse-sensitivity deck, with the same deck text), gave every row's figure the same and took 28.9 minutes and 2.65 CPU-hours, with one other simulation running beside it. A third, of 42dd7b3 (the pump deck's operating point started at the filter's level), gave the same figures except the reference spur at fast (-83.19 against -83.25 dBc) and took 28.8 minutes and 2.74 CPU-hours. All three runs are within the 30 minutes and 3 CPU-hours aimed at. On two cores the CPU time
-comes to about 76 minutes by arithmetic, which was not run. The model's phase and frequency steps are judged over
-the transistor run's span. After 1 µs the model alone settles 15.6 ps off zero at slow, where the transistors
-settle 2.8 ps off, which stands in `signoff/pending` as model-static-error.
+Each bench's CPU-seconds in the same run, as the bench printed them (`scripts/run_cpu.py` lists them from a run
+folder), and each fault's, which reruns its row's bench in a patched copy:
 
-Power is the mean supply current of the whole transistor deck over the four cycles at N = 18, including the four 20
-fF clock loads and the quadrature detector and comparator running, on the netlists before the three trims. The
-control logic is not in the transistor deck. The flow's power report gives the logic of the three trims 0.320 mW at
-250 MHz (TT Liberty at 0.70 V and 25 °C, OpenSTA's default activity), which brings the IP to about 1.51 mW at tt.
-The rows still missed stand in `signoff/pending`, and `make check` prints them.
+| bench | tt | slow | fast | total | planned a corner |
+|---|---|---|---|---|---|
+| ring | 331 | 412 | 313 | 1,056 | 300 |
+| divider | 59 | 20 | 122 | 201 | 180 |
+| count | 128 | 122 | 160 | 410 | 120 |
+| pump | 119 | 99 | 126 | 344 | 90 |
+| buffers | 743 | 884 | 860 | 2,487 | 650 |
+| model | 596 | 625 | 630 | 1,851 | 400 |
+| loop | 557 | 533 | 735 | 1,825 | 950 with the step bench |
+| step | 188 | 193 | 188 | 569 | (in the loop's) |
+| logic | 30 |  |  | 30 | 60 |
+| flow | 558 |  |  | 558 | 500 |
+| spec check | | | | 9,331 | |
+| fault band_search_sign (logic) | 25 |  |  | 25 | |
+| fault flow_period_ns (flow) | 688 |  |  | 688 | |
+| fault prescaler_mc_inverted (count) | 121 | 118 | 135 | 374 | |
+| fault pump_bias_starved (model) | 443 | 610 | 586 | 1,639 | |
+| faults | | | | 2,726 | |
+| benches and faults | | | | 12,057 | |
+
+The rest of the run's CPU went to the Python tests, the Verilator builds and the logic's synthesis check before
+`signoff run`, and to signoff itself. Each fault was caught: an inverted MC by divider_miscounts at every corner,
+the band search stepping with the wrong sign by logic_bench, a starved bias by lock_time at every corner, and the
+reference period written in ns in the flow's constraints by flow_slack_slow. A clean-clone run of 22e2cce on
+8 cores, with up to nine other simulations beside it, ended the same way in 48.3 minutes, so the 30 minutes aimed
+at on 8 cores has not been measured on a quiet machine. `make` on a fresh clone of daecc80 with an empty HOME (on
+six cores; its loop bench differs from b1c0242's only in the settling run's solver) built its environment and
+ended with exit 0 in 9.3 minutes, the loop bench at tt taking 516 CPU-seconds. The model's phase and frequency
+steps are judged over the transistor run's span. After 1 µs the model alone settles 15.6 ps off zero at slow
+(clean-clone run of 308a472), where the transistors settle 2.7 ps off, which stands in `signoff/pending` as
+model-static-error.
+
+Power is the mean supply current of the whole transistor deck over the ten cycles at N = 18, including the four
+20 fF clock loads, the three trims' banks and the quadrature detector and comparator running. The control logic is
+not in the transistor deck. The flow's power report gives it 0.344 mW at 250 MHz (TT Liberty at 0.70 V and 25 °C,
+OpenSTA's default activity), which brings the IP to about 1.52 mW at tt. The rows still missed stand in
+`signoff/pending`, and `make check` prints them.
 
 ## Commands
 
@@ -303,23 +318,24 @@ integrates the result from 10 kHz to 100 MHz. The kit's model cards carry no noi
 term is BSIM-CMG's default. The quadrature buffers, the phase detector, the divider's TSPC stages and the band
 switches are not in the estimate (`signoff/pending`, jitter-sources).
 
-Each source's share at the worse N, from the clean-clone run's model bench (ps rms, estimate):
+Each source's share at the worse N, from the model bench of the clean-clone run of b1c0242 named under Results
+(ps rms, estimate):
 
 | source | tt (N = 12) | slow (N = 12) | fast (N = 12) |
 |---|---|---|---|
-| ring inverters | 3.09 | 4.04 | 2.50 |
+| ring inverters | 3.10 | 4.05 | 2.48 |
 | filter resistor | 1.43 | 1.45 | 1.38 |
-| header | 1.17 | 1.29 | 1.10 |
+| header | 1.17 | 1.30 | 1.10 |
 | pump | 0.42 | 0.44 | 0.41 |
 | divider | 0.06 | 0.10 | 0.04 |
 | reference buffer | 0.02 | 0.03 | 0.02 |
 | bias | 0.01 | 0.01 | 0.00 |
-| total (jitter row) | 3.62 | 4.51 | 3.09 |
-| total at N = 18 | 3.23 | 4.46 | 2.90 |
+| total (jitter row) | 3.63 | 4.51 | 3.07 |
+| total at N = 18 | 3.54 | 4.47 | 2.92 |
 
 The ring's own inverters dominate at every corner, followed by the filter resistor and the header.
-`doc/plots/phase_noise_tt.png` shows each source at N = 18 at tt. With the power row's 1.194 mW and 3.23 ps at
-N = 18, the figure of merit 10·log10(σ²·P/1 mW) is -229.1 dB at tt.
+`doc/plots/phase_noise_tt.png` shows each source at N = 18 at tt. With the same run's power row (1.179 mW) and
+jitter row at tt (3.63 ps), the figure of merit 10·log10(σ²·P/1 mW) is -228.1 dB.
 
 ### Logic flow
 
