@@ -618,6 +618,7 @@ Sign-off past two hours on two cores
    on two cores, with ten transistor cycles in place of four, still past the 100 minutes and 3 CPU-hours aimed
    at. The model bench (596 to 630 CPU-s a corner, run six times with the starved-bias fault), the buffers bench
    (743 to 884) and the loop bench (533 to 735) take most of it; the ring characterisation's longer windows,
-   which its convergence at slow asked for, added about 70 CPU-s a model bench run. The CPU of each bench was
-   higher pinned to two cores than with the same benches on eight (the model bench at tt 596 against 441 on
-   22e2cce), where several benches and their own workers share two cores.
+   which its convergence at slow asked for, added about 70 CPU-s a model bench run. A bench's CPU varies by up
+   to a fifth between two-core runs of the same code, where several benches and their workers share the two
+   cores: the model bench at tt took 508 CPU-s in a two-core run of daecc80 that was stopped after 56 minutes,
+   and 596 in the run of b1c0242.
