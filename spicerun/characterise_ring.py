@@ -92,14 +92,19 @@ def level_spans(time, control, levels, tolerance=1e-4):
     return spans
 
 
-def window_frequency(trains, start, stop, intervals=INTERVALS, spread=SPREAD):
-    """Frequency from every whole period inside [start, stop] between successive edges of one train, over
-    all trains."""
+def whole_periods(trains, start, stop):
+    """Every interval inside [start, stop] between successive edges of one train, over all trains."""
     cycles = []
     for train in trains:
         train = np.asarray(train, float)
         cycles.append(np.diff(train[(train >= start) & (train <= stop)]))
-    cycles = np.concatenate(cycles) if cycles else np.array([])
+    return np.concatenate(cycles) if cycles else np.array([])
+
+
+def window_frequency(trains, start, stop, intervals=INTERVALS, spread=SPREAD):
+    """Frequency from every whole period inside [start, stop] between successive edges of one train, over
+    all trains."""
+    cycles = whole_periods(trains, start, stop)
     if len(cycles) < intervals:
         raise CharacterisationError(f"{len(cycles)} whole periods between {start * 1e9:.4f} and {stop * 1e9:.4f} ns, "
                                     f"where the window needs {intervals}")
@@ -277,7 +282,8 @@ def deck(header, netlist, vdd, levels, periods=PERIODS, settle=SETTLE, settle_pe
     """The start run and the band sweep in one deck, each band in its own transient."""
     return "\n".join(["ring characterisation", f".include {header}", f".include {netlist}",
                       ".options method=trap klu", body(len(levels)), ".control", "set wr_singlescale",
-                      "set wr_vecnames", control(vdd, levels, periods, settle, settle_periods=settle_periods), ".endc", ".end", ""])
+                      "set wr_vecnames", control(vdd, levels, periods, settle, settle_periods=settle_periods),
+                      ".endc", ".end", ""])
 
 
 @dataclass(frozen=True)
@@ -292,11 +298,7 @@ def settled_start(trains, start, stop, settle_periods=SETTLE_PERIODS):
     successive edges of each train inside [start, stop]."""
     if settle_periods == 0:
         return start
-    cycles = []
-    for train in trains:
-        train = np.asarray(train, float)
-        cycles.append(np.diff(train[(train >= start) & (train <= stop)]))
-    cycles = np.concatenate(cycles) if cycles else np.array([])
+    cycles = whole_periods(trains, start, stop)
     if len(cycles) == 0:
         raise CharacterisationError(f"no whole period between {start * 1e9:.4f} and {stop * 1e9:.4f} ns to time "
                                     "the settling wait by")
