@@ -607,6 +607,16 @@ Tracking's dead band at fast
    -1.35 at tt; it now compares trim_iq's mean over ten reads a hundred cycles apart in each run, against the
    same tolerance of one step. Every case of the logic bench then passes at all three corners' parameters.
 
+Noise decks refused for a folder's name
+   The check that keeps KLU out of the .noise decks looked for the letters anywhere in the deck, so a model bench
+   run whose output folder was named with them stopped every noise deck at its include line and left the jitter
+   row unmeasured. The check now reads only options lines, with a test on an include path that holds the letters.
+
+Alignment CPU printed negative
+   The loop bench took the cycles' CPU as the difference of ngspice's analysis times at the pause and at the end,
+   which count elapsed time, so on a loaded machine the cycles outran the session's own CPU and the alignment
+   printed -134 CPU-s (clean-clone run of 22e2cce). The session's CPU is now split in the ratio of those two times.
+
 Sign-off cost
 -------------
 
