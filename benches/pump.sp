@@ -392,11 +392,14 @@ foreach sel 0 1 2
     * with a 2 ps step, and the worst level 0.94 uV at all three. At 2e-5 the operating point was lost
     * at the ss crossing, so 1e-4 is kept. The next reset restores the default.
     option reltol=1e-4 vntol=1e-9
-    tran 10p 36.05n 20.05n
+
+    * three reference cycles settle the pump before the four that are written; with five, the spur
+    * moved by at most 0.019 dB (scripts/lock_warmup.py)
+    tran 10p 28.05n 12.05n
     let lock_start = 0
     let lock_end = 0
-    meas tran lock_start find v(vctrl) at=20.1n
-    meas tran lock_end find v(vctrl) at=36n
+    meas tran lock_start find v(vctrl) at=12.1n
+    meas tran lock_end find v(vctrl) at=28n
     if lock_end > 0.1
       let lock_drift_uv = 1e6 * (lock_end - lock_start)
       let lock_level_mv = 1e3 * (lock_start - v(hold)[0])
