@@ -60,7 +60,9 @@ def sweep_deck(modulus, points, vdd):
 def sweep(folder, modulus, ceiling, vdd, step):
     points = sweep_points(ceiling)
     body, stop, segments, saves = sweep_deck(modulus, points, vdd)
-    step = min(step, 1 / (ceiling * GHZ) / 20)
+    # 25 steps a cycle at the ceiling: 20 stopped the ff and tt sweeps part way, and each repeat cost
+    # more than the finer step
+    step = min(step, 1 / (ceiling * GHZ) / 25)
     time, wave = run(folder, f"sweep{modulus}", body, stop, step, saves)
     edges = rising_edges(time, wave, vdd / 2)
     start, highest = 0.0, 0.0

@@ -632,3 +632,27 @@ Sign-off past two hours on two cores
    to a fifth between two-core runs of the same code, where several benches and their workers share the two
    cores: the model bench at tt took 508 CPU-s in a two-core run of daecc80 that was stopped after 56 minutes,
    and 596 in the run of b1c0242.
+
+Pump deck over its CPU budget
+   The pump deck took 119 / 99 / 126 CPU-s at tt / slow / fast in the two-core run of b1c0242, against 90. With a
+   CPU mark after each analysis at tt, the three lock runs took 94 of its 149 CPU-s, the three level runs 36 and
+   the ring run 18. Each lock run simulated five reference cycles before the four it writes. The lock runs were
+   written from 0.05 ns in place of 20.05 ns (the pump deck of b1c0242, unchanged at f8acf8e), and
+   scripts/lock_warmup.py read each level's spur over the four periods ending at each period boundary. Against
+   the window ending at 36.05 ns, the window ending at 28.05 ns moved the spur by at most 0.019 dB at tt, 0.020 dB
+   at slow and 0.004 dB at fast, and the one ending at 24.05 ns by up to 0.053 dB at tt. The tolerance is 0.05 dB,
+   half the 0.1 dB to which the row is reported and 0.1 % of its 48 dB margin, so the lock runs now end at
+   28.05 ns after three cycles. The lock drift and lock level figures describe the held level over the written
+   window and feed no row. With the window 8 ns earlier the drift is larger because C1 is still settling (tt,
+   high level: -0.45 uV over the last four periods of the long run, -0.58 uV over the four ending at 28.05 ns).
+   Runs of the change pinned to one core: spur -89.154 / -90.619 / -83.238 dBc against -89.163 / -90.632 /
+   -83.238, lockwin_errors 0, every level figure unchanged, lock drift moved by up to 0.4 uV and lock level by
+   up to 0.6 uV (slow, low level), and 86 / 75 / 92 CPU-s.
+
+Divider sweep repeated at ff and tt
+   The divider bench's sweep took 20 steps a cycle at the ceiling. At ff both moduli stopped on 'timestep too
+   small' at 3.85, 3.65 and 3.46 ps and passed at 3.08 ps, and at tt both stopped at 5 ps and passed at 4.75 ps,
+   so the bench took 122 CPU-s at fast and 59 at tt in the two-core run of b1c0242. The sweep now takes 25 steps a
+   cycle at the ceiling. At ff that is the step that passed (3.08 ps), at tt it is 4 ps, and ss keeps 5 ps.
+   Runs pinned to one core read every point as before (fmax 13 GHz at fast and 10 GHz at tt for both moduli)
+   with no repeat, in 55 CPU-s at fast and 33 at tt.
