@@ -55,6 +55,7 @@ START = STARTS.get(os.environ.get("SIGNOFF_PROCESS", "ss"), max(STARTS.values())
 # 0.12 ns after the step read the duty up to 3 % low and its edges several ps off the settled ones. At tt,
 # with the banks of twice the present step, qb's edge was still 2.2 ps from its settled place 0.14 ns after
 # a step and 0.36 ps at 0.36 ns.
+# scripts/buffers_settle.py found no shorter start within 0.05 ps of a 0.7 ns settle (doc/failures.rst)
 SETTLES = {"ss": 0.5e-9, "tt": 0.35e-9, "ff": 0.35e-9}
 SETTLE = SETTLES.get(os.environ.get("SIGNOFF_PROCESS", "ss"), max(SETTLES.values()))
 # a window of 2.1 periods holds at least one whole period of every phase

@@ -126,6 +126,30 @@ Buffers bench windows read before the edges settled
    edge was 2.2 ps from its settled place 0.14 ns after a step and 0.36 ps at 0.36 ns. The windows now start
    0.5 ns after a step at slow and 0.35 ns at tt and fast.
 
+Buffers bench windows not shortened
+   scripts/buffers_settle.py held every window 0.9 ns after its step and read the edges' delays after the ring's
+   tap at starts from 0.15 to 0.9 ns, against the reading at 0.7 ns (all 32 samples a corner, the cells and lock
+   points of the clean-clone run of b1c0242, script run on f8acf8e). The largest move of a delay over every
+   sample, window and phase was:
+
+   ======  ======  ======  ======  ======  ======  ======  ======  ======
+   corner  0.15    0.25    0.35    0.45    0.50    0.60    0.80    0.90
+   ======  ======  ======  ======  ======  ======  ======  ======  ======
+   tt      0.073   0.073   0.069   0.069   0.069   0.059   0.065   0.065
+   slow    1.754   0.387   0.315   0.055   0.055   0.035   0.036   0.036
+   fast    0.114   0.114   0.114   0.104   0.104   0.104   0.106   0.106
+   ======  ======  ======  ======  ======  ======  ======  ======  ======
+
+   Figures are in ps. At tt and fast the readings after 0.7 ns differ from it as much as the early ones, so a
+   window's placement alone moves a delay by 0.065 ps (tt) and 0.106 ps (fast), and no start is within 0.05 ps.
+   At slow the edges settle by about 0.45 ns, and the 0.5 ns in use reads 0.055 ps from the 0.7 ns reading. The
+   windows were therefore left as they were.
+
+Buffers bench decisions on earlier, KLU decks
+   scripts/buffers_decisions.py took every comparator decision of the same runs again with the clock edge, stop
+   and read 40 ps earlier and on KLU. Of 2,218, 2,218 and 2,196 decisions at tt, slow and fast, 29, 78 and 17
+   turned (script run on f8acf8e), so the decision decks keep their timing and the default solver.
+
 Edge reference at a clock's edge
    With the smaller banks, a clock's rising edge fell within 1 ps of ph0's rising edge at tt (N = 12) and at slow
    (N = 18), so a reference period held no edge or two of that clock, and the bench stopped. The bench now takes
