@@ -148,7 +148,9 @@ Buffers bench windows not shortened
 Buffers bench decisions on earlier, KLU decks
    scripts/buffers_decisions.py took every comparator decision of the same runs again with the clock edge, stop
    and read 40 ps earlier and on KLU. Of 2,218, 2,218 and 2,196 decisions at tt, slow and fast, 29, 78 and 17
-   turned (script run on f8acf8e), so the decision decks keep their timing and the default solver.
+   turned (script run on f8acf8e). On KLU alone, with the bench's timing, none turned at any corner, but the
+   decks at tt took 182.0 CPU-s on KLU (beside the test suite on the same cores) against 178.2 on the default
+   solver, so no saving was shown. The decision decks keep their timing and the default solver.
 
 Edge reference at a clock's edge
    With the smaller banks, a clock's rising edge fell within 1 ps of ph0's rising edge at tt (N = 12) and at slow
