@@ -83,14 +83,20 @@ def main():
     print(f"lock_time_us = {worst:.4f}")
     print(f"reset_cpu_s = {cpu_seconds() - before:.0f}")
 
-    # jitter at the bands and lock voltages the logic kept; a failure here leaves the jitter figures out,
-    # so that their row fails and the lock rows are still judged
-    try:
-        noise = characterise_noise.measure(folder / "noise", header, netlist, vdd, corner, values,
-                                           {n: locks[n] for n in characterise_noise.DIVIDES})
-    except (characterise_noise.NoiseError, ngspice.SimulationError, MeasureError) as error:
-        print(f"jitter: no estimate: {error}", file=sys.stderr)
-        noise = {}
+    # jitter at the bands and lock voltages the logic kept. An N that never settled has no lock to estimate
+    # it at, so the estimate is left out there and on a failure, and the jitter row fails while the lock rows
+    # are still judged.
+    unlocked = [n for n in characterise_noise.DIVIDES if n in misses]
+    noise = {}
+    if unlocked:
+        print(f"jitter: no estimate: the model did not settle at N = {', '.join(map(str, unlocked))}",
+              file=sys.stderr)
+    else:
+        try:
+            noise = characterise_noise.measure(folder / "noise", header, netlist, vdd, corner, values,
+                                               {n: locks[n] for n in characterise_noise.DIVIDES})
+        except (characterise_noise.NoiseError, ngspice.SimulationError, MeasureError) as error:
+            print(f"jitter: no estimate: {error}", file=sys.stderr)
     for name, value in noise.items():
         print(f"{name} = {value:.6g}")
     print(f"noise_cpu_s = {ngspice.cpu_seconds(folder / 'noise'):.0f}")
