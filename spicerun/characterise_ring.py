@@ -42,14 +42,15 @@ OUTPUTS = ("ck_i", "ck_q", "ck_ib", "ck_qb")
 RAMP = 20 * PS
 PERIODS = 1.5
 INTERVALS = 4
-# a window is read from SETTLE and SETTLE_PERIODS periods after its level step. The period that began 60 ps
-# after a step ran 1.4 % long at tt (band 14). At slow, periods read from 150 ps ran up to 0.34 % long at the
-# top of the window, where the first period after the step was 0.2 to 0.5 % long and the second within
-# 0.01 %; read from 150 ps and one period, the fast bands at slow still ran up to 0.107 % long, where about
-# 0.4 ns had passed (scripts/ring_settle.py against windows of six periods)
+# a window is read from SETTLE after its level step, and the first window from START_SETTLE after en, with
+# SETTLE_PERIODS more periods before each. The period that began 60 ps after a step ran 1.4 % long at tt
+# (band 14), and read from 150 ps the fast bands at slow still ran up to 0.34 % long. Read from 400 ps with
+# no extra period, every level but the first stays within 0.05 % of windows of six periods at every corner;
+# the first, read 250 ps after en, ran 0.12 % long at slow (band 13), and needs 450 ps
+# (scripts/ring_settle.py, figures in doc/failures.rst)
 SETTLE = 400 * PS
-SETTLE_PERIODS = 1
-START_SETTLE = 250 * PS
+SETTLE_PERIODS = 0
+START_SETTLE = 450 * PS
 SPREAD = 0.01
 # each band's windows are sized from the band above it, which is faster; the ratio of neighbouring
 # bands has stayed near 1.08, so the last ratio seen with 3 % margin covers the next band
