@@ -44,11 +44,11 @@ PERIODS = 1.5
 INTERVALS = 4
 # a window is read from SETTLE after its level step, and the first window from START_SETTLE after en, with
 # SETTLE_PERIODS more periods before each. The period that began 60 ps after a step ran 1.4 % long at tt
-# (band 14), and read from 150 ps the fast bands at slow still ran up to 0.34 % long. Read from 400 ps with
-# no extra period, every level but the first stays within 0.05 % of windows of six periods at every corner;
-# the first, read 250 ps after en, ran 0.12 % long at slow (band 13), and needs 450 ps
-# (scripts/ring_settle.py, figures in doc/failures.rst)
-SETTLE = 400 * PS
+# (band 14). A step's slow tail carries into the next level when the windows are short: read 400 ps after each
+# step with no extra period, the upper levels of the fast bands at slow ran up to 0.116 % long, and read 550 ps
+# after it 0.099 %. The first window, read 250 ps after en with no extra period, ran 0.12 % long at slow
+# (scripts/ring_settle.py against windows of six periods; figures in doc/failures.rst)
+SETTLE = 650 * PS
 SETTLE_PERIODS = 0
 START_SETTLE = 450 * PS
 SPREAD = 0.01
