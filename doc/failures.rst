@@ -463,6 +463,27 @@ Ring windows read before the period settled at slow
    theirs: every period is within 0.020, 0.082 and 0.050 % of the long run at tt, slow and fast (runs of
    c13ed96).
 
+Ring windows' extra period
+   The ring characterisation's windows waited one period on top of their 400 ps after each level step, which
+   costs most at the slow bands. Read 400 ps after each step and 450 ps after ``en`` with no extra period (the
+   first window read 250 ps after ``en`` had run 0.12 % long at slow in windows taken from the long runs), the
+   periods were within 0.016 and 0.054 % of the long runs at tt and fast, but at slow the upper levels of bands 9
+   to 15 ran up to 0.116 % long (band 14 at 0.315 V, runs of 76acd6f). A step's slow tail carries into the next
+   level once the windows are short, which the long runs' own waveforms, where each level is held for eight
+   periods, do not show. At slow, waits of 550 ps, 650 ps and 400 ps with half a period gave 0.099, 0.088 and
+   0.096 %. The windows are now read 650 ps after each step with no extra period, and every period is within
+   0.016, 0.088 and 0.054 % at tt, slow and fast (model bench runs of a221d18 against the long runs of
+   scripts/ring_settle.py at 76acd6f, whose deck is the same). The bands' frequencies moved by at most 0.030,
+   0.013 and 0.069 % from b1c0242's, and the jitter figure by -0.51, -0.06 and -0.43 % (3.615, 4.511 and
+   3.058 ps); lock_time (4.004, 4.304 and 4.320 µs) and model_settles are unchanged. The ring deck's time points
+   fell by 4.9 % at tt and 12.7 % at slow, and rose by 4.4 % at fast, where 650 ps is longer than 400 ps and
+   a period for every band.
+
+Kicks two periods apart in the impulse runs
+   With the impulse runs' kicks two periods apart instead of three, the runs are 28 % shorter, but at tt the ISF
+   rms at N = 12 read 1.9 % higher and the jitter at N = 12 2.9 % lower (scripts/isf_settle.py on the model
+   bench run of b1c0242 at tt). The kicks stay three periods apart.
+
 Comparator decisions with no operating point at fast
    With the detector gain deck on KLU and its two qsel 1 cases left out, the common level that presets the
    comparator's decision decks moved, and at fast one decision deck found no operating point at its first time
