@@ -704,27 +704,6 @@ Divider sweep repeated at ff and tt
    Runs pinned to one core read every point as before (fmax 13 GHz at fast and 10 GHz at tt for both moduli)
    with no repeat, in 55 CPU-s at fast and 33 at tt.
 
-Ring characterisation windows over the model bench's budget
-   The model bench took 596 / 625 / 630 CPU-s at tt / slow / fast in the two-core run of b1c0242 against 400, and
-   its ring part 228 at tt, with every level read 400 ps and one period after its step and the first 250 ps and
-   one period after en. scripts/ring_settle.py compared each measured period with a run of six-period windows
-   read 400 ps and two periods after each step. Read 400 ps after each step with no extra period, the upper
-   levels of the fast bands at slow ran up to 0.116 % long, past the 0.1 % limit, because a step's slow tail
-   carried into the next level, and read 550 ps after it, 0.099 %. The first window read 250 ps after en with no
-   extra period ran 0.12 % long at slow (band 13). The levels are now read 650 ps after each step and the first
-   450 ps after en, with no extra period. In the model bench runs of a221d18 the worst periods are 0.020, 0.088
-   and 0.051 % from the long windows at tt, slow and fast. model/params/ was regenerated from those runs
-   (8f41d97), and the logic bench passes on them (38 cases at each corner's parameters, none failing). The rows
-   read lock_time 4.004 / 4.304 / 4.320 us as before and jitter 3.615 / 4.511 / 3.058 ps against 3.63 / 4.51 /
-   3.07, moved by the ring fit. Run one corner at a time on three otherwise quiet cores, the bench took 454 /
-   445 / 461 CPU-s and its ring part 170 / 174 / 183, figures that a two-core run does not reproduce exactly.
-
-Impulse kicks two periods apart
-   The ISF runs space their kicks three periods apart. scripts/isf_settle.py reran the noise part of a tt model
-   bench run with kicks two periods apart to see whether the runs could be shortened. The ISF moved by up to
-   1.9 % and the jitter at N = 12 by 2.95 %, past the 1 % allowed, so the spacing stays at three periods. Kicks
-   further apart than three were not run.
-
 Jitter estimated where the model never locked
    In the starved-bias fault's model bench runs of b1c0242 the model did not settle at N = 18 at fast, and the
    noise part still ran for 130 CPU-s at the band and voltage where the logic stopped, before its fit failed.
