@@ -521,7 +521,9 @@ concern the quadrature path's design and stand with its repairs, which are not b
      - blocks CI
      - The savings of T8; every bench prints its CPU-seconds, the ring and pump decks from their own /proc stat
        line (``spicerun/deck_cpu.py``); the README gives each bench's and each fault's CPU and the two-core run.
-     - The clean-clone run of b1c0242 pinned to two cores (README): 106.7 minutes and 3.41 CPU-hours, past the 100 minutes and 3 CPU-hours aimed at, so T7 stays open as ci-cpu in ``signoff/pending``.
+     - The clean-clone runs of b1c0242 (README: 106.7 minutes and 3.41 CPU-hours) and a878424 (on a slower
+       machine, past both at its first six benches) pinned to two cores missed the 100 minutes and 3 CPU-hours
+       aimed at, so T7 stays open as ci-cpu in ``signoff/pending``.
    * - T8
      - The loop blocks were characterised three times a corner, the band search and ring fit twice, the
        Verilator harness built twelve times, and the loop and step benches ran 43 detector cycles of which 41

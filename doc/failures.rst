@@ -680,6 +680,19 @@ Sign-off past two hours on two cores
    cores: the model bench at tt took 508 CPU-s in a two-core run of daecc80 that was stopped after 56 minutes,
    and 596 in the run of b1c0242.
 
+Third two-core run on a slower machine
+   The pump deck and divider sweep cuts, the ring characterisation's windows and the jitter skip without a lock
+   save a few hundred CPU-s, where the buffers windows and decisions, the ring deck's divider
+   run and the count bench's steps gave no cut that kept their figures. A clean-clone run of a878424 pinned to
+   two cores, started at 14:20 UTC, ran on a machine about a quarter slower than the one of b1c0242's run. The
+   benches whose code is unchanged since b1c0242 took 439 / 551 / 432 CPU-s (ring), 685 / 706 / 1,004 (loop)
+   and 991 / 1,135 / 1,122 (buffers) at tt / slow / fast, against 331 / 412 / 313, 557 / 533 / 735 and
+   743 / 884 / 860 in b1c0242's run. The pump deck at tt, run alone on an otherwise idle core during the same
+   run, took 112 CPU-s, where the same code had taken 86 two hours earlier. The model bench took 767 / 764 / 810
+   and the spec check's first six benches 10,287 CPU-s in all, so the run is past the 3 CPU-hours and the 100
+   minutes as well. CPU-seconds read on this machine move with its load by a quarter or more, so a bench's cut
+   is judged on its own time points or on runs made side by side, never on two runs hours apart.
+
 Pump deck over its CPU budget
    The pump deck took 119 / 99 / 126 CPU-s at tt / slow / fast in the two-core run of b1c0242, against 90. With a
    CPU mark after each analysis at tt, the three lock runs took 94 of its 149 CPU-s, the three level runs 36 and
