@@ -522,7 +522,7 @@ concern the quadrature path's design and stand with its repairs, which are not b
      - The savings of T8; every bench prints its CPU-seconds, the ring and pump decks from their own /proc stat
        line (``spicerun/deck_cpu.py``); the README gives each bench's and each fault's CPU and the two-core run.
      - The clean-clone runs of b1c0242 (README: 106.7 minutes and 3.41 CPU-hours) and a878424 (on a slower
-       machine, past both by the end of its spec check) pinned to two cores missed the 100 minutes and 3 CPU-hours
+       machine, 134.0 minutes and 4.31 CPU-hours) pinned to two cores missed the 100 minutes and 3 CPU-hours
        aimed at, so T7 stays open as ci-cpu in ``signoff/pending``.
    * - T8
      - The loop blocks were characterised three times a corner, the band search and ring fit twice, the

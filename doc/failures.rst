@@ -689,8 +689,8 @@ Third two-core run on a slower machine
    and 991 / 1,135 / 1,122 (buffers) at tt / slow / fast, against 331 / 412 / 313, 557 / 533 / 735 and
    743 / 884 / 860 in b1c0242's run. The pump deck at tt, run alone on an otherwise idle core during the same
    run, took 112 CPU-s, where the same code had taken 86 two hours earlier. The model bench took 767 / 764 / 810,
-   and the spec check (27 of 28 items passed, spacing_trimmed at fast as before) ended 106 minutes after the run
-   began, with 11,843 CPU-s spent, so the run is past the 3 CPU-hours and the 100 minutes before its faults. CPU-seconds read on this machine move with its load by a quarter or more, so a bench's cut
+   and the spec check (27 of 28 items passed, spacing_trimmed at fast as before) 11,843 CPU-s. The run ended
+   SIGNOFF OPEN with exit 0 and all four faults caught, in 134.0 minutes and 4.31 CPU-hours (faults 3,385 CPU-s). CPU-seconds read on this machine move with its load by a quarter or more, so a bench's cut
    is judged on its own time points or on runs made side by side, never on two runs hours apart.
 
 Pump deck over its CPU budget
