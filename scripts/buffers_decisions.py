@@ -17,19 +17,13 @@ sys.path.insert(0, str(ROOT))
 from measure.edges import MeasureError, read_wrdata  # noqa: E402
 from spicerun import ngspice  # noqa: E402
 from spicerun.ngspice import SimulationError  # noqa: E402
+from scripts.ring_settle import supply  # noqa: E402
 
 NS = 1e-9
 # the bench stops a decision deck 10 ps after its read
 TAIL = 0.01e-9
 TRAN = re.compile(r"^\.tran 1p (\S+) 0 (\S+) uic$", re.M)
 CLOCK = re.compile(r"^(Vclk\d+ clk_src\d+ 0 PWL\(0 0 )(\S+) 0 (\S+)( \{vdd\}\))$", re.M)
-
-
-def supply(header):
-    match = re.search(r"^\.param vdd=([\d.]+)\s*$", Path(header).read_text(), re.M)
-    if not match:
-        raise MeasureError(f"{header}: no .param vdd line")
-    return float(match[1])
 
 
 def decisions(wave, read, vdd, count):

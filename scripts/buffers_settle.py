@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT))
 from measure import edges, quadrature  # noqa: E402
 from measure.edges import MeasureError  # noqa: E402
 from spicerun.ngspice import SimulationError  # noqa: E402
+from scripts.ring_settle import supply  # noqa: E402
 
 PROCESSES = {"tt": "tt", "slow": "ss", "fast": "ff"}
 PS = 1e-12
@@ -37,13 +38,6 @@ def bench_figures(log):
         if match:
             found[match[1]] = float(match[2])
     return found
-
-
-def supply(header):
-    match = re.search(r"^\.param vdd=([\d.]+)\s*$", Path(header).read_text(), re.M)
-    if not match:
-        raise MeasureError(f"{header}: no .param vdd line")
-    return float(match[1])
 
 
 def readings(time, rising, falling, reference, drives, steps, period, starts, periods):
