@@ -169,7 +169,8 @@ with 30 ps edges and drive ``ref_in`` through 100 Ω with 30 ps edges. Each cloc
    * - ``lockwin``
      - out
      - ref, falling edge
-     - Phase flag, the OR of up sampled about 250 ps after ref and dn sampled about 250 ps after div.
+     - Phase flag, the OR of up sampled after ref and dn sampled after div. The sample delay follows the
+       corner, 131 ps at fast to 385 ps at slow (model bench runs of a221d18, ``model/params/``).
    * - ``qerr``
      - out
      - ref, falling edge
@@ -235,9 +236,11 @@ The comparator's offset code is eight-bit two's complement limited to -127 to 12
 sign-magnitude on active-low lines: ``os_pb0`` to ``os_pb6`` carry the magnitude of a positive code and ``os_nb0``
 to ``os_nb6`` that of a negative one, with weights of 1 to 64 fins. A line at 0 V turns its element on, and code 0
 leaves all fourteen lines high, so -128 is never produced. A positive code loads the right input drain and acts
-as if vn were raised, so ``qerr`` high becomes less likely. A step is about 0.5 mV near code 0 (scratch deck of
-the nominal comparator, *Design failures*, section Quadrature detector and comparator) and 0.28 to 0.35 mV on
-average up to code 127 (the offset step of *Quadrature spacing over mismatch*).
+as if vn were raised, so ``qerr`` high becomes less likely. A step is about 0.35 to 0.43 mV near code 0 (model
+bench runs of a221d18, codes 0 to 32), and the upper lines carry less than their binary weight. With the lines
+tied to the rails, code 127 moves the threshold by 36 to 44 mV (buffers bench, ``make mismatch`` on 3449d0c,
+*Quadrature spacing over mismatch*). Each element charges through its line during a decision, so a line driven
+through a resistance moves the threshold less.
 
 Control logic
 ~~~~~~~~~~~~~
@@ -459,8 +462,8 @@ The hold divider is switched off and the detector is enabled, which closes the l
 four successive windows of 16 reference cycles, each with a count of exactly 16, and no ``lockwin`` flag captured
 in the last 16 cycles. Once locked, the counter runs windows of 256 cycles. Lock is lost when a 256-cycle window
 is off by one count or more, or when ``lockwin`` is captured in four successive cycles. A frequency disturbance
-that holds the phase error past the flag's threshold (230 ps at tt in the model's parameters) for four cycles is
-therefore taken as a loss of lock.
+that holds the phase error past the flag's threshold (about 75, 160 and 300 ps of phase error at fast, tt and
+slow, from the model bench's parameters of a221d18) for four cycles is therefore taken as a loss of lock.
 
 Lock must come within 2 µs (500 reference cycles) of closing the loop, or the band search runs once more. A
 second miss sets fail_lock, and also fail_band where that search ended at band 0 or 15. The sequencer then stays

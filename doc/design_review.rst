@@ -493,8 +493,8 @@ Review of the trimmed path: budget and set-up
 ---------------------------------------------
 
 The trimmed quadrature path and its plan were reviewed by reading, a clean-clone run of cc272a0 on 8 cores and one
-pinned to two cores, altered copies of the logic and scratch decks. Items T6 to T11 and U3 concern the sign-off's
-cost, the model's parameters and the README, and are entered here with their repairs, together with C9 from the
+pinned to two cores, altered copies of the logic and scratch decks. Items T6 to T11, U3 and U6 concern the sign-off's
+cost, the model's parameters and the documents, and are entered here with their repairs, together with C9 from the
 review of the calibrated loop, which sets the loop bench's cost. Items T1 to T5, T12 to T15, U1, U2, U4 and U5
 concern the quadrature path's design and stand with its repairs, which are not built yet.
 
@@ -581,6 +581,12 @@ concern the quadrature path's design and stand with its repairs, which are not b
        checked against measured figures. The decision decks of the coarse and fine searches belong to the
        quadrature path's repairs and are not built.
      - Each bench's CPU-seconds in the two-core run (README).
+   * - U6
+     - A later reading: the documents gave tt's lockwin sample delay for every corner, and as the flag's
+       threshold, and a scratch deck's 0.5 mV offset step.
+     - margin
+     - Each corner's figures.
+     - Model bench runs of a221d18; ``make mismatch`` on 3449d0c.
    * - C9
      - The loop bench ran four reference cycles of the whole transistor deck, where the specification asks for
        ten, and started each from the ring's own start.

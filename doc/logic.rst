@@ -226,8 +226,9 @@ holds, and it keeps the one whose count is nearer 64 (the kept band on a tie). W
 Lock detection
 --------------
 
-``lockwin`` from the detector is the OR of up sampled about 250 ps after ref and dn sampled about 250 ps after
-div, so that a feedback clock that is early is flagged as well as one that is late. The logic captures it on ref's
+``lockwin`` from the detector is the OR of up sampled after ref and dn sampled after div, so that a feedback
+clock that is early is flagged as well as one that is late. The sample delay follows the corner, 131 ps at fast
+to 385 ps at slow (model bench runs of a221d18, ``model/params/``). The logic captures it on ref's
 falling edge. The lock counter runs windows of 16 reference cycles until lock, then of 256 cycles, counted the
 same way as in the band search.
 

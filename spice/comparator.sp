@@ -39,8 +39,10 @@ Cout_right out_right vss {0.15f*wire}
 * offset trim
 * Each element is an nmos capacitor from an input drain to its control line, larger while the line is low.
 * The lines are active low. A positive code loads the right drain, so that q = 1 becomes less likely, and a
-* negative code the left. The elements that are off load both drains alike, so one fin moves the threshold by
-* about 0.5 mV near code 0 and code 127 by 37 to 43 mV over the corners.
+* negative code the left. The elements that are off load both drains alike. With the lines tied to the rails a
+* step is about 0.35 to 0.43 mV near code 0 and code 127 moves the threshold by 36 to 44 mV over the corners;
+* the upper lines carry less than their binary weight. Each element charges through its line during a
+* decision, so a line driven through a resistance moves the threshold less.
 Ntrim_right0 os_pb0 drain_right os_pb0 vss nmos_lvt l=20n nfin=1
 Ntrim_right1 os_pb1 drain_right os_pb1 vss nmos_lvt l=20n nfin=2
 Ntrim_right2 os_pb2 drain_right os_pb2 vss nmos_lvt l=20n nfin=4

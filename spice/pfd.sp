@@ -60,15 +60,15 @@ Nrst1p rst delayrc vdd vdd pmos_lvt l=20n nfin=4 $ drives four gates
 Nrst2p rst en vdd vdd pmos_lvt l=20n nfin=4 $ drives four gates
 
 * lock window sample clocks
-Nrefd1n refd1 ref vss vss nmos_rvt l=20n nfin=1 $ slow stages to reach about 250 ps in four
-Nrefd1p refd1 ref vdd vdd pmos_rvt l=20n nfin=1 $ slow stages to reach about 250 ps in four
+Nrefd1n refd1 ref vss vss nmos_rvt l=20n nfin=1 $ slow stages to reach about 230 ps at tt in four
+Nrefd1p refd1 ref vdd vdd pmos_rvt l=20n nfin=1 $ slow stages to reach about 230 ps at tt in four
 Nrefd2n refd2 refd1 vss vss nmos_rvt l=20n nfin=1 $ as the first stage
 Nrefd2p refd2 refd1 vdd vdd pmos_rvt l=20n nfin=1 $ as the first stage
 Nrefd3n refd3 refd2 vss vss nmos_rvt l=20n nfin=1 $ as the first stage
 Nrefd3p refd3 refd2 vdd vdd pmos_rvt l=20n nfin=1 $ as the first stage
 Nrefd4n refsample refd3 vss vss nmos_lvt l=20n nfin=1 $ restores the edge
 Nrefd4p refsample refd3 vdd vdd pmos_lvt l=20n nfin=1 $ restores the edge
-Crefd1 refd1 vss {3.5f*cscale} $ with the rvt stages, about 250 ps from ref to the sample
+Crefd1 refd1 vss {3.5f*cscale} $ with the rvt stages, 131 ps (fast) to 385 ps (slow) from ref to the sample
 Crefd2 refd2 vss {3.5f*cscale} $ as Crefd1
 Crefd3 refd3 vss {3.5f*cscale} $ as Crefd1
 Ndivd1n divd1 div vss vss nmos_rvt l=20n nfin=1 $ as the ref chain

@@ -185,7 +185,7 @@ Resistors and capacitors are ideal and scale with the corner's `rscale` and `csc
 | block | transistors | design |
 |---|---|---|
 | refbuf | 4 | two inverters, a 30 ps edge into the detector and the comparator's clock |
-| pfd | 79 | tri-state detector of two resettable flip-flops; the reset delay is 22 kΩ into an 8-fin gate, for a pulse of 42 to 61 ps over the corners; `en` low holds both in reset; `lockwin` is up sampled about 250 ps after ref OR dn sampled about 250 ps after div |
+| pfd | 79 | tri-state detector of two resettable flip-flops; the reset delay is 22 kΩ into an 8-fin gate, for a pulse of 42 to 61 ps over the corners; `en` low holds both in reset; `lockwin` is up sampled after ref OR dn sampled after div, with a sample delay that follows the corner, 131 ps at fast to 385 ps at slow (model bench runs of a221d18) |
 | pump | 28 | current steering, 23 µA each way at tt; a one-fifth replica and an amplifier match up and down within 1.8 % over the window; the off branch is dumped on a node held near vctrl by a follower |
 | bias | 17 | beta multiplier with start-up for the pump; hold divider at 0.40 vdd (1.6 kΩ), drawing current only while `vhold_en` is high, passed onto vctrl by an nmos |
 | filter | 0 | R = 2.2 kΩ in series with C1 = 54 pF, and C2 = 1.8 pF, for about 6 MHz at the measured Kvco of 13 GHz/V |
