@@ -693,6 +693,14 @@ Third two-core run on a slower machine
    SIGNOFF OPEN with exit 0 and all four faults caught, in 134.0 minutes and 4.31 CPU-hours (faults 3,385 CPU-s). CPU-seconds read on this machine move with its load by a quarter or more, so a bench's cut
    is judged on its own time points or on runs made side by side, never on two runs hours apart.
 
+Buffers bench past its time-out on a slower machine
+   A clean-clone run of fbeda88 on 8 cores ran on a machine about 1.9 times slower a core than the one of
+   b1c0242's run: the ring deck at tt, run alone there, took 636 CPU-s against 331. The buffers bench took
+   1,338 CPU-s and 17 minutes of wall time at tt, and signoff stopped it at slow and fast at the bench's
+   20-minute time-out, in the per-seed trim searches after the edge runs, so duty_low, duty_high and
+   spacing_trimmed had no value there and the run ended SIGNOFF FAIL in 69.5 minutes and 6.0 CPU-hours (faults 4
+   of 4 caught). The time-out guards against a hung run and judges no figure; it is now 40 minutes.
+
 Pump deck over its CPU budget
    The pump deck took 119 / 99 / 126 CPU-s at tt / slow / fast in the two-core run of b1c0242, against 90. With a
    CPU mark after each analysis at tt, the three lock runs took 94 of its 149 CPU-s, the three level runs 36 and
