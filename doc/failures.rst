@@ -699,7 +699,9 @@ Buffers bench past its time-out on a slower machine
    1,338 CPU-s and 17 minutes of wall time at tt, and signoff stopped it at slow and fast at the bench's
    20-minute time-out, in the per-seed trim searches after the edge runs, so duty_low, duty_high and
    spacing_trimmed had no value there and the run ended SIGNOFF FAIL in 69.5 minutes and 6.0 CPU-hours (faults 4
-   of 4 caught). The time-out guards against a hung run and judges no figure; it is now 40 minutes.
+   of 4 caught). The time-out guards against a hung run and judges no figure; it is now 40 minutes. A clean-clone
+   run of e4e753c on the same machine read every buffers row, the bench taking 1,293 / 1,424 / 1,317 CPU-s at
+   tt / slow / fast, and ended SIGNOFF OPEN with exit 0 in 66.0 minutes and 5.72 CPU-hours.
 
 Pump deck over its CPU budget
    The pump deck took 119 / 99 / 126 CPU-s at tt / slow / fast in the two-core run of b1c0242, against 90. With a
