@@ -15,7 +15,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = "kunqgen_logic"
-FLOW_TIMEOUT_S = 25 * 60
+# a guard against a hung flow, below the bench's time-out in signoff/kunqgen.toml; signoff gives the bench one
+# core, and with the period fault the flow took 1,461 s of wall time in the clean-clone run of b3b39a1
+FLOW_TIMEOUT_S = 50 * 60
 STA_TIMEOUT_S = 5 * 60
 CORNER_LIBS = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES", "typical": "TC_NLDM_LIB_FILES"}
 

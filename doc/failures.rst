@@ -703,6 +703,16 @@ Buffers bench past its time-out on a slower machine
    run of e4e753c on the same machine read every buffers row, the bench taking 1,293 / 1,424 / 1,317 CPU-s at
    tt / slow / fast, and ended SIGNOFF OPEN with exit 0 in 66.0 minutes and 5.72 CPU-hours.
 
+Flow's period fault past its time-out
+   Signoff runs each bench on one core, so the flow routes on one thread. In the clean-clone run of b3b39a1 on
+   8 cores the flow bench took 1,037 s of wall time and 1,050 CPU-s, and the same bench under the period fault
+   (the reference period written in ns) 1,461 s and 1,486 CPU-s, of which the detailed route took 18 minutes:
+   the repairs against a 4 ps clock leave more cells to route. That was 39 s inside the 25-minute time-out of
+   benches/flow.py, and the CI run of the same commit stopped the fault's flow at it, so the fault was not
+   caught and the run ended SIGNOFF FAIL after 5,017 s. The time-out guards against a hung flow and judges no
+   figure; it is now 50 minutes, and the bench's own in signoff/kunqgen.toml 55. In the same clean-clone run the
+   loop bench at fast took 37 minutes of wall time (1,623 CPU-s) against its 45, so its time-out is now 60.
+
 Pump deck over its CPU budget
    The pump deck took 119 / 99 / 126 CPU-s at tt / slow / fast in the two-core run of b1c0242, against 90. With a
    CPU mark after each analysis at tt, the three lock runs took 94 of its 149 CPU-s, the three level runs 36 and
