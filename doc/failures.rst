@@ -712,6 +712,9 @@ Flow's period fault past its time-out
    caught and the run ended SIGNOFF FAIL after 5,017 s. The time-out guards against a hung flow and judges no
    figure; it is now 50 minutes, and the bench's own in signoff/kunqgen.toml 55. In the same clean-clone run the
    loop bench at fast took 37 minutes of wall time (1,623 CPU-s) against its 45, so its time-out is now 60.
+   A clean-clone run of b0142e4 on the same machine caught all four faults, the flow under the period fault
+   taking 1,143 s of wall time and the loop bench 35 / 25 / 24 minutes at fast / slow / tt, and ended SIGNOFF
+   OPEN with exit 0 in 69.5 minutes and 6.41 CPU-hours.
 
 Pump deck over its CPU budget
    The pump deck took 119 / 99 / 126 CPU-s at tt / slow / fast in the two-core run of b1c0242, against 90. With a
